@@ -1,0 +1,1 @@
+"""flashlock benches, measurements and model."""
