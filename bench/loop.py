@@ -32,8 +32,10 @@ FIRST_EDGE = 10e-9
 EDGE = 100e-12
 SPINE_LOAD = "200f"
 
-# divm's first feedback edge comes this many clk (div2 output) cycles after rst falls
-DIVM_LATENCY = M_LOOP
+# divm's first feedback edge follows the (M+1)th clk edge after rst falls, so M to M+1 clk
+# periods and a clock-to-output delay later; the bench aims at the middle
+DIVM_LATENCY = M_LOOP + 0.5
+DIVM_DELAY = 0.52e-9
 
 
 def bits(value, width):
@@ -157,7 +159,7 @@ def table(folder, header, cells_file, kick, workers):
 
 def release_time(f_preset):
     """Release just after a reference edge, so that the first feedback edge lands INITIAL_ERROR after the next one."""
-    delay = DIVM_LATENCY * 2 / f_preset
+    delay = DIVM_LATENCY * 2 / f_preset + DIVM_DELAY
     preset_end = FIRST_EDGE + PRESET_CYCLES * T_REF
     offset = (T_REF + INITIAL_ERROR - delay) % T_REF
     return preset_end + offset
@@ -195,7 +197,7 @@ def figures(wave, vdd, release):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="comma-separated cells to replace by bench stand-ins")
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args()
     behavioural = [name for name in args.behavioural.split(",") if name]
     unknown = set(behavioural) - set(CELLS)
@@ -206,7 +208,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     cells_file = folder / "loop_cells.spice"
     cells_file.write_text(cells_text(netlist, behavioural))
-    kick = "" if "ring" in behavioural else ".ic v(xip.xring.n1)=0"
+    kick = "" if "ring" in behavioural else ".ic v(xip.xring.n0)=0"
 
     band, frequencies, ends = table(folder, header, cells_file, kick, args.workers)
     counts = encoder.counts_from_frequencies(frequencies)

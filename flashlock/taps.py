@@ -1,14 +1,37 @@
 """Preset DAC tap positions, as fractions of vdd."""
 
-# Equal frequency ratios from 0.25 to 0.75 vdd for a ring whose frequency is
-# linear in vc over that range, with a 2.75:1 span.
-SPAN = 2.75
 LOW, HIGH = 0.25, 0.75
+CODES = 8
+
+# Ring band 1 at tt, schematic, from `bench/vco.py --curve 1` with vc stepped by 0.05 vdd
+MEASURED_FRACTIONS = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75]
+MEASURED_MHZ = [443.42, 490.98, 561.48, 643.07, 729.23, 816.77, 904.72, 990.78, 1074.75, 1156.03, 1234.59]
 
 
-def fractions(span=SPAN, low=LOW, high=HIGH):
-    ratio = span ** (1 / 7)
-    return [low + (high - low) * (ratio ** code - 1) / (span - 1) for code in range(8)]
+def equal_ratio_fractions(fractions, frequencies, codes=CODES):
+    """Fractions at which the measured curve steps by one ratio from its first point to its last.
+
+    The curve is taken as straight between measured points.
+    """
+    if len(fractions) != len(frequencies) or len(fractions) < 2:
+        raise ValueError("need matching fractions and frequencies, at least two of each")
+    if any(b <= a for a, b in zip(fractions, fractions[1:])):
+        raise ValueError("fractions must rise")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])) or frequencies[0] <= 0:
+        raise ValueError("frequencies must be positive and rise")
+
+    ratio = (frequencies[-1] / frequencies[0]) ** (1 / (codes - 1))
+    taps = []
+    segment = 0
+    for code in range(codes):
+        target = frequencies[0] * ratio ** code
+        while segment < len(frequencies) - 2 and frequencies[segment + 1] < target:
+            segment += 1
+        f0, f1 = frequencies[segment], frequencies[segment + 1]
+        x0, x1 = fractions[segment], fractions[segment + 1]
+        taps.append(x0 + (x1 - x0) * (target - f0) / (f1 - f0))
+    taps[0], taps[-1] = fractions[0], fractions[-1]
+    return taps
 
 
-TAP_FRACTIONS = fractions()
+TAP_FRACTIONS = equal_ratio_fractions(MEASURED_FRACTIONS, MEASURED_MHZ)

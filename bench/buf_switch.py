@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run
+
+RING_PERIOD = 1e-9
+REF_PERIOD = 20e-9
+EDGE = 50e-12
+PHASES = 20
+HOLD_CYCLES = 3           # reference cycles on each side of a toggle
+SETTLE = 100e-9
+STEADY = 100e-9           # final window for duty cycle and power, whole ring cycles
+LOGIC_DELAY = 1e-9        # bypass follows a reference rising edge by this much
+SPINE = 200e-15
+
+# Each pair of toggles spans 2 x HOLD_CYCLES reference cycles. Stretching the reference period by
+# this much walks the reference, and so every toggle, across one ring period in PHASES pairs.
+REF_STRETCH = RING_PERIOD / PHASES / (2 * HOLD_CYCLES)
+
+
+def schedule():
+    """Bypass toggles as (time, level), starting from bypass = 1."""
+    period = REF_PERIOD + REF_STRETCH
+    toggles = []
+    for pair in range(PHASES):
+        first = SETTLE + 2 * HOLD_CYCLES * pair * period
+        toggles.append((first + LOGIC_DELAY, 0))
+        toggles.append((first + HOLD_CYCLES * period + LOGIC_DELAY, 1))
+    last = SETTLE + 2 * HOLD_CYCLES * PHASES * period
+    toggles.append((last + LOGIC_DELAY, 0))
+    stop = last + 3 * REF_PERIOD + STEADY
+    return toggles, period, stop
+
+
+def deck(header, netlist, folder):
+    toggles, ref_period, stop = schedule()
+
+    # bypass and ref pass one kit inverter, so their sources carry the complement
+    points = ["0 0"]
+    for time, level in toggles:
+        points += [f"{time:.6e} {{vdd*{level}}}", f"{time + EDGE:.6e} {{vdd*{1 - level}}}"]
+    sources = {
+        "ck": f"pulse(0 {{vdd}} 0.3n {EDGE} {EDGE} {RING_PERIOD / 2 - EDGE:.6e} {RING_PERIOD:.6e})",
+        "ref": f"pulse({{vdd}} 0 2n {EDGE} {EDGE} {ref_period / 2 - EDGE:.6e} {ref_period:.6e})",
+        "bypass": f"pwl({' '.join(points)})",
+    }
+    lines = [
+        "* buf clock switch",
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        "vsupply vdd 0 {vdd}",
+        "vlogic logic 0 {vdd}",
+    ]
+
+    # A series resistor on every ideal source keeps trap from ringing on the source current,
+    # which stopped the run with a time step too small at a ring edge.
+    for net, source in sources.items():
+        lines += [f"vsource_{net} source_{net} 0 {source}", f"rsource_{net} source_{net} drive_{net} 100"]
+    lines += ["xdriver_ref drive_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2",
+              "xdriver_bypass drive_bypass 0 0 logic logic bypass sky130_fd_sc_hd__inv_2"]
+
+    # ck gets two inverters because one kit inverter alone shortens the high time by about
+    # 2.5% of the period, and the two skews cancel.
+    lines += ["xdriver_ck drive_ck 0 0 logic logic ck_b sky130_fd_sc_hd__inv_2",
+              "xdriver_ck_b ck_b 0 0 logic logic ck sky130_fd_sc_hd__inv_2"]
+
+    lines += [
+        "xbuf vdd 0 ck ref bypass clk_out buf",
+        f"cspine clk_out 0 {SPINE}",
+        f".tran 5p {stop:.5e} 0 {RING_PERIOD / 50:.5e}",
+        ".control",
+        "run",
+        "let supply = @vsupply[dc]",
+        "echo supply = $&supply",
+        f"wrdata {folder}/buf_switch.txt v(clk_out) v(ck) v(ref) v(bypass) i(vsupply)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# MEASUREMENTS
+
+def crossings(time, value, level):
+    """Times where VALUE crosses LEVEL, by linear interpolation, with the direction (+1 rising)."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    where = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return where, np.where(above[index + 1], 1, -1)
+
+
+def pulses(time, value, level):
+    """High and low pulse widths between successive crossings, with their start times."""
+    where, direction = crossings(time, value, level)
+    if len(where) < 3:
+        raise SimulationError("clk_out does not toggle")
+    widths = np.diff(where)
+    return where[:-1], widths, direction[:-1]
+
+
+def duty_cycle(time, value, level, start, stop):
+    where, direction = crossings(time, value, level)
+    keep = (where >= start) & (where <= stop)
+    where, direction = where[keep], direction[keep]
+    rising = where[direction > 0]
+    falling = where[direction < 0]
+    if len(rising) < 10:
+        raise SimulationError("too few ring cycles in the duty window")
+    highs = [falling[falling > r][0] - r for r in rising[:-1] if np.any(falling > r)]
+    periods = np.diff(rising)
+    return float(np.mean(highs) / np.mean(periods)), float(np.mean(periods))
+
+
+def rising(time, value, level):
+    where, direction = crossings(time, value, level)
+    return where[direction > 0]
+
+
+def switch_failures(time, wave, level, toggles, stop):
+    """Windows after a toggle in which clk_out edges and the selected clock's edges do not pair up."""
+    out, ck, ref = (rising(time, wave[name], level) for name in ("clk_out", "ck", "ref"))
+    steady = out[out >= stop - STEADY]
+    delay = np.median([edge - ck[ck < edge][-1] for edge in steady])
+    tolerance = 0.15 * RING_PERIOD
+    ends = [time for time, _ in toggles[1:]] + [stop]
+    failures = 0
+    for (start, bypass), end in zip(toggles, ends):
+        source = ref if bypass else ck
+        begin = start + 2 * REF_PERIOD
+        edges = out[(out >= begin) & (out < end)]
+        causes = source[(source >= begin) & (source < end - RING_PERIOD)]
+        caused = all(np.any(np.abs(source + delay - edge) < tolerance) for edge in edges)
+        followed = all(np.any(np.abs(out - delay - cause) < tolerance) for cause in causes)
+        if not (len(edges) and caused and followed):
+            failures += 1
+    return failures
+
+
+def figures(wave, supply, toggles, ref_period, stop):
+    time, out = wave["time"], wave["clk_out"]
+    level = supply / 2
+    starts, widths, _ = pulses(time, out, level)
+    switching = (starts >= toggles[0][0] - RING_PERIOD) & (starts <= toggles[-1][0] + 2 * ref_period)
+    narrowest = float(np.min(widths[switching])) / RING_PERIOD
+    duty, period = duty_cycle(time, out, level, stop - STEADY, stop)
+    steady = time >= stop - STEADY
+    current = np.trapezoid(wave["supply"][steady], time[steady]) / (time[steady][-1] - time[steady][0])
+    return {
+        "ck_duty_cycle_pct": 100 * duty_cycle(time, wave["ck"], level, stop - STEADY, stop)[0],
+        "duty_cycle_pct": 100 * duty,
+        "ring_period_ns": 1e9 * period,
+        "narrowest_pulse_fraction": narrowest,
+        "switch_failures": switch_failures(time, wave, level, toggles, stop),
+        "toggles": len(toggles),
+        "power_mw": 1e3 * abs(current) * supply,
+    }
+
+
+def main():
+    header, netlist, folder, _ = environment()
+    toggles, ref_period, stop = schedule()
+    supply = measures(run(deck(header, netlist, folder), folder, "buf_switch"))["supply"]
+    wave = read_wrdata(folder / "buf_switch.txt", ["clk_out", "ck", "ref", "bypass", "supply"])
+    for name, value in figures(wave, supply, toggles, ref_period, stop).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(f"buf bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flashlock.ngspice import SimulationError, environment, measures, run  # noqa: E402
+from flashlock.encoder import counts_from_frequencies  # noqa: E402
+from flashlock.taps import TAP_FRACTIONS  # noqa: E402
+
+BANDS = 4
+CYCLES = 20
+EDGE = 80e-12
+FIRST_GUESS_MHZ = 250.0
+STEPS_PS = (20, 10, 5, 4, 2)
+HIGH_MHZ = 1000.0
+CURVE_FRACTIONS = [0.25 + 0.05 * i for i in range(11)]
+
+
+# DECK
+
+def timing(guess_mhz):
+    """Settling, stop time and largest step for a ring expected at no less than GUESS_MHZ."""
+    period = 1e-6 / guess_mhz
+    settle = max(5e-9, 4 * period)
+    # The next code runs up to about 1.2 times faster, so the step is sized for that. The
+    # stop time is a whole number of steps, because ngspice can fail on a sliver of a last step.
+    wanted = period / (50 * 1.3) * 1e12
+    step = next((size for size in STEPS_PS if size <= wanted), STEPS_PS[-1]) * 1e-12
+    stop = math.ceil((settle + (CYCLES + 3) * period) / 1e-9) * 1e-9
+    return settle, stop, step
+
+
+def deck(header, netlist, band, fraction, guess_mhz):
+    settle, stop, step = timing(guess_mhz)
+    band_inputs = ["0" if (band >> bit) & 1 else "vdd" for bit in (0, 1)]
+    return "\n".join([
+        f"* vco bench, band {band}, vc = {fraction:.4f} vdd",
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        f".param fraction={fraction:.6f}",
+        "Vsupply vdd 0 {vdd}",
+        "Vring vdd_ring 0 {vdd}",
+        "Vbias vdd_bias 0 {vdd}",
+        "",
+        "* CONTROLS",
+        "Xen 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_2",
+        f"Xband0 {band_inputs[0]} 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_2",
+        f"Xband1 {band_inputs[1]} 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_2",
+        "Cw_band0 band0 0 2f",
+        "Cw_band1 band1 0 2f",
+        "",
+        "* TAP VOLTAGE",
+        "* DAC tap through its output resistance into the filter node",
+        "Vtap tap 0 {fraction*vdd}",
+        "Rtap tap vc 1k",
+        "Cfilter vc 0 2p",
+        "Cw_vc vc 0 15f",
+        "",
+        "* BIAS",
+        "Xbias vdd_bias 0 en icp iring_out iamp bias",
+        "Viring iring_out iring 0",
+        "Vicp icp icp_in 0",
+        "Viamp iamp iamp_in 0",
+        "* input diodes of the pump and of its replica amplifier",
+        "XMicp icp_in icp_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1",
+        "XMiamp iamp_in iamp_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1",
+        "Cw_icp icp 0 12f",
+        "Cw_iring iring 0 12f",
+        "Cw_iamp iamp 0 12f",
+        "",
+        "* RING",
+        "Xring vdd_ring 0 vc band0 band1 iring ck ring",
+        "Cw_ck ck 0 6f",
+        "",
+        "* LOADS ON CK",
+        "Xdiv vdd 0 ck q div2",
+        "Xbuf vdd 0 ck ref bypass clk_out buf",
+        "Cw_q q 0 3f",
+        "Xdiv_load q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_2",
+        "Cspine clk_out 0 200f",
+        f"Vref_source ref_source 0 PULSE(0 {{vdd}} 0 {EDGE:.3g} {EDGE:.3g} {10e-9 - EDGE:.4g} 20n)",
+        "Xref ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
+        "Xbypass vdd 0 0 vdd vdd bypass sky130_fd_sc_hd__inv_2",
+        "Cw_ref ref 0 9f",
+        "",
+        "* Started from its balance point, a ring in a noiseless run can stay there, so n0",
+        "* is held low for the operating point and released.",
+        ".ic v(xring.n0)=0",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
+        "let half = v(vdd)[0] / 2",
+        f"meas tran t_first when v(ck)=$&half rise=1 td={settle:.3g}",
+        f"meas tran t_last when v(ck)=$&half rise={CYCLES + 1} td={settle:.3g}",
+        "meas tran supply avg v(vdd) from=$&t_first to=$&t_last",
+        "meas tran ck_mean avg v(ck) from=$&t_first to=$&t_last",
+        "meas tran i_ring avg i(vring) from=$&t_first to=$&t_last",
+        "meas tran i_bias avg i(vbias) from=$&t_first to=$&t_last",
+        "meas tran i_iring avg i(viring) from=$&t_first to=$&t_last",
+        "meas tran i_icp avg i(vicp) from=$&t_first to=$&t_last",
+        "meas tran i_iamp avg i(viamp) from=$&t_first to=$&t_last",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def point(header, netlist, folder, band, fraction, guess_mhz):
+    name = f"vco_b{band}_{fraction:.4f}"
+    try:
+        values = measures(run(deck(header, netlist, band, fraction, guess_mhz), folder, name))
+    except SimulationError as error:
+        # a ring slower than the guess runs out of cycles: one retry with a guess 2.5 times lower
+        if "measure failed" not in str(error):
+            raise
+        values = measures(run(deck(header, netlist, band, fraction, guess_mhz / 2.5), folder, name))
+    period = (values["t_last"] - values["t_first"]) / CYCLES
+    supply = values["supply"]
+    delivered = values["i_iring"] + values["i_icp"] + values["i_iamp"]
+    return {
+        "band": band,
+        "fraction": fraction,
+        "vc": fraction * supply,
+        "f_mhz": 1e-6 / period,
+        "duty_pct": 100 * values["ck_mean"] / supply,
+        "ring_mw": -1e3 * values["i_ring"] * supply,
+        "bias_mw": 1e3 * (-values["i_bias"] - delivered) * supply,
+        "vdd": supply,
+    }
+
+
+def sweep(header, netlist, folder, bands, fractions):
+    """Each point is guessed from the one before it: codes rise in frequency, and so do bands."""
+    points, first = [], FIRST_GUESS_MHZ
+    for band in bands:
+        guess = first
+        for code, fraction in enumerate(fractions):
+            row = point(header, netlist, folder, band, fraction, guess)
+            points.append(row)
+            guess = row["f_mhz"]
+            if code == 0:
+                first = row["f_mhz"]
+    return points
+
+
+# FIGURES
+
+def band_search(table):
+    """The slowest band whose code-7 count reaches 160, and whether its code-0 count is at most 80.
+
+    Counts are those of the calibration counter (fout/10 over 80 reference cycles). With no band
+    reaching 160 the fastest band is returned, as failed.
+    """
+    for band, row in enumerate(table):
+        counts = counts_from_frequencies([1e6 * mhz for mhz in row])
+        if counts[-1] >= 160:
+            return band, counts[0] <= 80
+    return len(table) - 1, False
+
+
+def kvco(frequencies, volts, target):
+    """Slope at the code nearest TARGET, from the taps on either side of it."""
+    nearest = min(range(len(frequencies)), key=lambda code: abs(frequencies[code] - target))
+    below, above = max(nearest - 1, 0), min(nearest + 1, len(frequencies) - 1)
+    return (frequencies[above] - frequencies[below]) / (volts[above] - volts[below])
+
+
+def figures(table, volts):
+    """TABLE[band][code] in MHz, VOLTS[code] the tap voltages."""
+    if len(table) != BANDS or any(len(row) != len(volts) for row in table):
+        raise ValueError("the table needs one row of eight codes for each of four bands")
+    band, found = band_search(table)
+    result = {
+        "span_low_mhz": table[band][0],
+        "span_high_mhz": table[band][-1],
+        "overlap_pct": min(100 * (table[k][-1] / table[k + 1][0] - 1) for k in range(BANDS - 1)),
+        "chosen_band": band if found else -1,
+    }
+    result["band_span_min"] = min(row[-1] / row[0] for row in table)
+    result["band_span_max"] = max(row[-1] / row[0] for row in table)
+    for k, row in enumerate(table):
+        result[f"band{k}_span"] = row[-1] / row[0]
+        result[f"band{k}_step_max"] = max(row[code + 1] / row[code] for code in range(len(row) - 1))
+        result[f"band{k}_kvco_mhz_per_v"] = kvco(row, volts, HIGH_MHZ)
+    return result
+
+
+def interpolate(points, target, key):
+    """KEY at frequency TARGET, linear between the two codes around it."""
+    rows = sorted(points, key=lambda row: row["f_mhz"])
+    for low, high in zip(rows, rows[1:]):
+        if low["f_mhz"] <= target <= high["f_mhz"]:
+            share = (target - low["f_mhz"]) / (high["f_mhz"] - low["f_mhz"])
+            return low[key] + share * (high[key] - low[key])
+    return min(rows, key=lambda row: abs(row["f_mhz"] - target))[key]
+
+
+def write_points(path, points):
+    with open(path, "w", newline="") as out:
+        writer = csv.DictWriter(out, fieldnames=list(points[0]))
+        writer.writeheader()
+        for row in points:
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser(description="Ring tuning curves at the preset DAC taps")
+    parser.add_argument("--curve", type=int, metavar="BAND",
+                        help="run one band on evenly spaced vc from 0.25 to 0.75 vdd instead")
+    args = parser.parse_args()
+    header, netlist, folder, _ = environment()
+
+    if args.curve is not None:
+        points = sweep(header, netlist, folder, [args.curve], CURVE_FRACTIONS)
+        write_points(folder / f"vco_curve_band{args.curve}.csv", points)
+        for row in points:
+            print(f"curve_{round(100 * row['fraction']):03d} = {row['f_mhz']:.2f}")
+        return 0
+
+    points = sweep(header, netlist, folder, range(BANDS), TAP_FRACTIONS)
+    write_points(folder / "vco_frequencies.csv", points)
+
+    table = [[row["f_mhz"] for row in points if row["band"] == band] for band in range(BANDS)]
+    volts = [row["vc"] for row in points if row["band"] == 0]
+    result = figures(table, volts)
+    band, _ = band_search(table)
+    chosen = [row for row in points if row["band"] == band]
+    result["ring_power_mw"] = interpolate(chosen, HIGH_MHZ, "ring_mw")
+    result["ck_duty_pct"] = interpolate(chosen, HIGH_MHZ, "duty_pct")
+    result["bias_power_mw"] = sum(row["bias_mw"] for row in points) / len(points)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
