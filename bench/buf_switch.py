@@ -90,6 +90,13 @@ def deck(header, netlist, folder):
 
 def crossings(time, value, level):
     """Times where VALUE crosses LEVEL, by linear interpolation, with the direction (+1 rising)."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise SimulationError(f"waveform shapes {time.shape} and {value.shape} are not one matching column each")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.isfinite(level)):
+        raise SimulationError("waveform or level holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError("time does not rise")
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     t0, t1 = time[index], time[index + 1]
@@ -127,8 +134,12 @@ def rising(time, value, level):
 
 def switch_failures(time, wave, level, toggles, stop):
     """Windows after a toggle in which clk_out edges and the selected clock's edges do not pair up."""
+    if not toggles:
+        raise SimulationError("no bypass toggles to judge")
     out, ck, ref = (rising(time, wave[name], level) for name in ("clk_out", "ck", "ref"))
     steady = out[out >= stop - STEADY]
+    if not len(steady):
+        raise SimulationError("clk_out has no edges in the steady window")
     delay = np.median([edge - ck[ck < edge][-1] for edge in steady])
     tolerance = 0.15 * RING_PERIOD
     ends = [time for time, _ in toggles[1:]] + [stop]

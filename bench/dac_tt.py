@@ -130,9 +130,17 @@ def transient_deck(header, netlist, folder):
 
 # FIGURES
 
+def finite(name, values):
+    if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+        raise SimulationError(f"{name} holds NaN or infinite values")
+
+
 def figures(static, leak, wave):
     result = {}
     supply = static["supply"]
+    finite("supply", supply)
+    if supply <= 0:
+        raise SimulationError(f"supply {supply} is not positive")
     settled = {}
     rout_vc, rout_v1, power = [], [], []
     for code in range(8):
@@ -144,6 +152,7 @@ def figures(static, leak, wave):
         rout_vc.append((static[f"code{code}_vc_loaded"] - vc) / TEST_CURRENT)
         rout_v1.append((static[f"code{code}_v1_loaded"] - v1) / TEST_CURRENT)
         power.append(-static[f"code{code}_supply_current"] * supply)
+    finite("static figures", [*settled.values(), *rout_vc, *rout_v1, *power])
     error = [abs(settled[code] / supply - TAP_FRACTIONS[code]) for code in range(8)]
     steps = np.diff([settled[code] for code in range(8)])
     if min(rout_vc + rout_v1) <= 0 or min(steps) <= 0:
@@ -156,12 +165,18 @@ def figures(static, leak, wave):
     leaks_vc = [abs(leak[f"leak{i}_vc"]) for i in range(len(LEAK_FRACTIONS))]
     leaks_v1 = [abs(leak[f"leak{i}_v1"]) for i in range(len(LEAK_FRACTIONS))]
     off = [abs(leak[f"leak{i}_supply_current"]) * supply for i in range(len(LEAK_FRACTIONS))]
+    finite("leakage figures", [*leaks_vc, *leaks_v1, *off])
     result["leak_vc_max_pa"] = 1e12 * max(leaks_vc)
     result["leak_v1_max_pa"] = 1e12 * max(leaks_v1)
     result["power_off_uw"] = 1e6 * max(off)
 
     _, presets, _ = preset_schedule()
-    time, vc = wave["time"], wave["vc"]
+    time, vc = np.asarray(wave["time"], dtype=float), np.asarray(wave["vc"], dtype=float)
+    if time.ndim != 1 or time.shape != vc.shape or time.size < 2:
+        raise SimulationError("time and vc are not one matching column each")
+    finite("vc waveform", [time, vc])
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError("time does not rise")
     settle_error, settle_time, release_step = [], [], []
     for start, code in presets:
         end = start + PRESET_TIME

@@ -93,8 +93,23 @@ def deck(header, netlist, frequency_ghz):
 
 # MEASUREMENT
 
+def checked(time, *values):
+    time = np.asarray(time, dtype=float)
+    values = [np.asarray(value, dtype=float) for value in values]
+    if time.ndim != 1 or time.size < 2 or any(value.shape != time.shape for value in values):
+        raise SimulationError("waveforms are not one matching column each")
+    if not all(np.all(np.isfinite(array)) for array in (time, *values)):
+        raise SimulationError("waveform holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError("time does not rise")
+    return time, *values
+
+
 def rising(time, value, level):
     """Times at which VALUE rises through LEVEL, interpolated."""
+    time, value = checked(time, value)
+    if not np.isfinite(level):
+        raise SimulationError(f"level {level} is not finite")
     above = value > level
     index = np.flatnonzero(~above[:-1] & above[1:])
     t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
@@ -108,6 +123,11 @@ def falling(time, value, level):
 def wrong_periods(edges, start, period, ratio, cycles=COUNTED_CYCLES):
     """fb periods after START that are not 2 M input periods, over CYCLES input periods; missing ones count."""
     expected = cycles // (2 * ratio)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.isnan(start):
+        raise SimulationError("fb edges or start not finite")
+    if not (np.isfinite(period) and period > 0 and expected >= 1):
+        raise SimulationError(f"period {period} or ratio {ratio} out of range")
     edges = edges[edges >= start]
     periods = np.diff(edges[:expected + 1])
     bad = np.count_nonzero(np.abs(periods - 2 * ratio * period) > period / 2)
@@ -130,7 +150,10 @@ def restart(time, clk, rst, fb, level, release, period):
 
 
 def held_low(time, rst, fb, level, start, stop):
+    time, rst, fb = checked(time, rst, fb)
     window = (time > start) & (time < stop)
+    if not np.any(window):
+        raise SimulationError(f"no samples between {start} and {stop}")
     return bool(np.all(rst[window] > level) and np.all(fb[window] < level))
 
 

@@ -39,12 +39,16 @@ DIVM_DELAY = 0.52e-9
 
 
 def bits(value, width):
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit in {width} bits")
     return [(value >> bit) & 1 for bit in range(width)]
 
 
 def control_sources(levels, changes=None):
     """Bench controls through kit buffers with real edges: static LEVELS, or PWL CHANGES (time, level)."""
     changes = changes or {}
+    if set(changes) - set(levels):
+        raise ValueError(f"changes for unknown controls: {sorted(set(changes) - set(levels))}")
     lines = []
     for name, level in levels.items():
         if name in changes:
@@ -159,6 +163,8 @@ def table(folder, header, cells_file, kick, workers):
 
 def release_time(f_preset):
     """Release just after a reference edge, so that the first feedback edge lands INITIAL_ERROR after the next one."""
+    if not (np.isfinite(f_preset) and f_preset > 0):
+        raise ValueError(f"preset frequency {f_preset} is not finite and positive")
     delay = DIVM_LATENCY * 2 / f_preset + DIVM_DELAY
     preset_end = FIRST_EDGE + PRESET_CYCLES * T_REF
     offset = (T_REF + INITIAL_ERROR - delay) % T_REF
@@ -184,6 +190,8 @@ def figures(wave, vdd, release):
     out = measure.rising_edges(wave["time"], wave["clk_out"], level)
     ref_after = ref[ref > release]
     window = ref_after[-21:]
+    if len(window) < 21:
+        raise measure.MeasurementError(f"{len(window)} reference edges after release, 21 needed")
     values = {
         "lock_error_ps": measure.lock_error_ps(ref_after, fb, cycles=10),
         "count_error": measure.count_error(out, ref_after, cycles=10, per_cycle=2 * M_LOOP),

@@ -156,6 +156,8 @@ def band_search(table):
     Counts are those of the calibration counter (fout/10 over 80 reference cycles). With no band
     reaching 160 the fastest band is returned, as failed.
     """
+    if not len(table):
+        raise ValueError("the table has no bands")
     for band, row in enumerate(table):
         counts = counts_from_frequencies([1e6 * mhz for mhz in row])
         if counts[-1] >= 160:
@@ -165,6 +167,12 @@ def band_search(table):
 
 def kvco(frequencies, volts, target):
     """Slope at the code nearest TARGET, from the taps on either side of it."""
+    if len(frequencies) != len(volts) or len(volts) < 2:
+        raise ValueError("need matching frequencies and volts, at least two of each")
+    if not all(math.isfinite(value) for value in [*frequencies, *volts, target]):
+        raise ValueError("frequencies, volts and target must be finite")
+    if any(high <= low for low, high in zip(volts, volts[1:])):
+        raise ValueError("volts must rise")
     nearest = min(range(len(frequencies)), key=lambda code: abs(frequencies[code] - target))
     below, above = max(nearest - 1, 0), min(nearest + 1, len(frequencies) - 1)
     return (frequencies[above] - frequencies[below]) / (volts[above] - volts[below])
@@ -174,6 +182,8 @@ def figures(table, volts):
     """TABLE[band][code] in MHz, VOLTS[code] the tap voltages."""
     if len(table) != BANDS or any(len(row) != len(volts) for row in table):
         raise ValueError("the table needs one row of eight codes for each of four bands")
+    if not all(math.isfinite(mhz) and mhz > 0 for row in table for mhz in row):
+        raise ValueError("every frequency in the table must be finite and positive")
     band, found = band_search(table)
     result = {
         "span_low_mhz": table[band][0],
@@ -192,6 +202,9 @@ def figures(table, volts):
 
 def interpolate(points, target, key):
     """KEY at frequency TARGET, linear between the two codes around it."""
+    values = [value for row in points for value in (row["f_mhz"], row[key])]
+    if not all(math.isfinite(value) for value in [*values, target]):
+        raise ValueError(f"f_mhz, {key} and the target must be finite")
     rows = sorted(points, key=lambda row: row["f_mhz"])
     for low, high in zip(rows, rows[1:]):
         if low["f_mhz"] <= target <= high["f_mhz"]:

@@ -1,5 +1,7 @@
 """Preset DAC tap positions, as fractions of vdd."""
 
+import math
+
 LOW, HIGH = 0.25, 0.75
 CODES = 8
 
@@ -15,6 +17,10 @@ def equal_ratio_fractions(fractions, frequencies, codes=CODES):
     """
     if len(fractions) != len(frequencies) or len(fractions) < 2:
         raise ValueError("need matching fractions and frequencies, at least two of each")
+    if not all(math.isfinite(value) for value in [*fractions, *frequencies]):
+        raise ValueError("fractions and frequencies must be finite")
+    if codes < 2:
+        raise ValueError("need at least two codes")
     if any(b <= a for a, b in zip(fractions, fractions[1:])):
         raise ValueError("fractions must rise")
     if any(b <= a for a, b in zip(frequencies, frequencies[1:])) or frequencies[0] <= 0:
