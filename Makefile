@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl test signoff loop vco clean
+.PHONY: all venv netlists rtl test signoff loop loop-whole vco clean
 
 all: netlists rtl
 
@@ -47,6 +47,12 @@ signoff: venv all
 loop: venv all
 	signoff sim signoff/flashlock.toml loop --corner tt
 	python3 bench/plot_lock.py build/signoff/flashlock.sim.loop/spec/loop/tt doc/lock_transient.png
+
+# the whole loop on transistors from the preset, about an hour of CPU, not run in CI
+LOOP_RUN := build/signoff/flashlock.sim.loop/spec/loop/tt
+loop-whole: loop
+	SIGNOFF_HEADER=$(abspath $(LOOP_RUN))/header.spice SIGNOFF_NETLIST=$(abspath $(LOOP_RUN))/cells.spice \
+	  SIGNOFF_DIR=$(abspath $(BUILD))/whole python3 bench/loop.py --whole
 
 vco: venv all
 	signoff sim signoff/flashlock.toml vco --corner tt

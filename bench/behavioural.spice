@@ -1,39 +1,37 @@
 * flashlock behavioural stand-ins for the first closed loop
 
-* Each subcircuit has the ports of its leaf cell, so the loop bench can swap one block at a
+* Each subcircuit has the ports of its leaf cell, so the loop bench can swap blocks one at a
 * time. They are bench models only and never part of the IP.
 
 .model fl_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model fl_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=40p t_fall=40p)
 
-* RING
-* Frequency linear in vc, 320 MHz at 0.25 V and 850 MHz/V above
+* RING AND DIVIDERS
+* The settling run's oscillator and dividers. The ring gives the rate of its fitted tuning
+* curve, in GHz, on the global node fl_rate, and the divider counts ring cycles by integrating
+* it while rst is low. Nothing in the settling run takes the ring clock, so ck stays low and
+* the output buffer idles. Parameters: ring_v0..7 and ring_f0..7 (V, GHz) from the table run
+* at the corner, div_m, and div_start, the count held while rst is high.
+.global fl_rate
+
 .subckt ring vdd vss vc band0 band1 iring ck
-aosc vc dck osc
-.model osc d_osc(cntl_array=[0 0.25 1.5 1.8] freq_array=[1.0e8 3.2e8 1.3825e9 1.6e9]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-abr [dck] [ck] fl_dac
+brate fl_rate vss v = pwl(v(vc), ring_v0, ring_f0, ring_v1, ring_f1, ring_v2, ring_f2, ring_v3, ring_f3,
++ ring_v4, ring_f4, ring_v5, ring_f5, ring_v6, ring_f6, ring_v7, ring_f7)
+rck ck vss 10k
 rload iring vss 100k
 .ends ring
 
-* DIVIDERS
 .subckt div2 vdd vss ck q
-abr1 [ck] [dck] fl_adc
-adiv dck dq div
-.model div d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p)
-abr2 [dq] [q] fl_dac
+rq q vss 10k
 .ends div2
 
-* Divide by ten only: the behavioural loop runs at M = 10
+* The edge at count 0 is masked, so the first feedback edge comes at count 2 div_m.
 .subckt divm vdd vss clk m0 m1 m2 m3 rst fb
-abr1 [clk rst] [dclk drst] fl_adc
-ainv drst dnrst inv
-.model inv d_inverter(rise_delay=1p fall_delay=1p)
-agate [dclk dnrst] dgated and
-.model and d_and(rise_delay=1p fall_delay=1p)
-adiv dgated dfb div
-.model div d_fdiv(div_factor=10 high_cycles=5 i_count=0 rise_delay=1p fall_delay=1p)
-abr2 [dfb] [fb] fl_dac
+bcount vss count i = v(fl_rate) * (1 - min(max(v(rst) / v(vdd), 0), 1))
+ccount count vss 1n
+rcount count vss 1e15
+bfb fb vss v = v(vdd) / 2 * (1 + tanh(60 * sin(pi * v(count) / div_m)))
++ * 0.5 * (1 + tanh(10 * (v(count) - div_m)))
 .ends divm
 
 * PHASE DETECTOR

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from flashlock.kit import with_bench_cells  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run
 
 RING_PERIOD = 1e-9
@@ -178,6 +179,7 @@ def figures(wave, supply, toggles, ref_period, stop):
 
 def main():
     header, netlist, folder, _ = environment()
+    netlist = with_bench_cells(netlist, folder, ["sky130_fd_sc_hd__inv_2"])
     toggles, ref_period, stop = schedule()
     supply = measures(run(deck(header, netlist, folder), folder, "buf_switch"))["supply"]
     wave = read_wrdata(folder / "buf_switch.txt", ["clk_out", "ck", "ref", "bypass", "supply"])

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from flashlock.kit import with_bench_cells  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run
 from flashlock.taps import TAP_FRACTIONS
 
@@ -199,6 +200,7 @@ def figures(static, leak, wave):
 
 def main():
     header, netlist, folder, _ = environment()
+    netlist = with_bench_cells(netlist, folder, ["sky130_fd_sc_hd__inv_2"])
     static = measures(run(static_deck(header, netlist), folder, "dac_static"))
     leak = measures(run(leak_deck(header, netlist), folder, "dac_leak"))
     run(transient_deck(header, netlist, folder), folder, "dac_preset")

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flashlock.kit import with_bench_cells  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run  # noqa: E402
 
 FREQUENCIES_GHZ = (1.0, 1.3, 1.6)
@@ -197,6 +198,7 @@ def measure(frequency_ghz, header, netlist, folder):
 
 def main():
     header, netlist, folder, _ = environment()
+    netlist = with_bench_cells(netlist, folder, ["sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1"])
     folder = folder / "divider"
     total = 0
     try:

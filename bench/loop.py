@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Transistor loop at one corner: band search, preset table, flash preset and lock at M = 10."""
+"""Closed loop at one corner: band search and preset table on transistors, the flash preset, a
+settling run with behavioural ring and dividers, and reference cycles on transistors in lock."""
 
 import argparse
 import concurrent.futures
 import json
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -26,8 +27,22 @@ M_LOOP = 10
 SCALE_LOOP = round(3.1 * M_LOOP)
 PRESET_CYCLES = 32
 INITIAL_ERROR = 2e-9
-STOP = 4e-6
 STEP = 20e-12
+
+# The whole loop on transistors took over 30 minutes of CPU at tt, so the settling run has the
+# behavioural ring and dividers and its fastest signals are the 50 MHz clocks.
+SETTLE_STOP = 3.2e-6
+SETTLE_STEP = 200e-12
+
+# table points: the DAC settles in the operating point, the ring and dividers start after it
+TABLE_STOP = 160e-9
+TABLE_SKIP = 50e-9
+
+# transistor run: probe the divider's phase with the pump off, then close the loop
+PROBE_STOP = 100e-9
+PROBE_SKIP = 40e-9
+LOCKED_CYCLES = 25
+CHECK_ERROR = 200e-12
 FIRST_EDGE = 10e-9
 EDGE = 100e-12
 SPINE_LOAD = "200f"
@@ -72,7 +87,8 @@ def reference_source(delay):
     ])
 
 
-def deck(title, cells_file, header, levels, changes, stop, probes, data_file, initial=""):
+def deck(title, cells_file, header, levels, changes, stop, probes, data_file, initial="",
+         ref_delay=FIRST_EDGE, step=STEP, params=""):
     top = Path(__file__).resolve().parent.parent / "design" / "flashlock.spice"
     ports = ("ref bias_en cp_en scale0 scale1 scale2 scale3 scale4 scale5 preset code0 code1 code2 "
              "band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin")
@@ -84,15 +100,16 @@ def deck(title, cells_file, header, levels, changes, stop, probes, data_file, in
 
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
-{reference_source(FIRST_EDGE)}
+{reference_source(ref_delay)}
 {control_sources(levels, changes)}
 xip vdd 0 {ports} flashlock_analog
 c_spine clk_out 0 {SPINE_LOAD}
 x_inwin inwin 0 0 vbench vbench inwin_load sky130_fd_sc_hd__buf_2
+{params}
 {initial}
 .option method=trap
 .save {saves}
-.tran {STEP} {stop} 0 {STEP}
+.tran {min(step, STEP)} {stop} 0 {step}
 .control
 run
 wrdata {data_file} {saves}
@@ -124,42 +141,44 @@ def static_levels(band, code, m, preset, cp_en, div_rst):
 # TABLE
 
 def settled_frequency(job):
-    """Ring frequency at one band and code, pump off and the DAC driving the filter, from the feedback clock at M = 5."""
+    """Ring frequency and vc at one band and code, pump off and the DAC driving the filter, from
+    the feedback clock at M = 5."""
     band, code, folder, header, cells_file, kick = job
     name = f"table_b{band}_c{code}"
     data = folder / f"{name}.dat"
     levels = static_levels(band, code, M_CAL, preset=1, cp_en=0, div_rst=0)
-    text = deck(name, cells_file, header, levels, {}, 250e-9, ["v(fb)", "v(xip.ck)"], data, kick)
+    text = deck(name, cells_file, header, levels, {}, TABLE_STOP, ["v(fb)", "v(xip.vc)"], data, kick)
     run(text, folder, name)
-    wave = read_wrdata(data, ["fb", "ck"])
-    edges = measure.rising_edges(wave["time"], wave["fb"], 0.5 * float(os.environ.get("SIGNOFF_VDD", 1.8)))
-    edges = edges[edges > 60e-9]
+    wave = read_wrdata(data, ["fb", "vc"])
+    edges = measure.rising_edges(wave["time"], wave["fb"], 0.5 * supply())
+    edges = edges[edges > TABLE_SKIP]
     if len(edges) < 4:
         raise SimulationError(f"{name}: the feedback clock has {len(edges)} edges after settling")
-    return band, code, 2 * M_CAL * (len(edges) - 1) / (edges[-1] - edges[0])
+    settled = wave["time"] > TABLE_SKIP
+    return band, code, 2 * M_CAL * (len(edges) - 1) / (edges[-1] - edges[0]), float(np.mean(wave["vc"][settled]))
 
 
 def table(folder, header, cells_file, kick, workers):
-    """Band search by the plan's rule, then the chosen band's eight counts."""
-    jobs = [(band, code, folder, header, cells_file, kick) for band in range(4) for code in (0, 7)]
+    """Band search by the plan's rule, slowest band first, then the chosen band's eight frequencies and vc."""
+    ends, chosen = {}, None
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        ends = {(b, c): f for b, c, f in pool.map(settled_frequency, jobs)}
-    chosen = None
-    for band in range(4):
-        low, high = encoder.counts_from_frequencies([ends[band, 0]] * 7 + [ends[band, 7]])[6:]
-        if high >= 160 and low <= 80:
-            chosen = band
-            break
+        for band in range(4):
+            jobs = [(band, code, folder, header, cells_file, kick) for code in (0, 7)]
+            ends |= {(b, c): (f, v) for b, c, f, v in pool.map(settled_frequency, jobs)}
+            low, high = encoder.counts_from_frequencies([ends[band, 0][0]] * 7 + [ends[band, 7][0]])[6:]
+            if high >= 160:
+                chosen = band if low <= 80 else None
+                break
     if chosen is None:
-        raise SimulationError(f"band search found no band: {json.dumps({f'{b}/{c}': f for (b, c), f in ends.items()})}")
+        raise SimulationError(f"band search found no band: {json.dumps({f'{b}/{c}': f for (b, c), (f, _) in ends.items()})}")
     jobs = [(chosen, code, folder, header, cells_file, kick) for code in range(1, 7)]
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        middle = {c: f for _, c, f in pool.map(settled_frequency, jobs)}
-    frequencies = [ends[chosen, 0], *(middle[c] for c in range(1, 7)), ends[chosen, 7]]
-    return chosen, frequencies, ends
+        middle = {c: (f, v) for _, c, f, v in pool.map(settled_frequency, jobs)}
+    points = [ends[chosen, 0], *(middle[c] for c in range(1, 7)), ends[chosen, 7]]
+    return chosen, [f for f, _ in points], [v for _, v in points], {key: f for key, (f, _) in ends.items()}
 
 
-# LOOP
+# SETTLING RUN
 
 def release_time(f_preset):
     """Release just after a reference edge, so that the first feedback edge lands INITIAL_ERROR after the next one."""
@@ -171,16 +190,96 @@ def release_time(f_preset):
     return preset_end + offset
 
 
-def lock_run(folder, header, cells_file, kick, band, code, f_preset):
+def curve_params(frequencies, volts):
+    """The behavioural ring's tuning curve, fitted to the table run at this corner."""
+    if len(frequencies) != 8 or len(volts) != 8 or any(b <= a for a, b in zip(volts, volts[1:])):
+        raise ValueError("the fit needs eight table points with rising vc")
+    pairs = [f"ring_v{i}={v:.6f} ring_f{i}={f / 1e9:.6f}" for i, (f, v) in enumerate(zip(frequencies, volts))]
+    return ".param " + " ".join(pairs)
+
+
+def settling_run(folder, header, netlist, band, code, frequencies, volts):
+    f_preset = frequencies[code]
     release = release_time(f_preset)
+    cells_file = folder / "settle_cells.spice"
+    cells_file.write_text(cells_text(netlist, ["ring", "div2", "divm"]))
+    # the count held while rst is high puts the first feedback edge where divm's would come
+    start = 2 * M_LOOP - (2 * DIVM_LATENCY + DIVM_DELAY * f_preset)
+    params = f"{curve_params(frequencies, volts)}\n.param div_m={M_LOOP}"
     levels = static_levels(band, code, M_LOOP, preset=1, cp_en=0, div_rst=1)
     changes = {"preset": [(release, 0)], "cp_en": [(release, 1)], "div_rst": [(release, 0)]}
-    data = folder / "loop.dat"
-    probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "i(vip)"]
-    text = deck("loop", cells_file, header, levels, changes, STOP, probes, data, kick)
-    started = time.process_time()
-    run(text, folder, "loop", minutes=60)
-    return release, read_wrdata(data, ["ref", "fb", "clk_out", "vc", "ivdd"]), time.process_time() - started
+    data = folder / "settle.dat"
+    probes = ["v(ref)", "v(fb)", "v(xip.vc)", "v(xip.v1)"]
+    text = deck("settling run", cells_file, header, levels, changes, SETTLE_STOP, probes, data,
+                f".ic v(xip.xdivm.count)={start:.6f}", step=SETTLE_STEP, params=params)
+    run(text, folder, "settle", minutes=30)
+    return release, read_wrdata(data, ["ref", "fb", "vc", "v1"])
+
+
+def settle_figures(wave, vdd, release):
+    ref = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
+    ref_after = ref[ref > release]
+    values = {
+        "settle_error_ps": measure.lock_error_ps(ref_after, fb, cycles=10),
+        "initial_error_ps": 1e12 * measure.phase_errors(ref_after[:1], fb)[0],
+    }
+    return values, ref_after, fb
+
+
+# TRANSISTOR RUN
+
+def locked_deck(name, folder, header, cells_file, kick, band, start, ref_delay, enable, stop, probes):
+    levels = static_levels(band, 0, M_LOOP, preset=0, cp_en=0, div_rst=0)
+    changes = {"cp_en": [(enable, 1)]} if enable else {}
+    initial = f"{kick}\n.ic v(xip.vc)={start[0]:.6f} v(xip.v1)={start[1]:.6f}"
+    data = folder / f"{name}.dat"
+    return deck(name, cells_file, header, levels, changes, stop, probes, data, initial, ref_delay=ref_delay), data
+
+
+def probe(folder, header, cells_file, kick, band, start, name):
+    """Feedback edges with the pump off and the filter held at START (vc, v1), and the reference
+    driver's delay from its source to the PFD input."""
+    text, data = locked_deck(name, folder, header, cells_file, kick, band, start, FIRST_EDGE, None, PROBE_STOP,
+                             ["v(fb)", "v(ref)"])
+    run(text, folder, name)
+    wave = read_wrdata(data, ["fb", "ref"])
+    edges = measure.rising_edges(wave["time"], wave["fb"], supply() / 2)
+    edges = edges[edges > PROBE_SKIP]
+    if len(edges) < 2:
+        raise SimulationError(f"{name}: {len(edges)} feedback edges with the pump off")
+    driver = measure.rising_edges(wave["time"], wave["ref"], supply() / 2)[0] - (FIRST_EDGE + EDGE / 2)
+    return edges, 2 * M_LOOP * (len(edges) - 1) / (edges[-1] - edges[0]), driver
+
+
+def reference_delay(fb_edges, driver, error=CHECK_ERROR):
+    """Source delay of the first reference edge that puts the reference at the PFD ERROR ahead of
+    the feedback clock."""
+    if len(fb_edges) < 1:
+        raise ValueError("no feedback edge to align to")
+    return (fb_edges[0] - error - driver - EDGE / 2) % T_REF
+
+
+def transistor_run(folder, header, netlist, kick, band, settled, frequencies, volts):
+    """Ten and more reference cycles with every block on transistors, started in lock."""
+    cells_file = folder / "loop_cells.spice"
+    cells_file.write_text(cells_text(netlist, []))
+    target = 2 * M_LOOP * F_REF
+    _, f_probe, _ = probe(folder, header, cells_file, kick, band, settled, "probe_settled")
+    # the table's straight lines between taps miss the curve a little, so vc is moved by the
+    # local slope before the phase is taken
+    slope = np.interp(settled[0], volts[1:], np.diff(frequencies) / np.diff(volts))
+    start = (settled[0] + (target - f_probe) / slope, settled[1] + (target - f_probe) / slope)
+    edges, f_start, driver = probe(folder, header, cells_file, kick, band, start, "probe_start")
+    delay = reference_delay(edges, driver)
+    enable = delay + 3.5 * T_REF
+    stop = enable + (LOCKED_CYCLES + 0.5) * T_REF
+    probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
+    text, data = locked_deck("locked", folder, header, cells_file, kick, band, start, delay, enable, stop, probes)
+    started = child_cpu()
+    run(text, folder, "locked", minutes=30)
+    cpu = child_cpu() - started
+    return enable, read_wrdata(data, ["ref", "fb", "clk_out", "vc", "v1", "ivdd"]), f_start, start, cpu
 
 
 def figures(wave, vdd, release):
@@ -199,45 +298,110 @@ def figures(wave, vdd, release):
         "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out <= window[-1])], F_REF),
         "initial_error_ps": 1e12 * measure.phase_errors(ref_after[:1], fb)[0],
     }
+    if "v1" in wave:
+        values["correction_sign"] = correction_sign(wave, release, ref_after, fb)
     return values, ref_after, fb
+
+
+def correction_sign(wave, start, ref, fb, cycles=3):
+    """+1 when the filter's integrating node moves the way that cancels the first phase error."""
+    first = measure.phase_errors(ref[:1], fb)[0]
+    after = ref[cycles] if len(ref) > cycles else None
+    if after is None or first == 0:
+        raise measure.MeasurementError("no phase error or too few cycles to judge the correction")
+    moved = np.interp(after, wave["time"], wave["v1"]) - np.interp(start, wave["time"], wave["v1"])
+    return int(np.sign(moved) * np.sign(first))
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# WHOLE LOOP ON TRANSISTORS
+
+def whole_run(folder, header, netlist, kick, band, code, f_preset):
+    """The whole loop on transistors from the preset, as the split stands in for. Not run in CI."""
+    release = release_time(f_preset)
+    cells_file = folder / "whole_cells.spice"
+    cells_file.write_text(cells_text(netlist, []))
+    levels = static_levels(band, code, M_LOOP, preset=1, cp_en=0, div_rst=1)
+    changes = {"preset": [(release, 0)], "cp_en": [(release, 1)], "div_rst": [(release, 0)]}
+    data = folder / "whole.dat"
+    probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
+    text = deck("whole loop", cells_file, header, levels, changes, SETTLE_STOP, probes, data, kick)
+    started = child_cpu()
+    run(text, folder, "whole", minutes=120)
+    cpu = child_cpu() - started
+    return release, read_wrdata(data, ["ref", "fb", "clk_out", "vc", "v1", "ivdd"]), cpu
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="", help="comma-separated cells to replace by bench stand-ins")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--whole", action="store_true", help="run the whole loop on transistors from the preset instead")
     args = parser.parse_args()
-    behavioural = [name for name in args.behavioural.split(",") if name]
-    unknown = set(behavioural) - set(CELLS)
-    if unknown:
-        parser.error(f"no such cell: {', '.join(sorted(unknown))}")
 
     header, netlist, folder, _ = environment()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    cells_file = folder / "loop_cells.spice"
-    cells_file.write_text(cells_text(netlist, behavioural))
-    kick = "" if "ring" in behavioural else ".ic v(xip.xring.n0)=0"
+    vdd = supply()
+    kick = ".ic v(xip.xring.n0)=0"
+    table_cells = folder / "table_cells.spice"
+    table_cells.write_text(cells_text(netlist, []))
 
-    band, frequencies, ends = table(folder, header, cells_file, kick, args.workers)
+    band, frequencies, volts, ends = table(folder, header, table_cells, kick, args.workers)
     counts = encoder.counts_from_frequencies(frequencies)
     code = encoder.preset_code(counts, M_LOOP, folder=folder / "encoder")
-    f_preset = frequencies[code]
 
-    release, wave, cpu = lock_run(folder, header, cells_file, kick, band, code, f_preset)
-    values, ref, fb = figures(wave, vdd, release)
+    if args.whole:
+        release, wave, cpu = whole_run(folder, header, netlist, kick, band, code, frequencies[code])
+        values, ref, fb = figures(wave, vdd, release)
+        np.savetxt(folder / "whole_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
+                   header="whole loop on transistors: ref_edge_s phase_error_s")
+        print(f"chosen_band = {band}")
+        print(f"preset_code = {code}")
+        print(f"whole_cpu_s = {cpu:.1f}")
+        for name, value in values.items():
+            print(f"whole_{name} = {value:.6g}")
+        return
 
-    record = {"band": band, "frequencies_hz": frequencies, "band_ends_hz": {f"{b}/{c}": f for (b, c), f in ends.items()},
-              "counts": counts, "code": code, "release_s": release, "cpu_s": cpu, "behavioural": behavioural, **values}
+    release, settle_wave = settling_run(folder, header, netlist, band, code, frequencies, volts)
+    settle, ref, fb = settle_figures(settle_wave, vdd, release)
+    settled = (float(settle_wave["vc"][-1]), float(settle_wave["v1"][-1]))
+
+    enable, wave, f_start, start, cpu = transistor_run(folder, header, netlist, kick, band, settled, frequencies, volts)
+    locked, locked_ref, locked_fb = figures(wave, vdd, enable)
+
+    values = {
+        "lock_error_ps": max(settle["settle_error_ps"], locked["lock_error_ps"]),
+        "settle_error_ps": settle["settle_error_ps"],
+        "initial_error_ps": settle["initial_error_ps"],
+        "locked_error_ps": locked["lock_error_ps"],
+        "count_error": locked["count_error"],
+        "power_mw": locked["power_mw"],
+        "spur_dbc": locked["spur_dbc"],
+        "correction_sign": locked["correction_sign"],
+        "locked_start_error_ps": locked["initial_error_ps"],
+    }
+    record = {"band": band, "frequencies_hz": frequencies, "volts": volts,
+              "band_ends_hz": {f"{b}/{c}": f for (b, c), f in ends.items()}, "counts": counts, "code": code,
+              "release_s": release, "settled_v": settled, "start_v": start, "start_hz": f_start,
+              "locked_cpu_s": cpu, **values}
     (folder / "loop.json").write_text(json.dumps(record, indent=1))
-    errors = measure.phase_errors(ref, fb)
-    np.savetxt(folder / "phase_error.txt", np.column_stack([ref, errors]), header="ref_edge_s phase_error_s")
+    np.savetxt(folder / "phase_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
+               header="settling run: ref_edge_s phase_error_s")
+    np.savetxt(folder / "locked_error.txt", np.column_stack([locked_ref, measure.phase_errors(locked_ref, locked_fb)]),
+               header="transistor run: ref_edge_s phase_error_s")
 
     print(f"chosen_band = {band}")
     for index, count in enumerate(counts):
         print(f"count{index} = {count}")
     print(f"preset_code = {code}")
-    print(f"preset_error_pct = {100 * abs(f_preset / (2 * M_LOOP * F_REF) - 1):.3f}")
-    print(f"loop_cpu_s = {cpu:.1f}")
+    print(f"preset_error_pct = {100 * abs(frequencies[code] / (2 * M_LOOP * F_REF) - 1):.3f}")
+    print(f"locked_cpu_s = {cpu:.1f}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of a loop run: vc and the phase error at the PFD inputs."""
+"""Lock transient of a loop run: vc and phase error in the settling run, then the transistor run."""
 
 import json
 import sys
@@ -21,20 +21,29 @@ def main():
         sys.exit("usage: plot_lock.py RUN_FOLDER OUT.png")
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
     record = json.loads((folder / "loop.json").read_text())
-    wave = read_wrdata(folder / "loop.dat", ["ref", "fb", "clk_out", "vc", "ivdd"])
+    settle = read_wrdata(folder / "settle.dat", ["ref", "fb", "vc", "v1"])
     errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
+    locked = np.loadtxt(folder / "locked_error.txt", ndmin=2)
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    stride = max(1, len(wave["time"]) // 4000)
-    top.plot(1e6 * wave["time"][::stride], wave["vc"][::stride], lw=0.8)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.4), dpi=100,
+                                                 gridspec_kw={"height_ratios": [2, 2, 1.4]})
+    stride = max(1, len(settle["time"]) // 4000)
+    top.plot(1e6 * settle["time"][::stride], settle["vc"][::stride], lw=0.8, label="vc")
+    top.plot(1e6 * settle["time"][::stride], settle["v1"][::stride], lw=0.8, label="v1")
     top.axvline(1e6 * record["release_s"], color="grey", lw=0.6, ls="--")
-    top.set_ylabel("vc (V)")
-    top.set_title(f"Transistor loop, M = 10, preset code {record['code']}, band {record['band']} (schematic)", fontsize=9)
-    bottom.plot(1e6 * errors[:, 0], 1e9 * errors[:, 1], ".-", ms=2, lw=0.6)
-    bottom.axhspan(-0.1, 0.1, color="green", alpha=0.15, lw=0)
-    bottom.set_ylabel("phase error (ns)")
-    bottom.set_xlabel("time (us)")
-    for axis in (top, bottom):
+    top.set_ylabel("V")
+    top.legend(fontsize=7, loc="lower right")
+    top.set_title(f"M = 10 from preset code {record['code']}, band {record['band']}: settling run "
+                  "(behavioural ring and dividers, other blocks schematic)", fontsize=8)
+    middle.plot(1e6 * errors[:, 0], 1e9 * errors[:, 1], ".-", ms=2, lw=0.6)
+    middle.axhspan(-0.1, 0.1, color="green", alpha=0.15, lw=0)
+    middle.set_ylabel("phase error (ns)")
+    middle.set_xlabel("time (us)")
+    bottom.plot(1e9 * (locked[:, 0] - locked[0, 0]), 1e12 * locked[:, 1], ".-", ms=3, lw=0.6, color="C3")
+    bottom.axhspan(-100, 100, color="green", alpha=0.15, lw=0)
+    bottom.set_ylabel("error (ps)")
+    bottom.set_xlabel("reference cycles on transistors, all blocks schematic (ns from the first)")
+    for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)

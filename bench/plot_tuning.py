@@ -33,7 +33,7 @@ def main():
         axes.axhline(limit, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("vc (V)")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title(f"Ring tuning, {folder.name}", fontsize=9)
+    axes.set_title(f"Ring tuning, vco bench, schematic, {folder.name}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

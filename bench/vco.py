@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flashlock.kit import with_bench_cells  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, measures, run  # noqa: E402
 from flashlock.encoder import counts_from_frequencies  # noqa: E402
 from flashlock.taps import TAP_FRACTIONS  # noqa: E402
@@ -229,6 +230,7 @@ def main():
                         help="run one band on evenly spaced vc from 0.25 to 0.75 vdd instead")
     args = parser.parse_args()
     header, netlist, folder, _ = environment()
+    netlist = with_bench_cells(netlist, folder, ["sky130_fd_sc_hd__inv_2"])
 
     if args.curve is not None:
         points = sweep(header, netlist, folder, [args.curve], CURVE_FRACTIONS)

@@ -32,6 +32,50 @@ Output buffer
 - **Bench: input duty.** ck reached the buffer at 47.6% duty through one kit inverter. Fix: two
   inverters in the bench driver.
 
+Ring and bias
+-------------
+
+- **Span moved with corner.** With lvt stage inverters the span was 1.7 to 2.3 at ss_hot against
+  2.6 at tt. Cause: at low current the stage delay follows the inverter thresholds, so ss_hot
+  compressed and ff_cold expanded. Fix: standard-threshold inverters with long p starvers (L = 1).
+- **Ring stalled at low current.** Oscillation stopped, and frequency per unit current changed up
+  to 3 times with 1 to 30 fF on the starver drains. Cause: charge sharing between the starver node
+  and the stage load, with too little stage gain at the balance point. Fix: the stage load is the
+  next stage's gates, and the starvers are smaller against it.
+- **Tuning done under other simulator settings.** Sizes tuned in plain ngspice ran 12% slow under
+  the sign-off start-up file. Cause: multi-finger devices pick other model bins with
+  ngbehavior=hsa. Fix: every bench runs with the same start-up settings (flashlock/ngspice.py).
+- **Devices that do not simulate.** Some geometries abort at some corners (pfet_01v8 W = 4, nf = 4,
+  L = 0.15 at ff_cold; nfet_01v8 W = 6, nf = 3, L = 1). Cause: gaps in the kit's model bins. Fix:
+  single-finger band switches, other sizes moved, every device checked at three corners.
+- **Beta multiplier latched low at ff_cold.** iamp settled at 1.2 uA. Cause: a pfet_01v8 L = 2
+  mirror put its gate level with the n side (0.64 V), so the start-up device stayed on. Fix: lvt
+  mirror devices, a stronger start-up sense and a weaker pull-up.
+- **vco bench stopped at ss_hot.** "Timestep too small" at the stop time. Cause: a sliver of a
+  last step. Fix: the stop time is a whole number of ns and steps come from a fixed set.
+
+Loop integration
+----------------
+
+- **Kit cells missing from a bench.** Under sign-off the vco bench stopped on "unknown subckt"
+  for its kit driver inverters. Cause: the sign-off netlist carries only the kit cells that the
+  leaf cells use, while runs by hand included the whole kit library. Fix: each bench adds the kit
+  cells it drives or loads with (flashlock/kit.py).
+- **Preset DAC taps out of date.** The first string was cut for taps from a straight-line guess of
+  the tuning curve. Once the ring was measured the taps moved (for example code 1 from 0.294 to
+  0.316 vdd). Fix: the string was re-cut by the rule written in the schematic from the taps fitted
+  to the measured curve.
+- **Whole transistor loop too slow.** The closed loop of every block on transistors, from the
+  preset to 3.2 us, was still running after 25 minutes of CPU at tt. Cause: about 500 devices
+  and 1 GHz edges, which hold the time step near 13 ps for the whole run. Fix: the split that the
+  plan allows. The settling run has the behavioural ring and dividers, fitted to the table run at
+  the corner, and its fastest signals are the 50 MHz clocks. Then 25 reference cycles run with every
+  block on transistors, started in lock.
+- **Mixed loops with XSPICE were slower still.** The first loop with XSPICE ring and dividers and
+  transistor DAC, dividers and buffer took 205 s for 300 ns. Cause: ngspice cuts the truncation
+  tolerance to 1 when XSPICE devices are present. Fix: the settling run's ring and dividers are
+  analog behavioural sources (a rate from the fitted curve and an integrated cycle count).
+
 Measurements
 ------------
 

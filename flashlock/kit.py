@@ -41,3 +41,12 @@ def without(text, names):
         if skipping and re.match(r"\s*\.ends\b", line, re.I):
             skipping = False
     return "\n".join(out) + "\n"
+
+
+
+def with_bench_cells(netlist, folder, names):
+    """A netlist file that includes NETLIST and adds the kit cells NAMES that a bench drives or
+    loads with, less those that NETLIST already holds."""
+    path = Path(folder) / "bench_netlist.spice"
+    path.write_text(f".include {Path(netlist).resolve()}\n" + subcircuits(names, Path(netlist).read_text()))
+    return path

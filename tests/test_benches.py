@@ -858,3 +858,71 @@ def test_loop_figures_reject_missing_input():
         loop.figures(dict(wave, fb=np.zeros_like(wave["time"])), VDD, RELEASE)
     with pytest.raises(KeyError):
         loop.figures({name: values for name, values in wave.items() if name != "ivdd"}, VDD, RELEASE)
+
+
+# SPLIT LOOP RUNS
+
+def test_loop_curve_params():
+    volts = [0.45 + 0.1 * i for i in range(8)]
+    frequencies = [0.35e9 * 1.16 ** i for i in range(8)]
+    line = loop.curve_params(frequencies, volts)
+    assert line.startswith(".param ring_v0=0.450000 ring_f0=0.350000 ")
+    assert "ring_v7=1.150000" in line
+    assert f"ring_f7={0.35 * 1.16 ** 7:.6f}" in line
+
+
+@pytest.mark.parametrize("frequencies, volts", [
+    ([1e9] * 7, [0.1 * i for i in range(7)]),
+    ([1e9] * 8, [0.1 * i for i in range(7)] + [0.55]),
+    ([1e9] * 8, [0.1 * (7 - i) for i in range(8)]),
+])
+def test_loop_curve_params_reject_garbled_tables(frequencies, volts):
+    with pytest.raises(ValueError):
+        loop.curve_params(frequencies, volts)
+
+
+def test_loop_reference_delay_puts_the_reference_ahead_at_the_pfd():
+    driver = 150e-12
+    fb = np.array([42.3e-9, 62.3e-9])
+    delay = loop.reference_delay(fb, driver, error=200e-12)
+    at_pfd = delay + loop.EDGE / 2 + driver
+    assert (fb[0] - at_pfd) % loop.T_REF == pytest.approx(200e-12, abs=1e-16)
+    assert 0 <= delay < loop.T_REF
+    late = loop.reference_delay(fb, driver, error=-200e-12)
+    assert (fb[0] - (late + loop.EDGE / 2 + driver)) % loop.T_REF == pytest.approx(loop.T_REF - 200e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        loop.reference_delay(np.array([]), driver)
+
+
+def correction_wave(error, rise):
+    time = grid(200e-9, 10e-12)
+    ref = np.arange(20e-9, 190e-9, loop.T_REF)
+    fb = ref + error
+    return {
+        "time": time,
+        "ref": clock(time, ref, ref + loop.T_REF / 2),
+        "fb": clock(time, fb, fb + loop.T_REF / 2),
+        "v1": 1.2 + rise * time / 200e-9,
+    }, ref, fb
+
+
+@pytest.mark.parametrize("error, rise, sign", [
+    (200e-12, 1e-3, 1), (200e-12, -1e-3, -1), (-200e-12, -1e-3, 1), (-200e-12, 1e-3, -1),
+])
+def test_loop_correction_sign(error, rise, sign):
+    wave, ref, fb = correction_wave(error, rise)
+    assert loop.correction_sign(wave, 10e-9, ref, fb) == sign
+
+
+def test_loop_correction_sign_needs_cycles():
+    wave, ref, fb = correction_wave(200e-12, 1e-3)
+    with pytest.raises(MeasurementError):
+        loop.correction_sign(wave, 10e-9, ref[:2], fb)
+
+
+def test_loop_settle_figures():
+    wave = loop_wave((1, -2, 3, -7, 2, 1, 0, -1, 2, 1))
+    values, ref, _ = loop.settle_figures(wave, VDD, RELEASE)
+    assert values["settle_error_ps"] == pytest.approx(7, abs=1e-3)
+    assert values["initial_error_ps"] == pytest.approx(1e12 * loop.INITIAL_ERROR, abs=1e-3)
+    assert ref[0] == pytest.approx(670e-9, abs=1e-15)
