@@ -96,8 +96,9 @@ def crossings(time, value, level):
         raise SimulationError(f"waveform shapes {time.shape} and {value.shape} are not one matching column each")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.isfinite(level)):
         raise SimulationError("waveform or level holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise SimulationError("time does not rise")
+    # ngspice can write several points at one printed time where its step collapses at an edge
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("time goes backwards")
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     t0, t1 = time[index], time[index + 1]

@@ -176,8 +176,9 @@ def figures(static, leak, wave):
     if time.ndim != 1 or time.shape != vc.shape or time.size < 2:
         raise SimulationError("time and vc are not one matching column each")
     finite("vc waveform", [time, vc])
-    if np.any(np.diff(time) <= 0):
-        raise SimulationError("time does not rise")
+    # ngspice can write several points at one printed time where its step collapses at an edge
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("time goes backwards")
     settle_error, settle_time, release_step = [], [], []
     for start, code in presets:
         end = start + PRESET_TIME

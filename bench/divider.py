@@ -101,8 +101,9 @@ def checked(time, *values):
         raise SimulationError("waveforms are not one matching column each")
     if not all(np.all(np.isfinite(array)) for array in (time, *values)):
         raise SimulationError("waveform holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise SimulationError("time does not rise")
+    # ngspice can write several points at one printed time where its step collapses at an edge
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("time goes backwards")
     return time, *values
 
 

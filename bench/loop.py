@@ -152,7 +152,7 @@ def settled_frequency(job):
     wave = read_wrdata(data, ["fb", "vc"])
     edges = measure.rising_edges(wave["time"], wave["fb"], 0.5 * supply())
     edges = edges[edges > TABLE_SKIP]
-    if len(edges) < 4:
+    if len(edges) < 3:
         raise SimulationError(f"{name}: the feedback clock has {len(edges)} edges after settling")
     settled = wave["time"] > TABLE_SKIP
     return band, code, 2 * M_CAL * (len(edges) - 1) / (edges[-1] - edges[0]), float(np.mean(wave["vc"][settled]))

@@ -33,8 +33,8 @@ def main():
     top.axvline(1e6 * record["release_s"], color="grey", lw=0.6, ls="--")
     top.set_ylabel("V")
     top.legend(fontsize=7, loc="lower right")
-    top.set_title(f"M = 10 from preset code {record['code']}, band {record['band']}: settling run "
-                  "(behavioural ring and dividers, other blocks schematic)", fontsize=8)
+    top.set_title(f"M = 10, preset code {record['code']}, band {record['band']}: settling run, "
+                  "behavioural ring and dividers", fontsize=8)
     middle.plot(1e6 * errors[:, 0], 1e9 * errors[:, 1], ".-", ms=2, lw=0.6)
     middle.axhspan(-0.1, 0.1, color="green", alpha=0.15, lw=0)
     middle.set_ylabel("phase error (ns)")
@@ -42,7 +42,7 @@ def main():
     bottom.plot(1e9 * (locked[:, 0] - locked[0, 0]), 1e12 * locked[:, 1], ".-", ms=3, lw=0.6, color="C3")
     bottom.axhspan(-100, 100, color="green", alpha=0.15, lw=0)
     bottom.set_ylabel("error (ps)")
-    bottom.set_xlabel("reference cycles on transistors, all blocks schematic (ns from the first)")
+    bottom.set_xlabel("transistor run, every block schematic: ns from the first compared edge")
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()

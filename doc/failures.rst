@@ -76,6 +76,15 @@ Loop integration
   tolerance to 1 when XSPICE devices are present. Fix: the settling run's ring and dividers are
   analog behavioural sources (a rate from the fitted curve and an integrated cycle count).
 
+- **Repeated printed times refused.** The buf bench failed at tt and ss_hot in the first full
+  sign-off run with "time does not rise". Cause: ngspice writes several points at one printed time
+  where its step collapses at an edge, and a guard against garbled waveforms took that for a fault.
+  Fix: measurements refuse only time that goes backwards. The test cases that had called a
+  repeated time garbled were wrong about the simulator and now check that such points are read.
+- **Too few feedback edges at ss_hot.** The loop bench's table stopped at band 0, code 0 with three
+  feedback edges in its 160 ns window. Cause: the ring runs near 300 MHz there, so the M = 5 feedback
+  clock has a 33 ns period. Fix: three edges (two periods) are enough for the frequency.
+
 Measurements
 ------------
 

@@ -25,8 +25,9 @@ def _samples(name, values, minimum=2):
 
 def _times(name, values, minimum=2):
     array = _samples(name, values, minimum)
-    if np.any(np.diff(array) <= 0):
-        raise MeasurementError(f"{name} is not strictly increasing")
+    # ngspice can write several points at one printed time where its step collapses at an edge
+    if np.any(np.diff(array) < 0):
+        raise MeasurementError(f"{name} goes backwards")
     return array
 
 

@@ -438,7 +438,7 @@ def test_divider_rising_and_falling():
     ([], [], 0.9),
     ([0.0, 1.0, 2.0], [0.0, 1.8], 0.9),
     ([0.0, 1.0, 2.0], [0.0, NAN, 1.8], 0.9),
-    ([0.0, 1.0, 1.0], [0.0, 1.8, 0.0], 0.9),
+    ([0.0, 2.0, 1.0], [0.0, 1.8, 0.0], 0.9),
     ([0.0, 1.0, 2.0], [0.0, 1.8, 0.0], NAN),
     ([[0.0, 1.0]], [[0.0, 1.8]], 0.9),
 ])
@@ -926,3 +926,11 @@ def test_loop_settle_figures():
     assert values["settle_error_ps"] == pytest.approx(7, abs=1e-3)
     assert values["initial_error_ps"] == pytest.approx(1e12 * loop.INITIAL_ERROR, abs=1e-3)
     assert ref[0] == pytest.approx(670e-9, abs=1e-15)
+
+
+def test_bench_edges_take_repeated_printed_times():
+    time = [0.0, 1e-9, 1e-9, 1e-9, 2e-9]
+    value = [0.0, 0.2, 1.0, 1.6, 1.8]
+    assert divider.rising(time, value, 0.9) == pytest.approx([1e-9], abs=1e-18)
+    where, direction = buf_switch.crossings(time, value, 0.9)
+    assert where == pytest.approx([1e-9], abs=1e-18) and list(direction) == [1]

@@ -68,7 +68,6 @@ def test_rising_edges_follow_the_level():
     ([0.0, 1.0, float("nan")], [0.0, 1.8, 0.0], 0.9),
     ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.8], 0.9),
     ([0.0, 2.0, 1.0], [0.0, 1.8, 0.0], 0.9),
-    ([0.0, 1.0, 1.0], [0.0, 1.8, 0.0], 0.9),
     ([0.0, 1.0, 2.0], [0.0, 1.8, 0.0], 2.5),
     ([0.0, 1.0, 2.0], [0.0, 1.8, 0.0], float("nan")),
     ([0.0, 1.0, 2.0], [0.0, 1.8, 0.0], None),
@@ -332,3 +331,12 @@ def test_spur_short_and_uneven_records():
 def test_spur_rejects_garbled_edges(edges, f_ref):
     with pytest.raises(MeasurementError):
         spur_dbc(edges, f_ref)
+
+
+def test_rising_edges_take_repeated_printed_times():
+    # ngspice prints several points at one time where its step collapses at an edge
+    time = [0.0, 1e-9, 1e-9, 1e-9, 2e-9]
+    signal = [0.0, 0.2, 1.0, 1.6, 1.8]
+    assert rising_edges(time, signal, 0.9) == pytest.approx([1e-9], abs=1e-18)
+    with pytest.raises(MeasurementError):
+        rising_edges([0.0, 1e-9, 0.5e-9], [0.0, 1.8, 0.0], 0.9)

@@ -16,12 +16,43 @@ pump takes over.
                 |               | LPF |<-- dac (3-bit string, +-----+   +-----------+
                 |               +-----+    TG to vc and v1)   | /2  |-->| /M (5-10) |--+--> fb
                 +-----------------------------------------------------------------------+
-      bias (beta multiplier, V/R references) feeds CP, ring and the pump's amplifier
+      bias (beta multiplier, vdd-over-R references) feeds CP, ring and the pump's amplifier
 ```
 
 ## Results
 
 RESULTS_TABLE
+
+## The loop bench
+
+The loop bench (`bench/loop.py`, bench `loop`) first takes the table on transistors. For each band
+from the slowest, the DAC drives the filter at codes 0 and 7 with the pump off, and the ring
+frequency is read from the feedback clock at M = 5 and turned into calibration counts (fout/10 over
+80 reference cycles). The first band whose code 7 reaches 160 counts is taken if its code 0 is at
+most 80, and its six middle codes are measured too. The RTL flash comparator and priority encoder
+(`rtl/flash_encoder.sv`, run in Icarus) then pick the preset code for M = 10 from the eight counts.
+
+The whole loop on transistors took 57 minutes of CPU at tt, which is over the 30 minutes a corner
+that the specification allows, so the bench uses the split that the specification describes:
+
+- **Settling run.** Every block is transistors except the ring and the two dividers, which are
+  behavioural sources fitted to the table run at the same corner (the ring's frequency against vc
+  through the eight table points, and the divider's restart latency from the divider bench). The DAC
+  drives vc and v1 for the 32-cycle preset window with the pump off and the PFD and divider held,
+  then everything is released on a reference edge with a 2 ns phase error, and the run goes on to
+  3.2 us. Its fastest signals are the 50 MHz clocks, so it takes a few minutes.
+- **Transistor run.** Every block is transistors. It starts in lock from the settling run's vc and
+  v1, after a short run with the pump off that corrects vc for the table's interpolation and finds
+  the divider's phase. The reference is then placed 200 ps ahead of the feedback clock and the pump
+  is enabled for 25 reference cycles. This run gives the count, the power and the spur, and shows
+  the correction's sign.
+
+`lock_error_ps` is the worse of the two runs' largest phase error over their last ten reference
+cycles. The transistor run's CPU time is printed as `locked_cpu_s`.
+
+`make loop-whole` runs the whole loop on transistors from the preset instead. It is not part of CI.
+Its one run at tt, on a netlist whose pump had every leg unit as a separate device, took 3439 s of CPU
+and settled to 10 ps (count error 0, 1.87 mW, spur -78 dBc, schematic).
 
 ## Commands
 
@@ -53,7 +84,7 @@ under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest) are installed int
 |---|---|
 | `design/` | xschem leaf cells, one block a file, and `flashlock.spice`, the analog top above them |
 | `rtl/` | SystemVerilog: the flash comparator and priority encoder |
-| `bench/` | ngspice benches as Python scripts, behavioural stand-ins for the first closed loop, plots |
+| `bench/` | ngspice benches as Python scripts, behavioural stand-ins, plots |
 | `flashlock/` | measurements, the encoder runner, tap positions, ngspice runner |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | Python and RTL tests; `tests/cases/` holds inputs written here |
