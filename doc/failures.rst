@@ -32,6 +32,33 @@ Output buffer
 - **Bench: input duty.** ck reached the buffer at 47.6% duty through one kit inverter. Fix: two
   inverters in the bench driver.
 
+Phase detector and pump
+-----------------------
+
+- **Charge at zero phase.** The pump put -2.7 fC (-116 ps) into vc at zero phase, vc 0.9 V, tt.
+  Cause: both switches of each steering pair were nearly off at the mid-rail crossing of their
+  gates, so the tails slewed and dumped charge into vc. Fix: cross-coupled request logic that makes
+  before it breaks, with the final gates sized to balance the charge (+0.07 fC).
+- **Charge at the ends of the vc range.** +3.7 fC at vc 0.35 V and -2.4 fC at 1.45 V. Cause: the
+  single-stage replica amplifier left the dummy 12 to 18 mV off vc, and tail charge sharing near
+  source compliance costs about 0.3 fC a mV. Fix: a two-stage amplifier with complementary inputs
+  (offset under 2 mV).
+- **Pump current after a scale change.** 2% low 640 ns after the change at ss_hot, with a 46% dip
+  just after it. Cause: legs switched off at the rail lost and regained channel charge on the
+  long-L bias lines, and disabled legs loaded the tail. Fix: every leg always conducts and is
+  steered to the tail or the dummy.
+- **Charge gain at large phase errors.** 0.82 and 0.88 of Icp dt at +-5 ns. Cause: the class-A
+  output stage sources only 10 uA, so the dummy drooped 60 to 190 mV and tail charge was shared
+  back into vc. Fix: a class-AB output pushed through a capacitor (0.96 and 0.97).
+- **Lock window spread.** The inwin window ran from 0.83 to 1.53 ns over corners with a MIM and
+  res_high_po delay. Cause: the kit pairs high resistance with high capacitance, so RC moves by
+  +37% and -29%. Fix: an nfet gate capacitor in place of the MIM (0.98 to 1.33 ns).
+- **Simulation time of unit arrays.** The pump drawn as 63 separate unit devices a side made it
+  435 devices, most of the loop's simulation time. Fix: each leg is one device of 2^k fingers of
+  the unit. Under the sign-off start-up settings this gives the same currents and zero-phase charge
+  within 0.03 fC. Without ngbehavior=hsa a 32-finger device gives 1.55 times the current of 32
+  units, so the pump is simulated only with those settings.
+
 Ring and bias
 -------------
 

@@ -21,7 +21,42 @@ pump takes over.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the last sign-off run (`signoff run signoff/flashlock.toml`, CI), all from schematics
+with estimated wire loads; no block is drawn yet. The vco, buf and divider benches are transistor
+benches of their blocks. The loop figures come from the loop bench's two runs described below.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench, run |
+|---|---|---|---|---|---|
+| range_low (MHz) | at most 500 | 350.3 | 397.3 | 383.4 | vco, band by band search |
+| range_high (MHz) | at least 1000 | 1021.6 | 1072.5 | 1243.3 | vco, band by band search |
+| band_overlap (%) | at least 5 | 112.2 | 100.4 | 133.2 | vco |
+| band_span_min (own row) | at least 2.6 | 2.47 | 2.31 | 2.74 | vco, unmet |
+| band_span_max (own row) | at most 2.9 | 2.92 | 2.89 | 3.24 | vco, unmet |
+| lock_typical, lock_corners (ps) | at most 100 | 63.1 | 74.5 | 54.2 | loop, worse of settling and transistor runs |
+| lock_count | 0 | 0 | 0 | 0 | loop, transistor run |
+| spur (dBc) | at most -35 | -52.8 | -51.2 | -54.7 | loop, transistor run |
+| power (mW) | at most 9, tt | 1.93 | | | loop, transistor run |
+| switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.481 | buf, 41 toggles at 20 phases |
+| switch_failures (own row) | 0 | 0 | 0 | 0 | buf |
+| duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, 1 GHz into 200 fF |
+| divider (own row) | 0 | 0 | 0 | 0 | divider, 1.0 to 1.6 GHz, M = 5 and 10 |
+
+Further figures of the same run, not rows:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band chosen by the loop bench's band search | 0 | 1 | 0 |
+| Preset code for M = 10, from the RTL encoder | 7 | 7 | 6 |
+| Frequency error of that code against 1 GHz (%) | 1.79 | 6.60 | 4.19 |
+| Phase error at release, settling run (ps) | 2017 | 1927 | 1931 |
+| Phase error, last ten cycles of the settling run (ps) | 8.9 | 24.5 | 17.9 |
+| Phase error, last ten cycles of the transistor run (ps) | 63.1 | 74.5ED | 54.2 |
+| Sign of the first correction in the transistor run (+1 right) | +1 | +1 | +1 |
+| CPU time of the transistor run (s) | 560 | 520 | 608 |
+
+Every other row of the specification is not built yet and stands in `signoff/pending` with its
+reason: the preset, pump and model benches, the noise budget, the control logic and its flow, the
+layout and the faults. The last run ended SIGNOFF OPEN.
 
 ## The loop bench
 
@@ -49,6 +84,11 @@ that the specification allows, so the bench uses the split that the specificatio
 
 `lock_error_ps` is the worse of the two runs' largest phase error over their last ten reference
 cycles. The transistor run's CPU time is printed as `locked_cpu_s`.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The plot is from `make loop` (the loop bench at tt, schematic). `doc/tuning.png` shows the ring's
+tuning curves from the vco bench at tt (schematic).
 
 `make loop-whole` runs the whole loop on transistors from the preset instead. It is not part of CI.
 Its one run at tt, on a netlist whose pump had every leg unit as a separate device, took 3439 s of CPU
