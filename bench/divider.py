@@ -10,16 +10,16 @@ from flashlock.ngspice import SimulationError, environment, measures, read_wrdat
 
 FREQUENCIES_GHZ = (1.0, 1.3, 1.6)
 RATIOS = (5, 10)
-COUNTED_CYCLES = 200
+COUNTED_CYCLES = 100
 EDGE_PS = 60
 
 # Schedule in input periods. The releases are an odd number of input periods apart, so they
 # meet both phases of clk, and each is moved by RELEASE_DELAY_PS, about the delay from the
 # input to clk, to fall midway between two input edges that can clock div2.
 FIRST_RELEASE = 12
-SECOND_ASSERT = 237
-SECOND_RELEASE = 245
-STOP = 270
+SECOND_ASSERT = 137
+SECOND_RELEASE = 145
+STOP = 170
 SETTLE = 5
 RELEASE_DELAY_PS = 200
 
@@ -50,7 +50,7 @@ def chain(ratio):
 def deck(header, netlist, frequency_ghz):
     period = 1e-9 / frequency_ghz
     edge = EDGE_PS * 1e-12
-    step = period / 50
+    step = period / 20
 
     def at(cycles):
         return cycles * period

@@ -108,6 +108,14 @@ Loop integration
   where its step collapses at an edge, and a guard against garbled waveforms took that for a fault.
   Fix: measurements refuse only time that goes backwards. The test cases that had called a
   repeated time garbled were wrong about the simulator and now check that such points are read.
+- **Divider bench past its time-out in CI.** The sign-off run of commit 9f4dd41 in CI failed: the
+  divider bench had not finished after 20 minutes at tt (about 19.5 minutes a corner on 8 idle
+  cores). Cause: 270 input periods a frequency with the time step held at a fiftieth of a period,
+  about 23 ms of CPU a point with the kit's continuous models. Fix: 100 counted input cycles
+  (5 feedback periods at M = 10, 10 at M = 5, each visiting every state of the swallow counter)
+  and 170 periods in all, with the step held at a twentieth of a period. The bench now takes
+  5 minutes at tt with the same verdict and restart counts; the divider's power moved by 1%.
+  Its time-out is 40 minutes, and the loop bench's 90.
 - **Too few feedback edges at ss_hot.** The loop bench's table stopped at band 0, code 0 with three
   feedback edges in its 160 ns window. Cause: the ring runs near 300 MHz there, so the M = 5 feedback
   clock has a 33 ns period. Fix: three edges (two periods) are enough for the frequency.

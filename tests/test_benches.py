@@ -454,9 +454,9 @@ def fb_edges(ratio, count=40, first=30.3e-9):
 @pytest.mark.parametrize("ratio", [5, 10])
 def test_wrong_periods_clean(ratio):
     edges = fb_edges(ratio)
-    assert divider.wrong_periods(edges, edges[0], T_IN, ratio) == 0
+    assert divider.wrong_periods(edges, edges[0], T_IN, ratio, 200) == 0
     jitter = edges + np.resize([0.2, -0.2], len(edges)) * T_IN
-    assert divider.wrong_periods(jitter, jitter[0], T_IN, ratio) == 0
+    assert divider.wrong_periods(jitter, jitter[0], T_IN, ratio, 200) == 0
 
 
 @pytest.mark.parametrize("ratio, expected", [(5, 20), (10, 10)])
@@ -464,12 +464,21 @@ def test_wrong_periods_counts_each_bad_period(ratio, expected):
     edges = fb_edges(ratio)
     late = edges.copy()
     late[3] += T_IN
-    assert divider.wrong_periods(late, edges[0], T_IN, ratio) == 2
-    assert divider.wrong_periods(fb_edges(ratio / 2), edges[0], T_IN, ratio) == expected
-    assert divider.wrong_periods(fb_edges(ratio * 2), edges[0], T_IN, ratio) == expected
-    assert divider.wrong_periods(edges[:6], edges[0], T_IN, ratio) == expected - 5
+    assert divider.wrong_periods(late, edges[0], T_IN, ratio, 200) == 2
+    assert divider.wrong_periods(fb_edges(ratio / 2), edges[0], T_IN, ratio, 200) == expected
+    assert divider.wrong_periods(fb_edges(ratio * 2), edges[0], T_IN, ratio, 200) == expected
+    assert divider.wrong_periods(edges[:6], edges[0], T_IN, ratio, 200) == expected - 5
+    assert divider.wrong_periods(edges, np.inf, T_IN, ratio, 200) == expected
+    assert divider.wrong_periods(edges[:12], edges[5] - 1e-12, T_IN, ratio, 200) == expected - 6
+
+
+@pytest.mark.parametrize("ratio, expected", [(5, 10), (10, 5)])
+def test_wrong_periods_default_window(ratio, expected):
+    # The bench counts 100 input cycles: 10 feedback periods at M = 5 and 5 at M = 10
+    edges = fb_edges(ratio)
+    assert divider.wrong_periods(edges, edges[0], T_IN, ratio) == 0
     assert divider.wrong_periods(edges, np.inf, T_IN, ratio) == expected
-    assert divider.wrong_periods(edges[:12], edges[5] - 1e-12, T_IN, ratio) == expected - 6
+    assert divider.wrong_periods(fb_edges(ratio / 2), edges[0], T_IN, ratio) == expected
 
 
 @pytest.mark.parametrize("edges, start, period, ratio", [
