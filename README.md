@@ -21,7 +21,8 @@ pump takes over.
 
 ## Results
 
-Figures from the last sign-off run (`signoff run signoff/flashlock.toml`, CI), all from schematics
+Figures from the last sign-off run (`.ci/run`, which runs `signoff run signoff/flashlock.toml`, on
+commit 75af3f0 in a fresh clone with an empty HOME; 30 minutes on 8 cores), all from schematics
 with estimated wire loads; no block is drawn yet. The vco, buf and divider benches are transistor
 benches of their blocks. The loop figures come from the loop bench's two runs described below.
 
@@ -50,9 +51,9 @@ Further figures of the same run, not rows:
 | Frequency error of that code against 1 GHz (%) | 1.79 | 6.60 | 4.19 |
 | Phase error at release, settling run (ps) | 2017 | 1927 | 1931 |
 | Phase error, last ten cycles of the settling run (ps) | 8.9 | 24.5 | 17.9 |
-| Phase error, last ten cycles of the transistor run (ps) | 63.1 | 74.5ED | 54.2 |
+| Phase error, last ten cycles of the transistor run (ps) | 63.1 | 74.5 | 54.2 |
 | Sign of the first correction in the transistor run (+1 right) | +1 | +1 | +1 |
-| CPU time of the transistor run (s) | 560 | 520 | 608 |
+| CPU time of the transistor run (s) | 553 | 539 | 670 |
 
 Every other row of the specification is not built yet and stands in `signoff/pending` with its
 reason: the preset, pump and model benches, the noise budget, the control logic and its flow, the
