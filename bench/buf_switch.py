@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from flashlock.kit import with_bench_cells  # noqa: E402
-from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run
+from flashlock.ngspice import SimulationError, check_time_order, environment, measures, read_wrdata, run
 
 RING_PERIOD = 1e-9
 REF_PERIOD = 20e-9
@@ -96,9 +96,7 @@ def crossings(time, value, level):
         raise SimulationError(f"waveform shapes {time.shape} and {value.shape} are not one matching column each")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.isfinite(level)):
         raise SimulationError("waveform or level holds NaN or infinite values")
-    # ngspice can write several points at one printed time where its step collapses at an edge
-    if np.any(np.diff(time) < 0):
-        raise SimulationError("time goes backwards")
+    check_time_order(time)
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     t0, t1 = time[index], time[index + 1]

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from flashlock.kit import with_bench_cells  # noqa: E402
-from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run
+from flashlock.ngspice import SimulationError, check_time_order, environment, measures, read_wrdata, run
 from flashlock.taps import TAP_FRACTIONS
 
 INPUTS = ["en", "code0", "code1", "code2", "preset"]
@@ -176,9 +176,7 @@ def figures(static, leak, wave):
     if time.ndim != 1 or time.shape != vc.shape or time.size < 2:
         raise SimulationError("time and vc are not one matching column each")
     finite("vc waveform", [time, vc])
-    # ngspice can write several points at one printed time where its step collapses at an edge
-    if np.any(np.diff(time) < 0):
-        raise SimulationError("time goes backwards")
+    check_time_order(time)
     settle_error, settle_time, release_step = [], [], []
     for start, code in presets:
         end = start + PRESET_TIME

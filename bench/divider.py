@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flashlock.kit import with_bench_cells  # noqa: E402
-from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run  # noqa: E402
+from flashlock.ngspice import SimulationError, check_time_order, environment, measures, read_wrdata, run  # noqa: E402
 
 FREQUENCIES_GHZ = (1.0, 1.3, 1.6)
 RATIOS = (5, 10)
@@ -101,9 +101,7 @@ def checked(time, *values):
         raise SimulationError("waveforms are not one matching column each")
     if not all(np.all(np.isfinite(array)) for array in (time, *values)):
         raise SimulationError("waveform holds NaN or infinite values")
-    # ngspice can write several points at one printed time where its step collapses at an edge
-    if np.any(np.diff(time) < 0):
-        raise SimulationError("time goes backwards")
+    check_time_order(time)
     return time, *values
 
 

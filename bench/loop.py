@@ -198,6 +198,13 @@ def curve_params(frequencies, volts):
     return ".param " + " ".join(pairs)
 
 
+def preset_controls(band, code, release):
+    """DAC presetting the filter at CODE with the pump off and the dividers held, all released at RELEASE."""
+    levels = static_levels(band, code, M_LOOP, preset=1, cp_en=0, div_rst=1)
+    changes = {"preset": [(release, 0)], "cp_en": [(release, 1)], "div_rst": [(release, 0)]}
+    return levels, changes
+
+
 def settling_run(folder, header, netlist, band, code, frequencies, volts):
     f_preset = frequencies[code]
     release = release_time(f_preset)
@@ -206,8 +213,7 @@ def settling_run(folder, header, netlist, band, code, frequencies, volts):
     # the count held while rst is high puts the first feedback edge where divm's would come
     start = 2 * M_LOOP - (2 * DIVM_LATENCY + DIVM_DELAY * f_preset)
     params = f"{curve_params(frequencies, volts)}\n.param div_m={M_LOOP}"
-    levels = static_levels(band, code, M_LOOP, preset=1, cp_en=0, div_rst=1)
-    changes = {"preset": [(release, 0)], "cp_en": [(release, 1)], "div_rst": [(release, 0)]}
+    levels, changes = preset_controls(band, code, release)
     data = folder / "settle.dat"
     probes = ["v(ref)", "v(fb)", "v(xip.vc)", "v(xip.v1)"]
     text = deck("settling run", cells_file, header, levels, changes, SETTLE_STOP, probes, data,
@@ -260,10 +266,8 @@ def reference_delay(fb_edges, driver, error=CHECK_ERROR):
     return (fb_edges[0] - error - driver - EDGE / 2) % T_REF
 
 
-def transistor_run(folder, header, netlist, kick, band, settled, frequencies, volts):
+def transistor_run(folder, header, cells_file, kick, band, settled, frequencies, volts):
     """Ten and more reference cycles with every block on transistors, started in lock."""
-    cells_file = folder / "loop_cells.spice"
-    cells_file.write_text(cells_text(netlist, []))
     target = 2 * M_LOOP * F_REF
     _, f_probe, _ = probe(folder, header, cells_file, kick, band, settled, "probe_settled")
     # the table's straight lines between taps miss the curve a little, so vc is moved by the
@@ -320,13 +324,10 @@ def child_cpu():
 
 # WHOLE LOOP ON TRANSISTORS
 
-def whole_run(folder, header, netlist, kick, band, code, f_preset):
+def whole_run(folder, header, cells_file, kick, band, code, f_preset):
     """The whole loop on transistors from the preset, as the split stands in for. Not run in CI."""
     release = release_time(f_preset)
-    cells_file = folder / "whole_cells.spice"
-    cells_file.write_text(cells_text(netlist, []))
-    levels = static_levels(band, code, M_LOOP, preset=1, cp_en=0, div_rst=1)
-    changes = {"preset": [(release, 0)], "cp_en": [(release, 1)], "div_rst": [(release, 0)]}
+    levels, changes = preset_controls(band, code, release)
     data = folder / "whole.dat"
     probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
     text = deck("whole loop", cells_file, header, levels, changes, SETTLE_STOP, probes, data, kick)
@@ -349,15 +350,16 @@ def main():
     header, netlist, folder, _ = environment()
     vdd = supply()
     kick = ".ic v(xip.xring.n0)=0"
-    table_cells = folder / "table_cells.spice"
-    table_cells.write_text(cells_text(netlist, []))
+    # every block on transistors, for the table, the transistor run and the whole loop
+    cells_file = folder / "loop_cells.spice"
+    cells_file.write_text(cells_text(netlist, []))
 
-    band, frequencies, volts, ends = table(folder, header, table_cells, kick, args.workers)
+    band, frequencies, volts, ends = table(folder, header, cells_file, kick, args.workers)
     counts = encoder.counts_from_frequencies(frequencies)
     code = encoder.preset_code(counts, M_LOOP, folder=folder / "encoder")
 
     if args.whole:
-        release, wave, cpu = whole_run(folder, header, netlist, kick, band, code, frequencies[code])
+        release, wave, cpu = whole_run(folder, header, cells_file, kick, band, code, frequencies[code])
         values, ref, fb = figures(wave, vdd, release)
         np.savetxt(folder / "whole_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
                    header="whole loop on transistors: ref_edge_s phase_error_s")
@@ -372,7 +374,7 @@ def main():
     settle, ref, fb = settle_figures(settle_wave, vdd, release)
     settled = (float(settle_wave["vc"][-1]), float(settle_wave["v1"][-1]))
 
-    enable, wave, f_start, start, cpu = transistor_run(folder, header, netlist, kick, band, settled, frequencies, volts)
+    enable, wave, f_start, start, cpu = transistor_run(folder, header, cells_file, kick, band, settled, frequencies, volts)
     locked, locked_ref, locked_fb = figures(wave, vdd, enable)
 
     values = {

@@ -43,7 +43,6 @@ def without(text, names):
     return "\n".join(out) + "\n"
 
 
-
 def with_bench_cells(netlist, folder, names):
     """A netlist file that includes NETLIST and adds the kit cells NAMES that a bench drives or
     loads with, less those that NETLIST already holds."""

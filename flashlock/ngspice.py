@@ -60,6 +60,13 @@ def measures(text):
     return values
 
 
+def check_time_order(time):
+    """Raise when TIME goes backwards. ngspice can write several points at one printed time where
+    its step collapses at an edge, so repeated times are read as valid."""
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("time goes backwards")
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file: one time column, then NAMES, each written with its own time column."""
     path = Path(path)

@@ -68,8 +68,9 @@ frequency is read from the feedback clock at M = 5 and turned into calibration c
 most 80, and its six middle codes are measured too. The RTL flash comparator and priority encoder
 (`rtl/flash_encoder.sv`, run in Icarus) then pick the preset code for M = 10 from the eight counts.
 
-The whole loop on transistors took 57 minutes of CPU at tt, which is over the 30 minutes a corner
-that the specification allows, so the bench uses the split that the specification describes:
+The whole loop on transistors took 57 minutes of CPU at tt (the one `make loop-whole` run described
+below, schematic), which is over the 30 minutes a corner that the specification allows, so the bench
+uses the split that the specification describes:
 
 - **Settling run.** Every block is transistors except the ring and the two dividers, which are
   behavioural sources fitted to the table run at the same corner (the ring's frequency against vc
