@@ -22,7 +22,7 @@ pump takes over.
 ## Results
 
 Figures from the last sign-off run (`.ci/run`, which runs `signoff run signoff/flashlock.toml`, on
-commit 51fcb01 in a fresh clone with an empty HOME; 32 minutes on 8 cores), all from schematics
+commit 4e20424 in a fresh clone with an empty HOME; 31 minutes on 8 cores), all from schematics
 with estimated wire loads; no block is drawn yet. The vco, buf and divider benches are transistor
 benches of their blocks. The loop figures come from the loop bench's two runs described below.
 
@@ -53,7 +53,7 @@ Further figures of the same run, not rows:
 | Phase error, last ten cycles of the settling run (ps) | 8.9 | 24.5 | 17.9 |
 | Phase error, last ten cycles of the transistor run (ps) | 63.1 | 74.5 | 54.2 |
 | Sign of the first correction in the transistor run (+1 right) | +1 | +1 | +1 |
-| CPU time of the transistor run (s), which moves with the machine's load | 502 | 439 | 534 |
+| CPU time of the transistor run (s), which moves with the machine's load | 505 | 472 | 555 |
 
 Every other row of the specification is not built yet and stands in `signoff/pending` with its
 reason: the preset, pump and model benches, the noise budget, the control logic and its flow, the
