@@ -166,8 +166,8 @@ def table(folder, header, cells_file, kick, workers):
             jobs = [(band, code, folder, header, cells_file, kick) for code in (0, 7)]
             ends |= {(b, c): (f, v) for b, c, f, v in pool.map(settled_frequency, jobs)}
             low, high = encoder.counts_from_frequencies([ends[band, 0][0]] * 7 + [ends[band, 7][0]])[6:]
-            if high >= 160:
-                chosen = band if low <= 80 else None
+            if high >= encoder.target_count(10):
+                chosen = band if low <= encoder.target_count(5) else None
                 break
     if chosen is None:
         raise SimulationError(f"band search found no band: {json.dumps({f'{b}/{c}': f for (b, c), (f, _) in ends.items()})}")

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flashlock.kit import with_bench_cells  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, measures, run  # noqa: E402
-from flashlock.encoder import counts_from_frequencies  # noqa: E402
+from flashlock.encoder import counts_from_frequencies, target_count  # noqa: E402
 from flashlock.taps import TAP_FRACTIONS  # noqa: E402
 
 BANDS = 4
@@ -152,17 +152,18 @@ def sweep(header, netlist, folder, bands, fractions):
 # FIGURES
 
 def band_search(table):
-    """The slowest band whose code-7 count reaches 160, and whether its code-0 count is at most 80.
+    """The slowest band whose code-7 count reaches the 1 GHz target, and whether its code-0 count
+    is at most the 500 MHz target.
 
-    Counts are those of the calibration counter (fout/10 over 80 reference cycles). With no band
-    reaching 160 the fastest band is returned, as failed.
+    Counts are those of the calibration counter. With no band reaching 1 GHz the fastest band is
+    returned, as failed.
     """
     if not len(table):
         raise ValueError("the table has no bands")
     for band, row in enumerate(table):
         counts = counts_from_frequencies([1e6 * mhz for mhz in row])
-        if counts[-1] >= 160:
-            return band, counts[0] <= 80
+        if counts[-1] >= target_count(10):
+            return band, counts[0] <= target_count(5)
     return len(table) - 1, False
 
 
