@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 REFERENCE_HZ = 50e6
-WINDOW_CYCLES = 80  # reference cycles a count
+WINDOW_CYCLES = 160  # reference cycles a count
 FEEDBACK_DIVIDE = 10  # divider at M = 5 during calibration
-COUNT_MAX = 511  # 9-bit saturating counter
+COUNT_MAX = 1023  # 10-bit saturating counter
 CODES = 8
 M_RANGE = range(5, 11)
 
@@ -20,8 +20,8 @@ PROBE = """`timescale 1ns / 1ps
 module preset_probe;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic [7:0][8:0] counts = {COUNTS};
-  logic [8:0] target = 9'd{TARGET};
+  logic [7:0][9:0] counts = {COUNTS};
+  logic [9:0] target = 10'd{TARGET};
   logic [2:0] code;
 
   flash_encoder dut (.clk, .rst_n, .counts, .target, .code);
@@ -41,7 +41,7 @@ class EncoderError(ValueError):
 
 
 def target_count(m):
-    """Count that M x 100 MHz gives in the calibration window (16 M)."""
+    """Count that M x 100 MHz gives in the calibration window (32 M)."""
     _check_m(m)
     return 2 * m * WINDOW_CYCLES // FEEDBACK_DIVIDE
 
@@ -70,7 +70,7 @@ def preset_code(counts, m, folder=None):
     if not SOURCE.is_file():
         raise EncoderError(f"no encoder source at {SOURCE}")
 
-    packed = ", ".join(f"9'd{count}" for count in reversed(table))
+    packed = ", ".join(f"10'd{count}" for count in reversed(table))
     probe = PROBE.replace("{COUNTS}", "{" + packed + "}").replace("{TARGET}", str(target))
 
     if folder is None:

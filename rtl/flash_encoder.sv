@@ -4,8 +4,8 @@
 module flash_encoder (
     input  logic            clk,     // reference clock
     input  logic            rst_n,   // asynchronous, active low
-    input  logic [7:0][8:0] counts,  // counts[i] is c_i, DAC code i
-    input  logic [8:0]      target,  // 16 M
+    input  logic [7:0][9:0] counts,  // counts[i] is c_i, DAC code i
+    input  logic [9:0]      target,  // 32 M
     output logic [2:0]      code
 );
 

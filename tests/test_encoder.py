@@ -65,16 +65,16 @@ def test_preset_code_known_answers(counts, m, code):
 
 
 def test_preset_code_in_a_given_folder(tmp_path):
-    assert preset_code([67, 77, 89, 103, 119, 138, 159, 184], 6, folder=tmp_path / "probe") == 2
+    assert preset_code([134, 154, 178, 206, 238, 276, 318, 368], 6, folder=tmp_path / "probe") == 2
     assert (tmp_path / "probe" / "preset_probe.vvp").is_file()
 
 
 def test_preset_code_takes_numpy_counts():
-    assert preset_code(np.array([60, 70, 81, 93, 108, 125, 144, 167]), np.int64(9)) == 6
+    assert preset_code(np.array([120, 140, 162, 186, 216, 250, 288, 334]), np.int64(9)) == 6
 
 
-def test_target_count_is_sixteen_m():
-    assert [target_count(m) for m in range(5, 11)] == [80, 96, 112, 128, 144, 160]
+def test_target_count_is_thirty_two_m():
+    assert [target_count(m) for m in range(5, 11)] == [160, 192, 224, 256, 288, 320]
 
 
 @pytest.mark.parametrize("counts", [
@@ -82,7 +82,7 @@ def test_target_count_is_sixteen_m():
     [67, 77, 89, 103, 119, 138, 159, 184, 200],
     [],
     [67, 77, 89, -1, 119, 138, 159, 184],
-    [67, 77, 89, 103, 119, 138, 159, 512],
+    [134, 154, 178, 206, 238, 276, 318, 1024],
     [67, 77, 89, 103.5, 119, 138, 159, 184],
     [67, 77, 89, 103.0, 119, 138, 159, 184],
     [67, 77, 89, "103", 119, 138, 159, 184],
@@ -120,18 +120,23 @@ def test_preset_code_fails_on_a_broken_source(monkeypatch, tmp_path):
 
 def test_counts_known_answers():
     freqs = [500e6, 1e9, 420e6, 999.99e6, 0.0, 3.19e9, 3.2e9, 10e9]
-    assert counts_from_frequencies(freqs) == [80, 160, 67, 159, 0, 510, 511, 511]
+    assert counts_from_frequencies(freqs) == [160, 320, 134, 319, 0, 1020, 1023, 1023]
+
+
+def test_counts_saturate_at_ten_bits():
+    freqs = [3.196875e9, 3.2e9 * (1 - 1e-9), 3.2e9, 3.203125e9, 1.6e9, 1.603125e9, 3.125e6, 0.0]
+    assert counts_from_frequencies(freqs) == [1023, 1023, 1023, 1023, 512, 513, 1, 0]
 
 
 def test_counts_floor_just_below_a_count():
-    freqs = [100e6 * (1 - 1e-9) * m for m in range(5, 11)] + [6.25e6, 6.25e6 * (1 - 1e-9)]
-    assert counts_from_frequencies(freqs) == [79, 95, 111, 127, 143, 159, 1, 0]
+    freqs = [100e6 * (1 - 1e-9) * m for m in range(5, 11)] + [3.125e6, 3.125e6 * (1 - 1e-9)]
+    assert counts_from_frequencies(freqs) == [159, 191, 223, 255, 287, 319, 1, 0]
 
 
 def test_counts_feed_the_encoder():
     ratio = 2.75 ** (1 / 7)
     counts = counts_from_frequencies([420e6 * ratio ** k for k in range(8)])
-    assert counts == [67, 77, 89, 103, 119, 138, 159, 184]
+    assert counts == [134, 155, 179, 207, 239, 276, 319, 369]
     assert all(isinstance(count, int) for count in counts)
 
 
