@@ -7,7 +7,7 @@ VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-RTL := $(wildcard rtl/*.sv)
+RTL := $(sort $(wildcard rtl/*.sv) rtl/pump_scale_table.sv)
 
 .PHONY: all venv netlists rtl test signoff loop loop-whole vco clean
 
@@ -31,6 +31,10 @@ $(VENV)/ready:
 	touch $@
 
 rtl: $(BUILD)/rtl/compiled
+
+# pump scale constants from the tap fractions and the nominal gain
+rtl/pump_scale_table.sv: flashlock/scale.py flashlock/taps.py
+	python3 -m flashlock.scale $@
 
 $(BUILD)/rtl/compiled: $(RTL)
 	@mkdir -p $(BUILD)/rtl
