@@ -44,8 +44,8 @@ def read_ring(path):
 
 def geometric(volts, low_mhz, high_mhz, step=BAND_STEP):
     """Band 0 from LOW_MHZ to HIGH_MHZ in equal ratios at the given tap voltages, each band STEP faster."""
-    ratio = (high_mhz / low_mhz) ** (1 / (CODES - 1))
-    return {band: [(volts[code], low_mhz * ratio ** code * step ** band) for code in range(CODES)]
+    span = high_mhz / low_mhz
+    return {band: [(volts[code], low_mhz * span ** (code / (CODES - 1)) * step ** band) for code in range(CODES)]
             for band in range(BANDS)}
 
 
