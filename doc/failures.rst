@@ -127,3 +127,19 @@ Measurements
   reference edges. Cause: float rounding at the half-open window ends decided whether an edge
   counted, and a locked M = 10 output sits within rounding of a reference edge. Fix: the window
   ends move midway between output edges.
+
+Control logic
+-------------
+
+- **Runaway vc after the first hop in the logic bench.** The behavioural analog side locked at cold
+  start and then drove vc to thousands of volts after a hop. Cause: the pump charge multiplied a
+  signed direction by the unsigned cp_scale, so SystemVerilog took the product as unsigned and a
+  down pulse charged vc up. Fix: both factors are cast to real before the product, and vc is held
+  within the supply as the pump's compliance would hold it.
+- **M write lost after reset.** The probe behind ``preset_choice`` wrote M on the first edge after
+  rst_n rose and the controller started at M = 5. Cause: the reset synchroniser holds the logic in
+  reset for two more reference edges, and writes in that time are dropped. Fix: the probe writes
+  four cycles after release. Software must leave the same two cycles.
+- **1 GHz test ring counted 319.** The table for the band-search limits put code 7 at 500 MHz
+  times the seventh power of the code ratio, which rounds just under 1 GHz, and the floor gave 319
+  where 320 was meant. Fix: the end codes of such tables are set to their exact frequencies.

@@ -29,7 +29,7 @@ module flashlock_ctrl (
   localparam logic [8:0] BAND_SETTLE_CYCLES = 9'd32;   // first code after a band change
   localparam logic [8:0] RESTART_CYCLES     = 9'd4;    // divider held at the start of every settle
   localparam logic [8:0] WINDOW_CYCLES      = 9'd160;
-  localparam logic [8:0] CLOSE_CYCLES       = 9'd8;
+  localparam logic [8:0] CLOSE_CYCLES       = 9'd8;     // count read after the feedback domain drops enable
   localparam logic [8:0] ENCODE_CYCLES      = 9'd2;
   localparam logic [8:0] PRESET_CYCLES      = 9'd32;
   localparam logic [4:0] LOCK_CYCLES        = 5'd16;
@@ -92,6 +92,10 @@ module flashlock_ctrl (
   logic [10:0] shifted;
 
   // SUBMODULES
+
+  // cal_count crosses into the reference domain unsynchronised. It is read only at the end of
+  // CLOSE, eight cycles after enable fell, when a feedback clock of 30 MHz or more has long
+  // stopped counting, so the bus is stable when it is sampled.
 
   logic [9:0] cal_count;
   logic       inwin_sync;

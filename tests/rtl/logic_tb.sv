@@ -217,11 +217,13 @@ module logic_tb;
   int         cycles;
   bit         done;
 
-  task automatic corner_cold_start(input string corner, input int m, input int chosen_band);
+  // an M written at WRITE_CYCLE, in band search or calibration, waits for the table
+  task automatic corner_cold_start(input string corner, input int m, input int chosen_band,
+                                   input int write_cycle);
     begin_case({"cold_start_", corner});
     cold_reset({"ring_", corner});
     if (m != 5) begin
-      repeat (300) @(posedge ref_clk);
+      repeat (write_cycle) @(posedge ref_clk);
       write_m(m);  // held until calibration ends
       repeat (3) @(posedge ref_clk);
       check(div_m == 4'd5 && !dut.cal_done, "M write during calibration started a hop");
@@ -414,8 +416,10 @@ module logic_tb;
 
   // DR11: bypass and band override while locked start no hop
   task automatic toggle_case(input int m);
-    bit hopped;
+    bit         hopped;
+    logic [1:0] band_before;
     begin_case("bypass_and_override_toggled");
+    band_before = band;
     check(locked == 1'b1, "not locked before the toggles");
     hopped = 1'b0;
     fork
@@ -444,9 +448,9 @@ module logic_tb;
       end
     join
     check(!hopped, "locked dropped or a preset started while toggling");
-    check(band == dut.band, "band moved");
+    check(band == band_before, "band override took effect without a calibration");
     read_register(2'd3, value);
-    check(value[1:0] != 2'd3, "band override took effect without a calibration");
+    check(value[1:0] == band_before, $sformatf("SETTING band %0d, expected %0d", value[1:0], band_before));
     end_case();
   endtask
 
@@ -460,7 +464,7 @@ module logic_tb;
     for (int n = 0; n < COLD_START_CYCLES && !locked; n++) begin
       @(posedge ref_clk);
       #1;
-      if (n > 1 && !sel_ref) leaked = 1'b1;
+      if (!sel_ref) leaked = 1'b1;
     end
     check(!leaked, "the ring reached the output before lock");
     check(locked == 1'b1, "no lock after recalibrate");
@@ -532,12 +536,12 @@ module logic_tb;
     addr  = 2'd0;
     wdata = 8'h00;
 
-    corner_cold_start("tt", 5, 0);
+    corner_cold_start("tt", 5, 0, 0);
     register_case();
     bad_m_case();
-    corner_cold_start("ss_hot", 10, 1);
+    corner_cold_start("ss_hot", 10, 1, 300);
     hop_while_locked_case();
-    corner_cold_start("ff_cold", 7, 0);
+    corner_cold_start("ff_cold", 7, 0, 1200);
     toggle_case(7);
     recalibrate_case(7);
     loss_of_lock_case();
