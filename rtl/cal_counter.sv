@@ -3,20 +3,20 @@
 
 module cal_counter (
     input  logic       fb,
-    input  logic       clear,   // from a reference-domain flop, asynchronous
+    input  logic       clear_n, // from a reference-domain flop, asynchronous
     input  logic       enable,  // reference domain
     output logic [9:0] count
 );
 
   // ENABLE SYNCHRONISER
 
-  // clear is released only while enable is low, so the release cannot meet a flop
+  // clear_n is released only while enable is low, so the release cannot meet a flop
   // whose next state differs from its cleared state.
   logic enable_meta;
   logic enable_sync;
 
-  always_ff @(posedge fb or posedge clear) begin
-    if (clear) begin
+  always_ff @(posedge fb or negedge clear_n) begin
+    if (!clear_n) begin
       enable_meta <= 1'b0;
       enable_sync <= 1'b0;
     end else begin
@@ -27,8 +27,8 @@ module cal_counter (
 
   // COUNTER
 
-  always_ff @(posedge fb or posedge clear) begin
-    if (clear)                              count <= 10'd0;
+  always_ff @(posedge fb or negedge clear_n) begin
+    if (!clear_n)                             count <= 10'd0;
     else if (enable_sync && count != 10'h3ff) count <= count + 10'd1;
   end
 

@@ -65,7 +65,7 @@ module flashlock_ctrl (
   logic [4:0]      inwin_count;
   logic [2:0]      outwin_count;
   logic            sel_ref_hold;
-  logic            count_clear;
+  logic            count_clear_n;
   logic            count_enable;
 
   // REGISTER FILE
@@ -105,7 +105,7 @@ module flashlock_ctrl (
 
   sync_bit inwin_synchroniser (.clk, .rst_n(rst_sync_n), .level(inwin), .level_sync(inwin_sync));
 
-  cal_counter cal_counter (.fb, .clear(count_clear), .enable(count_enable), .count(cal_count));
+  cal_counter cal_counter (.fb, .clear_n(count_clear_n), .enable(count_enable), .count(cal_count));
 
   flash_encoder flash_encoder (
       .clk, .rst_n(rst_sync_n), .counts(cal_table), .target({1'b0, m, 5'd0}), .code(flash_code)
@@ -194,7 +194,7 @@ module flashlock_ctrl (
       inwin_count   <= 5'd0;
       outwin_count  <= 3'd0;
       sel_ref_hold  <= 1'b1;
-      count_clear   <= 1'b1;
+      count_clear_n <= 1'b0;
       count_enable  <= 1'b0;
       m             <= 4'd5;
       bypass        <= 1'b0;
@@ -238,8 +238,8 @@ module flashlock_ctrl (
         case (phase)
           SETTLE: begin
             if (timer == RESTART_CYCLES - 9'd1) begin
-              div_rst     <= 1'b0;
-              count_clear <= 1'b0;
+              div_rst       <= 1'b0;
+              count_clear_n <= 1'b1;
             end
             if (timer == (settle_long ? BAND_SETTLE_CYCLES : SETTLE_CYCLES) - 9'd1) begin
               phase        <= COUNT;
@@ -259,11 +259,11 @@ module flashlock_ctrl (
 
         // next measurement, unless the step below leaves
         if (measure_done) begin
-          phase       <= SETTLE;
-          timer       <= 9'd0;
-          settle_long <= 1'b0;
-          div_rst     <= 1'b1;
-          count_clear <= 1'b1;
+          phase         <= SETTLE;
+          timer         <= 9'd0;
+          settle_long   <= 1'b0;
+          div_rst       <= 1'b1;
+          count_clear_n <= 1'b0;
         end
       end
 
@@ -404,21 +404,21 @@ module flashlock_ctrl (
 
       // Hops and recalibration take precedence over the step above
       if (calibration_start) begin
-        band         <= override_next ? band_register : 2'd0;
-        code         <= override_next ? 3'd0 : 3'd7;
-        phase        <= SETTLE;
-        timer        <= 9'd0;
-        settle_long  <= 1'b1;
-        locked       <= 1'b0;
-        cal_done     <= 1'b0;
-        cal_fail     <= 1'b0;
-        sel_ref_hold <= 1'b1;
-        cp_en        <= 1'b0;
-        preset       <= 1'b1;
-        div_m        <= CAL_M;
-        div_rst      <= 1'b1;
-        count_clear  <= 1'b1;
-        count_enable <= 1'b0;
+        band          <= override_next ? band_register : 2'd0;
+        code          <= override_next ? 3'd0 : 3'd7;
+        phase         <= SETTLE;
+        timer         <= 9'd0;
+        settle_long   <= 1'b1;
+        locked        <= 1'b0;
+        cal_done      <= 1'b0;
+        cal_fail      <= 1'b0;
+        sel_ref_hold  <= 1'b1;
+        cp_en         <= 1'b0;
+        preset        <= 1'b1;
+        div_m         <= CAL_M;
+        div_rst       <= 1'b1;
+        count_clear_n <= 1'b0;
+        count_enable  <= 1'b0;
         if (override_next) state <= CALIBRATE;
         else               state <= BAND_SEARCH;
       end else if (hop_request) begin
