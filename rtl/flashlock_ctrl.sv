@@ -196,7 +196,7 @@ module flashlock_ctrl (
       sel_ref_hold  <= 1'b1;
       count_clear_n <= 1'b0;
       count_enable  <= 1'b0;
-      m             <= 4'd5;
+      m             <= 4'd5;  // lowest frequency until software writes M
       bypass        <= 1'b0;
       band_override <= 1'b0;
       band_register <= 2'd0;
