@@ -167,14 +167,43 @@ module logic_tb;
     end
   endtask
 
-  // mean feedback period over 20 periods against the reference period
+  // Every wait below is bounded in reference cycles, so a controller that hangs
+  // gives a listed miss and the run goes on to the next case.
+  int  feedback_edges = 0;
+  real feedback_edge_ns = 0.0;
+
+  always @(posedge fb) begin
+    feedback_edges++;
+    feedback_edge_ns = $realtime;
+  end
+
+  task automatic wait_release(input int limit, output bit seen);
+    logic enabled;
+    seen    = 1'b0;
+    enabled = cp_en;
+    for (int n = 0; n < limit; n++) begin
+      @(posedge ref_clk);
+      #1;
+      if (cp_en && !enabled) begin
+        seen = 1'b1;
+        return;
+      end
+      enabled = cp_en;
+    end
+    check(1'b0, $sformatf("no release within %0d cycles", limit));
+  endtask
+
+  // mean feedback period over 40 reference cycles against the reference period
   task automatic check_frequency(input int m);
-    real first;
+    int  first_count;
+    real first_ns;
     real period;
-    @(posedge fb);
-    first = $realtime;
-    repeat (20) @(posedge fb);
-    period = ($realtime - first) / 20.0;
+    @(posedge ref_clk);
+    first_count = feedback_edges;
+    first_ns    = feedback_edge_ns;
+    repeat (40) @(posedge ref_clk);
+    period = feedback_edges > first_count + 1
+             ? (feedback_edge_ns - first_ns) / (feedback_edges - first_count) : 0.0;
     check(period > model.ref_period_ns - 0.02 && period < model.ref_period_ns + 0.02,
           $sformatf("feedback period %0.4f ns at M = %0d", period, m));
     check(div_m == 4'(m), $sformatf("div_m %0d, expected %0d", div_m, m));
@@ -185,7 +214,9 @@ module logic_tb;
   // frequency at release against M x 100 MHz, for the preset budget
   task automatic check_release(input int m, input real limit_pct);
     real error_pct;
-    @(posedge cp_en);
+    bit  seen;
+    wait_release(COLD_START_CYCLES, seen);
+    if (!seen) return;
     error_pct = 100.0 * (model.frequency_mhz() - 100.0 * m) / (100.0 * m);
     $display("  %s: release at M = %0d, code %0d, cp_scale %0d, error %0.2f%%", case_name, m, code,
              cp_scale, error_pct);
@@ -333,7 +364,7 @@ module logic_tb;
     wait_calibration(COLD_START_CYCLES, done);
     check(done, "calibration did not end");
     check(dut.cal_fail == 1'b1, "cal_fail not set");
-    @(posedge cp_en);
+    wait_release(100, done);
     check(code == 3'd3, $sformatf("released from code %0d, expected 3", code));
     check(cp_scale == 6'(scale), $sformatf("cp_scale %0d, expected %0d", cp_scale, scale));
     check(band == 2'(kept_band), $sformatf("band %0d, expected %0d", band, kept_band));
@@ -360,7 +391,7 @@ module logic_tb;
       if (delay < 34) check(cp_en == 1'b0, $sformatf("released before the second write, delay %0d", delay));
       write_now(2'd0, 8'(second_m));
       second_ns = write_edge_ns;
-      @(posedge cp_en);
+      wait_release(100, done);
       check($realtime - second_ns > 33.5 * model.ref_period_ns && $realtime - second_ns < 34.5 * model.ref_period_ns,
             $sformatf("release %0.1f ns after the second write, delay %0d", $realtime - second_ns, delay));
       check(div_m == 4'(second_m), $sformatf("div_m %0d at release, expected %0d", div_m, second_m));
@@ -374,7 +405,7 @@ module logic_tb;
     repeat (10) @(posedge ref_clk);
     write_now(2'd0, 8'd6);
     second_ns = write_edge_ns;
-    @(posedge cp_en);
+    wait_release(100, done);
     check($realtime - second_ns < 25.0 * model.ref_period_ns, "a write of the same M restarted the preset");
     wait_lock(RELOCK_CYCLES, cycles);
     check(cycles > 0, "no relock at M = 6");
