@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl test signoff loop loop-whole vco clean
+.PHONY: all venv netlists rtl test signoff loop loop-whole vco noise clean
 
 all: netlists rtl
 
@@ -57,6 +57,21 @@ loop-whole: loop
 vco: venv all
 	signoff sim signoff/flashlock.toml vco --corner tt
 	python3 bench/plot_tuning.py build/signoff/flashlock.sim.vco/spec/vco/tt doc/tuning.png
+
+# noise budget at the nominal loop from a vco run at the worst corner, with the phase-noise plot;
+# the vco run exits non-zero while its own span rows are missed, so its verdict is not used here
+NOISE_CORNER := ss_hot
+NOISE_VCO := $(BUILD)/signoff/flashlock.sim.vco/spec/vco/$(NOISE_CORNER)
+NOISE_RUN := $(BUILD)/noise/$(NOISE_CORNER)
+noise: venv all
+	-signoff sim signoff/flashlock.toml vco --corner $(NOISE_CORNER)
+	@mkdir -p $(NOISE_RUN)
+	SIGNOFF_HEADER=$(abspath $(NOISE_VCO))/header.spice SIGNOFF_NETLIST=$(abspath $(NOISE_VCO))/cells.spice \
+	  SIGNOFF_DIR=$(abspath $(NOISE_RUN)) python3 bench/noise.py > $(NOISE_RUN).txt
+	cat $(NOISE_RUN).txt
+	python3 bench/plot_noise.py $(NOISE_RUN) doc/phase_noise.png --corner $(NOISE_CORNER) \
+	  --jitter $$(sed -n 's/^jitter_ps = //p' $(NOISE_RUN).txt) \
+	  --run "make noise: vco bench, then bench/noise.py at R = 12 kOhm, Icp = 23.25 uA (schematic)"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,639 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import json
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flashlock import kit, noise  # noqa: E402
+from flashlock.measure import rising_edges  # noqa: E402
+from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # noqa: E402
+from flashlock.rawfile import read_ascii  # noqa: E402
+
+F_OUT = 1e9
+STAGES = 3
+DRIVERS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"]
+NEEDED = ["cp", "lpf", "bias", "ring", "div2", "buf"]
+
+# pump: both switches on during the reset pulse of a locked PFD at zero phase
+PUMP_PULSE = 300e-12
+SWEEP = "dec 10 1k 1g"
+
+# ring kicks: about 1% of q_max each, spread over the cycle by a kick period that is not a whole
+# number of ring periods
+KICKS = 30
+KICK_CYCLES = 6
+KICK_SKIP = 2
+START_CYCLES = 30
+KICK_CHARGE = 1.4e-15
+KICK_WIDTH = 4e-12
+STEPS_PER_CYCLE = 200
+
+# frozen points of the cycle for the ring's device noise
+FROZEN = 12
+
+GRID = np.logspace(3, 8, 251)
+SOURCES = ("pump", "filter", "ring_white", "ring_flicker")
+
+
+# DECKS
+
+def vdd_of(header):
+    match = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
+    if not match:
+        raise SimulationError(f"{header} sets no vdd parameter")
+    return float(match.group(1))
+
+
+def temperature_of(header):
+    match = re.search(r"(?im)^\s*\.temp\s+([0-9.eE+-]+)", Path(header).read_text())
+    if not match:
+        raise SimulationError(f"{header} sets no temperature")
+    return float(match.group(1))
+
+
+def bits(value, width):
+    value = int(value)
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def drivers(levels, vdd):
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v_{name} {name}_src 0 dc {level * vdd:.4f}")
+        lines.append(f"x_{name} {name}_src 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def pump_deck(header, netlist, lock, vdd):
+    levels = {"bias_en": 1, "cp_en": 1, "up": 1, "upb": 0, "dn": 1, "dnb": 0}
+    levels |= {f"scale{i}": b for i, b in enumerate(bits(lock["cp_scale"], 6))}
+    scales = " ".join(f"scale{i}" for i in range(6))
+    return f"""* pump and filter noise at the lock point
+.include {header}
+.include {netlist}
+
+vip vdd 0 {vdd}
+vbench vbench 0 {vdd}
+{drivers(levels, vdd)}
+
+* BLOCKS
+xbias vdd 0 bias_en icp iring iamp bias
+xcp vdd 0 up upb dn dnb cp_en {scales} icp iamp vc cp
+xlpf vc v1 0 lpf
+* the ring's input diode on iring
+xmiring iring iring 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
+
+* WIRE LOADS
+cw_vc vc 0 15f
+cw_v1 v1 0 9f
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+cw_icp icp 0 12f
+cw_iring iring 0 12f
+cw_iamp iamp 0 12f
+
+* vc is held at the lock point, and the noise current into the hold is read as a voltage
+vhold hold 0 dc {lock["vc"]:.5f} ac 1
+vsense hold vc 0
+hsense isense 0 vsense 1
+
+.control
+set filetype=ascii
+noise v(isense) vhold {SWEEP} 1
+setplot noise1
+write pump_on.raw
+alter v_up dc=0
+alter v_upb dc={vdd}
+alter v_dn dc=0
+alter v_dnb dc={vdd}
+noise v(isense) vhold {SWEEP} 1
+setplot noise3
+write pump_off.raw
+.endc
+.end
+"""
+
+
+def ring_section(lock, vdd, vc_line):
+    band = bits(lock["band"], 2)
+    return f"""vip vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* CONTROLS
+xen 0 0 0 vbench vbench en sky130_fd_sc_hd__inv_2
+xband0 {"0" if band[0] else "vbench"} 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_2
+xband1 {"0" if band[1] else "vbench"} 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_2
+cw_band0 band0 0 2f
+cw_band1 band1 0 2f
+
+* CONTROL VOLTAGE
+{vc_line}
+cw_vc vc 0 15f
+
+* BIAS
+xbias vdd 0 en icp iring iamp bias
+* input diodes of the pump and of its replica amplifier
+xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xmiamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
+cw_icp icp 0 12f
+cw_iring iring 0 12f
+cw_iamp iamp 0 12f
+
+* RING AND ITS LOADS
+xring vdd 0 vc band0 band1 iring ck ring
+cw_ck ck 0 6f
+xdiv vdd 0 ck q div2
+cw_q q 0 3f
+xdiv_load q 0 0 vbench vbench q_load sky130_fd_sc_hd__inv_2
+xbuf vdd 0 ck 0 bypass clk_out buf
+xbypass 0 0 0 vbench vbench bypass sky130_fd_sc_hd__inv_2
+cspine clk_out 0 200f
+"""
+
+
+def kick_times(period):
+    first = START_CYCLES * period
+    spacing = (KICK_CYCLES + 1 / KICKS) * period
+    return first + spacing * np.arange(KICKS)
+
+
+def kick_deck(header, netlist, lock, vdd, data_file):
+    period = 1 / F_OUT
+    times = kick_times(period)
+    amplitude = KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for start in times:
+        points.append(f"{start:.6e} 0 {start + KICK_WIDTH / 4:.6e} {amplitude:.6e} "
+                      f"{start + 3 * KICK_WIDTH / 4:.6e} {amplitude:.6e} {start + KICK_WIDTH:.6e} 0")
+    stop = times[-1] + (KICK_CYCLES + 1) * period
+    step = period / STEPS_PER_CYCLE
+    vc_line = f"vtap tap 0 dc {lock['vc']:.5f}\nrtap tap vc 1k\ncfilter vc 0 2p"
+    return f"""* ring impulse sensitivity from charge kicks on n0
+.include {header}
+.include {netlist}
+
+{ring_section(lock, vdd, vc_line)}
+* KICKS
+ikick 0 xring.n0 pwl({" ".join(points)})
+
+* Started from its balance point, a ring in a noiseless run can stay there, so n0 is held low
+* for the operating point and released.
+.ic v(xring.n0)=0
+.option method=trap
+.save v(ck) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.nbias) v(xring.pbias)
+.tran {step:.4e} {stop:.6e} 0 {step:.4e}
+.control
+run
+wrdata {data_file} v(ck) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.nbias) v(xring.pbias)
+.endc
+.end
+""", times
+
+
+def frozen_deck(header, netlist, lock, vdd, points, biases):
+    """Ring frozen by sources at POINTS (n0, n1, n2) of its cycle, with its starver gates held too,
+    so that the noise current into n0 is that of the stage that drives it."""
+    vc_line = f"vtap vc 0 dc {lock['vc']:.5f}"
+    first = points[0]
+    lines = [f"""* ring device noise at points of its cycle
+.include {header}
+.include {netlist}
+
+{ring_section(lock, vdd, vc_line)}
+* FROZEN NODES
+vhold0 hold0 0 dc {first[0]:.5f} ac 1
+vsense0 hold0 xring.n0 0
+hsense0 isense0 0 vsense0 1
+vhold1 xring.n1 0 dc {first[1]:.5f}
+vhold2 xring.n2 0 dc {first[2]:.5f}
+vholdn xring.nbias 0 dc {biases[0]:.5f}
+vholdp xring.pbias 0 dc {biases[1]:.5f}
+
+.control
+set filetype=ascii"""]
+    for index, (n0, n1, n2) in enumerate(points):
+        lines += [f"alter vhold0 dc={n0:.5f}", f"alter vhold1 dc={n1:.5f}", f"alter vhold2 dc={n2:.5f}",
+                  f"noise v(isense0) vhold0 {SWEEP} 1", f"setplot noise{2 * index + 1}", f"write frozen_{index:02d}.raw"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bias_deck(header, netlist, lock, vdd, point):
+    """The bias chain's noise referred to vc through the starver gates, and the capacitance of n0
+    with the ring stopped with n0 low and with n0 high."""
+    vc_line = f"vtap vc 0 dc {lock['vc']:.5f} ac 1"
+    n0, n1, n2 = point
+    return f"""* ring bias noise referred to vc, and the capacitance of n0
+.include {header}
+.include {netlist}
+
+{ring_section(lock, vdd, vc_line)}
+* FROZEN NODES
+vhold1 xring.n1 0 dc {n1:.5f}
+vhold2 xring.n2 0 dc {n2:.5f}
+iprobe 0 xring.n0 dc 0 ac 0
+
+.control
+set filetype=ascii
+noise v(xring.nbias) vtap {SWEEP} 1
+setplot noise1
+write bias_n.raw
+noise v(xring.pbias) vtap {SWEEP} 1
+setplot noise3
+write bias_p.raw
+alter vtap ac=0
+alter iprobe ac=1
+alter vhold2 dc={vdd:.4f}
+ac lin 1 1e9 1e9
+write node_low.raw
+alter vhold2 dc=0
+alter vhold1 dc={vdd:.4f}
+ac lin 1 1e9 1e9
+write node_high.raw
+.endc
+.end
+"""
+
+
+# READING
+
+def noise_plot(path):
+    """Frequency and every noise vector of the spectral-density plot in PATH, as PSDs (unit^2/Hz)."""
+    plots = read_ascii(path)
+    if len(plots) != 1 or "noise spectral density" not in plots[0][0].lower():
+        raise SimulationError(f"{path}: expected one noise spectral density plot, got {[name for name, _ in plots]}")
+    vectors = plots[0][1]
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise SimulationError(f"{path}: no frequency or onoise_spectrum")
+    frequency = np.real(vectors.pop("frequency"))
+    return frequency, {name: np.real(values) ** 2 for name, values in vectors.items()}
+
+
+def device_parts(vectors):
+    """Each device's total output noise and its flicker part, keyed by device name. ngspice names a
+    device's vector onoise_NAME or onoise.NAME, and its parts (thermal, 1overf, id, rd ...) NAME_PART
+    or NAME.PART, so a part is a name that is another name with one more separated word."""
+    names = {}
+    for vector in vectors:
+        if vector in ("onoise_spectrum", "inoise_spectrum") or not vector.startswith(("onoise_", "onoise.")):
+            continue
+        names[vector[len("onoise_"):]] = vector
+    devices = [name for name in names
+               if not any(separator in name and name.rsplit(separator, 1)[0] in names for separator in "_.")]
+    if not devices:
+        raise SimulationError("the noise plot names no device")
+    parts = {}
+    for device in devices:
+        total = vectors[names[device]]
+        flicker = next((vectors[names[device + separator + "1overf"]] for separator in "_."
+                        if device + separator + "1overf" in names), np.zeros_like(total))
+        parts[device] = (total, np.minimum(flicker, total))
+    return parts
+
+
+def grouped(vectors, groups):
+    """Total and flicker PSD of each group, a group being the devices whose names hold one of its keys;
+    the rest fall in 'other'."""
+    parts = device_parts(vectors)
+    size = next(iter(parts.values()))[0].size
+    sums = {name: [np.zeros(size), np.zeros(size)] for name in [*groups, "other"]}
+    for device, (total, flicker) in parts.items():
+        group = next((name for name, keys in groups.items() if any(key in device for key in keys)), "other")
+        sums[group][0] = sums[group][0] + total
+        sums[group][1] = sums[group][1] + flicker
+    return sums
+
+
+def node_capacitance(path):
+    plots = read_ascii(path)
+    vectors = plots[-1][1]
+    frequency = np.real(vectors["frequency"][0])
+    voltage = vectors.get("v(xring.n0)")
+    if voltage is None:
+        raise SimulationError(f"{path}: no v(xring.n0)")
+    capacitance = np.imag(1 / voltage[0]) / (2 * np.pi * frequency)
+    if not capacitance > 0:
+        raise SimulationError(f"{path}: n0 does not look capacitive (v = {voltage[0]} for 1 A)")
+    return float(capacitance)
+
+
+def interpolate_psd(frequency, psd, grid):
+    """PSD on GRID, linear in log-log; zeros stay zero."""
+    floor = 1e-300
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(psd, floor)))) * (np.interp(grid, frequency, psd) > 0)
+
+
+# ISF
+
+def kick_shifts(time, ck, vdd, kicks, period):
+    """Phase of each kick in the ring's cycle (from the last rising ck edge before it) and the phase
+    step that it left. The edges between kicks are fitted together with one period and one offset
+    for each stretch, so each step is the difference of two neighbouring offsets."""
+    edges = rising_edges(time, ck, vdd / 2)
+    starts = np.insert(kicks, 0, kicks[0] - KICK_CYCLES * period)
+    stops = np.append(kicks, time[-1])
+    rows, stretch = [], []
+    for number, (start, stop) in enumerate(zip(starts, stops)):
+        # the first edges after a kick still carry its amplitude disturbance
+        skip = 0 if number == 0 else KICK_SKIP * period
+        chosen = np.nonzero((edges > start + skip) & (edges < stop))[0]
+        if chosen.size < 2:
+            raise SimulationError(f"{chosen.size} ck edges between {start:.3e} and {stop:.3e} s")
+        rows.extend(chosen)
+        stretch.extend([number] * chosen.size)
+    rows, stretch = np.array(rows), np.array(stretch)
+    index = np.round((edges[rows] - edges[rows[0]]) / period)
+    # the divide-by-two load makes alternate periods differ by a few ps, so the fit carries an
+    # alternating term as well
+    design = np.zeros((rows.size, starts.size + 2))
+    design[np.arange(rows.size), stretch] = 1
+    design[:, -2] = index
+    design[:, -1] = (-1.0) ** index
+    solution, *_ = np.linalg.lstsq(design, edges[rows], rcond=None)
+    offsets, fitted_period = solution[:-2], float(solution[-2])
+    if not 0.5 * period < fitted_period < 2 * period:
+        raise SimulationError(f"the ring runs at a period of {fitted_period:.3e} s, far from {period:.3e} s")
+    shifts = -2 * np.pi * np.diff(offsets) / fitted_period
+    phases = []
+    for moment in kicks:
+        before = edges[edges <= moment]
+        if before.size == 0:
+            raise SimulationError(f"no ck edge before the kick at {moment:.3e} s")
+        phases.append(2 * np.pi * ((moment + KICK_WIDTH / 2 - before[-1]) / fitted_period % 1))
+    return np.array(phases), shifts, fitted_period, edges
+
+
+def frozen_points(time, waves, edges, period):
+    """n0, n1 and n2 at FROZEN evenly spread phases after the last clean rising ck edge before the kicks."""
+    start = edges[edges < START_CYCLES * period - 1.5 * period][-1]
+    phases = 2 * np.pi * np.arange(FROZEN) / FROZEN
+    moments = start + phases / (2 * np.pi) * period
+    points = np.column_stack([np.interp(moments, time, waves[name]) for name in ("n0", "n1", "n2")])
+    window = (time > start) & (time < start + period)
+    biases = (float(np.mean(waves["nbias"][window])), float(np.mean(waves["pbias"][window])))
+    return phases, points, biases
+
+
+# BUDGET
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def check_lock(lock):
+    keys = ("band", "vc", "v1", "kvco_hz_per_v", "icp_a", "cp_scale", "r_ohm", "c1_f", "c2_f", "n", "f_ref_hz")
+    missing = [key for key in keys if key not in lock]
+    if missing:
+        raise ValueError(f"the lock point lacks {missing}")
+    for key in keys:
+        value = float(lock[key])
+        if not math.isfinite(value):
+            raise ValueError(f"lock point {key} = {lock[key]!r} is not finite")
+    if int(lock["band"]) != lock["band"] or not 0 <= lock["band"] <= 3:
+        raise ValueError(f"band {lock['band']!r} is not 0 to 3")
+
+
+def budget(header, netlist, folder, lock):
+    """Noise budget at the lock point LOCK: the pump's and filter's noise current into vc from
+    .noise, the ring's ISF from charge kicks and its device noise from .noise at frozen points of
+    its cycle, each shaped by the loop and integrated over the band. Writes L(f) by source to
+    phase_noise.txt in FOLDER."""
+    check_lock(lock)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    vdd = vdd_of(header)
+    cells = kit.with_bench_cells(netlist, folder, DRIVERS)
+    started = child_cpu()
+    loop = noise.Loop(icp=lock["icp_a"], r=lock["r_ohm"], c1=lock["c1_f"], c2=lock["c2_f"],
+                      kvco=lock["kvco_hz_per_v"], n=lock["n"], f_ref=lock["f_ref_hz"])
+    f0 = lock["n"] * lock["f_ref_hz"]
+
+    # PUMP AND FILTER
+    pump_folder = folder / "pump"
+    run(pump_deck(header, cells, lock, vdd), pump_folder, "pump", minutes=5)
+    frequency, on = noise_plot(pump_folder / "pump_on.raw")
+    _, off = noise_plot(pump_folder / "pump_off.raw")
+    on_parts = grouped(on, {"filter": ["xlpf."]})
+    off_parts = grouped(off, {"filter": ["xlpf."]})
+    duty = lock.get("pulse_s", PUMP_PULSE) * lock["f_ref_hz"]
+    if not 0 < duty < 1:
+        raise ValueError(f"pump pulse duty {duty} is not between 0 and 1")
+    on_total = on_parts["other"][0]
+    off_total = off_parts["other"][0]
+    # Noise far wider than the reference passes the pulse by its duty, and slower noise (flicker and
+    # the filtered noise of the bias lines) by the square of it. The wide part is the floor of the
+    # on-state density above a tenth of the reference frequency.
+    fast = frequency >= lock["f_ref_hz"] / 10
+    if not np.any(fast):
+        raise SimulationError("the pump noise sweep stops below a tenth of the reference frequency")
+    floor = np.minimum(on_total, on_total[fast].min())
+    pump_psd = duty * floor + duty ** 2 * (on_total - floor) + (1 - duty) * off_total
+    filter_psd = off_parts["filter"][0]
+
+    # RING KICKS
+    ring_folder = folder / "ring"
+    data = ring_folder / "kicks.dat"
+    text, kicks = kick_deck(header, cells, lock, vdd, data.name)
+    run(text, ring_folder, "kicks", minutes=10)
+    waves = read_wrdata(data, ["ck", "n0", "n1", "n2", "nbias", "pbias"])
+    phases, shifts, period, edges = kick_shifts(waves["time"], waves["ck"], vdd, kicks, 1 / F_OUT)
+
+    # RING DEVICE NOISE
+    frozen_phases, points, biases = frozen_points(waves["time"], waves, edges, period)
+    run(frozen_deck(header, cells, lock, vdd, points, biases), ring_folder, "frozen", minutes=5)
+    groups = {"p": ["xring.xmpi2", "xring.xmps2"], "n": ["xring.xmni2", "xring.xmns2"]}
+    stage = []
+    for index in range(FROZEN):
+        frozen_frequency, vectors = noise_plot(ring_folder / f"frozen_{index:02d}.raw")
+        stage.append(grouped(vectors, groups))
+    run(bias_deck(header, cells, lock, vdd, points[0]), ring_folder, "bias", minutes=5)
+    bias_frequency, bias_n = noise_plot(ring_folder / "bias_n.raw")
+    _, bias_p = noise_plot(ring_folder / "bias_p.raw")
+    capacitance = 0.5 * (node_capacitance(ring_folder / "node_low.raw") + node_capacitance(ring_folder / "node_high.raw"))
+    q_max = capacitance * vdd
+    cpu = child_cpu() - started
+
+    # RING PHASE NOISE
+    kick_phases, gamma = noise.isf_from_kicks(phases, shifts, KICK_CHARGE, q_max)
+    gamma_dc, gamma_rms = noise.isf_terms(kick_phases, gamma)
+    # the ISF on the frozen phases, periodic interpolation
+    wrap_x = np.concatenate([kick_phases - 2 * np.pi, kick_phases, kick_phases + 2 * np.pi])
+    wrap_y = np.tile(gamma, 3)
+    gamma_frozen = np.interp(frozen_phases, wrap_x, wrap_y)
+
+    ring_white = np.zeros_like(GRID)
+    ring_flicker = np.zeros_like(GRID)
+    for group in ("p", "n", "other"):
+        totals = np.array([interpolate_psd(frozen_frequency, point[group][0], GRID) for point in stage])
+        flickers = np.array([interpolate_psd(frozen_frequency, point[group][1], GRID) for point in stage])
+        whites = np.maximum(totals - flickers, 0)
+        effective_white = noise.cyclostationary_white(frozen_phases, gamma_frozen, whites)
+        effective_dc = noise.cyclostationary_flicker(frozen_phases, gamma_frozen, flickers)
+        ring_white += STAGES * noise.white_phase_noise(GRID, 1.0, q_max, effective_white)
+        ring_flicker += STAGES * noise.flicker_phase_noise(GRID, 1.0, q_max, effective_dc ** 2)
+    stage_white, stage_flicker = ring_white.copy(), ring_flicker.copy()
+
+    # The bias chain moves every stage together, so it is taken through Kvco from its noise referred
+    # to vc. The referral uses the gain from vc at the lowest frequency, because the starver gates'
+    # own pole filters the bias noise and vc alike. The n and p starver paths are averaged, which
+    # bounds any correlation between them.
+    referred = {}
+    for name, vectors in (("n", bias_n), ("p", bias_p)):
+        gain = vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0]
+        parts = device_parts(vectors)
+        flicker = sum(part[1] for part in parts.values())
+        white = np.maximum(vectors["onoise_spectrum"] - flicker, 0)
+        referred[name] = (interpolate_psd(bias_frequency, white / gain, GRID), interpolate_psd(bias_frequency, flicker / gain, GRID))
+    write_ranking(folder / "bias_devices.txt", bias_frequency, bias_n, bias_p)
+    bias_white = noise.vco_phase_noise(GRID, loop.kvco, 0.5 * (referred["n"][0] + referred["p"][0]))
+    bias_flicker = noise.vco_phase_noise(GRID, loop.kvco, 0.5 * (referred["n"][1] + referred["p"][1]))
+    ring_white = ring_white + bias_white
+    ring_flicker = ring_flicker + bias_flicker
+
+    # LOOP SHAPING
+    pump_l = interpolate_psd(frequency, pump_psd, GRID) * noise.pump_transfer(GRID, loop) / 2
+    filter_l = interpolate_psd(frequency, filter_psd, GRID) * noise.pump_transfer(GRID, loop) / 2
+    high_pass = noise.ring_transfer(GRID, loop)
+    closed = {"pump": pump_l, "filter": filter_l, "ring_white": ring_white * high_pass, "ring_flicker": ring_flicker * high_pass}
+    total = sum(closed.values())
+
+    result = {"jitter_ps": 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(total), f0)}
+    for source, values in closed.items():
+        result[f"jitter_{source}_ps"] = 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(np.maximum(values, 1e-300)), f0)
+        result[f"l_{source}_1mhz_dbc"] = float(noise.to_dbc(np.maximum(np.interp([1e6], GRID, values), 1e-300))[0])
+    result["l_total_1mhz_dbc"] = float(noise.to_dbc(np.interp([1e6], GRID, total))[0])
+    result["l_ring_free_1mhz_dbc"] = float(noise.to_dbc(np.interp([1e6], GRID, ring_white + ring_flicker))[0])
+    for name, values in (("stage_white", stage_white), ("stage_flicker", stage_flicker),
+                         ("bias_white", bias_white), ("bias_flicker", bias_flicker)):
+        result[f"l_ring_{name}_free_1mhz_dbc"] = float(noise.to_dbc(np.interp([1e6], GRID, values))[0])
+    result["jitter_ring_stage_free_ps"] = 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(stage_white + stage_flicker), f0)
+    result["jitter_ring_bias_free_ps"] = 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(bias_white + bias_flicker), f0)
+    result["ring_period_ps"] = 1e12 * period
+    result["gamma_rms"] = gamma_rms
+    result["gamma_dc"] = gamma_dc
+    result["q_max_fc"] = 1e15 * q_max
+    result["kick_fraction_pct"] = 100 * KICK_CHARGE / q_max
+    result["pump_duty"] = duty
+    result["unity_gain_mhz"] = noise.unity_gain_hz(loop) / 1e6
+    result["phase_margin_deg"] = noise.phase_margin_deg(loop)
+    result["noise_cpu_s"] = cpu
+
+    write_spectra(folder / "phase_noise.txt", lock, closed, total, ring_white + ring_flicker)
+    write_isf(folder / "isf.txt", kick_phases, gamma)
+    return result
+
+
+def write_spectra(path, lock, closed, total, ring_free):
+    columns = ["f_hz", *(f"l_{source}_dbc" for source in SOURCES), "l_total_dbc", "l_ring_free_dbc"]
+    with open(path, "w") as out:
+        out.write("# L(f) at the output by source, dBc/Hz, noise-budget estimate from schematic simulations\n")
+        out.write(f"# lock point: {json.dumps({key: lock[key] for key in sorted(lock)})}\n")
+        out.write(" ".join(columns) + "\n")
+        for index, f in enumerate(GRID):
+            values = [closed[source][index] for source in SOURCES] + [total[index], ring_free[index]]
+            out.write(f"{f:.6e} " + " ".join(f"{10 * math.log10(max(v, 1e-300)):.3f}" for v in values) + "\n")
+
+
+def write_ranking(path, frequency, *plots, at=1e6):
+    """Share of each device in the bias chain's noise at AT, for the n and p starver paths."""
+    index = int(np.argmin(np.abs(np.log(frequency / at))))
+    with open(path, "w") as out:
+        out.write(f"# share of the starver-gate noise at {frequency[index]:.3g} Hz, and the flicker part of it\n")
+        out.write("path device share flicker\n")
+        for name, vectors in zip("np", plots):
+            total = vectors["onoise_spectrum"][index]
+            ranked = sorted(device_parts(vectors).items(), key=lambda item: -item[1][0][index])
+            for device, (part, flicker) in ranked[:10]:
+                share = part[index] / total if total > 0 else 0.0
+                ratio = flicker[index] / part[index] if part[index] > 0 else 0.0
+                out.write(f"{name} {device} {share:.3f} {ratio:.3f}\n")
+
+
+def write_isf(path, phases, gamma):
+    with open(path, "w") as out:
+        out.write("phase_rad gamma\n")
+        for phase, value in zip(phases, gamma):
+            out.write(f"{phase:.5f} {value:.6f}\n")
+
+
+# DESIGN RUN
+
+def vco_lock_point(folder, target=F_OUT):
+    """Band and vc at TARGET, and Kvco there, from a vco bench run's frequency table in FOLDER."""
+    path = Path(folder) / "vco_frequencies.csv"
+    if not path.is_file():
+        raise SimulationError(f"no vco bench table {path}")
+    with open(path) as table:
+        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(table)]
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from vco import band_search  # noqa: E402
+    bands = sorted({int(row["band"]) for row in rows})
+    frequencies = [[row["f_mhz"] for row in rows if int(row["band"]) == band] for band in bands]
+    band, _ = band_search(frequencies)
+    chosen = sorted((row for row in rows if int(row["band"]) == band), key=lambda row: row["vc"])
+    mhz = [row["f_mhz"] for row in chosen]
+    volts = [row["vc"] for row in chosen]
+    if not mhz[0] <= target / 1e6 <= mhz[-1]:
+        raise SimulationError(f"band {band} spans {mhz[0]:.0f} to {mhz[-1]:.0f} MHz, not {target / 1e6:.0f}")
+    vc = float(np.interp(target / 1e6, mhz, volts))
+    above = int(np.searchsorted(mhz, target / 1e6))
+    kvco = 1e6 * (mhz[above] - mhz[above - 1]) / (volts[above] - volts[above - 1])
+    return band, vc, kvco
+
+
+def design_netlist(netlist, folder):
+    """NETLIST with any of the cells that the budget needs and it lacks taken from the local build."""
+    text = Path(netlist).read_text()
+    have = kit.defined(text)
+    root = Path(__file__).resolve().parent.parent
+    extra = []
+    for cell in NEEDED:
+        if cell not in have:
+            path = root / "build" / "xschem" / f"{cell}.spice"
+            if not path.is_file():
+                raise SimulationError(f"{cell} is in neither {netlist} nor {path}; run make netlists")
+            extra.append(path.read_text())
+    combined = text + "\n" + "\n".join(extra)
+    names = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(extra)))
+    path = Path(folder) / "design_cells.spice"
+    path.write_text(combined + kit.subcircuits(sorted(names), combined))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Noise budget at the design's nominal lock point")
+    parser.add_argument("--vco", help="folder of a vco bench run at this corner (default: the header's)")
+    args = parser.parse_args()
+    header, netlist, folder, _ = environment()
+    band, vc, kvco = vco_lock_point(args.vco or header.parent)
+    m = 10
+    lock = {"band": band, "vc": vc, "v1": vc, "kvco_hz_per_v": kvco, "icp_a": 31 * 0.75e-6, "cp_scale": 31,
+            "r_ohm": 12e3, "c1_f": 26.5e-12, "c2_f": 1.66e-12, "n": 2 * m, "f_ref_hz": 50e6}
+    result = budget(header, design_netlist(netlist, folder), folder, lock)
+    print(f"band = {band}")
+    print(f"vc = {vc:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as error:
+        print(f"noise budget failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,399 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from flashlock import noise
+from flashlock.noise import Loop, NoiseError
+from flashlock.ngspice import SimulationError
+from flashlock.rawfile import RawFileError, read_ascii
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+NAN = float("nan")
+
+
+def bench_noise():
+    spec = importlib.util.spec_from_file_location("bench_noise", ROOT / "bench" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = bench_noise()
+
+
+def designed_loop(fc, ratio, f_ref=1e15, n=20, kvco=850e6, r=12e3):
+    """A loop with its zero at fc / RATIO, its pole at fc * RATIO and unity gain exactly at fc
+    when the sampling delay is negligible: there the phase margin is atan(RATIO) - atan(1 / RATIO)."""
+    wc = 2 * math.pi * fc
+    c1 = ratio / wc / r
+    series = 1 / (ratio * wc) / r
+    c2 = series * c1 / (c1 - series)
+    icp = n * (c1 + c2) * wc ** 2 / (kvco * ratio)
+    return Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=n, f_ref=f_ref)
+
+
+# INTEGRATION
+
+def test_flat_noise_integrates_by_hand():
+    f = np.logspace(3, 8, 51)
+    # 2 x 1e-10 x (25 MHz - 10 kHz) rad^2
+    expected = math.sqrt(2 * 1e-10 * (25e6 - 10e3)) / (2 * math.pi * 1e9)
+    assert expected == pytest.approx(11.25e-12, rel=1e-3)
+    assert noise.integrate_jitter(f, np.full(f.size, -100.0), 1e9) == pytest.approx(expected, rel=1e-12)
+
+
+def test_twenty_db_a_decade_integrates_by_hand():
+    f = np.logspace(3, 8, 11)
+    level = -100 - 20 * np.log10(f / 1e6)
+    # 1e-10 x (1e6)^2 x (1 / 10 kHz - 1 / 25 MHz)
+    expected = math.sqrt(2 * 1e2 * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * 1e9)
+    assert expected == pytest.approx(22.50e-12, rel=1e-3)
+    assert noise.integrate_jitter(f, level, 1e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ten_db_a_decade_takes_the_logarithmic_branch():
+    f = np.array([1e3, 1e8])
+    level = np.array([-90.0, -140.0])
+    # L = 1e-9 x 1e3 / f, so the integral is 1e-6 x ln(2500)
+    expected = math.sqrt(2 * 1e-6 * math.log(25e6 / 10e3)) / (2 * math.pi * 1e9)
+    assert noise.integrate_jitter(f, level, 1e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_jitter_scales_with_the_carrier_and_the_band():
+    f = np.logspace(3, 8, 51)
+    flat = np.full(f.size, -100.0)
+    assert noise.integrate_jitter(f, flat, 0.5e9) == pytest.approx(2 * noise.integrate_jitter(f, flat, 1e9))
+    assert noise.integrate_jitter(f, flat, 1e9, low=1e5, high=1e6) == pytest.approx(
+        math.sqrt(2 * 1e-10 * 9e5) / (2 * math.pi * 1e9))
+
+
+@pytest.mark.parametrize("f, level", [
+    ([], []),
+    ([1e3, 1e8], [-100.0]),
+    ([1e3, NAN], [-100.0, -100.0]),
+    ([1e3, 1e8], [-100.0, NAN]),
+    ([1e8, 1e3], [-100.0, -100.0]),
+    ([1e3, 1e3, 1e8], [-100.0, -100.0, -100.0]),
+    ([0.0, 1e8], [-100.0, -100.0]),
+    ([1e3, 1e7], [-100.0, -100.0]),
+    ([2e4, 1e8], [-100.0, -100.0]),
+    ("garbled", [-100.0]),
+])
+def test_garbled_spectra_raise(f, level):
+    with pytest.raises(NoiseError):
+        noise.integrate_jitter(f, level, 1e9)
+
+
+def test_to_dbc_refuses_zero_and_negative():
+    assert noise.to_dbc([1e-10, 1e-12]) == pytest.approx([-100.0, -120.0])
+    with pytest.raises(NoiseError):
+        noise.to_dbc([1e-10, 0.0])
+    with pytest.raises(NoiseError):
+        noise.to_dbc([-1e-10])
+
+
+# LOOP
+
+def test_unity_gain_and_margin_of_a_known_loop():
+    loop = designed_loop(1.8e6, 4)
+    assert noise.unity_gain_hz(loop) == pytest.approx(1.8e6, rel=1e-9)
+    expected = math.degrees(math.atan(4) - math.atan(0.25))
+    assert expected == pytest.approx(61.93, abs=0.01)
+    assert noise.phase_margin_deg(loop) == pytest.approx(expected, abs=1e-6)
+
+
+def test_sampling_delay_takes_half_a_reference_period_of_margin():
+    fast = designed_loop(1.8e6, 4)
+    sampled = designed_loop(1.8e6, 4, f_ref=50e6)
+    # exp(-s T / 2) at fc: 360 x fc x T / 2 degrees
+    lost = 180 * 1.8e6 / 50e6
+    assert lost == pytest.approx(6.48)
+    assert noise.phase_margin_deg(fast) - noise.phase_margin_deg(sampled) == pytest.approx(lost, abs=1e-6)
+    assert noise.unity_gain_hz(sampled) == pytest.approx(1.8e6, rel=1e-9)
+
+
+def test_unequal_ratios_give_unequal_margins_in_both_orders():
+    wide, narrow = designed_loop(1.8e6, 6), designed_loop(1.8e6, 2)
+    assert noise.phase_margin_deg(wide) == pytest.approx(math.degrees(math.atan(6) - math.atan(1 / 6)), abs=1e-6)
+    assert noise.phase_margin_deg(narrow) == pytest.approx(math.degrees(math.atan(2) - math.atan(0.5)), abs=1e-6)
+
+
+def test_design_values_cross_near_the_planned_bandwidth():
+    loop = Loop(icp=31 * 0.75e-6, r=12e3, c1=26.5e-12, c2=1.66e-12, kvco=850e6, n=20, f_ref=50e6)
+    assert 1.7e6 < noise.unity_gain_hz(loop) < 1.9e6
+    assert 53 < noise.phase_margin_deg(loop) < 59
+
+
+def test_loop_gain_is_type_two_and_double_pump_doubles_it():
+    loop = designed_loop(1.8e6, 4)
+    double = Loop(icp=2 * loop.icp, r=loop.r, c1=loop.c1, c2=loop.c2, kvco=loop.kvco, n=loop.n, f_ref=loop.f_ref)
+    f = np.array([1e3, 1e4])
+    gain = noise.open_loop(f, loop)
+    assert np.angle(gain, deg=True) == pytest.approx([-180, -180], abs=2.0)
+    assert abs(gain[0] / gain[1]) == pytest.approx(100, rel=1e-3)
+    assert noise.open_loop(f, double) == pytest.approx(2 * gain)
+
+
+def test_filter_impedance_ends():
+    loop = designed_loop(1.8e6, 4)
+    low, high = 1.0, 1e11
+    assert abs(noise.filter_impedance([low], loop)[0]) == pytest.approx(1 / (2 * math.pi * low * (loop.c1 + loop.c2)), rel=1e-6)
+    assert abs(noise.filter_impedance([high], loop)[0]) == pytest.approx(1 / (2 * math.pi * high * loop.c2), rel=1e-3)
+
+
+@pytest.mark.parametrize("field", ["icp", "r", "c1", "c2", "kvco", "n", "f_ref"])
+@pytest.mark.parametrize("value", [0.0, -1.0, NAN, "x"])
+def test_garbled_loop_raises(field, value):
+    values = dict(icp=23e-6, r=12e3, c1=26.5e-12, c2=1.66e-12, kvco=850e6, n=20, f_ref=50e6)
+    values[field] = value
+    with pytest.raises(NoiseError):
+        Loop(**values)
+
+
+# SHAPING
+
+def test_pump_noise_is_low_pass_with_gain_two_pi_n_over_icp():
+    loop = designed_loop(1.8e6, 4)
+    f = np.array([100.0, 1e9])
+    transfer = noise.pump_transfer(f, loop)
+    assert transfer[0] == pytest.approx((2 * math.pi * loop.n / loop.icp) ** 2, rel=1e-4)
+    assert transfer[1] < 1e-6 * transfer[0]
+
+
+def test_ring_noise_is_high_pass_and_complements_the_closed_loop():
+    loop = designed_loop(1.8e6, 4, f_ref=50e6)
+    f = np.logspace(2, 9, 15)
+    assert noise.ring_transfer([100.0], loop)[0] < 1e-8
+    assert noise.ring_transfer([1e9], loop)[0] == pytest.approx(1, rel=1e-3)
+    complement = 1 / (1 + noise.open_loop(f, loop))
+    assert noise.closed_loop(f, loop) + complement == pytest.approx(np.ones(f.size))
+
+
+def test_resistor_noise_current_ends():
+    loop = designed_loop(1.8e6, 4)
+    kt4 = 4 * noise.BOLTZMANN * 300.0
+    assert noise.resistor_current_psd([1e11], loop, 26.85)[0] == pytest.approx(kt4 / loop.r, rel=1e-6)
+    low = 1.0
+    assert noise.resistor_current_psd([low], loop, 26.85)[0] == pytest.approx(kt4 * loop.r * (2 * math.pi * low * loop.c1) ** 2, rel=1e-6)
+
+
+# RING
+
+def test_white_phase_noise_by_hand():
+    # 0.25 x 1e-24 / (2 x 1e-28 x (2 pi 1e6)^2)
+    assert noise.white_phase_noise([1e6], 0.5, 10e-15, 1e-24)[0] == pytest.approx(3.1662e-11, rel=1e-4)
+
+
+def test_flicker_phase_noise_by_hand():
+    # c0 = 0.2: 0.04 x 1e-22 / (8 x 1e-28 x (2 pi 1e4)^2)
+    assert noise.flicker_phase_noise([1e4], 0.1, 10e-15, 1e-22)[0] == pytest.approx(1.2665e-6, rel=1e-4)
+
+
+def test_vco_referred_noise_by_hand():
+    assert noise.vco_phase_noise([1e6], 1e9, [1e-16])[0] == pytest.approx(5e-11, rel=1e-12)
+
+
+def test_isf_from_kicks_recovers_a_known_isf_in_either_order():
+    phases = 2 * np.pi * np.arange(32) / 32
+    gamma = np.cos(phases) + 0.2
+    charge, q_max = 0.2e-15, 20e-15
+    shifts = gamma * charge / q_max
+    for order in (np.arange(32), np.arange(32)[::-1], np.roll(np.arange(32), 7)):
+        got_phases, got = noise.isf_from_kicks(phases[order] + 2 * np.pi, shifts[order], charge, q_max)
+        assert got_phases == pytest.approx(phases)
+        assert got == pytest.approx(gamma)
+    dc, rms = noise.isf_terms(phases, gamma)
+    assert dc == pytest.approx(0.2, abs=1e-12)
+    assert rms == pytest.approx(math.sqrt(0.5 + 0.04), abs=1e-12)
+
+
+def test_isf_sign_follows_the_phase_shift():
+    phases = np.linspace(0, 6, 8)
+    plus = noise.isf_from_kicks(phases, np.full(8, 1e-3), 1e-15, 100e-15)[1]
+    minus = noise.isf_from_kicks(phases, np.full(8, -1e-3), 1e-15, 100e-15)[1]
+    assert plus == pytest.approx(np.full(8, 0.1))
+    assert minus == pytest.approx(np.full(8, -0.1))
+
+
+@pytest.mark.parametrize("phases, shifts, charge", [
+    ([0.1, 0.1 + 2 * np.pi, 3.0], [0.0, 0.0, 0.0], 1e-15),
+    ([0.1, 3.0], [0.0], 1e-15),
+    ([0.1, NAN], [0.0, 0.0], 1e-15),
+    ([0.1, 3.0], [0.0, 0.0], 0.0),
+    ([], [], 1e-15),
+])
+def test_garbled_kicks_raise(phases, shifts, charge):
+    with pytest.raises(NoiseError):
+        noise.isf_from_kicks(phases, shifts, charge, 20e-15)
+
+
+def test_cyclostationary_terms_by_hand():
+    phases = 2 * np.pi * np.arange(64) / 64
+    white = 1e-24 * (1 + np.cos(phases))
+    assert noise.cyclostationary_white(phases, np.cos(phases), white) == pytest.approx(0.5e-24, rel=1e-9)
+    flat = np.full(64, 4e-20)
+    assert noise.cyclostationary_flicker(phases, np.cos(phases) + 0.1, flat) == pytest.approx(0.1 * 2e-10, rel=1e-9)
+    swinging = 4e-20 * (1 + np.cos(phases)) ** 2
+    assert noise.cyclostationary_flicker(phases, np.cos(phases) + 0.1, swinging) == pytest.approx(0.6 * 2e-10, rel=1e-9)
+
+
+@pytest.mark.parametrize("phases, gamma, psd", [
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], [1.0, -1.0, 1.0]),
+    ([0.0, 1.0, 2.0], [1.0, 1.0], [1.0, 1.0, 1.0]),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], [1.0, 1.0, 1.0]),
+    ([0.0, 1.0, 7.0], [1.0, 1.0, 1.0], [1.0, 1.0, 1.0]),
+    ([0.0, 1.0, 2.0], [1.0, NAN, 1.0], [1.0, 1.0, 1.0]),
+])
+def test_garbled_cyclostationary_inputs_raise(phases, gamma, psd):
+    with pytest.raises(NoiseError):
+        noise.cyclostationary_white(phases, gamma, psd)
+    with pytest.raises(NoiseError):
+        noise.cyclostationary_flicker(phases, gamma, psd)
+
+
+def test_flicker_fit_recovers_known_terms():
+    f = np.logspace(3, 9, 31)
+    white, coefficient = noise.fit_flicker(f, 2e-24 + 3e-19 / f)
+    assert white == pytest.approx(2e-24, rel=1e-6)
+    assert coefficient == pytest.approx(3e-19, rel=1e-6)
+    assert noise.fit_flicker(f, np.full(f.size, 2e-24)) == pytest.approx((2e-24, 0.0))
+    white, coefficient = noise.fit_flicker(f, 3e-19 / f)
+    assert white == 0.0
+    assert coefficient == pytest.approx(3e-19, rel=1e-9)
+
+
+@pytest.mark.parametrize("f, psd", [
+    ([1e3, 1e6], [1e-20, -1e-24]),
+    ([1e3, 1e6], [1e-20]),
+    ([1e6, 1e3], [1e-20, 1e-24]),
+    ([1e3, 1e6], [NAN, 1e-24]),
+    ([], []),
+])
+def test_garbled_fit_inputs_raise(f, psd):
+    with pytest.raises(NoiseError):
+        noise.fit_flicker(f, psd)
+
+
+def test_negative_psd_raises_everywhere():
+    with pytest.raises(NoiseError):
+        noise.white_phase_noise([1e6], 0.5, 10e-15, -1e-24)
+    with pytest.raises(NoiseError):
+        noise.flicker_phase_noise([1e6], 0.1, 10e-15, -1e-24)
+    with pytest.raises(NoiseError):
+        noise.vco_phase_noise([1e6], 1e9, [-1e-16])
+
+
+# RAW FILES
+
+def test_raw_noise_plot_reads_known_values():
+    (name, vectors), = read_ascii(CASES / "noise_two_devices.raw")
+    assert name == "Noise Spectral Density Curves"
+    assert vectors["frequency"] == pytest.approx([1e3, 1e6, 1e9])
+    assert vectors["onoise.m.x1.m0.id"] == pytest.approx([2e-11] * 3)
+
+
+def test_raw_ac_plot_reads_complex_values():
+    (name, vectors), = read_ascii(CASES / "ac_probe.raw")
+    assert name == "AC Analysis"
+    assert vectors["v(xring.n0)"] == pytest.approx([1000 - 500j, 400 - 200j])
+    assert vectors["i(vhold1)"][1] == pytest.approx(-1.25e-4 + 2e-6j)
+
+
+@pytest.mark.parametrize("damage", ["no_values", "short", "nan", "count", "empty", "missing"])
+def test_garbled_raw_files_raise(tmp_path, damage):
+    text = (CASES / "noise_two_devices.raw").read_text()
+    path = tmp_path / "damaged.raw"
+    if damage == "no_values":
+        text = text.replace("Values:", "Numbers:")
+    elif damage == "short":
+        text = "\n".join(text.splitlines()[:-6]) + "\n"
+    elif damage == "nan":
+        text = text.replace("2.000000000000000e-11", "nan", 1)
+    elif damage == "count":
+        text = text.replace("No. Variables: 9", "No. Variables: 10")
+    elif damage == "empty":
+        text = ""
+    if damage != "missing":
+        path.write_text(text)
+    with pytest.raises(RawFileError):
+        read_ascii(path)
+
+
+# BENCH READING
+
+def test_device_parts_split_totals_and_flicker():
+    frequency, vectors = bench.noise_plot(CASES / "noise_two_devices.raw")
+    parts = bench.device_parts(vectors)
+    assert sorted(parts) == ["m.x1.m0", "r.x2.rbody"]
+    total, flicker = parts["m.x1.m0"]
+    assert flicker == pytest.approx([1e-18, 1e-21, 1e-24])
+    assert total - flicker == pytest.approx([4e-22] * 3, rel=1e-6)
+    assert parts["r.x2.rbody"][1] == pytest.approx([0.0] * 3)
+    groups = bench.grouped(vectors, {"ring": ["x1."]})
+    assert groups["ring"][0] == pytest.approx(total)
+    assert groups["other"][0] == pytest.approx([9e-22] * 3)
+
+
+def test_noise_plot_refuses_an_ac_plot():
+    with pytest.raises(SimulationError):
+        bench.noise_plot(CASES / "ac_probe.raw")
+
+
+def test_node_capacitance_by_hand():
+    # 1 A into a node that reads 1000 - 500j V: Im(1 / Z) = 4e-4 S at 1 GHz
+    assert bench.node_capacitance(CASES / "ac_probe.raw") == pytest.approx(4e-4 / (2 * math.pi * 1e9), rel=1e-9)
+
+
+def ring_wave(edges, stop, step=5e-12, vdd=1.8):
+    time = np.arange(0, stop, step)
+    phase = np.interp(time, edges, np.arange(edges.size), left=-1, right=edges.size)
+    return time, np.where((phase % 1) < 0.5, vdd, 0.0) * (phase >= 0)
+
+
+def test_kick_shifts_recover_known_steps_through_alternating_periods():
+    period = 1e-9
+    kicks = bench.kick_times(period)
+    steps = 2e-12 * np.sin(np.arange(kicks.size))
+    count = int((kicks[-1] + (bench.KICK_CYCLES + 1) * period) / period)
+    index = np.arange(count)
+    # alternate periods differ by 3 ps, as with the divide-by-two load
+    edges = 0.3e-9 + index * period + 1.5e-12 * (-1.0) ** index
+    for moment, step in zip(kicks, steps):
+        edges[edges > moment + 0.5 * period] += step
+    ramp = 40e-12
+    points = np.concatenate([[0.0], np.column_stack([edges - ramp / 2, edges + ramp / 2, edges + period / 2 - ramp / 2,
+                                                     edges + period / 2 + ramp / 2]).ravel()])
+    levels = np.concatenate([[0.0], np.tile([0.0, 1.8, 1.8, 0.0], edges.size)])
+    fine = np.arange(0, edges[-1] + period, 3e-12)
+    level = np.interp(fine, points, levels)
+    phases, shifts, fitted, found = bench.kick_shifts(fine, level, 1.8, kicks, period)
+    assert fitted == pytest.approx(period, rel=1e-5)
+    assert shifts == pytest.approx(-2 * np.pi * steps / period, abs=2e-4)
+    before = np.array([edges[edges <= moment][-1] for moment in kicks])
+    expected = 2 * np.pi * (((kicks + bench.KICK_WIDTH / 2 - before) / period) % 1)
+    assert np.abs(np.angle(np.exp(1j * (phases - expected)))).max() < 1e-3
+
+
+def test_kick_shifts_refuse_a_stopped_ring():
+    time = np.linspace(0, 300e-9, 30001)
+    level = np.where(time < 5e-9, 1.8 * ((time // 0.5e-9) % 2), 0.0)
+    with pytest.raises(SimulationError):
+        bench.kick_shifts(time, level, 1.8, bench.kick_times(1e-9), 1e-9)
+
+
+@pytest.mark.parametrize("key", ["band", "vc", "kvco_hz_per_v", "icp_a", "n"])
+def test_lock_point_without_a_key_or_with_nan_raises(key):
+    lock = {"band": 0, "vc": 1.3, "v1": 1.3, "kvco_hz_per_v": 8e8, "icp_a": 23e-6, "cp_scale": 31,
+            "r_ohm": 12e3, "c1_f": 26.5e-12, "c2_f": 1.66e-12, "n": 20, "f_ref_hz": 50e6}
+    bench.check_lock(lock)
+    broken = dict(lock)
+    del broken[key]
+    with pytest.raises(ValueError):
+        bench.check_lock(broken)
+    broken = dict(lock, **{key: NAN})
+    with pytest.raises(ValueError):
+        bench.check_lock(broken)
