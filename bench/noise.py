@@ -21,7 +21,8 @@ STAGES = 3
 DRIVERS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"]
 NEEDED = ["cp", "lpf", "bias", "ring", "div2", "buf"]
 
-# pump: both switches on during the reset pulse of a locked PFD at zero phase
+# In lock both pump switches conduct for the PFD's reset pulse, 300 ps by design; a caller with a
+# measured pulse passes it as pulse_s.
 PUMP_PULSE = 300e-12
 SWEEP = "dec 10 1k 1g"
 
@@ -169,7 +170,7 @@ def kick_times(period):
 
 
 def kick_deck(header, netlist, lock, vdd, data_file):
-    period = 1 / F_OUT
+    period = 1 / (lock["n"] * lock["f_ref_hz"])
     times = kick_times(period)
     amplitude = KICK_CHARGE / KICK_WIDTH
     points = ["0 0"]
@@ -387,9 +388,13 @@ def frozen_points(time, waves, edges, period):
 
 # BUDGET
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds():
+    """CPU time of this process and of the simulations that it has run."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def check_lock(lock):
@@ -415,8 +420,10 @@ def budget(header, netlist, folder, lock):
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     vdd = vdd_of(header)
-    cells = kit.with_bench_cells(netlist, folder, DRIVERS)
-    started = child_cpu()
+    # a folder of its own for the cells file, since the caller's benches write theirs beside it
+    (folder / "cells").mkdir(exist_ok=True)
+    cells = kit.with_bench_cells(netlist, folder / "cells", DRIVERS)
+    started = cpu_seconds()
     loop = noise.Loop(icp=lock["icp_a"], r=lock["r_ohm"], c1=lock["c1_f"], c2=lock["c2_f"],
                       kvco=lock["kvco_hz_per_v"], n=lock["n"], f_ref=lock["f_ref_hz"])
     f0 = lock["n"] * lock["f_ref_hz"]
@@ -442,6 +449,7 @@ def budget(header, netlist, folder, lock):
     floor = np.minimum(on_total, on_total[fast].min())
     pump_psd = duty * floor + duty ** 2 * (on_total - floor) + (1 - duty) * off_total
     filter_psd = off_parts["filter"][0]
+    theory = noise.resistor_current_psd(frequency, loop, temperature_of(header))
 
     # RING KICKS
     ring_folder = folder / "ring"
@@ -449,7 +457,7 @@ def budget(header, netlist, folder, lock):
     text, kicks = kick_deck(header, cells, lock, vdd, data.name)
     run(text, ring_folder, "kicks", minutes=10)
     waves = read_wrdata(data, ["ck", "n0", "n1", "n2", "nbias", "pbias"])
-    phases, shifts, period, edges = kick_shifts(waves["time"], waves["ck"], vdd, kicks, 1 / F_OUT)
+    phases, shifts, period, edges = kick_shifts(waves["time"], waves["ck"], vdd, kicks, 1 / f0)
 
     # RING DEVICE NOISE
     frozen_phases, points, biases = frozen_points(waves["time"], waves, edges, period)
@@ -464,7 +472,10 @@ def budget(header, netlist, folder, lock):
     _, bias_p = noise_plot(ring_folder / "bias_p.raw")
     capacitance = 0.5 * (node_capacitance(ring_folder / "node_low.raw") + node_capacitance(ring_folder / "node_high.raw"))
     q_max = capacitance * vdd
-    cpu = child_cpu() - started
+    # a kick far below 1% of q_max is lost in the simulator's timing error, and one far above it is
+    # no longer small
+    if not 0.25e-2 < KICK_CHARGE / q_max < 4e-2:
+        raise SimulationError(f"the kick is {100 * KICK_CHARGE / q_max:.2f}% of q_max ({1e15 * q_max:.1f} fC)")
 
     # RING PHASE NOISE
     kick_phases, gamma = noise.isf_from_kicks(phases, shifts, KICK_CHARGE, q_max)
@@ -527,19 +538,20 @@ def budget(header, netlist, folder, lock):
     result["q_max_fc"] = 1e15 * q_max
     result["kick_fraction_pct"] = 100 * KICK_CHARGE / q_max
     result["pump_duty"] = duty
+    result["filter_noise_ratio"] = float(np.interp(1e6, frequency, filter_psd / theory))
     result["unity_gain_mhz"] = noise.unity_gain_hz(loop) / 1e6
     result["phase_margin_deg"] = noise.phase_margin_deg(loop)
-    result["noise_cpu_s"] = cpu
+    result["noise_cpu_s"] = cpu_seconds() - started
 
-    write_spectra(folder / "phase_noise.txt", lock, closed, total, ring_white + ring_flicker)
+    write_spectra(folder / "phase_noise.txt", netlist, lock, closed, total, ring_white + ring_flicker)
     write_isf(folder / "isf.txt", kick_phases, gamma)
     return result
 
 
-def write_spectra(path, lock, closed, total, ring_free):
+def write_spectra(path, netlist, lock, closed, total, ring_free):
     columns = ["f_hz", *(f"l_{source}_dbc" for source in SOURCES), "l_total_dbc", "l_ring_free_dbc"]
     with open(path, "w") as out:
-        out.write("# L(f) at the output by source, dBc/Hz, noise-budget estimate from schematic simulations\n")
+        out.write(f"# L(f) at the output by source, dBc/Hz, noise-budget estimate from simulations of {netlist}\n")
         out.write(f"# lock point: {json.dumps({key: lock[key] for key in sorted(lock)})}\n")
         out.write(" ".join(columns) + "\n")
         for index, f in enumerate(GRID):

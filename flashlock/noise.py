@@ -115,8 +115,10 @@ def unity_gain_hz(loop, low=1.0, high=1e12):
 
 
 def phase_margin_deg(loop):
-    crossing = unity_gain_hz(loop)
-    return 180 + math.degrees(np.angle(open_loop([crossing], loop)[0]))
+    """180 degrees plus the loop gain's phase at unity gain; negative for an unstable loop."""
+    phase = math.degrees(np.angle(open_loop([unity_gain_hz(loop)], loop)[0]))
+    # the phase lies between -90 and -360 degrees near the crossing, so a positive angle has wrapped
+    return 180 + (phase - 360 if phase > 0 else phase)
 
 
 # SHAPING
@@ -229,23 +231,6 @@ def cyclostationary_flicker(phases, gamma, flicker_psd):
     phases, gamma = _periodic(phases, gamma, "gamma")
     flicker = _by_phase("flicker PSD", flicker_psd, phases)
     return _cycle_mean(phases, gamma.reshape((-1,) + (1,) * (flicker.ndim - 1)) * np.sqrt(flicker))
-
-
-def fit_flicker(frequencies, psd):
-    """White level W and flicker coefficient K of PSD = W + K / f, by least squares in relative error."""
-    f = _frequencies("frequencies", frequencies, 2)
-    psd = _psd("PSD", psd, f)
-    if not np.any(psd > 0):
-        return 0.0, 0.0
-    weight = 1 / np.maximum(psd, psd.max() * 1e-30)
-    basis = np.column_stack([np.ones_like(f), 1 / f]) * weight[:, None]
-    (white, coefficient), *_ = np.linalg.lstsq(basis, psd * weight, rcond=None)
-    # a negative term means that part is absent: fit the other one alone
-    if coefficient < 0:
-        return float(np.sum(psd * weight ** 2) / np.sum(weight ** 2)), 0.0
-    if white < 0:
-        return 0.0, float(np.sum(psd * weight ** 2 / f) / np.sum((weight / f) ** 2))
-    return float(white), float(coefficient)
 
 
 def vco_phase_noise(frequencies, kvco, voltage_psd):

@@ -116,6 +116,13 @@ def test_sampling_delay_takes_half_a_reference_period_of_margin():
     assert noise.unity_gain_hz(sampled) == pytest.approx(1.8e6, rel=1e-9)
 
 
+def test_a_long_sampling_delay_gives_a_negative_margin():
+    slow = designed_loop(1.8e6, 4, f_ref=2e6)
+    expected = math.degrees(math.atan(4) - math.atan(0.25)) - 180 * 1.8e6 / 2e6
+    assert expected == pytest.approx(-100.07, abs=0.01)
+    assert noise.phase_margin_deg(slow) == pytest.approx(expected, abs=1e-6)
+
+
 def test_unequal_ratios_give_unequal_margins_in_both_orders():
     wide, narrow = designed_loop(1.8e6, 6), designed_loop(1.8e6, 2)
     assert noise.phase_margin_deg(wide) == pytest.approx(math.degrees(math.atan(6) - math.atan(1 / 6)), abs=1e-6)
@@ -253,29 +260,6 @@ def test_garbled_cyclostationary_inputs_raise(phases, gamma, psd):
         noise.cyclostationary_white(phases, gamma, psd)
     with pytest.raises(NoiseError):
         noise.cyclostationary_flicker(phases, gamma, psd)
-
-
-def test_flicker_fit_recovers_known_terms():
-    f = np.logspace(3, 9, 31)
-    white, coefficient = noise.fit_flicker(f, 2e-24 + 3e-19 / f)
-    assert white == pytest.approx(2e-24, rel=1e-6)
-    assert coefficient == pytest.approx(3e-19, rel=1e-6)
-    assert noise.fit_flicker(f, np.full(f.size, 2e-24)) == pytest.approx((2e-24, 0.0))
-    white, coefficient = noise.fit_flicker(f, 3e-19 / f)
-    assert white == 0.0
-    assert coefficient == pytest.approx(3e-19, rel=1e-9)
-
-
-@pytest.mark.parametrize("f, psd", [
-    ([1e3, 1e6], [1e-20, -1e-24]),
-    ([1e3, 1e6], [1e-20]),
-    ([1e6, 1e3], [1e-20, 1e-24]),
-    ([1e3, 1e6], [NAN, 1e-24]),
-    ([], []),
-])
-def test_garbled_fit_inputs_raise(f, psd):
-    with pytest.raises(NoiseError):
-        noise.fit_flicker(f, psd)
 
 
 def test_negative_psd_raises_everywhere():
