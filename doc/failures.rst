@@ -131,35 +131,36 @@ Measurements
 Noise budget
 ------------
 
-- **Phase steps lost in the divider's load.** The first ISF, from 0.25 fC kicks, had an rms value
-  of 8.0, a DC term of -4.4 and a lone jump to 18.6 (tt, schematic). Cause: the ring's periods
-  alternate between 998.0 and 1001.6 ps because the divide-by-two on ck toggles at every other
-  edge, and a kick of 0.18% of q_max moved the edges by under 0.5 ps, so an odd or even count of
-  edges in a stretch decided the step. The bias also settled during the first 12 cycles. Fix: the
-  edge fit carries an alternating term, each kick is 1.4 fC (1% of q_max), and 30 cycles pass
-  before the first kick. Halving the kick then moved the ISF's rms value by 1% and its DC term by
-  8%, and a steady 2 uA into n0 moved the frequency by -2.40 MHz/uA against -2.02 MHz/uA from the
-  kicks' DC term (tt, schematic).
+- **Phase steps lost in the divider's load.** The first ISF, from 0.25 fC kicks, had an rms value of
+  8.0, a DC term of -4.4 and a lone jump to 18.6 (tt, schematic). Cause: the ring's periods
+  alternate between 998.0 and 1001.6 ps because the divide-by-two on ck toggles at every other edge,
+  and a kick of 0.18% of q_max moved the edges by under 0.5 ps, so an odd or even count of edges in
+  a stretch decided the step. The period also still drifted over the first 20 cycles. Fix: the edge
+  fit carries an alternating term, each kick is 1.4 fC (1% of q_max), and 30 cycles pass before the
+  first kick. Halving the kick then moved the ISF's rms value by 1% and its DC term by 8%, and a
+  steady plus and minus 2 uA into n0 moved the frequency by -2.40 MHz/uA against -2.02 MHz/uA from
+  the kicks' DC term (tt, schematic).
 - **Pump noise scaled as if white.** The pump's part was 1.71 ps at tt. Cause: the on-state noise
-  current falls tenfold from 100 kHz to 10 MHz because the pump's bias lines filter the bias
-  block's noise, and all of it had been scaled by the pulse duty (0.015). Noise slower than the
-  reference passes a 300 ps pulse by the square of the duty. Fix: only the density's floor above a
-  tenth of the reference frequency scales by the duty (0.74 ps, tt, schematic).
+  current falls tenfold from 100 kHz to 10 MHz because the pump's bias lines filter the bias block's
+  noise, and all of it had been scaled by the pulse duty (0.015). Noise slower than the reference
+  passes a 300 ps pulse by the square of the duty. Fix: only the density's floor above a tenth of
+  the reference frequency scales by the duty (0.74 ps, tt, schematic).
 - **Noise parts of transistors not found.** ngspice names a transistor's noise vectors
-  onoise.NAME.PART and a resistor's onoise_NAME_PART, and the reading expected only the second
-  form, so every transistor fell outside its group. Fix: both forms are read, and a test case
-  holds one of each.
-- **Jitter estimate over the limit.** The budget gives 46.1 ps at tt, 50.4 ps at ss_hot and
-  45.3 ps at ff_cold against 15 ps (schematic, nominal loop with R = 12 kOhm and Icp = 23.25 uA,
-  Kvco from the vco bench at each corner). Cause: the ring's bias chain. Its noise referred to vc
-  is about 300 to 350 nV/sqrt(Hz) at 1 MHz, which through Kvco gives -76.5 dBc/Hz white and
-  -79.2 dBc/Hz flicker at 1 MHz in the free-running ring, against -89.9 and -95.8 dBc/Hz from the
-  stages' own devices (tt). The largest parts at 1 MHz are the fixed-current diode Mfd (28%, half
-  of it flicker), the starver diode Mn1 (26%) and, on the p side, Mn2 (20%). These are small
-  devices at a few microamps, and vc reaches the ring current through a 30 kOhm degeneration,
-  so a small noise current is a large vc error. With the loop gain doubled (3.15 MHz, 49 deg) the
-  estimate is still 34.8 ps (tt), so the loop alone cannot close the gap. Fix: the ring's bias
-  needs about 10 dB less noise, from larger and longer mirror devices at more current, and a
-  filter on the fixed part ahead of the summing node (a filter in the vc path would add loop
-  phase). The ring's schematic is not changed by the noise budget, so the row stays open in the
-  pending list with the figures above.
+  onoise.NAME.PART and a resistor's onoise_NAME_PART, and the reading expected only the second form,
+  so every transistor fell outside its group. Fix: both forms are read, and a test case holds one of
+  each.
+- **Jitter estimate over the limit.** The budget gives 46.1 ps at tt, 50.4 ps at ss_hot and 45.3 ps
+  at ff_cold against 15 ps. These come from ``make noise`` at ss_hot and the same script run by hand
+  at tt and ff_cold, on schematics, at the nominal loop (R = 12 kOhm, Icp = 23.25 uA) with band, vc
+  and Kvco from the vco bench at each corner. Cause: the ring's bias chain. Its noise referred to vc
+  is about 300 to 350 nV/sqrt(Hz) at 1 MHz, which through Kvco gives -76.5 dBc/Hz white and -79.2
+  dBc/Hz flicker at 1 MHz in the free-running ring, against -89.9 and -95.8 dBc/Hz from the stages'
+  own devices (tt). Twice as many frozen points of the cycle moved the estimate by 0.1%. The largest
+  parts at 1 MHz are the fixed-current diode Mfd (28%, half of it flicker), the starver diode Mn1
+  (26%) and, on the p side, Mn2 (20%). These are small devices at a few microamps, and vc reaches
+  the ring current through a 30 kOhm degeneration, so a small noise current is a large vc error.
+  With the loop gain doubled (3.15 MHz, 49 deg) the estimate is still 34.8 ps (tt), so the loop
+  alone cannot close the gap. Fix: the ring's bias needs about 10 dB less noise, from larger and
+  longer mirror devices at more current, and a filter on the fixed part ahead of the summing node (a
+  filter in the vc path would add loop phase). The ring's schematic is not changed by the noise
+  budget, so the row stays open in the pending list with the figures above.
