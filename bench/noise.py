@@ -601,7 +601,7 @@ def vco_lock_point(folder, target=F_OUT):
     if not mhz[0] <= target / 1e6 <= mhz[-1]:
         raise SimulationError(f"band {band} spans {mhz[0]:.0f} to {mhz[-1]:.0f} MHz, not {target / 1e6:.0f}")
     vc = float(np.interp(target / 1e6, mhz, volts))
-    above = int(np.searchsorted(mhz, target / 1e6))
+    above = min(max(int(np.searchsorted(mhz, target / 1e6)), 1), len(mhz) - 1)
     kvco = 1e6 * (mhz[above] - mhz[above - 1]) / (volts[above] - volts[above - 1])
     return band, vc, kvco
 

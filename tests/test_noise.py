@@ -381,3 +381,69 @@ def test_lock_point_without_a_key_or_with_nan_raises(key):
     broken = dict(lock, **{key: NAN})
     with pytest.raises(ValueError):
         bench.check_lock(broken)
+
+
+# LOCK POINT AND PLOT TABLE
+
+def test_lock_point_from_a_vco_table(tmp_path):
+    (tmp_path / "vco_frequencies.csv").write_text((CASES / "vco_two_bands.csv").read_text())
+    band, vc, kvco = bench.vco_lock_point(tmp_path)
+    # band 0 tops out at 930 MHz; band 1 reaches 1 GHz 95% of the way from 0.95 V (905 MHz) to 1.05 V
+    assert band == 1
+    assert vc == pytest.approx(1.045, abs=1e-9)
+    assert kvco == pytest.approx(1e9, rel=1e-9)
+    assert bench.vco_lock_point(tmp_path, target=405e6)[1:] == pytest.approx((0.45, 1e9))
+
+
+def test_lock_point_outside_the_band_or_without_a_table_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        bench.vco_lock_point(tmp_path)
+    (tmp_path / "vco_frequencies.csv").write_text((CASES / "vco_two_bands.csv").read_text())
+    with pytest.raises(SimulationError):
+        bench.vco_lock_point(tmp_path, target=1.2e9)
+
+
+def test_psd_interpolation_is_exact_for_power_laws():
+    f = np.array([1e3, 1e5, 1e7])
+    grid = np.logspace(3, 7, 9)
+    assert bench.interpolate_psd(f, 1e-18 / f, grid) == pytest.approx(1e-18 / grid, rel=1e-9)
+    assert bench.interpolate_psd(f, np.zeros(3), grid) == pytest.approx(np.zeros(9))
+
+
+def test_spectra_table_reads_back(tmp_path):
+    plot = importlib.util.spec_from_file_location("plot_noise", ROOT / "bench" / "plot_noise.py")
+    module = importlib.util.module_from_spec(plot)
+    plot.loader.exec_module(module)
+    grid = bench.GRID
+    closed = {source: np.full(grid.size, 10 ** (-index - 10.0)) for index, source in enumerate(bench.SOURCES)}
+    total = sum(closed.values())
+    lock = {"band": 1, "vc": 1.0}
+    bench.write_spectra(tmp_path / "phase_noise.txt", "cells.spice", lock, closed, total, 2 * total)
+    spectra = module.read_spectra(tmp_path / "phase_noise.txt")
+    assert spectra["f_hz"] == pytest.approx(grid)
+    assert spectra["l_pump_dbc"] == pytest.approx(np.full(grid.size, -100.0))
+    assert spectra["l_ring_flicker_dbc"] == pytest.approx(np.full(grid.size, -130.0))
+    assert spectra["l_ring_free_dbc"] == pytest.approx(spectra["l_total_dbc"] + 3.0103, abs=2e-3)
+
+    text = (tmp_path / "phase_noise.txt").read_text()
+    (tmp_path / "ragged.txt").write_text(text + "1e9 -100\n")
+    with pytest.raises(ValueError):
+        module.read_spectra(tmp_path / "ragged.txt")
+    (tmp_path / "short.txt").write_text(text.replace("l_total_dbc", "l_sum_dbc"))
+    with pytest.raises(ValueError):
+        module.read_spectra(tmp_path / "short.txt")
+    with pytest.raises(FileNotFoundError):
+        module.read_spectra(tmp_path / "missing.txt")
+
+
+def test_frozen_points_sample_one_clean_cycle():
+    period = 1e-9
+    time = np.linspace(0, 40e-9, 40001)
+    waves = {"n0": np.sin(2 * np.pi * time / period), "n1": np.cos(2 * np.pi * time / period),
+             "n2": np.full(time.size, 0.3), "nbias": np.full(time.size, 0.7), "pbias": 0.9 + 0.1 * np.sin(2 * np.pi * time / period)}
+    edges = np.arange(40) * period
+    phases, points, biases = bench.frozen_points(time, waves, edges, period)
+    assert phases == pytest.approx(2 * np.pi * np.arange(bench.FROZEN) / bench.FROZEN)
+    assert points[:, 0] == pytest.approx(np.sin(phases), abs=1e-4)
+    assert points[:, 1] == pytest.approx(np.cos(phases), abs=1e-4)
+    assert biases == pytest.approx((0.7, 0.9), abs=1e-3)
