@@ -274,14 +274,14 @@ def test_negative_psd_raises_everywhere():
 # RAW FILES
 
 def test_raw_noise_plot_reads_known_values():
-    (name, vectors), = read_ascii(CASES / "noise_two_devices.raw")
+    (name, vectors), = read_ascii(CASES / "noise_two_devices_ascii.txt")
     assert name == "Noise Spectral Density Curves"
     assert vectors["frequency"] == pytest.approx([1e3, 1e6, 1e9])
     assert vectors["onoise.m.x1.m0.id"] == pytest.approx([2e-11] * 3)
 
 
 def test_raw_ac_plot_reads_complex_values():
-    (name, vectors), = read_ascii(CASES / "ac_probe.raw")
+    (name, vectors), = read_ascii(CASES / "ac_probe_ascii.txt")
     assert name == "AC Analysis"
     assert vectors["v(xring.n0)"] == pytest.approx([1000 - 500j, 400 - 200j])
     assert vectors["i(vhold1)"][1] == pytest.approx(-1.25e-4 + 2e-6j)
@@ -289,7 +289,7 @@ def test_raw_ac_plot_reads_complex_values():
 
 @pytest.mark.parametrize("damage", ["no_values", "short", "nan", "count", "empty", "missing"])
 def test_garbled_raw_files_raise(tmp_path, damage):
-    text = (CASES / "noise_two_devices.raw").read_text()
+    text = (CASES / "noise_two_devices_ascii.txt").read_text()
     path = tmp_path / "damaged.raw"
     if damage == "no_values":
         text = text.replace("Values:", "Numbers:")
@@ -310,7 +310,7 @@ def test_garbled_raw_files_raise(tmp_path, damage):
 # BENCH READING
 
 def test_device_parts_split_totals_and_flicker():
-    frequency, vectors = bench.noise_plot(CASES / "noise_two_devices.raw")
+    frequency, vectors = bench.noise_plot(CASES / "noise_two_devices_ascii.txt")
     parts = bench.device_parts(vectors)
     assert sorted(parts) == ["m.x1.m0", "r.x2.rbody"]
     total, flicker = parts["m.x1.m0"]
@@ -324,12 +324,12 @@ def test_device_parts_split_totals_and_flicker():
 
 def test_noise_plot_refuses_an_ac_plot():
     with pytest.raises(SimulationError):
-        bench.noise_plot(CASES / "ac_probe.raw")
+        bench.noise_plot(CASES / "ac_probe_ascii.txt")
 
 
 def test_node_capacitance_by_hand():
     # 1 A into a node that reads 1000 - 500j V: Im(1 / Z) = 4e-4 S at 1 GHz
-    assert bench.node_capacitance(CASES / "ac_probe.raw") == pytest.approx(4e-4 / (2 * math.pi * 1e9), rel=1e-9)
+    assert bench.node_capacitance(CASES / "ac_probe_ascii.txt") == pytest.approx(4e-4 / (2 * math.pi * 1e9), rel=1e-9)
 
 
 def ring_wave(edges, stop, step=5e-12, vdd=1.8):
