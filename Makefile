@@ -62,8 +62,8 @@ vco: venv all
 	signoff sim signoff/flashlock.toml vco --corner tt
 	python3 bench/plot_tuning.py build/signoff/flashlock.sim.vco/spec/vco/tt doc/tuning.png
 
-# noise budget at the nominal loop from a vco run at the worst corner, with the phase-noise plot;
-# the vco run exits non-zero while its own span rows are missed, so its verdict is not used here
+# noise budget at the nominal loop from a vco run at the worst corner, with the phase-noise plot
+# The vco run exits non-zero while its own span rows are missed, so its verdict is not used here.
 NOISE_CORNER := ss_hot
 NOISE_VCO := $(BUILD)/signoff/flashlock.sim.vco/spec/vco/$(NOISE_CORNER)
 NOISE_RUN := $(BUILD)/noise/$(NOISE_CORNER)
