@@ -29,7 +29,7 @@ module flashlock_ctrl (
   localparam logic [8:0] BAND_SETTLE_CYCLES = 9'd32;   // first code after a band change
   localparam logic [8:0] RESTART_CYCLES     = 9'd4;    // divider held at the start of every settle
   localparam logic [8:0] WINDOW_CYCLES      = 9'd160;
-  localparam logic [8:0] CLOSE_CYCLES       = 9'd8;     // count read after the feedback domain drops enable
+  localparam logic [8:0] CLOSE_CYCLES       = 9'd8;    // count read after the feedback domain drops enable
   localparam logic [8:0] ENCODE_CYCLES      = 9'd2;
   localparam logic [8:0] PRESET_CYCLES      = 9'd32;
   localparam logic [4:0] LOCK_CYCLES        = 5'd16;
@@ -43,8 +43,8 @@ module flashlock_ctrl (
   localparam logic [9:0] LOW_TARGET  = 10'd160;  // 32 M at M = 5
 
   // Without a usable table the loop is released from code 3, the lower of the two middle
-  // codes, because a band that failed the search is more often too fast than too slow, and
-  // the lower code keeps the ring and the divider further from their speed limits.
+  // codes. A band kept because its code 0 counted above 160 is too fast, and the lower code
+  // keeps the ring and the divider further from their speed limits; the pump covers the rest.
   localparam logic [2:0] FALLBACK_CODE = 3'd3;
 
   typedef enum logic [2:0] {
