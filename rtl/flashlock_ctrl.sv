@@ -44,7 +44,7 @@ module flashlock_ctrl (
 
   // Without a usable table the loop is released from code 3, the lower of the two middle
   // codes. A band kept because its code 0 counted above 160 is too fast, and the lower code
-  // keeps the ring and the divider further from their speed limits; the pump covers the rest.
+  // keeps the ring and the divider further from their speed limits. The pump covers the rest.
   localparam logic [2:0] FALLBACK_CODE = 3'd3;
 
   typedef enum logic [2:0] {
