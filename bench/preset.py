@@ -1,0 +1,413 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import json
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from flashlock import encoder, kit, preset  # noqa: E402
+from flashlock.measure import MeasurementError  # noqa: E402
+from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # noqa: E402
+
+BANDS = 4
+CODES = 8
+M_CAL = 5
+T_REF = 1 / preset.REFERENCE_HZ
+PRESET_CYCLES = 32
+EDGE = 100e-12
+BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+SIGNALS = ["ck", "ck2", "vc", "v1"]
+
+# static points: the DAC settles in the operating point and the ring starts after it
+SETTLE = 4e-9
+EDGES = 9                 # rising edges of ck measured at each code
+SEARCH_STEP = 15e-12      # band search, before any frequency is known
+SEARCH_WINDOW = 20e-9
+GUESS_MARGIN = 1.25       # codes guessed from code 7 and a nominal span
+KNOWN_MARGIN = 1.05       # codes measured at the corner, drift under 2 %
+RETRY_MARGIN = 2.0
+
+# hops: the preset window, then the release run from the filter voltages that it reached
+HOP_START = 10e-9
+HANDOFF = 8e-9            # release run, before release
+WINDOW = 40e-9            # frequency after release
+STEPS_PER_CYCLE = 50
+HOPS = [(5, 10), (10, 5)]
+
+
+# DECK
+
+def bits(value, width):
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def levels(band, code, m, preset_on, div_rst):
+    values = {"bias_en": 1, "preset": preset_on, "div_rst": div_rst}
+    values |= {f"code{i}": b for i, b in enumerate(bits(code, 3))}
+    values |= {f"band{i}": b for i, b in enumerate(bits(band, 2))}
+    values |= {f"m{i}": b for i, b in enumerate(bits(m, 4))}
+    return values
+
+
+def controls(static, changes, vdd):
+    """Each control from a source through 100 Ohm with 100 ps edges, at PWL CHANGES (time, level)."""
+    lines = []
+    for name, level in static.items():
+        points = [(0.0, level)]
+        for moment, new in changes.get(name, []):
+            points += [(moment, points[-1][1]), (moment + EDGE, new)]
+        if len(points) > 1:
+            shape = "pwl(" + " ".join(f"{t:.6e} {v * vdd:.6g}" for t, v in points) + ")"
+        else:
+            shape = f"dc {level * vdd:.6g}"
+        lines += [f"v_{name} {name}_source 0 {shape}", f"r_{name} {name}_source {name} 100"]
+    return lines
+
+
+def deck(title, header, cells, conditions, vdd, static, changes, initial, control, divider=True):
+    """The preset path (bias, DAC, filter, ring, dividers) with the pump off, loaded as in the top.
+    Without DIVIDER, divm and the phase detector's flop that it drives are left out."""
+    overrides = []
+    feedback = ["xdivm vdd 0 ck2 m0 m1 m2 m3 div_rst fb divm", "cw_fb fb 0 9f"]
+    feedback_load = ["* clock input stage of the phase detector's feedback flop",
+                     "xpfd_clock_n pfd_clock fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                     "xpfd_clock_p pfd_clock fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15"]
+    if not divider:
+        feedback, feedback_load = [], []
+    if conditions is not None:
+        overrides = [f".temp {conditions[0]:.6g}", f".param vdd={conditions[1]:.6g}"]
+    return "\n".join([
+        f"* preset bench, {title}",
+        f".include {header}",
+        *overrides,
+        f".include {cells}",
+        ".option method=trap",
+        "vsupply vdd 0 {vdd}",
+        "",
+        "* CONTROLS",
+        *controls(static, changes, vdd),
+        "",
+        "* BIAS",
+        "xbias vdd 0 bias_en icp iring iamp bias",
+        "* input diodes of the pump and of its replica amplifier",
+        "xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1",
+        "xmiamp iamp iamp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1",
+        "",
+        "* FILTER AND PRESET",
+        "xlpf vc v1 0 lpf",
+        "xdac vdd 0 preset code0 code1 code2 preset vc v1 dac",
+        "",
+        "* OSCILLATOR AND DIVIDERS",
+        "xring vdd 0 vc band0 band1 iring ck ring",
+        "xdiv2 vdd 0 ck ck2 div2",
+        *feedback,
+        "",
+        "* WIRE LOADS",
+        "cw_vc vc 0 15f",
+        "cw_v1 v1 0 9f",
+        "cw_ck ck 0 6f",
+        "cw_ck2 ck2 0 3f",
+        "cw_icp icp 0 12f",
+        "cw_iring iring 0 12f",
+        "cw_iamp iamp 0 12f",
+        "",
+        "* LOADS OF THE BLOCKS LEFT OUT",
+        "* The pump is off, so vc sees the gates of its replica amplifier's input pair and its open",
+        "* switches, estimated.",
+        "cpump vc 0 150f",
+        "* the output buffer's inputs on ck, bypass low, with the clock input stage of its retiming flop",
+        "xbuf_clock_n buf_clock ck 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "xbuf_clock_p buf_clock ck vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15",
+        "xbuf_inv ck 0 0 vdd vdd buf_ck_b sky130_fd_sc_hd__inv_1",
+        "xbuf_nand ck vdd 0 0 vdd vdd buf_gated sky130_fd_sc_hd__nand2_1",
+        *feedback_load,
+        "",
+        initial,
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def supply(header, conditions):
+    if conditions is not None:
+        return conditions[1]
+    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
+    if not found:
+        raise SimulationError(f"{header} sets no vdd")
+    return float(found[-1])
+
+
+def fine_step(frequency):
+    """Largest step for 50 steps a cycle at FREQUENCY, on a 1 ps grid."""
+    return max(1, math.floor(1e12 / (STEPS_PER_CYCLE * frequency))) * 1e-12
+
+
+def tag(conditions):
+    return "corner" if conditions is None else f"t{conditions[0]:g}_v{conditions[1]:g}"
+
+
+# STATIC TABLE
+
+def static_run(job):
+    """Ring frequency and vc at CODES of BAND, each with the DAC driving the filter from its settled
+    state, in one simulator session. GUESSES (Hz, or None) set each run's step and length, and
+    MARGIN is how far off a guess can be."""
+    setting, band, codes, guesses, margin = job
+    header, cells, folder, conditions = setting
+    vdd = supply(header, conditions)
+    name = f"static_{tag(conditions)}_b{band}_" + "".join(str(code) for code in codes)
+    static = levels(band, codes[0], M_CAL, preset_on=1, div_rst=0)
+    control, plans = [], []
+    for code, guess in zip(codes, guesses):
+        if guess is None:
+            step, stop = SEARCH_STEP, SETTLE + SEARCH_WINDOW
+        else:
+            step = fine_step(margin * guess)
+            stop = math.ceil((SETTLE + margin * (EDGES + 1) / guess) / 1e-9) * 1e-9
+        data = folder / f"{name}_c{code}.txt"
+        control += [f"alter v_code{bit} dc = {level * vdd:.6g}" for bit, level in enumerate(bits(code, 3))]
+        control += [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {data} " + " ".join(f"v({s})" for s in SIGNALS)]
+        plans.append((code, guess, data))
+    started = child_cpu()
+    run(deck(name, header, cells, conditions, vdd, static, {}, ".ic v(xring.n0)=0", control), folder, name)
+    print(f"# {name}: {child_cpu() - started:.1f} s", file=sys.stderr)
+
+    found, slow = [], []
+    for code, guess, data in plans:
+        wave = read_wrdata(data, SIGNALS)
+        try:
+            frequency = preset.ring_frequency(wave["time"], wave["ck"], vdd / 2, SETTLE, wave["time"][-1], minimum=EDGES)
+        except MeasurementError:
+            # a ring slower than its guess runs out of edges, so it gets one more run with room
+            if guess is None or margin >= RETRY_MARGIN:
+                raise
+            slow.append((code, guess))
+            continue
+        held = wave["time"] >= SETTLE
+        found.append((band, code, frequency, float(np.mean(wave["vc"][held]))))
+    for code, guess in slow:
+        found += static_run((setting, band, [code], [guess], RETRY_MARGIN))
+    return sorted(found, key=lambda point: point[1])
+
+
+def search(setting, first_band=0):
+    """Code 7 of each band from FIRST_BAND up, as the controller's band search measures it, until
+    one reaches 1 GHz. Returns the band and its code-7 point."""
+    for band in range(first_band, BANDS):
+        (_, _, frequency, volts), = static_run((setting, band, [CODES - 1], [None], None))
+        if reaches_high(frequency) or band == BANDS - 1:
+            return band, (frequency, volts)
+
+
+def reaches_high(frequency):
+    return encoder.counts_from_frequencies([frequency] * CODES)[0] >= encoder.target_count(10)
+
+
+def table(setting, workers, known=None):
+    """The chosen band's eight codes after the controller's band search (code 7 from the slowest
+    band, then code 0 of the first that reaches 1 GHz). KNOWN (band, frequencies) from a nearby
+    table lets the search check only that band and the one below it, in parallel with the codes.
+    Returns the band, frequencies, vc, and whether band search succeeded."""
+    points = {}
+    if known is None:
+        band, points[CODES - 1] = search(setting)
+        top = points[CODES - 1][0]
+        guesses = {code: top * (1.8 / 5) ** ((CODES - 1 - code) / (CODES - 1)) for code in range(CODES - 1)}
+        halves = [[0, 2, 4, 6], [1, 3, 5]]
+        margin = GUESS_MARGIN
+    else:
+        band, known_frequencies = known
+        guesses = dict(enumerate(known_frequencies))
+        halves = [[0, 2, 4, 6], [1, 3, 5, 7]]
+        margin = KNOWN_MARGIN
+
+    jobs = [(setting, band, codes, [guesses[code] for code in codes], margin) for codes in halves]
+    if known is not None and band > 0:
+        jobs.append((setting, band - 1, [CODES - 1], [None], None))
+    below = None
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        for found in pool.map(static_run, jobs):
+            for point_band, code, frequency, volts in found:
+                if point_band == band:
+                    points[code] = (frequency, volts)
+                else:
+                    below = frequency
+
+    # a table that the search would not have ended in is taken again with the whole search
+    if known is not None and (not reaches_high(points[CODES - 1][0]) or (below is not None and reaches_high(below))):
+        return table(setting, workers)
+
+    frequencies = [points[code][0] for code in range(CODES)]
+    volts = [points[code][1] for code in range(CODES)]
+    counts = encoder.counts_from_frequencies(frequencies)
+    found = counts[-1] >= encoder.target_count(10) and counts[0] <= encoder.target_count(5)
+    return band, frequencies, volts, found
+
+
+# HOPS
+
+def hop(job):
+    """Frequency over 40 ns after a hop to CODE from the lock point START_V at the old M.
+
+    The preset window runs with the step that the simulator's error control picks, because only
+    the filter's slow nodes carry over from it. divm is held in reset through the window and
+    nothing of it reaches vc, so the window leaves it out. The release run has every block,
+    starts from the vc and v1 that the window reached with the DAC still driving, and runs at
+    50 steps a ring cycle.
+    """
+    setting, band, start_m, m, code, start_v, guess = job
+    header, cells, folder, _ = setting
+    vdd = supply(header, None)
+    name = f"hop_{start_m}_{m}_c{code}"
+    release = HOP_START + PRESET_CYCLES * T_REF
+    handoff = release - HANDOFF
+
+    # PRESET WINDOW
+    static = {name: level for name, level in levels(band, code, start_m, preset_on=0, div_rst=0).items()
+              if name == "preset" or not name.startswith(("m", "div"))}
+    changes = {"preset": [(HOP_START, 1)]}
+    window_data = folder / f"{name}_window.txt"
+    control = [f"tran 100p {handoff:.6g} 0 100p", f"wrdata {window_data} " + " ".join(f"v({s})" for s in SIGNALS)]
+    initial = f".ic v(xring.n0)=0 v(vc)={start_v:.6f} v(v1)={start_v:.6f}"
+    run(deck(f"{name}, preset window", header, cells, None, vdd, static, changes, initial, control, divider=False),
+        folder, f"{name}_window")
+    window = read_wrdata(window_data, SIGNALS)
+    reached = (float(window["vc"][-1]), float(window["v1"][-1]))
+
+    # RELEASE
+    static = levels(band, code, m, preset_on=1, div_rst=1)
+    changes = {"preset": [(HANDOFF, 0)], "div_rst": [(HANDOFF, 0)]}
+    stop = HANDOFF + EDGE + WINDOW
+    step = fine_step(KNOWN_MARGIN * guess)
+    release_data = folder / f"{name}_release.txt"
+    control = [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {release_data} " + " ".join(f"v({s})" for s in SIGNALS)]
+    initial = f".ic v(xring.n0)=0 v(vc)={reached[0]:.6f} v(v1)={reached[1]:.6f}"
+    run(deck(f"{name}, release", header, cells, None, vdd, static, changes, initial, control), folder, f"{name}_release")
+    wave = read_wrdata(release_data, SIGNALS)
+    frequency = preset.ring_frequency(wave["time"], wave["ck"], vdd / 2, HANDOFF + EDGE, wave["time"][-1])
+    before = float(np.interp(HANDOFF, wave["time"], wave["vc"]))
+    after = float(np.mean(wave["vc"][wave["time"] > HANDOFF + EDGE]))
+    return {"start_m": start_m, "m": m, "code": code, "frequency_hz": frequency, "start_v": start_v,
+            "reached_v": reached, "release_step_v": after - before}
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# FIGURES
+
+def choices(counts, folder, name):
+    """Preset code that the RTL controller picks for every M from table COUNTS."""
+    return {m: encoder.preset_choice(counts, m, folder=folder / "rtl" / f"{name}_m{m}")[0] for m in encoder.M_RANGE}
+
+
+def header_temperature(header):
+    found = re.findall(r"(?im)^\s*\.temp\s+([0-9.eE+-]+)", Path(header).read_text())
+    if not found:
+        raise SimulationError(f"{header} sets no temperature")
+    return float(found[-1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Flash preset at one corner: static table, RTL choice, real hops")
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args()
+
+    header, netlist, folder, _ = environment()
+    cells = kit.with_bench_cells(netlist, folder, BENCH_CELLS)
+    vdd = supply(header, None)
+    temp = header_temperature(header)
+    started = child_cpu()
+
+    # TABLE AT THE CORNER
+    setting = (header, cells, folder, None)
+    band, frequencies, volts, found = table(setting, args.workers)
+    if not found:
+        raise SimulationError(f"band search found no band at the corner: {[round(f / 1e6, 1) for f in frequencies]} MHz")
+    counts = encoder.counts_from_frequencies(frequencies)
+    nominal = choices(counts, folder, "corner")
+    corner = {(band, code): (frequencies[code], volts[code]) for code in range(CODES)}
+    errors = {f"static_m{m}": preset.error_pct(frequencies[code], m) for m, code in nominal.items()}
+    hops = {(start, m, band, nominal[m]): corner for start, m in HOPS}
+    phases = {"corner_table_s": child_cpu() - started}
+    record = {"band": band, "frequencies_hz": frequencies, "volts": volts, "counts": counts,
+              "codes": nominal, "drift": []}
+
+    # TABLES AT THE FAR END OF THE RECALIBRATION WINDOW
+    for conditions in preset.drift_conditions(temp, vdd):
+        drift_band, drift_frequencies, drift_volts, drift_found = table(
+            (header, cells, folder, conditions), args.workers, known=(band, frequencies))
+        if not drift_found:
+            raise SimulationError(f"band search found no band at {conditions}")
+        drift_counts = encoder.counts_from_frequencies(drift_frequencies)
+        drift_codes = choices(drift_counts, folder, tag(conditions))
+        drifted = {(drift_band, code): (drift_frequencies[code], drift_volts[code]) for code in range(CODES)}
+        missing = sorted({code for code in drift_codes.values() if (drift_band, code) not in corner})
+        if missing:
+            jobs = [(setting, drift_band, [code], [drift_frequencies[code]], KNOWN_MARGIN) for code in missing]
+            with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
+                for (_, code, frequency, volts_found), in pool.map(static_run, jobs):
+                    corner[drift_band, code] = (frequency, volts_found)
+        for m, code in drift_codes.items():
+            errors[f"drift_{tag(conditions)}_m{m}"] = preset.error_pct(corner[drift_band, code][0], m)
+        for start, m in HOPS:
+            key = (start, m, drift_band, drift_codes[m])
+            if key not in hops:
+                hops[key] = corner if drift_band == band else drifted
+        record["drift"].append({"conditions": conditions, "band": drift_band, "frequencies_hz": drift_frequencies,
+                                "counts": drift_counts, "codes": drift_codes})
+
+    phases["drift_tables_s"] = child_cpu() - started - sum(phases.values())
+
+    # REAL HOPS
+    jobs = []
+    for (start, m, hop_band, code), points in hops.items():
+        band_points = sorted((c, fv) for (b, c), fv in points.items() if b == hop_band)
+        start_v = preset.lock_voltage([fv[0] for _, fv in band_points], [fv[1] for _, fv in band_points],
+                                      preset.target_hz(start))
+        jobs.append((setting, hop_band, start, m, code, start_v, corner[hop_band, code][0]))
+    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
+        results = list(pool.map(hop, jobs))
+    for result in results:
+        errors[f"hop_{result['start_m']}_{result['m']}_c{result['code']}"] = preset.error_pct(result["frequency_hz"], result["m"])
+    record["hops"] = results
+    cpu = child_cpu() - started
+    phases["hops_s"] = cpu - sum(phases.values())
+
+    worst_case, worst_error = preset.worst(errors)
+    record |= {"errors_pct": errors, "worst": worst_case, "cpu_s": cpu, "cpu_phases_s": phases}
+    (folder / "preset.json").write_text(json.dumps(record, indent=1, default=str))
+
+    print(f"band = {band}")
+    for code, count in enumerate(counts):
+        print(f"count{code} = {count}")
+    for m, code in nominal.items():
+        print(f"code_m{m} = {code}")
+    for name, value in errors.items():
+        print(f"{name.replace('.', 'p').replace('-', 'n')}_pct = {value:.4g}")
+    for result in results:
+        print(f"release_step_{result['start_m']}_{result['m']}_c{result['code']}_mv = {1e3 * abs(result['release_step_v']):.4g}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"error_pct = {worst_error:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, encoder.EncoderError) as error:
+        print(f"preset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,119 @@
+import math
+
+import numpy as np
+
+from flashlock.measure import MeasurementError, rising_edges
+
+REFERENCE_HZ = 50e6
+STEP_HZ = 100e6  # target frequency per unit of M
+
+# RECALIBRATION WINDOW
+# Temperature and supply change after calibration beyond which the table must be taken again.
+WINDOW_KELVIN = 5.0
+WINDOW_VOLTS = 0.005
+
+# specification range
+TEMP_RANGE = (-40.0, 125.0)
+VDD_RANGE = (1.71, 1.89)
+
+
+# INPUT CHECKS
+
+def _number(name, value, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or (positive and number <= 0):
+        raise MeasurementError(f"{name} must be finite{' and positive' if positive else ''}: {value!r}")
+    return number
+
+
+def _m(value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 5 <= value <= 10:
+        raise MeasurementError(f"M must be an integer from 5 to 10, got {value!r}")
+    return int(value)
+
+
+# FREQUENCY
+
+def ring_frequency(time, ck, level, start, stop, minimum=6):
+    """Mean frequency of CK over whole periods between its first and last rising edges in [START, STOP]."""
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise MeasurementError(f"window {start} to {stop} is empty")
+    time_array = np.asarray(time, dtype=float) if np.ndim(time) == 1 else None
+    if time_array is None or time_array.size < 2 or not time_array[0] <= start or stop > time_array[-1]:
+        raise MeasurementError(f"window {start} to {stop} is not inside the waveform")
+    edges = rising_edges(time, ck, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < minimum:
+        raise MeasurementError(f"{edges.size} rising edges in the window, at least {minimum} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def target_hz(m):
+    return _m(m) * STEP_HZ
+
+
+def error_pct(frequency, m):
+    """Distance of FREQUENCY from M x 100 MHz, in percent, as a magnitude."""
+    frequency = _number("frequency", frequency, positive=True)
+    return 100 * abs(frequency / target_hz(m) - 1)
+
+
+def worst(errors):
+    """The key and value of the largest error in the mapping ERRORS."""
+    if not errors:
+        raise MeasurementError("no errors to take the worst of")
+    checked = {key: _number(f"error {key}", value) for key, value in errors.items()}
+    if any(value < 0 for value in checked.values()):
+        raise MeasurementError("errors must be magnitudes")
+    key = max(checked, key=checked.get)
+    return key, checked[key]
+
+
+# HOP START
+
+def lock_voltage(frequencies, volts, target):
+    """vc at which the table's straight lines between codes reach TARGET, extended past its ends."""
+    target = _number("target", target, positive=True)
+    f = np.asarray(frequencies, dtype=float)
+    v = np.asarray(volts, dtype=float)
+    if f.ndim != 1 or f.shape != v.shape or f.size < 2:
+        raise MeasurementError("frequencies and volts must be two matching rows of at least two points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(v))):
+        raise MeasurementError("frequencies and volts must be finite")
+    if np.any(np.diff(v) <= 0):
+        raise MeasurementError("volts must rise")
+
+    # A table that is not rising still gives a start state from its end codes.
+    if np.any(np.diff(f) <= 0):
+        f, v = f[[0, -1]], v[[0, -1]]
+        if f[1] <= f[0]:
+            raise MeasurementError("the table's end codes do not rise")
+    segment = int(np.clip(np.searchsorted(f, target) - 1, 0, f.size - 2))
+    share = (target - f[segment]) / (f[segment + 1] - f[segment])
+    return float(v[segment] + share * (v[segment + 1] - v[segment]))
+
+
+# DRIFT
+
+def drift_conditions(temp, vdd, kelvin=WINDOW_KELVIN, volts=WINDOW_VOLTS):
+    """Calibration conditions at the far corners of the recalibration window around (TEMP, VDD),
+    inside the specification's range, each as (temp, vdd)."""
+    temp = _number("temp", temp)
+    vdd = _number("vdd", vdd, positive=True)
+    kelvin = _number("kelvin", kelvin, positive=True)
+    volts = _number("volts", volts, positive=True)
+    corners = []
+    for temp_sign in (-1, 1):
+        for vdd_sign in (-1, 1):
+            point = (round(temp + temp_sign * kelvin, 6), round(vdd + vdd_sign * volts, 6))
+            inside = TEMP_RANGE[0] <= point[0] <= TEMP_RANGE[1] and VDD_RANGE[0] - 1e-9 <= point[1] <= VDD_RANGE[1] + 1e-9
+            if inside:
+                corners.append(point)
+    if not corners:
+        raise MeasurementError(f"no calibration point of the window around {temp} C, {vdd} V lies in range")
+    return corners
