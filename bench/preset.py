@@ -17,7 +17,7 @@ from flashlock.measure import MeasurementError  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # noqa: E402
 
 BANDS = 4
-CODES = 8
+CODES = encoder.CODES
 M_CAL = 5
 T_REF = 1 / preset.REFERENCE_HZ
 PRESET_CYCLES = 32
@@ -25,18 +25,22 @@ EDGE = 100e-12
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
 SIGNALS = ["ck", "ck2", "vc", "v1"]
 
-# static points: the DAC settles in the operating point and the ring starts after it
-SETTLE = 4e-9
-EDGES = 9                 # rising edges of ck measured at each code
+# Static points: the DAC settles in the operating point and the ring starts after it. The ring's
+# p-side bias takes 20 to 40 ns to reach its oscillating level, and the frequency falls by up to
+# 1.8% meanwhile (ss_hot). Counting from 10 ns leaves the table up to 0.6% fast there, and each
+# further 10 ns would add about 3 s a code, 120 s over the five tables at tt.
+SETTLE = 10e-9
+EDGES = 5                 # rising edges of ck measured at each code
 SEARCH_STEP = 15e-12      # band search, before any frequency is known
-SEARCH_WINDOW = 20e-9
-GUESS_MARGIN = 1.25       # codes guessed from code 7 and a nominal span
-KNOWN_MARGIN = 1.05       # codes measured at the corner, drift under 2 %
+SEARCH_WINDOW = 12e-9
+SPAN_GUESS = 5 / 1.8      # code 7 over code 0, for the step and length of the first table
+GUESS_MARGIN = 1.25       # codes guessed from code 7 and that span
+KNOWN_MARGIN = 1.05       # codes measured at the corner, drift under 2%
 RETRY_MARGIN = 2.0
 
-# hops: the preset window, then the release run from the filter voltages that it reached
+# Hops: the preset window, then the release run from the filter voltages that it reached
 HOP_START = 10e-9
-HANDOFF = 8e-9            # release run, before release
+HANDOFF = 25e-9           # release run, before release
 WINDOW = 40e-9            # frequency after release
 STEPS_PER_CYCLE = 50
 HOPS = [(5, 10), (10, 5)]
@@ -180,9 +184,7 @@ def static_run(job):
         control += [f"alter v_code{bit} dc = {level * vdd:.6g}" for bit, level in enumerate(bits(code, 3))]
         control += [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {data} " + " ".join(f"v({s})" for s in SIGNALS)]
         plans.append((code, guess, data))
-    started = child_cpu()
     run(deck(name, header, cells, conditions, vdd, static, {}, ".ic v(xring.n0)=0", control), folder, name)
-    print(f"# {name}: {child_cpu() - started:.1f} s", file=sys.stderr)
 
     found, slow = [], []
     for code, guess, data in plans:
@@ -202,10 +204,10 @@ def static_run(job):
     return sorted(found, key=lambda point: point[1])
 
 
-def search(setting, first_band=0):
-    """Code 7 of each band from FIRST_BAND up, as the controller's band search measures it, until
+def search(setting):
+    """Code 7 of each band from the slowest up, as the controller's band search measures it, until
     one reaches 1 GHz. Returns the band and its code-7 point."""
-    for band in range(first_band, BANDS):
+    for band in range(BANDS):
         (_, _, frequency, volts), = static_run((setting, band, [CODES - 1], [None], None))
         if reaches_high(frequency) or band == BANDS - 1:
             return band, (frequency, volts)
@@ -224,7 +226,7 @@ def table(setting, workers, known=None):
     if known is None:
         band, points[CODES - 1] = search(setting)
         top = points[CODES - 1][0]
-        guesses = {code: top * (1.8 / 5) ** ((CODES - 1 - code) / (CODES - 1)) for code in range(CODES - 1)}
+        guesses = {code: top / SPAN_GUESS ** ((CODES - 1 - code) / (CODES - 1)) for code in range(CODES - 1)}
         halves = [[0, 2, 4, 6], [1, 3, 5]]
         margin = GUESS_MARGIN
     else:
@@ -265,7 +267,8 @@ def hop(job):
     the filter's slow nodes carry over from it. divm is held in reset through the window and
     nothing of it reaches vc, so the window leaves it out. The release run has every block,
     starts from the vc and v1 that the window reached with the DAC still driving, and runs at
-    50 steps a ring cycle.
+    50 steps a ring cycle. The ring's p-side bias takes tens of ns to reach its oscillating
+    level from an operating point, so the release run starts 25 ns before release.
     """
     setting, band, start_m, m, code, start_v, guess = job
     header, cells, folder, _ = setting
@@ -275,8 +278,8 @@ def hop(job):
     handoff = release - HANDOFF
 
     # PRESET WINDOW
-    static = {name: level for name, level in levels(band, code, start_m, preset_on=0, div_rst=0).items()
-              if name == "preset" or not name.startswith(("m", "div"))}
+    static = {control: level for control, level in levels(band, code, start_m, preset_on=0, div_rst=0).items()
+              if control == "preset" or not control.startswith(("m", "div"))}
     changes = {"preset": [(HOP_START, 1)]}
     window_data = folder / f"{name}_window.txt"
     control = [f"tran 100p {handoff:.6g} 0 100p", f"wrdata {window_data} " + " ".join(f"v({s})" for s in SIGNALS)]

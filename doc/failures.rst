@@ -14,6 +14,41 @@ Preset DAC
 - **Off leakage at ss_hot.** 6.4 nA leaked into vc with en = 0. Cause: the standard-threshold
   top switch leaked into the idle string and on through the lvt tap switches. Fix: a high-threshold
   top switch (0.9 nA).
+- **Preset bench too slow.** The first whole run of the preset bench took 769 s of CPU at tt
+  (run by hand with the sign-off header and cells of tt, schematic), and its fault reruns it at
+  every corner. Cause: about 650 transistors, 43% of them in divm, evaluated at every step while
+  the ring runs. Every control had a kit buffer, and each hop ran its 640 ns preset window with
+  every block (120 s for the hop 5 to 10). Fix: the codes of a band share one simulator session,
+  controls come through 100 Ohm alone, loads that are kit flops are reduced to their clock input
+  stage, the tables at the window's corners take their step and length from the corner's
+  frequencies, and the preset window runs without divm, which is held in reset through it. The vc
+  that the window hands to the release run was the same to 10 nV as with every block (1.3484277 V,
+  hop 5 to 10, tt). The bench now takes 500 s at tt, 330 s at ss_hot and 428 s at ff_cold
+  (``signoff sim``, the machine loaded with other work). The figure at tt is over 8 minutes
+  because four tables are taken there at the window's corners.
+- **Device bypass moved the ring.** ``.option bypass=1`` cut the time spent loading devices by 38%
+  but moved code 7 from 1019.6 to 958.1 MHz (tt, one static point, schematic). Fix: the option is
+  not used.
+- **Table read fast after the start.** A first version of the preset bench counted each code from
+  4 ns after the ring started and measured each hop from 8 ns after its release run started. At
+  ss_hot the hop 5 to 10 came out 0.44% below the table's code 6, with the DAC settled to 0.1 uV
+  (``signoff sim``, ss_hot, schematic). Cause: the ring's p-side bias node (pbias) rose from 0.872
+  to 0.884 V over about 20 ns after the start, as the oscillation shifted its level, and the period
+  of code 6 rose from about 1065 to 1077.5 ps with it. At code 2 it still moved after 40 ns. Fix:
+  the release run starts 25 ns before release, and each code of the table is counted from 10 ns
+  over an even number of periods, because the divide-by-two on ck makes alternate periods differ
+  by about 4 ps. Starting the release run from the mean pbias of the preset window changed the hop
+  frequencies by less than 0.01%, because the window's coarse steps put pbias at another level,
+  and was dropped. The table still reads fast against the hops: 0.13% (code 7) and 0.54% (code 2)
+  at ss_hot, 0.01% and 0.15% at tt, -0.02% and 0.19% at ff_cold, with release steps of at most
+  1.2 mV in the hops (``signoff sim``, schematic). Each further 10 ns of wait costs about 3 s a
+  code, 120 s over the five tables at tt.
+- **Fault run stopped the bench.** With the DAC's code bits 0 and 1 crossed (the planted fault), the
+  preset bench stopped on "volts must rise" at tt instead of printing a failed figure. Cause: the
+  hop's start point was read from the table in code order, and the crossed decoder puts the
+  table's vc out of that order. Fix: the start point is read from the table's points in order of
+  vc, which lie on the ring's own curve. The fault then gave 45.12% at tt (every M on the
+  fallback code 3 after cal_fail, ``signoff sim`` on a patched copy, schematic).
 
 Output buffer
 -------------

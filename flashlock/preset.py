@@ -37,8 +37,12 @@ def _m(value):
 
 # FREQUENCY
 
-def ring_frequency(time, ck, level, start, stop, minimum=6):
-    """Mean frequency of CK over whole periods between its first and last rising edges in [START, STOP]."""
+def ring_frequency(time, ck, level, start, stop, minimum=5):
+    """Mean frequency of CK over an even number of periods between its rising edges in [START, STOP].
+
+    The periods are taken in pairs because the divide-by-two on ck loads it differently on
+    alternate cycles, so one period of a pair runs a little longer than the other.
+    """
     start = _number("start", start)
     stop = _number("stop", stop)
     if stop <= start:
@@ -48,8 +52,10 @@ def ring_frequency(time, ck, level, start, stop, minimum=6):
         raise MeasurementError(f"window {start} to {stop} is not inside the waveform")
     edges = rising_edges(time, ck, level)
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < minimum:
-        raise MeasurementError(f"{edges.size} rising edges in the window, at least {minimum} needed")
+    if edges.size < minimum or edges.size < 3:
+        raise MeasurementError(f"{edges.size} rising edges in the window, at least {max(minimum, 3)} needed")
+    if edges.size % 2 == 0:
+        edges = edges[:-1]
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -77,7 +83,11 @@ def worst(errors):
 # HOP START
 
 def lock_voltage(frequencies, volts, target):
-    """vc at which the table's straight lines between codes reach TARGET, extended past its ends."""
+    """vc at which the straight lines between the table's points reach TARGET, extended past its ends.
+
+    The points are taken in order of vc, so a table whose codes are out of order still gives the
+    ring's own curve.
+    """
     target = _number("target", target, positive=True)
     f = np.asarray(frequencies, dtype=float)
     v = np.asarray(volts, dtype=float)
@@ -85,14 +95,12 @@ def lock_voltage(frequencies, volts, target):
         raise MeasurementError("frequencies and volts must be two matching rows of at least two points")
     if not (np.all(np.isfinite(f)) and np.all(np.isfinite(v))):
         raise MeasurementError("frequencies and volts must be finite")
+    order = np.argsort(v)
+    f, v = f[order], v[order]
     if np.any(np.diff(v) <= 0):
-        raise MeasurementError("volts must rise")
-
-    # A table that is not rising still gives a start state from its end codes.
+        raise MeasurementError("two points of the table share one vc")
     if np.any(np.diff(f) <= 0):
-        f, v = f[[0, -1]], v[[0, -1]]
-        if f[1] <= f[0]:
-            raise MeasurementError("the table's end codes do not rise")
+        raise MeasurementError("the ring's frequency does not rise with vc")
     segment = int(np.clip(np.searchsorted(f, target) - 1, 0, f.size - 2))
     share = (target - f[segment]) / (f[segment + 1] - f[segment])
     return float(v[segment] + share * (v[segment + 1] - v[segment]))

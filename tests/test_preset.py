@@ -46,6 +46,16 @@ def test_ring_frequency_counts_rising_edges_only():
     assert preset.ring_frequency(TIME, wave, VDD / 2, 2e-9, 78e-9) == pytest.approx(400e6, rel=1e-3)
 
 
+def test_ring_frequency_takes_whole_pairs_of_alternating_periods():
+    # periods of 0.96 and 1.04 ns in turn, a mean of exactly 1 GHz
+    rises = np.cumsum(np.tile([0.96e-9, 1.04e-9], 40)) + 0.2e-9
+    wave = np.zeros(TIME.size)
+    for rise, fall in zip(rises, rises + 0.4e-9):
+        wave[(TIME >= rise) & (TIME < fall)] = VDD
+    for stop in (9.3e-9, 10.3e-9, 11.3e-9):
+        assert preset.ring_frequency(TIME, wave, VDD / 2, 1e-9, stop) == pytest.approx(1e9, rel=1e-9)
+
+
 @pytest.mark.parametrize("time, wave, start, stop", [
     (TIME, square(TIME, 1e9), 20e-9, 10e-9),
     (TIME, square(TIME, 1e9), 10e-9, 90e-9),
@@ -113,14 +123,18 @@ def test_lock_voltage_extends_past_the_ends():
     assert preset.lock_voltage(FREQUENCIES, VOLTS, 365e6) == pytest.approx(0.40, abs=1e-12)
 
 
-def test_lock_voltage_of_a_table_that_does_not_rise_uses_its_ends():
-    shuffled = [FREQUENCIES[0], FREQUENCIES[2], FREQUENCIES[1], *FREQUENCIES[3:]]
-    assert preset.lock_voltage(shuffled, VOLTS, 760e6) == pytest.approx(0.45 + 0.90 * 360 / 720, abs=1e-12)
+def test_lock_voltage_of_codes_out_of_order():
+    # codes 1 and 2 swapped, as a crossed decoder would give them, with their vc swapped too
+    order = [0, 2, 1, 3, 4, 5, 6, 7]
+    shuffled = [FREQUENCIES[i] for i in order], [VOLTS[i] for i in order]
+    for target in (500e6, 1000e6, 365e6):
+        assert preset.lock_voltage(*shuffled, target) == pytest.approx(preset.lock_voltage(FREQUENCIES, VOLTS, target), abs=1e-12)
 
 
 @pytest.mark.parametrize("frequencies, volts, target", [
     (FREQUENCIES, VOLTS[::-1], 500e6),
     (FREQUENCIES[::-1], VOLTS, 500e6),
+    (FREQUENCIES, [*VOLTS[:3], VOLTS[2], *VOLTS[4:]], 500e6),
     (FREQUENCIES[:-1], VOLTS, 500e6),
     ([*FREQUENCIES[:-1], NAN], VOLTS, 500e6),
     (FREQUENCIES, VOLTS, 0.0),

@@ -56,7 +56,7 @@ Further figures of the same run, not rows:
 | CPU time of the transistor run (s), which moves with the machine's load | 505 | 472 | 555 |
 
 Every other row of the specification is not built yet and stands in `signoff/pending` with its
-reason: the preset, pump and model benches, the noise budget, the control logic and its flow, the
+reason: the pump and model benches, the noise budget, the control logic and its flow, the
 layout and the faults. The last run ended SIGNOFF OPEN.
 
 ## The loop bench
@@ -95,6 +95,66 @@ tuning curves from the vco bench at tt (schematic).
 `make loop-whole` runs the whole loop on transistors from the preset instead. It is not part of CI.
 Its one run at tt, on a netlist whose pump had every leg unit as a separate device, took 3439 s of CPU
 and settled to 10 ps (count error 0, 1.87 mW, spur -78 dBc, schematic).
+
+## The preset bench
+
+The preset bench (`bench/preset.py`, bench `preset`) checks the flash preset on transistors with the
+pump off. Its circuit is the preset path of the top (bias, DAC, filter, ring, div2 and divm) with the
+wire loads of `flashlock.spice`. The blocks left out are replaced by their inputs: the output
+buffer's gates and the clock stage of its retiming flop on ck, the clock stage of the phase
+detector's flop on fb, and an estimated 150 fF for the pump on vc. Every control comes from a
+source through 100 Ohm with 100 ps edges. The bench reads the taps, codes and band from the
+netlist and the `flashlock` package, so it follows any change of the ring or the string.
+
+- **Table.** Band search runs as the controller runs it: code 7 of each band from the slowest,
+  then code 0 of the first band that reaches 320 counts. Each of the chosen band's eight codes
+  is then simulated from its own operating point, with the DAC driving the filter, and the ring
+  frequency is taken from four periods of ck after 10 ns. Frequencies are turned into counts as
+  the 10-bit calibration counter reads them. Note that the ring is still settling at 10 ns, so the
+  table reads up to 0.5% fast at ss_hot (design failures, preset DAC).
+- **Choice.** The RTL controller (`rtl/flashlock_ctrl.sv` in Icarus) takes the counts and picks
+  the preset code for every M from 5 to 10. A table that does not rise ends in cal_fail and the
+  fallback code, as on the chip.
+- **Hops.** The hops 5 to 10 and 10 to 5 start at the old lock point (vc and v1 where the table
+  reads the old frequency), preset the new code through the TGs for 32 reference cycles, release
+  with the pump off and take the frequency over the next 40 ns. The preset window runs with the
+  simulator's own step control and without divm, which is held in reset through it and does not
+  reach vc. It hands vc and v1 to a release run of every block 25 ns before release, at 50 steps
+  a ring cycle.
+- **Drift.** The table is taken again at each far corner of the recalibration window that lies
+  inside the specification's range, while the ring and the hops stay at the corner. Each code that
+  the controller picks from such a table is judged by the corner's frequency for it, and a hop is
+  run for every new code at M = 5 or 10.
+
+`error_pct` is the worst of the static errors for every M and table and of the hop errors.
+
+### Recalibration window
+
+Recalibration is required after the die temperature has moved by 5 K or the supply by 5 mV since
+calibration. With tables taken at the far corners of that window (four at tt, 120 C and 1.715 V
+at ss_hot, -35 C and 1.885 V at ff_cold) the preset stays within the specification's 10% at
+every corner, in the runs below.
+
+The figures come from `signoff sim signoff/flashlock.toml preset --corner CORNER` at each corner on
+this bench (schematic). Errors are magnitudes against M x 100 MHz.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| error_pct, worst of all (%) | 8.89 | 6.90 | 7.04 |
+| Worst case | table at 22 C, 1.795 V, M = 8 | table, M = 10 | table, M = 8 |
+| Band from band search | 0 | 1 | 0 |
+| Code for M = 5 to 10, RTL controller | 2 4 5 5 6 7 | 2 3 4 5 6 7 | 2 3 4 4 5 6 |
+| Table error, worst M (%) | 6.74 | 6.90 | 7.04 |
+| Error with a table from the window's corners, worst M (%) | 8.89 | 6.90 | 7.04 |
+| Hop 5 to 10 (%) | code 7: 1.93 | code 7: 6.76 | code 6: 4.33 |
+| Hop 10 to 5 (%) | code 2: 5.76 | code 2: 6.19 | code 2: 5.95 |
+| vc step at release, largest (mV) | 1.21 | 1.11 | 1.10 |
+| CPU time of the bench (s) | 500 | 330 | 428 |
+
+At tt the table taken at 22 C and 1.795 V reads codes 5 and 6 three counts low, so M = 8 takes code 6
+and lands 8.9% off, against 6.7% with the corner's own table. The tables at the other three corners
+of the window leave every choice as it was. At ss_hot and ff_cold the window's corner inside the
+range leaves every choice as it was, and a hop with a new code was never needed.
 
 ## Commands
 
