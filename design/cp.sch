@@ -437,12 +437,12 @@ T {L=100: sets the source's rest bias from pbiasamp} 1295 170 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1250 120 0 0 {name=l273 lab=pbiasamp}
 C {lab_pin.sym} 1250 180 0 0 {name=l274 lab=pushgate}
 C {lab_pin.sym} 1230 150 0 1 {name=l275 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 50 0 0 {name=Ccomp W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {12 x 12 um: Miller compensation} 1095 70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 50 0 0 {name=Ccomp W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {17.2 x 17.2 um: 0.60 pF Miller compensation, against ringing at ff_cold} 1095 70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1050 20 0 0 {name=l276 lab=dummy}
 C {lab_pin.sym} 1050 80 0 0 {name=l277 lab=compensation}
-C {sky130_fd_pr/res_high_po.sym} 1050 150 0 0 {name=Rcomp W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
-T {L=8: compensation zero} 1095 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1050 150 0 0 {name=Rcomp W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
+T {L=31.2: 32 kOhm, puts the zero near the output pole} 1095 170 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1050 120 0 0 {name=l278 lab=compensation}
 C {lab_pin.sym} 1050 180 0 0 {name=l279 lab=first}
 C {lab_pin.sym} 1030 150 0 1 {name=l280 lab=vss}

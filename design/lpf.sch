@@ -8,11 +8,11 @@ C {iopin.sym} -300 -100 0 0 {name=p1 lab=vc}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=v1}
 C {iopin.sym} -300 -20 0 0 {name=p3 lab=vss}
 T {ZERO RESISTOR} -100 -200 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po.sym} -50 -80 0 0 {name=R1 W=1.41 L=51.06 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -50 -80 0 0 {name=R1 W=1.41 L=50.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -50 -110 0 0 {name=l1 lab=vc}
 C {lab_pin.sym} -50 -50 0 0 {name=l2 lab=v1}
 C {lab_pin.sym} -70 -80 0 1 {name=l3 lab=vss}
-T {W=1.41 L=51.06: 12.0k with heads at 325 ohm/sq} -30 -120 0 0 0.2 0.2 {}
+T {W=1.41 L=50.9: 12.00k at tt from the kit model, heads included} -30 -120 0 0 0.2 0.2 {}
 T {CAPACITORS} 150 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -80 0 0 {name=C1[15:0] W=28.63 L=28.63 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 150 -110 0 0 {name=l4 lab=v1}

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from flashlock import pump  # noqa: E402
+from flashlock.kit import with_bench_cells  # noqa: E402
+from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run  # noqa: E402
+
+DRIVERS = ["sky130_fd_sc_hd__buf_2"]
+VC_FRACTIONS = (0.25, 0.5, 0.75)  # the ends and middle of the DAC's taps, where the loop locks
+SCALE = 31                         # cp_scale of the loop at M = 10
+CODE = 7                           # the M = 10 preset code, held while the DAC is off
+EDGE = 100e-12
+SOURCE_OHMS = 100
+
+# Zero-phase schedule (ns). Two cycles settle the flops, two are measured, then the reference leads
+# by 10 ns for the up current and the feedback leads by 10 ns for the down current.
+T_REF = 20e-9
+ZERO_EDGES = (5e-9, 25e-9, 45e-9, 65e-9)
+MEASURED = (1, 2)
+WINDOW_LEAD = 2e-9
+UP_REF, UP_FB = 85e-9, 95e-9
+DOWN_FB, DOWN_REF = 105e-9, 115e-9
+CURRENT_SKIP = 4e-9
+CURRENT_SPAN = 5e-9
+STOP = 120e-9
+MAX_STEP = 50e-12
+
+# Amplifier step: 20 mV on vc through the source resistance, up and then down
+STEP = 0.02
+STEP_UP, STEP_DOWN, STEP_STOP = 20e-9, 220e-9, 420e-9
+STEP_MAX_STEP = 100e-12
+
+R_TEST = 0.1
+
+
+# DECK
+
+def levels_text(levels):
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v_{name} {name}_src 0 {{{level}*vdd}}")
+        lines.append(f"x_{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def controls(code=CODE, scale=SCALE):
+    levels = {"bias_en": 1, "cp_en": 1, "preset": 0}
+    levels.update({f"scale{bit}": (scale >> bit) & 1 for bit in range(6)})
+    levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(3)})
+    return levels
+
+
+def clock_source(name, rises):
+    points = [(0.0, 0)]
+    for moment in rises:
+        points += [(moment, 0), (moment + EDGE, 1), (moment + 5e-9, 1), (moment + 5e-9 + EDGE, 0)]
+    pwl = " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points)
+    return f"v_{name} {name}_src 0 pwl({pwl})\nr_{name} {name}_src {name} {SOURCE_OHMS}"
+
+
+def blocks():
+    # the pump's part of flashlock_analog, with its wire loads; the ring's input diode loads iring
+    return """xbias vdd 0 bias_en icp iring iamp bias
+xpfd vdd 0 ref fb cp_en up upb dn dnb inwin pfd
+xcp vdd 0 up upb dn dnb cp_en scale0 scale1 scale2 scale3 scale4 scale5 icp iamp vc cp
+xlpf vc v1 0 lpf
+xdac vdd 0 preset code0 code1 code2 preset vc v1 dac
+xiring iring iring 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+x_inwin inwin 0 0 vdd vdd inwin_load sky130_fd_sc_hd__buf_2
+cw_vc vc 0 15f
+cw_v1 v1 0 9f
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+cw_icp icp 0 12f
+cw_iring iring 0 12f
+cw_iamp iamp 0 12f
+cw_ref ref 0 9f
+cw_fb fb 0 9f"""
+
+
+def zero_phase_deck(header, netlist, fraction, data_file):
+    ref = list(ZERO_EDGES) + [UP_REF, DOWN_REF]
+    fb = list(ZERO_EDGES) + [UP_FB, DOWN_FB]
+    return f"""* pump bench, zero phase at vc = {fraction} vdd
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+{levels_text(controls())}
+{clock_source("ref", ref)}
+{clock_source("fb", fb)}
+{blocks()}
+vvc vc 0 {{{fraction}*vdd}}
+.option method=trap
+.save i(vvc)
+.tran {MAX_STEP} {STOP} 0 {MAX_STEP}
+.control
+run
+wrdata {data_file} i(vvc)
+.endc
+.end
+"""
+
+
+def step_deck(header, netlist, fraction, data_file):
+    points = [(0, 0), (STEP_UP, 0), (STEP_UP + EDGE, STEP), (STEP_DOWN, STEP), (STEP_DOWN + EDGE, 0)]
+    pwl = " ".join(f"{t:.6e} {{{fraction}*vdd+{v}}}" for t, v in points)
+    return f"""* replica amplifier step at vc = {fraction} vdd
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+{levels_text(controls())}
+v_ref ref 0 0
+v_fb fb 0 0
+{blocks().replace("cw_ref ref 0 9f", "").replace("cw_fb fb 0 9f", "")}
+v_step vc_src 0 pwl({pwl})
+r_step vc_src vc {SOURCE_OHMS}
+.option method=trap
+.save v(vc) v(xcp.dummy)
+.tran {STEP_MAX_STEP} {STEP_STOP} 0 {STEP_MAX_STEP}
+.control
+run
+wrdata {data_file} v(vc) v(xcp.dummy)
+.endc
+.end
+"""
+
+
+def resistor_deck(header, netlist, fraction):
+    return f"""* filter resistor at vc = {fraction} vdd
+.include {header}
+.include {netlist}
+xlpf vc v1 0 lpf
+vvc vc 0 {{{fraction}*vdd}}
+vv1 v1 0 {{{fraction}*vdd-{R_TEST}}}
+.control
+op
+let r_ohm = {R_TEST} / i(vv1)
+echo "r_ohm = $&r_ohm"
+.endc
+.end
+"""
+
+
+# MEASUREMENT
+
+def zero_phase(header, netlist, folder, fraction):
+    name = f"zero_{round(fraction * 100)}"
+    data = folder / f"{name}.txt"
+    run(zero_phase_deck(header, netlist, fraction, data.name), folder, name)
+    wave = read_wrdata(data, ["i"])
+    time, current = wave["time"], wave["i"]
+
+    charges = [pump.charge(time, current, ZERO_EDGES[k] - WINDOW_LEAD, ZERO_EDGES[k] - WINDOW_LEAD + T_REF)
+               for k in MEASURED]
+    i_up = pump.mean_current(time, current, UP_REF + CURRENT_SKIP, UP_REF + CURRENT_SKIP + CURRENT_SPAN)
+    i_down = -pump.mean_current(time, current, DOWN_FB + CURRENT_SKIP, DOWN_FB + CURRENT_SKIP + CURRENT_SPAN)
+    net = sum(charges) / len(charges)
+    icp = (i_up + i_down) / 2
+    return {"charge_fc": net * 1e15, "up_ua": i_up * 1e6, "down_ua": i_down * 1e6,
+            "mismatch_pct": 100 * (i_up - i_down) / icp, "phase_ps": pump.static_phase(net, icp) * 1e12,
+            "icp": icp}
+
+
+def amplifier_step(header, netlist, folder, fraction):
+    name = f"step_{round(fraction * 100)}"
+    data = folder / f"{name}.txt"
+    run(step_deck(header, netlist, fraction, data.name), folder, name)
+    wave = read_wrdata(data, ["vc", "dummy"])
+    time, dummy = wave["time"], wave["dummy"]
+    up = pump.overshoot(time, dummy, STEP_UP, STEP_DOWN)
+    down = pump.overshoot(time, dummy, STEP_DOWN, STEP_STOP)
+    offset = float(dummy[time <= STEP_UP][-1] - wave["vc"][time <= STEP_UP][-1])
+    return {"up_pct": 100 * up, "down_pct": 100 * down, "offset_mv": 1e3 * offset}
+
+
+def resistance(header, netlist, folder, fraction):
+    text = run(resistor_deck(header, netlist, fraction), folder, "resistor")
+    return measures(text)["r_ohm"]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def label(fraction):
+    return f"vc{round(fraction * 100)}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", action="store_true", help="step the replica amplifier instead")
+    args = parser.parse_args()
+
+    header, netlist, folder, _ = environment()
+    netlist = with_bench_cells(netlist, folder, DRIVERS)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        if args.step:
+            results = {fraction: amplifier_step(header, netlist, folder, fraction) for fraction in VC_FRACTIONS}
+            for fraction, figures in results.items():
+                for name, value in figures.items():
+                    print(f"{label(fraction)}_{name} = {value:.4g}")
+            worst = max(max(f["up_pct"], f["down_pct"]) for f in results.values())
+            print(f"overshoot_pct = {worst:.4g}")
+            print(f"step_cpu_s = {cpu_seconds():.1f}")
+            return 0
+
+        results = {fraction: zero_phase(header, netlist, folder, fraction) for fraction in VC_FRACTIONS}
+        r_ohm = resistance(header, netlist, folder, VC_FRACTIONS[1])
+    except (SimulationError, pump.PumpError, KeyError) as error:
+        print(f"pump bench: {error}", file=sys.stderr)
+        return 1
+
+    for fraction, figures in results.items():
+        for name, value in figures.items():
+            if name != "icp":
+                print(f"{label(fraction)}_{name} = {value:.4g}")
+    icp = results[VC_FRACTIONS[1]]["icp"]
+    print(f"icp_ua = {icp * 1e6:.4g}")
+    print(f"r_kohm = {r_ohm / 1e3:.4g}")
+    print(f"icp_r_v = {icp * r_ohm:.4g}")
+    print(f"icp_r_per_vdd = {icp * r_ohm / vdd:.4g}")
+    print(f"static_phase_ps = {abs(pump.worst(f['phase_ps'] for f in results.values())):.4g}")
+    print(f"pump_cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
