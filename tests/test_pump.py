@@ -1,0 +1,188 @@
+import math
+
+import numpy as np
+import pytest
+
+from flashlock.pump import PumpError, charge, mean_current, overshoot, static_phase, worst
+
+NAN = float("nan")
+
+
+def pulse_current(time, start, width, amplitude, ramp=20e-12):
+    """AMPLITUDE from START for WIDTH, with linear ramps of RAMP at each end."""
+    points = [time[0], start, start + ramp, start + width, start + width + ramp, time[-1]]
+    levels = [0, 0, amplitude, amplitude, 0, 0]
+    return np.interp(time, points, levels)
+
+
+def uneven_grid(stop, seed):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-12, 20e-12, int(stop / 1e-12)))))
+    return time[time <= stop]
+
+
+# CHARGE
+
+def test_charge_of_a_known_pulse():
+    time = uneven_grid(20e-9, seed=1)
+    current = pulse_current(time, 5e-9, 300e-12, 23.25e-6)
+    # trapezoid pulse: the flat part plus one ramp
+    assert charge(time, current, 2e-9, 18e-9) == pytest.approx(23.25e-6 * 320e-12, rel=1e-3)
+
+
+def test_charge_keeps_its_sign():
+    time = uneven_grid(20e-9, seed=2)
+    up = pulse_current(time, 5e-9, 300e-12, 20e-6)
+    down = pulse_current(time, 5e-9, 300e-12, -10e-6)
+    assert charge(time, up + down, 2e-9, 18e-9) == pytest.approx(10e-6 * 320e-12, rel=1e-3)
+    assert charge(time, -(up + down), 2e-9, 18e-9) == pytest.approx(-10e-6 * 320e-12, rel=1e-3)
+
+
+def test_charge_counts_leakage_over_the_whole_window():
+    time = uneven_grid(40e-9, seed=3)
+    leak = np.full_like(time, -2e-9)
+    assert charge(time, leak, 10e-9, 30e-9) == pytest.approx(-2e-9 * 20e-9, rel=1e-9)
+
+
+def test_charge_interpolates_window_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    ramp = np.array([0.0, 1.0, 2.0, 3.0])
+    assert charge(time, ramp, 0.5, 2.5) == pytest.approx(3.0)
+
+
+def test_mean_current_of_a_level():
+    time = uneven_grid(20e-9, seed=4)
+    current = pulse_current(time, 4e-9, 12e-9, 23e-6)
+    assert mean_current(time, current, 8e-9, 13e-9) == pytest.approx(23e-6, rel=1e-9)
+    assert mean_current(time, -current, 8e-9, 13e-9) == pytest.approx(-23e-6, rel=1e-9)
+
+
+def test_charge_refuses_bad_waveforms():
+    time = np.linspace(0, 1e-8, 11)
+    with pytest.raises(PumpError):
+        charge(time, np.ones(10), 0, 5e-9)
+    with pytest.raises(PumpError):
+        charge(time, np.where(time > 5e-9, NAN, 1.0), 0, 5e-9)
+    with pytest.raises(PumpError):
+        charge(time[::-1], np.ones(11), 0, 5e-9)
+    with pytest.raises(PumpError):
+        charge([], [], 0, 1)
+    with pytest.raises(PumpError):
+        charge(time, ["a"] * 11, 0, 5e-9)
+
+
+def test_charge_refuses_windows_outside_the_run():
+    time = np.linspace(0, 1e-8, 11)
+    with pytest.raises(PumpError):
+        charge(time, np.ones(11), 5e-9, 2e-8)
+    with pytest.raises(PumpError):
+        charge(time, np.ones(11), 5e-9, 5e-9)
+    with pytest.raises(PumpError):
+        charge(time, np.ones(11), 6e-9, 4e-9)
+    with pytest.raises(PumpError):
+        mean_current(time, np.ones(11), NAN, 4e-9)
+
+
+# STATIC PHASE
+
+def test_static_phase_from_charge_and_current():
+    # 2.7 fC at 23.25 uA is 116 ps; too much up charge makes the reference lag
+    assert static_phase(2.7e-15, 23.25e-6) == pytest.approx(-116.1e-12, rel=1e-3)
+    assert static_phase(-2.7e-15, 23.25e-6) == pytest.approx(116.1e-12, rel=1e-3)
+    assert static_phase(2.7e-15, 11.625e-6) == pytest.approx(-232.3e-12, rel=1e-3)
+
+
+def test_static_phase_refuses_bad_inputs():
+    for bad in ((1e-15, 0.0), (1e-15, -2e-5), (NAN, 2e-5), (1e-15, NAN), (None, 2e-5), ("x", 2e-5)):
+        with pytest.raises(PumpError):
+            static_phase(*bad)
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert worst([44.0, -135.0, 90.0]) == -135.0
+    assert worst([-135.0, 90.0, 44.0]) == -135.0
+    assert worst([12.0, -3.0]) == 12.0
+    assert worst([-3.0, 12.0]) == 12.0
+
+
+def test_worst_refuses_empty_or_garbled_values():
+    with pytest.raises(PumpError):
+        worst([])
+    with pytest.raises(PumpError):
+        worst([1.0, NAN])
+    with pytest.raises(PumpError):
+        worst([1.0, None])
+    with pytest.raises(PumpError):
+        worst([1.0, "2"])
+
+
+# AMPLIFIER STEP
+
+def second_order_step(time, start, size, zeta, f_natural, base=0.9):
+    """Step response of a second-order system of damping ZETA, from BASE by SIZE at START."""
+    omega = 2 * math.pi * f_natural
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    since = np.clip(time - start, 0, None)
+    response = 1 - np.exp(-zeta * omega * since) * (np.cos(damped * since) + zeta * omega / damped * np.sin(damped * since))
+    return base + size * response
+
+
+def test_overshoot_of_a_known_second_order_step():
+    time = uneven_grid(400e-9, seed=5)
+    expected = math.exp(-math.pi * 0.2 / math.sqrt(1 - 0.2 ** 2))  # 52.7%
+    up = second_order_step(time, 20e-9, 0.02, 0.2, 25e6)
+    assert overshoot(time, up, 20e-9, 390e-9) == pytest.approx(expected, rel=1e-2)
+    down = second_order_step(time, 20e-9, -0.02, 0.2, 25e6)
+    assert overshoot(time, down, 20e-9, 390e-9) == pytest.approx(expected, rel=1e-2)
+
+
+def test_overshoot_tells_damping_apart():
+    time = uneven_grid(400e-9, seed=6)
+    light = overshoot(time, second_order_step(time, 20e-9, 0.02, 0.2, 25e6), 20e-9, 390e-9)
+    heavy = overshoot(time, second_order_step(time, 20e-9, 0.02, 0.7, 25e6), 20e-9, 390e-9)
+    assert heavy == pytest.approx(math.exp(-math.pi * 0.7 / math.sqrt(1 - 0.49)), rel=2e-2)
+    assert light > 10 * heavy
+
+
+def test_overshoot_of_a_clean_step_is_zero():
+    time = uneven_grid(200e-9, seed=7)
+    value = 0.9 + 0.02 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 5e-9))
+    assert overshoot(time, value, 20e-9, 190e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overshoot_refuses_a_still_or_garbled_signal():
+    time = np.linspace(0, 1e-7, 101)
+    with pytest.raises(PumpError):
+        overshoot(time, np.full_like(time, 0.9), 2e-8, 9e-8)
+    with pytest.raises(PumpError):
+        overshoot(time, np.where(time > 5e-8, NAN, 0.9), 2e-8, 9e-8)
+    with pytest.raises(PumpError):
+        overshoot(time, np.ones(100), 2e-8, 9e-8)
+    with pytest.raises(PumpError):
+        overshoot(time, np.linspace(0, 1, 101), 2e-8, 2e-7)
+
+
+# BENCH SCHEDULE
+
+def test_bench_measures_whole_zero_phase_cycles():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "bench" / "pump.py"
+    spec = importlib.util.spec_from_file_location("bench_pump", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+
+    levels = bench.controls()
+    assert sum(levels[f"scale{bit}"] << bit for bit in range(6)) == 31
+    assert sum(levels[f"code{bit}"] << bit for bit in range(3)) == 7
+    assert levels["preset"] == 0 and levels["cp_en"] == 1
+
+    for index in bench.MEASURED:
+        start = bench.ZERO_EDGES[index] - bench.WINDOW_LEAD
+        stop = start + bench.T_REF
+        edges = [edge for edge in bench.ZERO_EDGES + (bench.UP_REF, bench.UP_FB, bench.DOWN_FB, bench.DOWN_REF)
+                 if start <= edge < stop]
+        assert edges == [bench.ZERO_EDGES[index]]
+    assert bench.UP_REF + bench.CURRENT_SKIP + bench.CURRENT_SPAN < bench.UP_FB
+    assert bench.DOWN_FB + bench.CURRENT_SKIP + bench.CURRENT_SPAN < bench.DOWN_REF
+    assert bench.DOWN_REF < bench.STOP
