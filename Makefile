@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv) rtl/pump_scale_table.sv)
 
-.PHONY: all venv netlists rtl test signoff loop loop-whole vco noise clean
+.PHONY: all venv netlists rtl test signoff loop loop-whole vco noise crossings clean
 
 all: netlists rtl
 
@@ -76,6 +76,20 @@ noise: venv all
 	python3 bench/plot_noise.py $(NOISE_RUN) doc/phase_noise.png --corner $(NOISE_CORNER) \
 	  --jitter $$(sed -n 's/^jitter_ps = //p' $(NOISE_RUN).txt) \
 	  --run "make noise: vco bench, then bench/noise.py at R = 12 kOhm, Icp = 23.25 uA (schematic)"
+
+# shortest bench of each block at the crossings, one run folder each, not run in CI
+# A missed row makes signoff sim exit non-zero; the run is kept and its exit status recorded.
+CROSSINGS := ss_cold ff_hot_low ss_passive_low ff_passive_high
+CROSSING_BENCHES := vco buf divider pump pump_step dac
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench).txt))
+crossings: $(CROSSING_RUNS)
+	@grep -H '^exit' $^
+
+$(BUILD)/crossings/%.txt: | venv all
+	@mkdir -p $(@D)
+	corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
+	  { /usr/bin/time -f 'cpu_s %U' signoff sim crossings/flashlock.toml $$bench --corner $$corner --samples 1 -j 1 \
+	    --out $(BUILD)/crossings/$$corner/$$bench; echo "exit $$?"; } > $@.part 2>&1; mv $@.part $@
 
 clean:
 	rm -rf $(BUILD)

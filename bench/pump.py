@@ -18,17 +18,20 @@ CODE = 7                           # the M = 10 preset code, held while the DAC 
 EDGE = 100e-12
 SOURCE_OHMS = 100
 
-# Zero-phase schedule (ns). Two cycles settle the flops, two are measured, then the reference leads
-# by 10 ns for the up current and the feedback leads by 10 ns for the down current.
+# Zero-phase schedule. cp_en holds the PFD in reset through the operating point, as the preset
+# does, because the flops can otherwise start with up set and rail the dummy. Two cycles settle,
+# two are measured, then the reference leads by 10 ns for the up current and the feedback leads
+# by 10 ns for the down current.
 T_REF = 20e-9
-ZERO_EDGES = (5e-9, 25e-9, 45e-9, 65e-9)
+ENABLE = 5e-9
+ZERO_EDGES = (25e-9, 45e-9, 65e-9, 85e-9)
 MEASURED = (1, 2)
 WINDOW_LEAD = 2e-9
-UP_REF, UP_FB = 85e-9, 95e-9
-DOWN_FB, DOWN_REF = 105e-9, 115e-9
+UP_REF, UP_FB = 105e-9, 115e-9
+DOWN_FB, DOWN_REF = 125e-9, 135e-9
 CURRENT_SKIP = 4e-9
 CURRENT_SPAN = 5e-9
-STOP = 120e-9
+STOP = 140e-9
 MAX_STEP = 50e-12
 
 # Amplifier step: 20 mV on vc through the source resistance, up and then down
@@ -41,10 +44,13 @@ R_TEST = 0.1
 
 # DECK
 
-def levels_text(levels):
+def levels_text(levels, enable=None):
     lines = []
     for name, level in levels.items():
-        lines.append(f"v_{name} {name}_src 0 {{{level}*vdd}}")
+        if name == "cp_en" and enable is not None:
+            lines.append(f"v_{name} {name}_src 0 pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})")
+        else:
+            lines.append(f"v_{name} {name}_src 0 {{{level}*vdd}}")
         lines.append(f"x_{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     return "\n".join(lines)
 
@@ -93,17 +99,17 @@ def zero_phase_deck(header, netlist, fraction, data_file):
 .include {header}
 .include {netlist}
 vsupply vdd 0 {{vdd}}
-{levels_text(controls())}
+{levels_text(controls(), ENABLE)}
 {clock_source("ref", ref)}
 {clock_source("fb", fb)}
 {blocks()}
 vvc vc 0 {{{fraction}*vdd}}
 .option method=trap
-.save i(vvc)
+.save i(vvc) v(xcp.dummy)
 .tran {MAX_STEP} {STOP} 0 {MAX_STEP}
 .control
 run
-wrdata {data_file} i(vvc)
+wrdata {data_file} i(vvc) v(xcp.dummy)
 .endc
 .end
 """
@@ -155,16 +161,19 @@ def zero_phase(header, netlist, folder, fraction):
     name = f"zero_{round(fraction * 100)}"
     data = folder / f"{name}.txt"
     run(zero_phase_deck(header, netlist, fraction, data.name), folder, name)
-    wave = read_wrdata(data, ["i"])
+    wave = read_wrdata(data, ["i", "dummy"])
     time, current = wave["time"], wave["i"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
     charges = [pump.charge(time, current, ZERO_EDGES[k] - WINDOW_LEAD, ZERO_EDGES[k] - WINDOW_LEAD + T_REF)
                for k in MEASURED]
-    i_up = pump.mean_current(time, current, UP_REF + CURRENT_SKIP, UP_REF + CURRENT_SKIP + CURRENT_SPAN)
-    i_down = -pump.mean_current(time, current, DOWN_FB + CURRENT_SKIP, DOWN_FB + CURRENT_SKIP + CURRENT_SPAN)
+    i_up = pump.average(time, current, UP_REF + CURRENT_SKIP, UP_REF + CURRENT_SKIP + CURRENT_SPAN)
+    i_down = -pump.average(time, current, DOWN_FB + CURRENT_SKIP, DOWN_FB + CURRENT_SKIP + CURRENT_SPAN)
     net = sum(charges) / len(charges)
     icp = (i_up + i_down) / 2
-    return {"charge_fc": net * 1e15, "up_ua": i_up * 1e6, "down_ua": i_down * 1e6,
+    first = ZERO_EDGES[MEASURED[0]]
+    offset = pump.average(time, wave["dummy"], first - WINDOW_LEAD, first) - fraction * vdd
+    return {"charge_fc": net * 1e15, "offset_mv": offset * 1e3, "up_ua": i_up * 1e6, "down_ua": i_down * 1e6,
             "mismatch_pct": 100 * (i_up - i_down) / icp, "phase_ps": pump.static_phase(net, icp) * 1e12,
             "icp": icp}
 
