@@ -55,7 +55,7 @@ C {sky130_stdcells/nand2_1.sym} -400 -600 0 0 {name=xupvc VGND=vss VNB=vss VPB=v
 C {lab_pin.sym} -460 -620 0 1 {name=l21 lab=upvc_request}
 C {lab_pin.sym} -460 -580 0 1 {name=l22 lab=en}
 C {lab_pin.sym} -340 -600 0 0 {name=l23 lab=upvc}
-C {sky130_stdcells/nor2_1.sym} -400 -500 0 0 {name=xupdummy VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_2.sym} -400 -500 0 0 {name=xupdummy VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -460 -520 0 1 {name=l24 lab=updummy_request}
 C {lab_pin.sym} -460 -480 0 1 {name=l25 lab=enb}
 C {lab_pin.sym} -340 -500 0 0 {name=l26 lab=updummy}
@@ -313,25 +313,25 @@ C {lab_pin.sym} 930 -140 0 1 {name=l192 lab=iref}
 C {lab_pin.sym} 970 -110 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 970 -140 0 0 {name=l194 lab=vss}
 T {STEERING} 1200 -680 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -560 0 0 {name=Mupvc L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {L=0.15 W=4: up steering to vc, short for fast edges} 1245 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -560 0 0 {name=Mupvc L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L=0.5 W=4: up steering to vc, long so that threshold mismatch with the dummy side stays small} 1245 -540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -530 0 0 {name=l195 lab=vc}
 C {lab_pin.sym} 1180 -560 0 1 {name=l196 lab=upvc}
 C {lab_pin.sym} 1220 -590 0 0 {name=l197 lab=uptail}
 C {lab_pin.sym} 1220 -560 0 0 {name=l198 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -560 0 0 {name=Mupdummy L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -560 0 0 {name=Mupdummy L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {as Mupvc: up steering to dummy} 1395 -540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1370 -530 0 0 {name=l199 lab=dummy}
 C {lab_pin.sym} 1330 -560 0 1 {name=l200 lab=updummy}
 C {lab_pin.sym} 1370 -590 0 0 {name=l201 lab=uptail}
 C {lab_pin.sym} 1370 -560 0 0 {name=l202 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=Mdnvc L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {L=0.15 W=2: down steering to vc} 1245 -380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=Mdnvc L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {L=0.5 W=2: down steering to vc, long as Mupvc} 1245 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -430 0 0 {name=l203 lab=vc}
 C {lab_pin.sym} 1180 -400 0 1 {name=l204 lab=dnvc}
 C {lab_pin.sym} 1220 -370 0 0 {name=l205 lab=dntail}
 C {lab_pin.sym} 1220 -400 0 0 {name=l206 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 -400 0 0 {name=Mdndummy L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -400 0 0 {name=Mdndummy L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {as Mdnvc: down steering to dummy} 1395 -380 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1370 -430 0 0 {name=l207 lab=dummy}
 C {lab_pin.sym} 1330 -400 0 1 {name=l208 lab=dndummy}
@@ -368,13 +368,13 @@ C {lab_pin.sym} 170 30 0 0 {name=l227 lab=ptailamp}
 C {lab_pin.sym} 130 0 0 1 {name=l228 lab=pbiasamp}
 C {lab_pin.sym} 170 -30 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 170 0 0 0 {name=l230 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=Mnin1 L=2.0 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {L=2 W=4: n input, long for offset against mismatch} 345 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=Mnin1 L=4.0 W=8.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {L=4 W=8: n input, 32 um2 so that mismatch offset stays near 1 mV} 345 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 70 0 0 {name=l231 lab=first}
 C {lab_pin.sym} 280 100 0 1 {name=l232 lab=vc}
 C {lab_pin.sym} 320 130 0 0 {name=l233 lab=ntailamp}
 C {lab_pin.sym} 320 100 0 0 {name=l234 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 100 0 0 {name=Mnin2 L=2.0 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 100 0 0 {name=Mnin2 L=4.0 W=8.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {as Mnin1} 495 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 470 70 0 0 {name=l235 lab=nload}
 C {lab_pin.sym} 430 100 0 1 {name=l236 lab=dummy}
@@ -392,13 +392,13 @@ C {lab_pin.sym} 470 30 0 0 {name=l243 lab=nload}
 C {lab_pin.sym} 430 0 0 1 {name=l244 lab=nload}
 C {lab_pin.sym} 470 -30 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 470 0 0 0 {name=l246 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mpin1 L=2.0 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L=2 W=8 lvt: p input, covers vc down to 0.35 V} 645 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mpin1 L=4.0 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=4 W=16 lvt: p input, covers vc down to 0.35 V, area for offset} 645 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 30 0 0 {name=l247 lab=first}
 C {lab_pin.sym} 580 0 0 1 {name=l248 lab=vc}
 C {lab_pin.sym} 620 -30 0 0 {name=l249 lab=ptailamp}
 C {lab_pin.sym} 620 0 0 0 {name=l250 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=Mpin2 L=2.0 W=8.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=Mpin2 L=4.0 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {as Mpin1} 795 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 770 30 0 0 {name=l251 lab=pload}
 C {lab_pin.sym} 730 0 0 1 {name=l252 lab=dummy}
@@ -437,8 +437,8 @@ T {L=100: sets the source's rest bias from pbiasamp} 1295 170 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1250 120 0 0 {name=l273 lab=pbiasamp}
 C {lab_pin.sym} 1250 180 0 0 {name=l274 lab=pushgate}
 C {lab_pin.sym} 1230 150 0 1 {name=l275 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 50 0 0 {name=Ccomp W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {17.2 x 17.2 um: 0.60 pF Miller compensation, against ringing at ff_cold} 1095 70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 50 0 0 {name=Ccomp W=22.2 L=22.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {22.2 x 22.2 um: 1.0 pF Miller compensation, for the larger input pairs} 1095 70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1050 20 0 0 {name=l276 lab=dummy}
 C {lab_pin.sym} 1050 80 0 0 {name=l277 lab=compensation}
 C {sky130_fd_pr/res_high_po.sym} 1050 150 0 0 {name=Rcomp W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
