@@ -19,20 +19,26 @@ EDGE = 100e-12
 SOURCE_OHMS = 100
 
 # Zero-phase schedule. cp_en holds the PFD in reset through the operating point, as the preset
-# does, because the flops can otherwise start with up set and rail the dummy. Two cycles settle,
+# does, because the flops can otherwise start with up set and rail the dummy. One cycle settles,
 # two are measured, then the reference leads by 10 ns for the up current and the feedback leads
 # by 10 ns for the down current.
 T_REF = 20e-9
 ENABLE = 5e-9
-ZERO_EDGES = (25e-9, 45e-9, 65e-9, 85e-9)
+ZERO_EDGES = (15e-9, 35e-9, 55e-9)
 MEASURED = (1, 2)
 WINDOW_LEAD = 2e-9
-UP_REF, UP_FB = 105e-9, 115e-9
-DOWN_FB, DOWN_REF = 125e-9, 135e-9
+UP_REF, UP_FB = 75e-9, 85e-9
+DOWN_FB, DOWN_REF = 95e-9, 105e-9
 CURRENT_SKIP = 4e-9
 CURRENT_SPAN = 5e-9
-STOP = 140e-9
-MAX_STEP = 50e-12
+STOP = 110e-9
+MAX_STEP = 200e-12
+
+# ngspice places a time point at every corner of a PWL source, so an unconnected sawtooth holds the
+# step under 25 ps through each measured pulse. A 50 ps step everywhere read the charge 13% high
+# against a 10 ps step; this reads it within 0.02 fC at half the CPU time.
+FINE_STEP = 25e-12
+FINE_BEFORE, FINE_AFTER = 0.2e-9, 1.6e-9
 
 # Amplifier step: 20 mV on vc through the source resistance, up and then down
 STEP = 0.02
@@ -92,10 +98,37 @@ cw_ref ref 0 9f
 cw_fb fb 0 9f"""
 
 
-def zero_phase_deck(header, netlist, fraction, data_file):
+def fine_steps(edges):
+    points, level = [(0.0, 0)], 0
+    for edge in edges:
+        moment = edge - FINE_BEFORE
+        while moment < edge + FINE_AFTER:
+            level = 1 - level
+            points.append((moment, level))
+            moment += FINE_STEP
+    points.append((STOP, 0))
+    pwl = " ".join(f"{t:.6e} {v}" for t, v in points)
+    return f"v_fine fine 0 pwl({pwl})\nr_fine fine 0 1meg"
+
+
+def data_name(fraction):
+    return f"zero_{round(fraction * 100)}.txt"
+
+
+def zero_phase_deck(header, netlist, vdd):
+    """One ngspice session for the three vc points, so that every point sees the same mismatch draw.
+    A second filter instance with 0.1 V across it gives R."""
     ref = list(ZERO_EDGES) + [UP_REF, DOWN_REF]
     fb = list(ZERO_EDGES) + [UP_FB, DOWN_FB]
-    return f"""* pump bench, zero phase at vc = {fraction} vdd
+    probes = "i(vvc) v(xcp.dummy) i(vv1_r)"
+    runs = []
+    for fraction in VC_FRACTIONS:
+        runs += [f"alter vvc dc = {fraction * vdd:.6f}",
+                 f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
+                 f"wrdata {data_name(fraction)} {probes}"]
+    middle = VC_FRACTIONS[1] * vdd
+    newline = "\n"
+    return f"""* pump bench, zero phase at three vc points
 .include {header}
 .include {netlist}
 vsupply vdd 0 {{vdd}}
@@ -103,13 +136,15 @@ vsupply vdd 0 {{vdd}}
 {clock_source("ref", ref)}
 {clock_source("fb", fb)}
 {blocks()}
-vvc vc 0 {{{fraction}*vdd}}
+vvc vc 0 {VC_FRACTIONS[0] * vdd:.6f}
+{fine_steps([ZERO_EDGES[k] for k in MEASURED])}
+xlpf_r vc_r v1_r 0 lpf
+vvc_r vc_r 0 {middle:.6f}
+vv1_r v1_r 0 {middle - R_TEST:.6f}
 .option method=trap
-.save i(vvc) v(xcp.dummy)
-.tran {MAX_STEP} {STOP} 0 {MAX_STEP}
+.save {probes}
 .control
-run
-wrdata {data_file} i(vvc) v(xcp.dummy)
+{newline.join(runs)}
 .endc
 .end
 """
@@ -139,31 +174,11 @@ wrdata {data_file} v(vc) v(xcp.dummy)
 """
 
 
-def resistor_deck(header, netlist, fraction):
-    return f"""* filter resistor at vc = {fraction} vdd
-.include {header}
-.include {netlist}
-xlpf vc v1 0 lpf
-vvc vc 0 {{{fraction}*vdd}}
-vv1 v1 0 {{{fraction}*vdd-{R_TEST}}}
-.control
-op
-let r_ohm = {R_TEST} / i(vv1)
-echo "r_ohm = $&r_ohm"
-.endc
-.end
-"""
-
-
 # MEASUREMENT
 
-def zero_phase(header, netlist, folder, fraction):
-    name = f"zero_{round(fraction * 100)}"
-    data = folder / f"{name}.txt"
-    run(zero_phase_deck(header, netlist, fraction, data.name), folder, name)
-    wave = read_wrdata(data, ["i", "dummy"])
+def zero_phase(folder, fraction, vdd):
+    wave = read_wrdata(folder / data_name(fraction), ["i", "dummy", "i_r"])
     time, current = wave["time"], wave["i"]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
     charges = [pump.charge(time, current, ZERO_EDGES[k] - WINDOW_LEAD, ZERO_EDGES[k] - WINDOW_LEAD + T_REF)
                for k in MEASURED]
@@ -173,9 +188,10 @@ def zero_phase(header, netlist, folder, fraction):
     icp = (i_up + i_down) / 2
     first = ZERO_EDGES[MEASURED[0]]
     offset = pump.average(time, wave["dummy"], first - WINDOW_LEAD, first) - fraction * vdd
+    r_ohm = R_TEST / pump.average(time, wave["i_r"], time[0], time[-1])
     return {"charge_fc": net * 1e15, "offset_mv": offset * 1e3, "up_ua": i_up * 1e6, "down_ua": i_down * 1e6,
             "mismatch_pct": 100 * (i_up - i_down) / icp, "phase_ps": pump.static_phase(net, icp) * 1e12,
-            "icp": icp}
+            "icp": icp, "r_ohm": r_ohm}
 
 
 def amplifier_step(header, netlist, folder, fraction):
@@ -188,11 +204,6 @@ def amplifier_step(header, netlist, folder, fraction):
     down = pump.overshoot(time, dummy, STEP_DOWN, STEP_STOP)
     offset = float(dummy[time <= STEP_UP][-1] - wave["vc"][time <= STEP_UP][-1])
     return {"up_pct": 100 * up, "down_pct": 100 * down, "offset_mv": 1e3 * offset}
-
-
-def resistance(header, netlist, folder, fraction):
-    text = run(resistor_deck(header, netlist, fraction), folder, "resistor")
-    return measures(text)["r_ohm"]
 
 
 def cpu_seconds():
@@ -223,17 +234,17 @@ def main():
             print(f"step_cpu_s = {cpu_seconds():.1f}")
             return 0
 
-        results = {fraction: zero_phase(header, netlist, folder, fraction) for fraction in VC_FRACTIONS}
-        r_ohm = resistance(header, netlist, folder, VC_FRACTIONS[1])
+        run(zero_phase_deck(header, netlist, vdd), folder, "zero_phase")
+        results = {fraction: zero_phase(folder, fraction, vdd) for fraction in VC_FRACTIONS}
     except (SimulationError, pump.PumpError, KeyError) as error:
         print(f"pump bench: {error}", file=sys.stderr)
         return 1
 
     for fraction, figures in results.items():
         for name, value in figures.items():
-            if name != "icp":
+            if name not in ("icp", "r_ohm"):
                 print(f"{label(fraction)}_{name} = {value:.4g}")
-    icp = results[VC_FRACTIONS[1]]["icp"]
+    icp, r_ohm = results[VC_FRACTIONS[1]]["icp"], results[VC_FRACTIONS[1]]["r_ohm"]
     print(f"icp_ua = {icp * 1e6:.4g}")
     print(f"r_kohm = {r_ohm / 1e3:.4g}")
     print(f"icp_r_v = {icp * r_ohm:.4g}")
