@@ -79,6 +79,7 @@ noise: venv all
 
 # shortest bench of each block at the crossings, one run folder each, not run in CI
 # A missed row makes signoff sim exit non-zero; the run is kept and its exit status recorded.
+# The pump bench runs two mismatch samples, the least that signoff sim takes; the others none.
 CROSSINGS := ss_cold ff_hot_low ss_passive_low ff_passive_high
 CROSSING_BENCHES := vco buf divider pump pump_step dac
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench).txt))
@@ -88,7 +89,8 @@ crossings: $(CROSSING_RUNS)
 $(BUILD)/crossings/%.txt: | venv all
 	@mkdir -p $(@D)
 	corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
-	  { /usr/bin/time -f 'cpu_s %U' signoff sim crossings/flashlock.toml $$bench --corner $$corner --samples 1 -j 1 \
+	  samples=$$(if [ $$bench = pump ]; then echo 2; else echo 0; fi); \
+	  { /usr/bin/time -f 'cpu_s %U' signoff sim crossings/flashlock.toml $$bench --corner $$corner --samples $$samples -j 1 \
 	    --out $(BUILD)/crossings/$$corner/$$bench; echo "exit $$?"; } > $@.part 2>&1; mv $@.part $@
 
 clean:

@@ -58,6 +58,27 @@ Phase detector and pump
   the unit. Under the sign-off start-up settings this gives the same currents and zero-phase charge
   within 0.03 fC. Without ngbehavior=hsa a 32-finger device gives 1.55 times the current of 32
   units, so the pump is simulated only with those settings.
+- **Replica amplifier ringing.** The dummy overshot a 20 mV step of vc by 51% at tt and 55% at
+  ff_cold and rang near 25 MHz (vc 0.9 V, ``pump_step`` bench, schematic). Cause: the Miller
+  network of 0.29 pF and 7.4 kOhm left too little phase margin. Fix: 0.60 pF and 32 kOhm, which
+  gave 2.7% at ff_cold. With the larger input pairs below the capacitor went to 1.0 pF
+  (0.12% at ff_cold).
+- **Filter resistor off nominal.** R1 read 12.04 kOhm at tt on the kit model, cut from the sheet
+  resistance alone. Fix: L = 50.9 um (12.00 kOhm, tt).
+- **Pump bench: dummy railed from the operating point.** One tt mismatch sample read 5.1 ns of
+  static phase, with the dummy 1.1 V under vc. Cause: with the PFD enabled from time zero the
+  operating point left the up flop set, so the up legs fed vc while the down legs pulled the dummy
+  to ground. The amplifier's output source gives only about 10 uA at rest and had not lifted it
+  after 20 ns. In the loop the preset holds the PFD in reset through cp_en, so this is a bench
+  start. Fix: the bench holds cp_en low through the operating point.
+- **Static phase under mismatch.** Four tt samples of the pump bench gave 29 to 87 ps, with the
+  amplifier's offset up to 10 mV at vc 0.45 V, where only its p pair works. Fix: four times the
+  input-pair area (n W = 8, L = 4; p W = 16, L = 4), steering switches at L = 0.5 so that their
+  threshold mismatch moves the tails less, and a nor2_2 driving the up-dummy switch. Over 16
+  samples the worst was then 83.9 ps at tt and 83.5 ps at ss_hot, with offsets within 5.6 mV.
+  Of the spread over those 96 points, 87% is common to the three vc points of a sample, and a fit
+  to offset and current mismatch explains 8%. What is left is therefore timing skew between the up
+  and down steering edges (PFD flops and switch drivers), which does not depend on vc.
 
 Ring and bias
 -------------
