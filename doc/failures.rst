@@ -101,6 +101,13 @@ Ring and bias
   mirror devices, a stronger start-up sense and a weaker pull-up.
 - **vco bench stopped at ss_hot.** "Timestep too small" at the stop time. Cause: a sliver of a
   last step. Fix: the stop time is a whole number of ns and steps come from a fixed set.
+- **Band span at the crossings.** The vco bench at the crossings (``make crossings``, schematic)
+  missed both span rows (2.6 to 2.9). Every band of ss_cold spanned 2.31 to 2.33, and band search
+  ended in band 3, the last one. At ff_hot_low the spans ran from 2.18 (band 3) to 3.70 (band 0),
+  at ss_passive_low from 2.11 to 2.69, and at ff_passive_high from 2.96 to 3.32. Cause: not traced
+  here. The span depends on both the transistors and the degeneration resistor, and the crossings
+  move the two apart. Range and overlap were met at every crossing. Fix: none yet, the ring's span law is
+  still to be reworked (pending rows band_span_min and band_span_max).
 
 Loop integration
 ----------------
