@@ -51,9 +51,9 @@ def charge(time, current, start, stop):
     return _integral(time, current, start, stop)
 
 
-def mean_current(time, current, start, stop):
-    """Average of CURRENT between START and STOP."""
-    return charge(time, current, start, stop) / (stop - start)
+def average(time, value, start, stop):
+    """Time average of VALUE between START and STOP."""
+    return charge(time, value, start, stop) / (stop - start)
 
 
 def static_phase(net_charge, pump_current):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from flashlock.pump import PumpError, charge, mean_current, overshoot, static_phase, worst
+from flashlock.pump import PumpError, charge, average, overshoot, static_phase, worst
 
 NAN = float("nan")
 
@@ -50,11 +50,11 @@ def test_charge_interpolates_window_ends():
     assert charge(time, ramp, 0.5, 2.5) == pytest.approx(3.0)
 
 
-def test_mean_current_of_a_level():
+def test_average_of_a_level():
     time = uneven_grid(20e-9, seed=4)
     current = pulse_current(time, 4e-9, 12e-9, 23e-6)
-    assert mean_current(time, current, 8e-9, 13e-9) == pytest.approx(23e-6, rel=1e-9)
-    assert mean_current(time, -current, 8e-9, 13e-9) == pytest.approx(-23e-6, rel=1e-9)
+    assert average(time, current, 8e-9, 13e-9) == pytest.approx(23e-6, rel=1e-9)
+    assert average(time, -current, 8e-9, 13e-9) == pytest.approx(-23e-6, rel=1e-9)
 
 
 def test_charge_refuses_bad_waveforms():
@@ -80,7 +80,7 @@ def test_charge_refuses_windows_outside_the_run():
     with pytest.raises(PumpError):
         charge(time, np.ones(11), 6e-9, 4e-9)
     with pytest.raises(PumpError):
-        mean_current(time, np.ones(11), NAN, 4e-9)
+        average(time, np.ones(11), NAN, 4e-9)
 
 
 # STATIC PHASE
