@@ -61,8 +61,8 @@ Phase detector and pump
 - **Replica amplifier ringing.** The dummy overshot a 20 mV step of vc by 51% at tt and 55% at
   ff_cold and rang near 25 MHz (vc 0.9 V, ``pump_step`` bench, schematic). Cause: the Miller
   network of 0.29 pF and 7.4 kOhm left too little phase margin. Fix: 0.60 pF and 32 kOhm, which
-  gave 2.7% at ff_cold. With the larger input pairs below the capacitor went to 1.0 pF
-  (0.12% at ff_cold).
+  gave 2.7% at ff_cold. With the larger input pairs of the static-phase fix below, the
+  capacitor went to 1.0 pF (0.12% at ff_cold, under 0.001% at tt and ss_hot).
 - **Filter resistor off nominal.** R1 read 12.04 kOhm at tt on the kit model, cut from the sheet
   resistance alone. Fix: L = 50.9 um (12.00 kOhm, tt).
 - **Pump bench: dummy railed from the operating point.** One tt mismatch sample read 5.1 ns of
@@ -72,13 +72,15 @@ Phase detector and pump
   after 20 ns. In the loop the preset holds the PFD in reset through cp_en, so this is a bench
   start. Fix: the bench holds cp_en low through the operating point.
 - **Static phase under mismatch.** Four tt samples of the pump bench gave 29 to 87 ps, with the
-  amplifier's offset up to 10 mV at vc 0.45 V, where only its p pair works. Fix: four times the
+  amplifier's offset up to 10 mV at vc 0.45 V, the low end, where the p pair carries the
+  amplifier. Fix: four times the
   input-pair area (n W = 8, L = 4; p W = 16, L = 4), steering switches at L = 0.5 so that their
   threshold mismatch moves the tails less, and a nor2_2 driving the up-dummy switch. Over 16
-  samples the worst was then 83.9 ps at tt and 83.5 ps at ss_hot, with offsets within 5.6 mV.
-  Of the spread over those 96 points, 87% is common to the three vc points of a sample, and a fit
-  to offset and current mismatch explains 8%. What is left is therefore timing skew between the up
-  and down steering edges (PFD flops and switch drivers), which does not depend on vc.
+  samples of the pump bench the worst was then 83.9 ps at tt, 83.5 ps at ss_hot and 84.1 ps at
+  ff_cold (schematic), with offsets within 5.6 mV. Over the 96 points of tt and ss_hot, 87% of the
+  spread is common to the three vc points of a sample, and a fit to offset and current mismatch
+  explains 8%. This points at timing skew between the up and down steering edges (PFD flops and
+  switch drivers), which does not depend on vc.
 
 Ring and bias
 -------------
