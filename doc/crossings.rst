@@ -39,7 +39,8 @@ includes the sign-off configuration and adds the four corners and the DAC bench.
 
 Every figure below is from the schematics with estimated wire loads, one ``signoff sim`` run a
 bench and crossing (``build/crossings/CROSSING/BENCH``). The pump bench ran two mismatch samples,
-the least that ``signoff sim`` takes, and every other bench ran without mismatch.
+the least that ``signoff sim`` takes, and every other bench ran without mismatch. The runs used
+the schematics of commit 95e5e6c and the pump bench of commit da6ae28.
 
 Pump
 ----
@@ -151,7 +152,7 @@ Oscillator, output buffer, dividers and DAC
      - 0
      - 0
      - 0
-     - FFPH_DIV
+     - 0
    * - DAC tap error, worst code (%)
      - 0.14
      - 0.53
@@ -197,7 +198,7 @@ CPU seconds of each run, as ``make crossings`` measured them on a shared machine
      - 405
      - 477
      - 447
-     - FFPH_DIV_CPU
+     - 534
    * - pump (two samples)
      - 81
      - 85
@@ -222,12 +223,12 @@ Findings
   are met everywhere, but at ss_cold band search needs band 3, the last one, and at ff_hot_low the
   chosen band 0 steps up to 1.26 a code. By arithmetic a target midway between two such codes is
   11.5% from the nearer one, over the 10% of preset_error. The preset bench is not built, so this
-  was not run. The ring is not
-  changed here, and the case stands in the pending list with the span rows.
+  was not run. The ring is not changed here, and the case stands in the pending list with the span
+  rows.
 - The pump meets static_phase and amp_overshoot at every crossing. The amplifier's offset reaches
   22 mV at ff_hot_low (vc = 0.25 vdd) and 13 mV at ss_passive_low (vc = 0.75 vdd), both hot
-  crossings at 1.71 V with low resistors, so with the largest pump currents. Which input pair runs
-  short of headroom there was not traced. At the signed-off corners the offset stays within
+  crossings at 1.71 V with low resistors. Which input pair runs short of headroom there was not
+  traced. At the signed-off corners the offset stays within
   5.6 mV, and at these two crossings the static phase error still held to 82 and 91 ps.
 - The DAC leaks about 1 nA into vc when it is off at the hot crossings, as at ss_hot. The pump
   bench includes this leakage.
