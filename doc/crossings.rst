@@ -76,7 +76,7 @@ Pump
    * - Largest amplifier offset (mV)
      - 4.1
      - 22.4 (vc = 0.25 vdd)
-     - 13.4 (vc = 0.75 vdd)
+     - 13.4 (vc = 0.75 vdd), 12.3 (0.25 vdd)
      - 4.4
    * - Largest up and down mismatch (%)
      - 3.7
@@ -226,7 +226,7 @@ Findings
   was not run. The ring is not changed here, and the case stands in the pending list with the span
   rows.
 - The pump meets static_phase and amp_overshoot at every crossing. The amplifier's offset reaches
-  22 mV at ff_hot_low (vc = 0.25 vdd) and 13 mV at ss_passive_low (vc = 0.75 vdd), both hot
+  22 mV at ff_hot_low (vc = 0.25 vdd) and 13 mV at ss_passive_low (12 mV at vc = 0.25 vdd, 13 mV at 0.75 vdd), both hot
   crossings at 1.71 V with low resistors. Which input pair runs short of headroom there was not
   traced. At the signed-off corners the offset stays within
   5.6 mV, and at these two crossings the static phase error still held to 82 and 91 ps.
