@@ -226,10 +226,10 @@ Findings
   was not run. The ring is not changed here, and the case stands in the pending list with the span
   rows.
 - The pump meets static_phase and amp_overshoot at every crossing. The amplifier's offset reaches
-  22 mV at ff_hot_low (vc = 0.25 vdd) and 13 mV at ss_passive_low (12 mV at vc = 0.25 vdd, 13 mV at 0.75 vdd), both hot
-  crossings at 1.71 V with low resistors. Which input pair runs short of headroom there was not
-  traced. At the signed-off corners the offset stays within
-  5.6 mV, and at these two crossings the static phase error still held to 82 and 91 ps.
+  22 mV at ff_hot_low (vc = 0.25 vdd) and 12 to 13 mV at both ends of vc at ss_passive_low, both
+  hot crossings at 1.71 V with low resistors. Which input pair runs short of headroom there was
+  not traced. At the signed-off corners the offset stays within 5.6 mV, and at these two
+  crossings the static phase error still held to 82 and 91 ps.
 - The DAC leaks about 1 nA into vc when it is off at the hot crossings, as at ss_hot. The pump
   bench includes this leakage.
 - The output buffer and the dividers work at every crossing.
