@@ -7,7 +7,7 @@ CODES = 8
 
 # Ring band 1 at tt, schematic, from `bench/vco.py --curve 1` with vc stepped by 0.05 vdd
 MEASURED_FRACTIONS = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75]
-MEASURED_MHZ = [443.42, 490.98, 561.48, 643.07, 729.23, 816.77, 904.72, 990.78, 1074.75, 1156.03, 1234.59]
+MEASURED_MHZ = [424.60, 436.75, 478.22, 549.44, 635.66, 727.56, 820.51, 913.29, 1002.83, 1089.25, 1172.22]
 
 
 def equal_ratio_fractions(fractions, frequencies, codes=CODES):

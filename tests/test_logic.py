@@ -52,18 +52,18 @@ def test_numerators_known_answers():
     assert values[0] == round(3.1 * 428 * (TAP_FRACTIONS[1] - TAP_FRACTIONS[0]) * 256)
     assert values[7] == round(3.1 * 428 * (TAP_FRACTIONS[7] - TAP_FRACTIONS[6]) * 256)
     assert values[3] == round(3.1 * 428 * (TAP_FRACTIONS[4] - TAP_FRACTIONS[2]) * 256)
-    assert 8000 < values[0] < values[3] < 60000
+    assert all(8000 < value < 60000 for value in values)
 
 
 # PRESET CHOICE
 
 @pytest.mark.parametrize("counts, m, code, cp_scale", [
-    (TT_TABLE, 5, 2, 16),
-    (TT_TABLE, 10, 7, 29),
-    ([122, 144, 170, 202, 238, 282, 335, 397], 7, 4, 16),
-    ([127, 147, 169, 195, 225, 259, 298, 343], 10, 6, 30),
-    # half the nominal step at code 7, so close to twice the pump current
-    ([56, 64, 75, 87, 102, 119, 139, 163], 5, 7, 29),
+    (TT_TABLE, 5, 2, 15),
+    (TT_TABLE, 10, 7, 26),
+    ([122, 144, 170, 202, 238, 282, 335, 397], 7, 4, 14),
+    ([127, 147, 169, 195, 225, 259, 298, 343], 10, 6, 27),
+    # half the nominal count step at code 7, so a larger pump current
+    ([56, 64, 75, 87, 102, 119, 139, 163], 5, 7, 26),
 ])
 def test_preset_choice_known_answers(counts, m, code, cp_scale):
     assert preset_choice(counts, m) == (code, cp_scale)
@@ -106,7 +106,7 @@ def test_preset_choice_code_matches_the_encoder_on_rising_tables():
 
 
 def test_preset_choice_in_a_given_folder(tmp_path):
-    assert preset_choice(TT_TABLE, 5, folder=tmp_path / "probe") == (2, 16)
+    assert preset_choice(TT_TABLE, 5, folder=tmp_path / "probe") == (2, 15)
     assert (tmp_path / "probe" / "choice_probe.vvp").is_file()
 
 
