@@ -12,13 +12,13 @@ C {ipin.sym} -400 -640 0 0 {name=p5 lab=band1}
 C {ipin.sym} -400 -600 0 0 {name=p6 lab=iring}
 C {opin.sym} -400 -560 0 0 {name=p7 lab=ck}
 T {VC TO CURRENT} -200 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -700 0 0 {name=Mvc L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -700 0 0 {name=Mvc L=0.5 W=28 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 -700 0 0 {name=l1 sig_type=std_logic lab=vc}
 C {lab_pin.sym} -80 -730 0 1 {name=l2 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -670 0 1 {name=l3 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -700 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {W=4 L=0.5: at threshold for vc = 0.25 vdd, so code 0 adds under 1 uA} -10 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg L=4.75 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg L=2.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -80 -590 0 1 {name=l5 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -530 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 -560 0 0 {name=l7 sig_type=std_logic lab=vss}
@@ -30,13 +30,13 @@ C {capa.sym} 120 -560 0 0 {name=Cvc m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 120 -590 0 1 {name=l10 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 120 -530 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {FIXED PART FROM BIAS} 500 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=Mfd L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=Mfd L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -700 0 0 {name=l12 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 620 -730 0 1 {name=l13 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 620 -670 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -700 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {diode for the 3 uA from bias} 690 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=Mfm L=2 W=8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=Mfm L=4 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -560 0 0 {name=l16 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 620 -590 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 620 -530 0 1 {name=l18 sig_type=std_logic lab=vss}
@@ -46,7 +46,7 @@ C {capa.sym} 700 -420 0 0 {name=Cir m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 700 -450 0 1 {name=l20 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 700 -390 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {SUMMING DIODE} 1200 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=192 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=336 nf=168 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 -700 0 0 {name=l22 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -670 0 1 {name=l23 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -730 0 1 {name=l24 sig_type=std_logic lab=vdd}
@@ -56,49 +56,49 @@ C {capa.sym} 1400 -560 0 0 {name=Csum m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1400 -590 0 1 {name=l26 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1400 -530 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {BAND MIRROR (16, 20, 25, 31 UNITS)} -200 -330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=128 nf=64 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=224 nf=112 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 -220 0 0 {name=l28 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -190 0 1 {name=l29 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -80 -250 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -220 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {16 units} -10 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=Msa L=0.15 W=64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=Msa L=0.15 W=112 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 -80 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -50 0 1 {name=l33 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 -110 0 1 {name=l34 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -80 -80 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {always on, matches the switches} -10 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -220 0 0 {name=Mbb L=1 W=32 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -220 0 0 {name=Mbb L=1 W=56 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 330 -220 0 0 {name=l36 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 370 -190 0 1 {name=l37 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 370 -250 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 370 -220 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {4 units} 440 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 350 -80 0 0 {name=Msb L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 350 -80 0 0 {name=Msb L=0.15 W=28 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 330 -80 0 0 {name=l40 sig_type=std_logic lab=band0b}
 C {lab_pin.sym} 370 -50 0 1 {name=l41 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 370 -110 0 1 {name=l42 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 370 -80 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {switch, 1 um a unit} 440 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -220 0 0 {name=Mbc L=1 W=72 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -220 0 0 {name=Mbc L=1 W=126 nf=63 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -220 0 0 {name=l44 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 820 -190 0 1 {name=l45 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -250 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -220 0 1 {name=l47 sig_type=std_logic lab=vdd}
 T {9 units} 890 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=Msc L=0.15 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=Msc L=0.15 W=63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -80 0 0 {name=l48 sig_type=std_logic lab=band1b}
 C {lab_pin.sym} 820 -50 0 1 {name=l49 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 -110 0 1 {name=l50 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -80 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {switch, 1 um a unit} 890 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=Mbd L=1 W=16 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=Mbd L=1 W=28 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1230 -220 0 0 {name=l52 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1270 -190 0 1 {name=l53 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1270 -250 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1270 -220 0 1 {name=l55 sig_type=std_logic lab=vdd}
 T {2 units} 1340 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 -80 0 0 {name=Msd L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -80 0 0 {name=Msd L=0.15 W=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1230 -80 0 0 {name=l56 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 1270 -50 0 1 {name=l57 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1270 -110 0 1 {name=l58 sig_type=std_logic lab=xd}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 2520 -10 0 1 {name=l89 sig_type=std_logic lab=nand}
 C {lab_pin.sym} 2520 50 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 20 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {2x for the stack} 2590 10 0 0 0.2 0.2 {}
-T {band0 adds 16 units, band1 adds 36, both add 8 more} 1900 80 0 0 0.25 0.25 {}
+T {band0 adds 28 units, band1 adds 63, both add 14 more} 1900 80 0 0 0.25 0.25 {}
 C {capa.sym} 1900 200 0 0 {name=Cbd0 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 1900 170 0 1 {name=l92 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 1900 230 0 1 {name=l93 sig_type=std_logic lab=vss}
@@ -170,19 +170,19 @@ C {capa.sym} 2500 200 0 0 {name=Cbd4 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 2500 170 0 1 {name=l100 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 2500 230 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {STARVER BIAS} -200 330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=4.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=7.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 450 0 0 {name=l102 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 420 0 1 {name=l103 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 480 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 450 0 1 {name=l105 sig_type=std_logic lab=vss}
 T {diode, 1/6 of an n starver} -10 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=Mn2 L=0.3 W=4.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=Mn2 L=0.3 W=7.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 450 0 0 {name=l106 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 420 0 1 {name=l107 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 480 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 1 {name=l109 sig_type=std_logic lab=vss}
 T {copies the band current to the p side} 390 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=Mp2 L=1 W=12.8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=Mp2 L=1 W=21 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 450 0 0 {name=l110 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 480 0 1 {name=l111 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 420 0 1 {name=l112 sig_type=std_logic lab=vdd}
@@ -312,7 +312,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -700 0 0 {name=Rflt L=90 model=res_x
 C {lab_pin.sym} 1800 -730 0 1 {name=lx1 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 1800 -670 0 1 {name=lx2 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 1780 -700 0 0 {name=lx3 sig_type=std_logic lab=vss}
-T {0.5 MOhm: with Mcf a corner near 0.2 MHz, well below the loop bandwidth} 1890 -710 0 0 0.2 0.2 {}
+T {0.66 MOhm: with Mcf a corner near 0.15 MHz, well below the loop bandwidth} 1890 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -520 0 0 {name=Mcf L=10 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 -520 0 0 {name=lx4 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 1820 -550 0 1 {name=lx5 sig_type=std_logic lab=vss}
@@ -320,19 +320,19 @@ C {lab_pin.sym} 1820 -490 0 1 {name=lx6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -520 0 1 {name=lx7 sig_type=std_logic lab=vss}
 T {gate capacitor, about 1.7 pF} 1890 -530 0 0 0.2 0.2 {}
 T {FIXED PART INTO THE STARVER DIODE} 2300 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -520 0 0 {name=Mff L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -520 0 0 {name=Mff L=4 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -520 0 0 {name=lx8 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 2420 -550 0 1 {name=lx9 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2420 -490 0 1 {name=lx10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 -520 0 1 {name=lx11 sig_type=std_logic lab=vss}
-T {12 uA that the band does not scale, which widens the upper bands to match band 0} 2490 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -700 0 0 {name=Mpf L=1 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {24 uA that the band does not scale, which widens the upper bands to match band 0} 2490 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -700 0 0 {name=Mpf L=1 W=16 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 -700 0 0 {name=lx12 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2420 -670 0 1 {name=lx13 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2420 -730 0 1 {name=lx14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 -700 0 1 {name=lx15 sig_type=std_logic lab=vdd}
 T {diode} 2490 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -700 0 0 {name=Mpg L=1 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -700 0 0 {name=Mpg L=1 W=16 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 -700 0 0 {name=lx16 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2820 -670 0 1 {name=lx17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2820 -730 0 1 {name=lx18 sig_type=std_logic lab=vdd}
