@@ -80,6 +80,38 @@ Ring and bias
   mirror devices, a stronger start-up sense and a weaker pull-up.
 - **vco bench stopped at ss_hot.** "Timestep too small" at the stop time. Cause: a sliver of a
   last step. Fix: the stop time is a whole number of ns and steps come from a fixed set.
+- **Band spans apart by band and by corner.** The spans between codes 0 and 7 ran from 2.47 (band
+  3) to 2.92 (band 0) at tt, 2.31 to 2.89 at ss_hot and 2.74 to 3.24 at ff_cold (vco bench on
+  commit 1a5cbdc, schematic). Cause: the band scaled the whole ring current, and frequency per unit
+  current falls at the top of the upper bands (band 3 reached 1.7 GHz at tt), so they compress.
+  Fast devices compress less, so ff_cold spanned most. We made three attempts, each judged on vco
+  bench decks for bands 0 and 3 at codes 0 and 7, run by hand (schematic):
+
+  1. n starvers three times wider at the same current. Bands 0 and 3 both spanned 2.72 at tt, but
+     only because the p side then ran at a third of the n current, and a bias with that split put
+     ck at 26% duty. Dropped.
+  2. A share of the fixed current that the band does not scale, fed straight into the nbias diode,
+     so the upper bands see a larger vc part. Bands 0 and 3 matched at tt (2.79 both), but the
+     ring stopped at code 0 at ss_hot and ff_cold once the starver drains carried their wire loads
+     (next note). With that mended, band 0 still spanned 2.87 at ss_hot and 3.22 at ff_cold.
+  3. A standard-threshold vc device in place of the lvt one. Its threshold rises at ff_cold and
+     falls at ss_hot, which works against the ring's compression: band 0 spanned 3.54, 3.28 and
+     3.27 at ff_cold, tt and ss_hot, against 3.22, 2.96 and 2.87 with the lvt device.
+
+  Fix: 2 and 3 together, with the degeneration and the two fixed shares tuned for a span near 2.7.
+  The first such ring (commit 53a69f9) spanned 2.716 to 2.761 at tt, 2.643 to 2.748 at ss_hot and
+  2.811 to 2.899 at ff_cold. After the noise rework below, a first tuning gave 2.911 in band 2 at
+  ff_cold, and a 3% larger degeneration brought the ring to the figures in the next paragraph.
+  The ring of commit 4260f80 spans 2.649 to 2.763 at tt, 2.653 to 2.722 at ss_hot and 2.784 to
+  2.882 at ff_cold (vco bench, schematic). Band search picks band 1 at tt, band 2 at ss_hot and
+  band 0 at ff_cold, where the old ring picked 0, 1 and 0.
+- **Ring stopped with starver-drain wire loads.** With 4 fF on each starver drain, our estimate
+  for the drawn ring's contacted joints between starver and switch, the ring stopped at band 0,
+  code 0 at ff_cold, and so did the ring of commit 1a5cbdc. At 3 fF it ran at 362 MHz, at 2 fF at
+  335 MHz and with none at 305 MHz, so these loads alone move f/I by up to 19% before it stops.
+  Cause: charge sharing between the starver drain and the stage output, as in the stalled ring
+  above, now with the drain's share raised by its wire. Fix: a 10 fF MIM capacitor on each stage
+  output, with the ring current raised to keep the range. The 4 fF loads stay in the schematic.
 
 Loop integration
 ----------------
@@ -164,6 +196,22 @@ Noise budget
   longer mirror devices at more current, and a filter on the fixed part ahead of the summing node (a
   filter in the vc path would add loop phase). The ring's schematic is not changed by the noise
   budget, so the row stays open in the pending list with the figures above.
+- **Jitter estimate, attempt 1.** The starver diodes Mn1 and Mn2 went from a sixth to half of an n
+  starver at four times the reference current, and the fixed part was filtered ahead of its mirrors
+  by 0.66 MOhm of res_xhigh_po and a 1.7 pF gate capacitor (a corner near 0.15 MHz). A filter there
+  adds no loop phase because vc does not pass through it. The budget fell to 18.2 ps at tt, 16.8 ps
+  at ss_hot and 19.7 ps at ff_cold (bench/noise.py at the nominal loop on the vco bench run of each
+  corner, ring of commit 53a69f9, schematic). At 1 MHz and tt the bias chain still gave -85.0
+  dBc/Hz white and -88.0 dBc/Hz flicker against -91.8 and -97.2 dBc/Hz from the stages. Mn1 made
+  40% of the nbias noise and Mn2 27% of the pbias noise. The mirrors behind the filter (Mfm and the
+  band-independent Mff) made another 20%, because their own noise is not filtered.
+- **Jitter estimate, attempt 2.** Mn1, Mn2 and Mp2 went to 0.87 of a starver, with the reference
+  branch at 1.75 times its current of attempt 1, and the fixed-part mirrors to L = 4 for less
+  flicker. The budget gives 13.8 ps at tt, 13.7 ps at ss_hot and 16.0 ps at ff_cold (bench/noise.py
+  on the vco bench run of each corner, ring of commit 4260f80, schematic). Band search picks band 0
+  at ff_cold, where the ring reaches 1 GHz at its lowest current, so the stages' own noise rises to
+  -88.3 dBc/Hz white at 1 MHz against -92.0 dBc/Hz at tt, with the bias chain at -86.1 dBc/Hz.
+  ff_cold misses 15 ps by 6%.
 
 Control logic
 -------------
