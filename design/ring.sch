@@ -12,17 +12,17 @@ C {ipin.sym} -400 -640 0 0 {name=p5 lab=band1}
 C {ipin.sym} -400 -600 0 0 {name=p6 lab=iring}
 C {opin.sym} -400 -560 0 0 {name=p7 lab=ck}
 T {VC TO CURRENT} -200 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -700 0 0 {name=Mvc L=0.5 W=28 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -700 0 0 {name=Mvc L=0.5 W=36 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 -700 0 0 {name=l1 sig_type=std_logic lab=vc}
 C {lab_pin.sym} -80 -730 0 1 {name=l2 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -670 0 1 {name=l3 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -700 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W=4 L=0.5: at threshold for vc = 0.25 vdd, so code 0 adds under 1 uA} -10 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg L=2.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {standard threshold: off at vc = 0.25 vdd even at 125 C, and its larger Vgs narrows the span spread over corners} -10 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg L=2.03 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -80 -590 0 1 {name=l5 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -530 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 -560 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {29.7k: vc part 2.2 times the fixed part at vc = 0.75 vdd, span near 2.8} 10 -570 0 0 0.2 0.2 {}
+T {3.0k: sets the span near 2.7 at every corner} 10 -570 0 0 0.2 0.2 {}
 C {capa.sym} 20 -560 0 0 {name=Cdeg m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 20 -590 0 1 {name=l8 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} 20 -530 0 1 {name=l9 sig_type=std_logic lab=vss}
@@ -35,70 +35,70 @@ C {lab_pin.sym} 580 -700 0 0 {name=l12 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 620 -730 0 1 {name=l13 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 620 -670 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -700 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {diode for the 3 uA from bias} 690 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=Mfm L=4 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+T {diode for the 3 uA from bias, L=4 as its mirrors} 690 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=Mfm L=4 W=32 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -560 0 0 {name=l16 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 620 -590 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 620 -530 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -560 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {9 uA into sum; L=2 holds the ratio with sum 0.5 V above the diode} 690 -570 0 0 0.2 0.2 {}
+T {48 uA into sum, the share that the band scales; L=4 for low flicker} 690 -570 0 0 0.2 0.2 {}
 C {capa.sym} 700 -420 0 0 {name=Cir m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 700 -450 0 1 {name=l20 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 700 -390 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {SUMMING DIODE} 1200 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=336 nf=168 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=432 nf=216 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 -700 0 0 {name=l22 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -670 0 1 {name=l23 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -730 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -700 0 1 {name=l25 sig_type=std_logic lab=vdd}
-T {24 units of 2/1: the bands copy 16, 20, 25 or 31 of them} 1390 -710 0 0 0.2 0.2 {}
+T {216 units of 2/1: the bands copy 144, 180, 225 or 279 of them} 1390 -710 0 0 0.2 0.2 {}
 C {capa.sym} 1400 -560 0 0 {name=Csum m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1400 -590 0 1 {name=l26 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1400 -530 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {BAND MIRROR (16, 20, 25, 31 UNITS)} -200 -330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=224 nf=112 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {BAND MIRROR (WEIGHTS 16, 20, 25, 31)} -200 -330 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=288 nf=144 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 -220 0 0 {name=l28 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -190 0 1 {name=l29 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -80 -250 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -220 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {16 units} -10 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=Msa L=0.15 W=112 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {144 units} -10 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=Msa L=0.15 W=144 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 -80 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -50 0 1 {name=l33 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 -110 0 1 {name=l34 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -80 -80 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {always on, matches the switches} -10 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -220 0 0 {name=Mbb L=1 W=56 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -220 0 0 {name=Mbb L=1 W=72 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 330 -220 0 0 {name=l36 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 370 -190 0 1 {name=l37 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 370 -250 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 370 -220 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {4 units} 440 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 350 -80 0 0 {name=Msb L=0.15 W=28 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {36 units} 440 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 350 -80 0 0 {name=Msb L=0.15 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 330 -80 0 0 {name=l40 sig_type=std_logic lab=band0b}
 C {lab_pin.sym} 370 -50 0 1 {name=l41 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 370 -110 0 1 {name=l42 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 370 -80 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {switch, 1 um a unit} 440 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -220 0 0 {name=Mbc L=1 W=126 nf=63 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -220 0 0 {name=Mbc L=1 W=162 nf=81 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -220 0 0 {name=l44 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 820 -190 0 1 {name=l45 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -250 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -220 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {9 units} 890 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=Msc L=0.15 W=63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {81 units} 890 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=Msc L=0.15 W=81 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -80 0 0 {name=l48 sig_type=std_logic lab=band1b}
 C {lab_pin.sym} 820 -50 0 1 {name=l49 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 -110 0 1 {name=l50 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -80 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {switch, 1 um a unit} 890 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=Mbd L=1 W=28 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=Mbd L=1 W=36 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1230 -220 0 0 {name=l52 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1270 -190 0 1 {name=l53 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1270 -250 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1270 -220 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {2 units} 1340 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 -80 0 0 {name=Msd L=0.15 W=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {18 units} 1340 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -80 0 0 {name=Msd L=0.15 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1230 -80 0 0 {name=l56 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 1270 -50 0 1 {name=l57 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1270 -110 0 1 {name=l58 sig_type=std_logic lab=xd}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 2520 -10 0 1 {name=l89 sig_type=std_logic lab=nand}
 C {lab_pin.sym} 2520 50 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 20 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {2x for the stack} 2590 10 0 0 0.2 0.2 {}
-T {band0 adds 28 units, band1 adds 63, both add 14 more} 1900 80 0 0 0.25 0.25 {}
+T {band0 adds 36 units, band1 adds 81, both add 18 more} 1900 80 0 0 0.25 0.25 {}
 C {capa.sym} 1900 200 0 0 {name=Cbd0 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 1900 170 0 1 {name=l92 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 1900 230 0 1 {name=l93 sig_type=std_logic lab=vss}
@@ -170,24 +170,24 @@ C {capa.sym} 2500 200 0 0 {name=Cbd4 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 2500 170 0 1 {name=l100 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 2500 230 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {STARVER BIAS} -200 330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=7.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=10 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 450 0 0 {name=l102 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 420 0 1 {name=l103 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 480 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 450 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {diode, 1/6 of an n starver} -10 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=Mn2 L=0.3 W=7.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {diode, nearly an n starver: a large diode at the full current keeps its noise low} -10 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=Mn2 L=0.3 W=10 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 450 0 0 {name=l106 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 420 0 1 {name=l107 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 480 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {copies the band current to the p side} 390 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=Mp2 L=1 W=21 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {as Mn1, copies the band current to the p side} 390 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=Mp2 L=1 W=27 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 450 0 0 {name=l110 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 480 0 1 {name=l111 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 420 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 450 0 1 {name=l113 sig_type=std_logic lab=vdd}
-T {diode, 1/6 of a p starver} 790 440 0 0 0.2 0.2 {}
+T {diode, nearly a p starver} 790 440 0 0 0.2 0.2 {}
 C {capa.sym} 1100 450 0 0 {name=Cnb m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1100 420 0 1 {name=l114 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1100 480 0 1 {name=l115 sig_type=std_logic lab=vss}
@@ -195,84 +195,84 @@ C {capa.sym} 1200 450 0 0 {name=Cpb m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1200 420 0 1 {name=l116 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1200 480 0 1 {name=l117 sig_type=std_logic lab=vss}
 T {RING} -200 650 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 780 0 0 {name=Mps0 L=1 W=24 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 780 0 0 {name=Mps0 L=1 W=30.86 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 780 0 0 {name=l118 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -80 810 0 1 {name=l119 sig_type=std_logic lab=ps0}
 C {lab_pin.sym} -80 750 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 780 0 1 {name=l121 sig_type=std_logic lab=vdd}
 T {L=1: keeps f/I flat from 0.4 to 1.2 GHz} -10 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 900 0 0 {name=Mpi0 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 900 0 0 {name=Mpi0 L=0.15 W=15.43 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 900 0 0 {name=l122 sig_type=std_logic lab=n0}
 C {lab_pin.sym} -80 930 0 1 {name=l123 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -80 870 0 1 {name=l124 sig_type=std_logic lab=ps0}
 C {lab_pin.sym} -80 900 0 1 {name=l125 sig_type=std_logic lab=vdd}
 T {L=0.15: at twice minimum the ring compresses above 1 GHz} -10 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1020 0 0 {name=Mni0 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1020 0 0 {name=Mni0 L=0.15 W=7.71 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 1020 0 0 {name=l126 sig_type=std_logic lab=n0}
 C {lab_pin.sym} -80 990 0 1 {name=l127 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -80 1050 0 1 {name=l128 sig_type=std_logic lab=ns0}
 C {lab_pin.sym} -80 1020 0 1 {name=l129 sig_type=std_logic lab=vss}
 T {half the p width} -10 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 1140 0 0 {name=Mns0 L=0.3 W=9 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 1140 0 0 {name=Mns0 L=0.3 W=11.6 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 1140 0 0 {name=l130 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 1110 0 1 {name=l131 sig_type=std_logic lab=ns0}
 C {lab_pin.sym} -80 1170 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 1140 0 1 {name=l133 sig_type=std_logic lab=vss}
-T {6x the nbias diode} -10 1130 0 0 0.2 0.2 {}
+T {1.16 times the nbias diode, wide to keep the n side out of triode at the top of band 3} -10 1130 0 0 0.2 0.2 {}
 C {capa.sym} 160 960 0 0 {name=Cn1 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 160 930 0 1 {name=l134 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 160 990 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 780 0 0 {name=Mps1 L=1 W=24 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 780 0 0 {name=Mps1 L=1 W=30.86 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 780 0 0 {name=l136 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 520 810 0 1 {name=l137 sig_type=std_logic lab=ps1}
 C {lab_pin.sym} 520 750 0 1 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 780 0 1 {name=l139 sig_type=std_logic lab=vdd}
 T {L=1: keeps f/I flat from 0.4 to 1.2 GHz} 590 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=Mpi1 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=Mpi1 L=0.15 W=15.43 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 900 0 0 {name=l140 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 520 930 0 1 {name=l141 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 520 870 0 1 {name=l142 sig_type=std_logic lab=ps1}
 C {lab_pin.sym} 520 900 0 1 {name=l143 sig_type=std_logic lab=vdd}
 T {L=0.15: at twice minimum the ring compresses above 1 GHz} 590 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1020 0 0 {name=Mni1 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1020 0 0 {name=Mni1 L=0.15 W=7.71 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1020 0 0 {name=l144 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 520 990 0 1 {name=l145 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 520 1050 0 1 {name=l146 sig_type=std_logic lab=ns1}
 C {lab_pin.sym} 520 1020 0 1 {name=l147 sig_type=std_logic lab=vss}
 T {half the p width} 590 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1140 0 0 {name=Mns1 L=0.3 W=9 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1140 0 0 {name=Mns1 L=0.3 W=11.6 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 1140 0 0 {name=l148 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 1110 0 1 {name=l149 sig_type=std_logic lab=ns1}
 C {lab_pin.sym} 520 1170 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1140 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {6x the nbias diode} 590 1130 0 0 0.2 0.2 {}
+T {1.16 times the nbias diode, wide to keep the n side out of triode at the top of band 3} 590 1130 0 0 0.2 0.2 {}
 C {capa.sym} 760 960 0 0 {name=Cn2 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 760 930 0 1 {name=l152 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 760 990 0 1 {name=l153 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 780 0 0 {name=Mps2 L=1 W=24 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 780 0 0 {name=Mps2 L=1 W=30.86 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 780 0 0 {name=l154 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1120 810 0 1 {name=l155 sig_type=std_logic lab=ps2}
 C {lab_pin.sym} 1120 750 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 780 0 1 {name=l157 sig_type=std_logic lab=vdd}
 T {L=1: keeps f/I flat from 0.4 to 1.2 GHz} 1190 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 900 0 0 {name=Mpi2 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 900 0 0 {name=Mpi2 L=0.15 W=15.43 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 900 0 0 {name=l158 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 930 0 1 {name=l159 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1120 870 0 1 {name=l160 sig_type=std_logic lab=ps2}
 C {lab_pin.sym} 1120 900 0 1 {name=l161 sig_type=std_logic lab=vdd}
 T {L=0.15: at twice minimum the ring compresses above 1 GHz} 1190 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1020 0 0 {name=Mni2 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1020 0 0 {name=Mni2 L=0.15 W=7.71 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 1020 0 0 {name=l162 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 990 0 1 {name=l163 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1120 1050 0 1 {name=l164 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 1120 1020 0 1 {name=l165 sig_type=std_logic lab=vss}
 T {half the p width} 1190 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1140 0 0 {name=Mns2 L=0.3 W=9 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1140 0 0 {name=Mns2 L=0.3 W=11.6 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 1140 0 0 {name=l166 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1120 1110 0 1 {name=l167 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 1120 1170 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 1140 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {6x the nbias diode} 1190 1130 0 0 0.2 0.2 {}
+T {1.16 times the nbias diode, wide to keep the n side out of triode at the top of band 3} 1190 1130 0 0 0.2 0.2 {}
 C {capa.sym} 1360 960 0 0 {name=Cn0 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1360 930 0 1 {name=l170 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1360 990 0 1 {name=l171 sig_type=std_logic lab=vss}
@@ -320,19 +320,19 @@ C {lab_pin.sym} 1820 -490 0 1 {name=lx6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -520 0 1 {name=lx7 sig_type=std_logic lab=vss}
 T {gate capacitor, about 1.7 pF} 1890 -530 0 0 0.2 0.2 {}
 T {FIXED PART INTO THE STARVER DIODE} 2300 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -520 0 0 {name=Mff L=4 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -520 0 0 {name=Mff L=4 W=18 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -520 0 0 {name=lx8 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 2420 -550 0 1 {name=lx9 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2420 -490 0 1 {name=lx10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 -520 0 1 {name=lx11 sig_type=std_logic lab=vss}
-T {24 uA that the band does not scale, which widens the upper bands to match band 0} 2490 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -700 0 0 {name=Mpf L=1 W=16 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {27 uA that the band does not scale, which widens the upper bands to match band 0} 2490 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -700 0 0 {name=Mpf L=1 W=18 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 -700 0 0 {name=lx12 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2420 -670 0 1 {name=lx13 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2420 -730 0 1 {name=lx14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 -700 0 1 {name=lx15 sig_type=std_logic lab=vdd}
 T {diode} 2490 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -700 0 0 {name=Mpg L=1 W=16 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -700 0 0 {name=Mpg L=1 W=18 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 -700 0 0 {name=lx16 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2820 -670 0 1 {name=lx17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2820 -730 0 1 {name=lx18 sig_type=std_logic lab=vdd}
@@ -365,13 +365,13 @@ C {capa.sym} 650 1350 0 0 {name=Cns2 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 650 1320 0 1 {name=lx34 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 650 1380 0 1 {name=lx35 sig_type=std_logic lab=vss}
 T {STAGE LOAD CAPACITORS} 1700 1250 0 0 0.5 0.5 {}
-T {10 fF MIM on each stage output: without it the starver-drain loads stop the ring at code 0, ff_cold} 1700 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1350 0 0 {name=Cl0 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+T {13 fF MIM on each stage output: without it the starver-drain loads stop the ring at code 0, ff_cold} 1700 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1350 0 0 {name=Cl0 model=cap_mim_m3_1 W=2.41 L=2.41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1320 0 1 {name=lx36 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1800 1380 0 1 {name=lx37 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1350 0 0 {name=Cl1 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1350 0 0 {name=Cl1 model=cap_mim_m3_1 W=2.41 L=2.41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1320 0 1 {name=lx38 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2000 1380 0 1 {name=lx39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1350 0 0 {name=Cl2 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1350 0 0 {name=Cl2 model=cap_mim_m3_1 W=2.41 L=2.41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1320 0 1 {name=lx40 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2200 1380 0 1 {name=lx41 sig_type=std_logic lab=vss}
