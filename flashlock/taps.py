@@ -7,7 +7,7 @@ CODES = 8
 
 # Ring band 1 at tt, schematic, from `bench/vco.py --curve 1` with vc stepped by 0.05 vdd
 MEASURED_FRACTIONS = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75]
-MEASURED_MHZ = [413.60, 425.89, 466.24, 533.84, 615.23, 702.09, 790.36, 878.87, 964.71, 1047.93, 1128.17]
+MEASURED_MHZ = [405.69, 418.04, 458.01, 524.37, 604.15, 689.41, 776.24, 863.59, 948.62, 1031.31, 1111.28]
 
 
 def equal_ratio_fractions(fractions, frequencies, codes=CODES):

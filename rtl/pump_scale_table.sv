@@ -10,14 +10,14 @@ module pump_scale_table (
 
   always_comb begin
     case (code)
-      3'd0: numerator = 18'd36757;
-      3'd1: numerator = 18'd54514;
-      3'd2: numerator = 18'd35205;
-      3'd3: numerator = 18'd36511;
-      3'd4: numerator = 18'd40796;
-      3'd5: numerator = 18'd47450;
-      3'd6: numerator = 18'd57072;
-      3'd7: numerator = 18'd31355;
+      3'd0: numerator = 18'd36652;
+      3'd1: numerator = 18'd54498;
+      3'd2: numerator = 18'd35396;
+      3'd3: numerator = 18'd36704;
+      3'd4: numerator = 18'd40939;
+      3'd5: numerator = 18'd47469;
+      3'd6: numerator = 18'd56844;
+      3'd7: numerator = 18'd31159;
     endcase
   end
 

@@ -59,11 +59,11 @@ def test_numerators_known_answers():
 
 @pytest.mark.parametrize("counts, m, code, cp_scale", [
     (TT_TABLE, 5, 2, 15),
-    (TT_TABLE, 10, 7, 26),
+    (TT_TABLE, 10, 7, 25),
     ([122, 144, 170, 202, 238, 282, 335, 397], 7, 4, 14),
-    ([127, 147, 169, 195, 225, 259, 298, 343], 10, 6, 27),
+    ([127, 147, 169, 195, 225, 259, 298, 343], 10, 6, 26),
     # half the nominal count step at code 7, so a larger pump current
-    ([56, 64, 75, 87, 102, 119, 139, 163], 5, 7, 26),
+    ([56, 64, 75, 87, 102, 119, 139, 163], 5, 7, 25),
 ])
 def test_preset_choice_known_answers(counts, m, code, cp_scale):
     assert preset_choice(counts, m) == (code, cp_scale)
