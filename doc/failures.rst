@@ -101,17 +101,19 @@ Ring and bias
   Fix: 2 and 3 together, with the degeneration and the two fixed shares tuned for a span near 2.7.
   The first such ring (commit 53a69f9) spanned 2.716 to 2.761 at tt, 2.643 to 2.748 at ss_hot and
   2.811 to 2.899 at ff_cold. After the noise rework below, a first tuning gave 2.911 in band 2 at
-  ff_cold, and a 3% larger degeneration brought the ring to the figures in the next paragraph.
-  The ring of commit 4260f80 spans 2.649 to 2.763 at tt, 2.653 to 2.722 at ss_hot and 2.784 to
-  2.882 at ff_cold (vco bench, schematic). Band search picks band 1 at tt, band 2 at ss_hot and
-  band 0 at ff_cold, where the old ring picked 0, 1 and 0.
+  ff_cold, and a 3% larger degeneration brought the ring to 2.649 to 2.882 over the corners
+  (commit 4260f80). The ring scaled for noise (commit 51f1ba2) spans 2.672 to 2.762 at tt, 2.681
+  to 2.745 at ss_hot and 2.784 to 2.885 at ff_cold (vco bench, schematic), so ff_cold keeps 0.5%
+  to the row. Band search picks band 1 at tt, band 2 at ss_hot and band 0 at ff_cold, where the
+  old ring picked 0, 1 and 0.
 - **Ring stopped with starver-drain wire loads.** With 4 fF on each starver drain, our estimate
   for the drawn ring's contacted joints between starver and switch, the ring stopped at band 0,
   code 0 at ff_cold, and so did the ring of commit 1a5cbdc. At 3 fF it ran at 362 MHz, at 2 fF at
   335 MHz and with none at 305 MHz, so these loads alone move f/I by up to 19% before it stops.
   Cause: charge sharing between the starver drain and the stage output, as in the stalled ring
-  above, now with the drain's share raised by its wire. Fix: a 10 fF MIM capacitor on each stage
-  output, with the ring current raised to keep the range. The 4 fF loads stay in the schematic.
+  above, now with the drain's share raised by its wire. Fix: a MIM capacitor on each stage output
+  (10 fF, then 13 fF once the ring was scaled for noise), with the ring current raised to keep the
+  range. The 4 fF loads stay in the schematic.
 
 Loop integration
 ----------------
@@ -212,6 +214,14 @@ Noise budget
   at ff_cold, where the ring reaches 1 GHz at its lowest current, so the stages' own noise rises to
   -88.3 dBc/Hz white at 1 MHz against -92.0 dBc/Hz at tt, with the bias chain at -86.1 dBc/Hz.
   ff_cold misses 15 ps by 6%.
+- **Jitter estimate, attempt 3.** The whole ring was scaled by 9/7: every device of the stages and
+  the bias chain, the stage MIM capacitors and every current, with the wire loads left as they
+  were, and the span retuned. The ring then draws 1.68 mW at 1 GHz at tt against 1.04 mW before the
+  noise work. The budget gives 12.5 ps at tt, 12.5 ps at ss_hot and 13.7 ps at ff_cold
+  (bench/noise.py on the vco bench run of each corner, commit 51f1ba2, schematic), which meets the
+  specification's 15 ps at every corner but not the 12 ps stretch. At ff_cold the stages give
+  -90.8 dBc/Hz white at 1 MHz and the bias chain -87.2 dBc/Hz, of which Mn1 is 40%, the band
+  mirror 15% and the two fixed mirrors 17%.
 
 Control logic
 -------------
