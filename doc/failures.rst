@@ -216,8 +216,8 @@ Noise budget
   ff_cold misses 15 ps by 6%.
 - **Jitter estimate, attempt 3.** The whole ring was scaled by 9/7: every device of the stages and
   the bias chain, the stage MIM capacitors and every current, with the wire loads left as they
-  were, and the span retuned. The ring then draws 1.68 mW at 1 GHz at tt against 1.04 mW before the
-  noise work. The budget gives 12.5 ps at tt, 12.5 ps at ss_hot and 13.7 ps at ff_cold
+  were, and the span retuned. The ring then draws 1.68 mW at 1 GHz at tt, against 0.53 mW for the
+  ring of commit 1a5cbdc (vco bench). The budget gives 12.5 ps at tt, 12.5 ps at ss_hot and 13.7 ps at ff_cold
   (bench/noise.py on the vco bench run of each corner, commit 51f1ba2, schematic), which meets the
   specification's 15 ps at every corner but not the 12 ps stretch. At ff_cold the stages give
   -90.8 dBc/Hz white at 1 MHz and the bias chain -87.2 dBc/Hz, of which Mn1 is 40%, the band
