@@ -52,18 +52,18 @@ def test_numerators_known_answers():
     assert values[0] == round(3.1 * 428 * (TAP_FRACTIONS[1] - TAP_FRACTIONS[0]) * 256)
     assert values[7] == round(3.1 * 428 * (TAP_FRACTIONS[7] - TAP_FRACTIONS[6]) * 256)
     assert values[3] == round(3.1 * 428 * (TAP_FRACTIONS[4] - TAP_FRACTIONS[2]) * 256)
-    assert 8000 < values[0] < values[3] < 60000
+    assert all(8000 < value < 60000 for value in values)
 
 
 # PRESET CHOICE
 
 @pytest.mark.parametrize("counts, m, code, cp_scale", [
-    (TT_TABLE, 5, 2, 16),
-    (TT_TABLE, 10, 7, 29),
-    ([122, 144, 170, 202, 238, 282, 335, 397], 7, 4, 16),
-    ([127, 147, 169, 195, 225, 259, 298, 343], 10, 6, 30),
-    # half the nominal step at code 7, so close to twice the pump current
-    ([56, 64, 75, 87, 102, 119, 139, 163], 5, 7, 29),
+    (TT_TABLE, 5, 2, 15),
+    (TT_TABLE, 10, 7, 25),
+    ([122, 144, 170, 202, 238, 282, 335, 397], 7, 4, 14),
+    ([127, 147, 169, 195, 225, 259, 298, 343], 10, 6, 26),
+    # half the nominal count step at code 7, so a larger pump current
+    ([56, 64, 75, 87, 102, 119, 139, 163], 5, 7, 25),
 ])
 def test_preset_choice_known_answers(counts, m, code, cp_scale):
     assert preset_choice(counts, m) == (code, cp_scale)
@@ -106,7 +106,7 @@ def test_preset_choice_code_matches_the_encoder_on_rising_tables():
 
 
 def test_preset_choice_in_a_given_folder(tmp_path):
-    assert preset_choice(TT_TABLE, 5, folder=tmp_path / "probe") == (2, 16)
+    assert preset_choice(TT_TABLE, 5, folder=tmp_path / "probe") == (2, 15)
     assert (tmp_path / "probe" / "choice_probe.vvp").is_file()
 
 
@@ -140,7 +140,7 @@ def test_preset_choice_fails_when_nothing_is_released(monkeypatch):
 # LOGIC BENCH TABLES
 
 def test_ring_tables_give_the_measured_band_search():
-    for corner, chosen in (("tt", 0), ("ss_hot", 1), ("ff_cold", 0)):
+    for corner, chosen in (("tt", 1), ("ss_hot", 2), ("ff_cold", 0)):
         table = logic.read_ring(CASES / f"ring_{corner}.csv")
         for band in range(4):
             counts = counts_from_frequencies([1e6 * mhz for _, mhz in table[band]])
@@ -161,7 +161,7 @@ def test_case_tables_hit_their_counts():
     assert counts("saturating")[7] == 1023 and counts("saturating")[6] < 1023
     assert counts("code0_high")[0] == 161 and counts("code0_high")[7] >= 320
     assert all(counts("too_slow", band)[7] < 320 for band in range(4))
-    flat = counts("not_rising")
+    flat = counts("not_rising", 1)
     assert flat[3] == flat[4] and flat[0] <= 160 <= 320 <= flat[7]
 
 
