@@ -5,6 +5,7 @@ settling run with behavioural ring and dividers, and reference cycles on transis
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import resource
 import sys
@@ -14,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from flashlock import encoder, kit, measure  # noqa: E402
+from flashlock import encoder, kit, measure, phase  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "dac", "ring", "div2", "divm", "bias", "buf"]
@@ -43,6 +44,14 @@ PROBE_STOP = 100e-9
 PROBE_SKIP = 40e-9
 LOCKED_CYCLES = 25
 CHECK_ERROR = 200e-12
+
+# stepped run: locked cycles, then every reference edge 1 ns later
+LOCKED_START_CYCLES = 3.5
+STEP_LOCKED_CYCLES = 22
+STEP_AFTER_CYCLES = 36
+REFERENCE_STEP = 1e-9
+STEP_BEFORE_EDGES = 10
+STEP_AFTER_EDGES = 32
 FIRST_EDGE = 10e-9
 EDGE = 100e-12
 SPINE_LOAD = "200f"
@@ -78,17 +87,32 @@ def control_sources(levels, changes=None):
     return "\n".join(lines)
 
 
-def reference_source(delay):
-    # 50 Ohm source into a kit clock buffer, as a reference from a pad would arrive
+def reference_source(delay, step_time=None, stop=None):
+    """50 Ohm source into a kit clock buffer, as a reference from a pad would arrive. With STEP_TIME
+    every edge from then on comes REFERENCE_STEP later."""
+    if step_time is None:
+        source = f"pulse(0 {{vdd}} {delay:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})"
+    else:
+        points = ["0 0"]
+        for rise in reference_edges(delay, step_time, stop):
+            points += [f"{rise:.6e} 0 {rise + EDGE:.6e} {{vdd}}",
+                       f"{rise + T_REF / 2:.6e} {{vdd}} {rise + T_REF / 2 + EDGE:.6e} 0"]
+        source = f"pwl({' '.join(points)})"
     return "\n".join([
-        f"v_ref ref_src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+        f"v_ref ref_src 0 {source}",
         "r_ref ref_src ref_pad 50",
         "x_ref ref_pad 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4",
     ])
 
 
+def reference_edges(delay, step_time, stop):
+    """Rising edges of the source, every T_REF from DELAY, those from STEP_TIME on REFERENCE_STEP later."""
+    edges = delay + T_REF * np.arange(int((stop - delay) / T_REF) + 1)
+    return np.where(edges >= step_time, edges + REFERENCE_STEP, edges)
+
+
 def deck(title, cells_file, header, levels, changes, stop, probes, data_file, initial="",
-         ref_delay=FIRST_EDGE, step=STEP, params=""):
+         ref_delay=FIRST_EDGE, step=STEP, params="", step_time=None):
     top = Path(__file__).resolve().parent.parent / "design" / "flashlock.spice"
     ports = ("ref bias_en cp_en scale0 scale1 scale2 scale3 scale4 scale5 preset code0 code1 code2 "
              "band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin")
@@ -100,7 +124,7 @@ def deck(title, cells_file, header, levels, changes, stop, probes, data_file, in
 
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
-{reference_source(ref_delay)}
+{reference_source(ref_delay, step_time, stop)}
 {control_sources(levels, changes)}
 xip vdd 0 {ports} flashlock_analog
 c_spine clk_out 0 {SPINE_LOAD}
@@ -320,6 +344,169 @@ def correction_sign(wave, start, ref, fb, cycles=3):
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# STEPPED RUN AND MODEL COMPARISON
+
+def stepped_run(folder, header, cells_file, kick, band, settled, frequencies, volts):
+    """Every block on transistors, started in lock at zero phase error: locked cycles, then the
+    reference steps 1 ns later and the loop follows."""
+    target = 2 * M_LOOP * F_REF
+    _, f_probe, _ = probe(folder, header, cells_file, kick, band, settled, "probe_settled")
+    # the table's straight lines between taps miss the curve a little, so vc is moved by the
+    # local slope before the phase is taken
+    slope = np.interp(settled[0], volts[1:], np.diff(frequencies) / np.diff(volts))
+    start = (settled[0] + (target - f_probe) / slope, settled[1] + (target - f_probe) / slope)
+    edges, f_start, driver = probe(folder, header, cells_file, kick, band, start, "probe_start")
+    delay = reference_delay(edges, driver, error=0.0)
+    enable = delay + LOCKED_START_CYCLES * T_REF
+    # a quarter cycle clear of any source edge, so rounding cannot decide which edge moves
+    step_time = enable + (STEP_LOCKED_CYCLES + 0.25) * T_REF
+    stop = step_time + (STEP_AFTER_CYCLES + 0.25) * T_REF
+    probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
+    levels = static_levels(band, 0, M_LOOP, preset=0, cp_en=0, div_rst=0)
+    initial = f"{kick}\n.ic v(xip.vc)={start[0]:.6f} v(xip.v1)={start[1]:.6f}"
+    data = folder / "stepped.dat"
+    text = deck("stepped", cells_file, header, levels, {"cp_en": [(enable, 1)]}, stop, probes, data, initial,
+                ref_delay=delay, step_time=step_time)
+    started = child_cpu()
+    run(text, folder, "stepped", minutes=40)
+    cpu = child_cpu() - started
+    wave = read_wrdata(data, ["ref", "fb", "clk_out", "vc", "v1", "ivdd"])
+    return {"wave": wave, "enable": enable, "step_time": step_time, "stop": stop, "start": start,
+            "f_start": f_start, "delay": delay, "cpu": cpu}
+
+
+def locked_figures(wave, vdd, enable, step_time):
+    """Lock error, count, power and spur over the cycles ahead of the step."""
+    level = vdd / 2
+    ref = measure.rising_edges(wave["time"], wave["ref"], level)
+    fb = measure.rising_edges(wave["time"], wave["fb"], level)
+    out = measure.rising_edges(wave["time"], wave["clk_out"], level)
+    ahead = ref[(ref > enable) & (ref < step_time)]
+    window = ahead[-21:]
+    if len(window) < 21:
+        raise measure.MeasurementError(f"{len(ahead)} reference edges ahead of the step, 21 needed")
+    return {
+        "lock_error_ps": measure.lock_error_ps(ahead, fb, cycles=10),
+        "count_error": measure.count_error(out, ahead, cycles=10, per_cycle=2 * M_LOOP),
+        "power_mw": measure.mean_power_mw(wave["time"], wave["ivdd"], vdd, window[0], window[-1]),
+        "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out <= window[-1])], F_REF),
+        "locked_mean_error_ps": 1e12 * float(np.mean(measure.phase_errors(ahead[-STEP_BEFORE_EDGES:], fb))),
+    }
+
+
+def model_step_deck(model, params, osdi, vdd, band, start, delay, enable, step_time, stop, data, pump):
+    """The model at the transistor run's vc, v1 and cp_scale, with the same reference and step."""
+    levels = static_levels(band, 0, M_LOOP, preset=0, cp_en=0, div_rst=0)
+    lines = [f"v_{name} {name} 0 {level * vdd:.4f}" for name, level in levels.items() if name != "cp_en"]
+    enable_level = [(0.0, 0), (enable, 0), (enable + EDGE, 1)] if pump else [(0.0, 0)]
+    lines.append("v_cp_en cp_en 0 pwl(" + " ".join(f"{t:.6e} {v * vdd:.4f}" for t, v in enable_level) + ")")
+    points = ["0 0"]
+    for rise in reference_edges(delay, step_time, stop):
+        points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {vdd} {rise + T_REF / 2:.6e} {vdd} {rise + T_REF / 2 + EDGE:.6e} 0")
+    ports = model.PORTS
+    return f"""* flashlock model: reference step from lock
+{model.parameter_lines(params)}
+.include {model.ROOT / "model" / "flashlock_model.spice"}
+vip vdd 0 {vdd}
+vref ref 0 pwl({" ".join(points)})
+{chr(10).join(lines)}
+xmodel vdd 0 {ports} flashlock_model
+.ic v(xmodel.vc)={start[0]:.6f} v(xmodel.v1)={start[1]:.6f}
+.save v(ref) v(fb) v(xmodel.vc)
+.control
+pre_osdi {osdi}
+tran 1n {stop:.6e} 0 1n
+wrdata {data} v(ref) v(fb) v(xmodel.vc)
+.endc
+.end
+"""
+
+
+def model_step(model, params, osdi, folder, vdd, band, stepped, first_error):
+    """The model from the same vc and v1, its reference placed so that the first edge after the
+    pump is enabled meets the same phase error as on transistors, then the same step."""
+    enable, step_time, stop = stepped["enable"], stepped["step_time"], stepped["stop"]
+    # pump off: where the model's feedback edges fall
+    data = folder / "model_probe.dat"
+    run(model_step_deck(model, params, osdi, vdd, band, stepped["start"], stepped["delay"], enable, stop, enable + 2 * T_REF,
+                        data.name, pump=False), folder, "model_probe")
+    wave = read_wrdata(data, ["ref", "fb", "vc"])
+    fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
+    fb = fb[fb > enable]
+    if fb.size == 0:
+        raise SimulationError("the model gives no feedback edge after the pump is enabled")
+    # the model has no reference buffer, so its source edge takes the place of the transistor
+    # run's edge at the PFD
+    source = stepped["delay"] + T_REF * math.floor((stepped["ref_first"] - stepped["delay"]) / T_REF)
+    shift = (fb[0] - first_error - EDGE / 2) - source
+    delay = stepped["delay"] + shift
+    data = folder / "model_step.dat"
+    run(model_step_deck(model, params, osdi, vdd, band, stepped["start"], delay, enable + shift, step_time + shift,
+                        stop + shift, data.name, pump=True), folder, "model_step")
+    wave = read_wrdata(data, ["ref", "fb", "vc"])
+    ref = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
+    ref = ref[ref > enable + shift]
+    return ref, measure.phase_errors(ref, fb), step_time + shift
+
+
+def compare(header, netlist, folder, vdd, blocks, model):
+    """Settling run from the flash preset, the stepped transistor run and the model with the same step."""
+    kick = ".ic v(xip.xring.n0)=0"
+    cells_file = folder / "loop_cells.spice"
+    cells_file.write_text(cells_text(netlist, []))
+    band = blocks["band"]
+    ring = blocks["ring"]
+    volts = blocks["dac"]["taps"]
+    from flashlock import fit
+    frequencies = [fit.evaluate(ring["curves"][band], v, ring["centre"], ring["low"], ring["high"]) for v in volts]
+    counts = encoder.counts_from_frequencies(frequencies)
+    code = encoder.preset_code(counts, M_LOOP, folder=folder / "encoder")
+
+    release, settle_wave = settling_run(folder, header, netlist, band, code, frequencies, volts)
+    settle, ref, fb = settle_figures(settle_wave, vdd, release)
+    settled = (float(settle_wave["vc"][-1]), float(settle_wave["v1"][-1]))
+    np.savetxt(folder / "phase_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
+               header="settling run: ref_edge_s phase_error_s")
+
+    stepped = stepped_run(folder, header, cells_file, kick, band, settled, frequencies, volts)
+    wave = stepped["wave"]
+    locked = locked_figures(wave, vdd, stepped["enable"], stepped["step_time"])
+    ref_tr = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    fb_tr = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
+    ref_tr = ref_tr[ref_tr > stepped["enable"]]
+    errors_tr = measure.phase_errors(ref_tr, fb_tr)
+    step_tr = stepped["step_time"]
+    stepped["ref_first"] = ref_tr[0]
+
+    params = model.parameters(vdd, blocks["ring"], blocks["pump"], blocks["charge"], blocks["dac"], blocks["lpf"],
+                              blocks["divider"])
+    osdi, _ = model.compile_models(folder / "model")
+    ref_model, errors_model, step_model = model_step(model, params, osdi, folder, vdd, band, stepped, errors_tr[0])
+    agreement = phase.step_error_pct((ref_tr, errors_tr, step_tr), (ref_model, errors_model, step_model),
+                                     REFERENCE_STEP, STEP_BEFORE_EDGES, STEP_AFTER_EDGES)
+    np.savetxt(folder / "step_error.txt", np.column_stack([ref_tr - ref_tr[0], errors_tr]),
+               header="transistor run: ref_edge_s from the first after enable, phase_error_s")
+    np.savetxt(folder / "model_step_error.txt", np.column_stack([ref_model - ref_model[0], errors_model]),
+               header="model: ref_edge_s from the first after enable, phase_error_s")
+    values = {
+        "lock_error_ps": max(settle["settle_error_ps"], locked["lock_error_ps"]),
+        "settle_error_ps": settle["settle_error_ps"],
+        "initial_error_ps": settle["initial_error_ps"],
+        "locked_error_ps": locked["lock_error_ps"],
+        "count_error": locked["count_error"],
+        "power_mw": locked["power_mw"],
+        "spur_dbc": locked["spur_dbc"],
+        "locked_mean_error_ps": locked["locked_mean_error_ps"],
+        "model_mean_error_ps": 1e12 * float(np.mean(errors_model[ref_model < step_model][-STEP_BEFORE_EDGES:])),
+        "step_error_pct": agreement,
+        "preset_code": code,
+        "locked_cpu_s": stepped["cpu"],
+    }
+    (folder / "loop.json").write_text(json.dumps(values | {"band": band, "start_v": stepped["start"]}, indent=1))
+    return values
 
 
 # WHOLE LOOP ON TRANSISTORS

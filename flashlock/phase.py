@@ -31,19 +31,19 @@ def settle_time(ref_edges, errors, start, limit, hold):
     return float(ref[first] - start)
 
 
-def step_error_pct(first, second, step_time, step, before, after):
-    """Largest difference of two runs' phase errors over AFTER reference edges from STEP_TIME,
-    each less its own mean over the BEFORE edges ahead of it, in percent of STEP.
-    FIRST and SECOND are (reference edges, phase errors)."""
-    step_time = _number("step_time", step_time)
+def step_error_pct(first, second, step, before, after):
+    """Largest difference of two runs' phase errors over AFTER reference edges from each run's
+    step, each less its own mean over the BEFORE edges ahead of it, in percent of STEP.
+    FIRST and SECOND are (reference edges, phase errors, step time)."""
     step = _number("step", step)
     if step == 0:
         raise MeasurementError("the step is zero")
     before = _count("before", before)
     after = _count("after", after)
     responses = []
-    for name, (ref_edges, errors) in (("first", first), ("second", second)):
+    for name, (ref_edges, errors, step_time) in (("first", first), ("second", second)):
         ref, error = _pairs(ref_edges, errors)
+        step_time = _number(f"{name} step time", step_time)
         ahead = error[ref < step_time]
         following = error[ref >= step_time]
         if ahead.size < before or following.size < after:

@@ -1,0 +1,203 @@
+import math
+
+import numpy as np
+import pytest
+
+from flashlock import fit, loopgain, phase
+from flashlock.fit import FitError
+from flashlock.measure import MeasurementError
+from flashlock.noise import Loop, NoiseError, closed_loop, unity_gain_hz
+
+NAN = float("nan")
+
+
+def filter_admittance(frequency, r, c1, c2):
+    s = 2j * math.pi * frequency
+    return s * c2 + 1 / (r + 1 / (s * c1))
+
+
+def loop(icp=23e-6, kvco=850e6, n=20):
+    return Loop(icp=icp, r=12e3, c1=26.5e-12, c2=1.66e-12, kvco=kvco, n=n, f_ref=50e6)
+
+
+# TUNING CURVE
+
+def test_curve_recovers_a_cubic():
+    volts = np.linspace(0.45, 1.35, 5)
+    truth = [8e8, 9e8, -2e8, 5e7]
+    hertz = [sum(a * (v - 0.9) ** k for k, a in enumerate(truth)) for v in volts]
+    assert fit.curve(volts, hertz, 0.9) == pytest.approx(truth, rel=1e-6)
+
+
+def test_curve_refuses_falling_or_garbled_points():
+    volts = [0.45, 0.675, 0.9, 1.125, 1.35]
+    with pytest.raises(FitError):
+        fit.curve(volts, [5e8, 6e8, 5.5e8, 9e8, 1e9], 0.9)
+    with pytest.raises(FitError):
+        fit.curve(volts, [5e8, 6e8, NAN, 9e8, 1e9], 0.9)
+    with pytest.raises(FitError):
+        fit.curve(volts[:3], [5e8, 6e8, 7e8], 0.9)
+    with pytest.raises(FitError):
+        fit.curve(volts[::-1], [5e8, 6e8, 7e8, 9e8, 1e9], 0.9)
+
+
+def test_curve_continues_straight_beyond_its_ends():
+    coefficients = [8e8, 9e8, 2e8, 0]
+    # slope at 1.35 V is 9e8 + 2 * 2e8 * 0.45 = 1.08e9 Hz/V
+    at_end = fit.evaluate(coefficients, 1.35, 0.9, 0.45, 1.35)
+    assert fit.evaluate(coefficients, 1.45, 0.9, 0.45, 1.35) == pytest.approx(at_end + 1.08e8)
+    assert fit.slope(coefficients, 1.6, 0.9, 0.45, 1.35) == pytest.approx(1.08e9)
+
+
+def test_control_voltage_inverts_the_curve():
+    coefficients = [1e9, 1e9, 0, 0]
+    assert fit.control_voltage(coefficients, 0.5e9, 0.9, 0.45, 1.35) == pytest.approx(0.4, abs=1e-9)
+    with pytest.raises(FitError):
+        fit.control_voltage(coefficients, 5e9, 0.9, 0.45, 1.35)
+
+
+# FILTER
+
+def test_filter_values_recover_r_c1_c2():
+    r, c1, c2 = 12e3, 26.5e-12, 1.66e-12
+    found = fit.filter_values(10, filter_admittance(10, r, c1, c2), 200e6, filter_admittance(200e6, r, c1, c2))
+    assert found == pytest.approx((r, c1, c2), rel=1e-3)
+
+
+def test_filter_values_keep_c1_and_c2_apart():
+    # C2 twice as large must not come back as C1
+    r, c1, c2 = 6e3, 10e-12, 3.32e-12
+    found = fit.filter_values(10, filter_admittance(10, r, c1, c2), 200e6, filter_admittance(200e6, r, c1, c2))
+    assert found == pytest.approx((r, c1, c2), rel=1e-3)
+
+
+def test_filter_values_refuse_bad_input():
+    good = filter_admittance(200e6, 12e3, 26.5e-12, 1.66e-12)
+    with pytest.raises(FitError):
+        fit.filter_values(200e6, good, 10, filter_admittance(10, 12e3, 26.5e-12, 1.66e-12))
+    with pytest.raises(FitError):
+        fit.filter_values(10, complex(1e-6, 0), 200e6, good)
+    with pytest.raises(FitError):
+        fit.filter_values(10, complex(NAN, 1e-9), 200e6, good)
+
+
+# DAC AND DIVIDER
+
+def test_thevenin_in_either_order():
+    tap, resistance = 1.0, 1500.0
+    low = (0.9, (tap - 0.9) / resistance)
+    high = (1.1, (tap - 1.1) / resistance)
+    assert fit.thevenin(*low, *high) == pytest.approx((tap, resistance))
+    assert fit.thevenin(*high, *low) == pytest.approx((tap, resistance))
+
+
+def test_thevenin_refuses_equal_or_backward_points():
+    with pytest.raises(FitError):
+        fit.thevenin(0.9, 1e-4, 0.9, 1e-4)
+    with pytest.raises(FitError):
+        fit.thevenin(0.9, -1e-4, 1.1, 1e-4)
+    with pytest.raises(FitError):
+        fit.thevenin(0.9, NAN, 1.1, 1e-4)
+
+
+def test_restart_counts_cycles_to_the_clock_edge_before_feedback():
+    clock = 0.3e-9 + 1e-9 * np.arange(60)
+    cycles, delay = fit.restart(5.05e-9, clock, [27.1e-9, 47.1e-9])
+    assert cycles == pytest.approx(21.25)
+    assert delay == pytest.approx(0.8e-9)
+
+
+def test_restart_refuses_missing_edges():
+    clock = 0.3e-9 + 1e-9 * np.arange(60)
+    with pytest.raises(FitError):
+        fit.restart(5.05e-9, clock, [2e-9])
+    with pytest.raises(FitError):
+        fit.restart(5.05e-9, clock[:2], [27.1e-9])
+
+
+# RELOCK
+
+def test_settle_time_is_read_from_the_last_excursion():
+    ref = 1e-6 + 20e-9 * np.arange(100)
+    errors = np.full(100, 10e-12)
+    errors[:30] = 2e-9
+    errors[45] = -150e-12  # a late excursion of the other sign
+    # the first edge that stays under 100 ps is number 46, 0.92 us after the first edge
+    assert phase.settle_time(ref, errors, 1e-6 - 1e-9, 100e-12, 20) == pytest.approx(0.921e-6)
+
+
+def test_settle_time_needs_the_hold_and_whole_input():
+    ref = 1e-6 + 20e-9 * np.arange(50)
+    errors = np.full(50, 10e-12)
+    errors[40] = 200e-12
+    with pytest.raises(MeasurementError):
+        phase.settle_time(ref, errors, 0.9e-6, 100e-12, 20)
+    with pytest.raises(MeasurementError):
+        phase.settle_time(ref, errors[:-1], 0.9e-6, 100e-12, 5)
+    errors[3] = NAN
+    with pytest.raises(MeasurementError):
+        phase.settle_time(ref, errors, 0.9e-6, 100e-12, 5)
+
+
+# AGREEMENT
+
+def step_response(ref, step_time, offset, gain=1.0):
+    after = ref >= step_time
+    response = np.where(after, -1e-9 * gain * np.exp(-(ref - step_time) / 100e-9), 0.0)
+    return offset + response
+
+
+def test_step_error_takes_each_run_less_its_own_mean():
+    ref = 20e-9 * np.arange(60)
+    first = step_response(ref, 0.5e-6, -60e-12)
+    second = step_response(ref + 3e-9, 0.503e-6, -400e-12)
+    # equal responses about different offsets agree exactly
+    assert phase.step_error_pct((ref, first, 0.5e-6), (ref + 3e-9, second, 0.503e-6), 1e-9, 10, 30) == pytest.approx(0)
+
+
+def test_step_error_is_the_largest_difference_in_either_order():
+    ref = 20e-9 * np.arange(60)
+    first = step_response(ref, 0.5e-6, 0.0)
+    second = first.copy()
+    second[ref >= 0.5e-6] += 50e-12
+    second[np.searchsorted(ref, 0.5e-6) + 5] += 100e-12  # 150 ps there, 15% of the step
+    runs = ((ref, first, 0.5e-6), (ref, second, 0.5e-6))
+    assert phase.step_error_pct(*runs, 1e-9, 10, 30) == pytest.approx(15)
+    assert phase.step_error_pct(*runs[::-1], 1e-9, 10, 30) == pytest.approx(15)
+
+
+def test_step_error_refuses_short_runs():
+    ref = 20e-9 * np.arange(30)
+    errors = step_response(ref, 0.5e-6, 0.0)
+    with pytest.raises(MeasurementError):
+        phase.step_error_pct((ref, errors, 0.5e-6), (ref, errors, 0.5e-6), 1e-9, 10, 30)
+    with pytest.raises(MeasurementError):
+        phase.step_error_pct((ref, errors[:-1], 0.5e-6), (ref, errors, 0.5e-6), 1e-9, 10, 3)
+    with pytest.raises(MeasurementError):
+        phase.step_error_pct((ref, errors, 0.5e-6), (ref, errors, 0.5e-6), 0.0, 10, 3)
+
+
+# LOOP GAIN
+
+def test_closed_loop_bandwidth_is_the_3db_point():
+    chosen = loop()
+    bandwidth = loopgain.closed_loop_bandwidth_hz(chosen)
+    assert abs(closed_loop([bandwidth], chosen)[0]) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    # the closed loop of a charge-pump loop is wider than its unity-gain frequency, by well under 3
+    assert 1.2 < bandwidth / unity_gain_hz(chosen) < 3
+
+
+def test_figures_pick_the_extremes_in_either_order():
+    slow, fast = loop(icp=12e-6), loop(icp=30e-6)
+    for loops in ({5: slow, 10: fast}, {5: fast, 10: slow}):
+        rows, summary = loopgain.figures(loops)
+        assert summary["bw_min_mhz"] == pytest.approx(unity_gain_hz(slow) / 1e6)
+        assert summary["bw_max_mhz"] == pytest.approx(unity_gain_hz(fast) / 1e6)
+        assert summary["pm_min_deg"] == pytest.approx(min(row["margin_deg"] for row in rows.values()))
+
+
+def test_figures_refuse_no_loop():
+    with pytest.raises(NoiseError):
+        loopgain.figures({})
+    with pytest.raises(NoiseError):
+        loopgain.figures({5: "loop"})
