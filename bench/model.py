@@ -564,7 +564,7 @@ def model_figures(header, netlist, folder, vdd, blocks, noise_budget=True):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
     args = parser.parse_args()
 
@@ -582,7 +582,7 @@ def main():
         return 0
 
     figures, _ = model_figures(header, netlist, folder, vdd, blocks)
-    print("note = jitter_ps is a noise-budget estimate with the reference taken as clean, not a simulated jitter")
+    print("jitter_ps is a noise-budget estimate with the reference taken as clean, not the jitter of a simulation")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -165,6 +165,32 @@ Noise budget
   filter in the vc path would add loop phase). The ring's schematic is not changed by the noise
   budget, so the row stays open in the pending list with the figures above.
 
+Loop model
+----------
+
+- **Feedback edges late by up to a time step.** The first model run locked with its phase error
+  held at -492 ps for 30 reference cycles at a time, relocked in 2.71 us and gave a speedup of 0.96
+  (tt, model, first run of bench/model.py by hand). Cause: the XSPICE flops see ``fb`` only at the
+  analog time points, and with a 1 ns step bound an edge could arrive up to 1 ns late, so pump
+  pulses came out in whole steps. Fix: the ring model bounds the step to 0.4 of the time left to
+  the next ``fb`` crossing, down to 2 ps. The static error is now -5 ps and the relock 1.61 us, for
+  28 s of CPU for cold start and three hops.
+- **Count held at zero in the ring model.** The divider's restart pulled the count towards its
+  reset value at a fixed rate and never reached it. Cause: OpenVAF reads a variable that is used
+  inside its own ``idt`` as zero. Fix: the count is an internal node, so the integral sees its own
+  value.
+- **Cells file overwritten.** The DAC block bench stopped on an unknown kit buffer. Cause: the
+  ring points and the other block benches each wrote their kit cells to one file name in the run
+  folder, and the ring's list had only the inverter. Fix: the ring points keep their cells file in
+  a folder of their own.
+- **Relock speedup under the stretch goal.** Without the preset the hop from M = 5 to 10 relocked
+  in 2.63 us against 1.61 us with it, a speedup of 1.63 against the stretch goal of 3 (tt, model,
+  ``signoff sim`` of the model bench). Cause: with Icp at 30 units the pump slews vc by the 0.62 V
+  of the hop in about 1.2 us, and the preset leaves a 1.5% frequency error whose phase transient
+  takes about 0.9 us to settle. No change was made for it. A smaller preset error needs the
+  tighter code spacing that the ring's span rework brings, and the stretch row stays printed as
+  missed.
+
 Control logic
 -------------
 
