@@ -503,6 +503,24 @@ def loops(ring, band, pump, lpf, counts, folder):
     return result, choices
 
 
+def lock_point(header, netlist, folder, vdd, band, ring, tolerance=1e-3, tries=3):
+    """vc at which the transistor ring runs at the M = 10 target, and its frequency there, from the
+    fitted curve corrected by ring points. The noise budget's kick analysis counts ring cycles from
+    the target period, so a ring a few tenths of a percent off it spoils the impulse sensitivity."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = kit.with_bench_cells(netlist, folder, ["sky130_fd_sc_hd__inv_2"])
+    target = 2 * M_LOOP * F_REF
+    curve = ring["curves"][band]
+    vc = fit.control_voltage(curve, target, ring["centre"], ring["low"], ring["high"])
+    for _ in range(tries):
+        row = vco.point(header, cells, folder, band, vc / vdd, target / 1e6)
+        frequency = 1e6 * row["f_mhz"]
+        if abs(frequency / target - 1) < tolerance:
+            return vc, frequency
+        vc += (target - frequency) / fit.slope(curve, vc, ring["centre"], ring["low"], ring["high"])
+    raise SimulationError(f"the ring runs at {frequency / 1e6:.2f} MHz after {tries} corrections of vc")
+
+
 # MAIN
 
 def fit_blocks(header, netlist, folder, vdd, workers):
@@ -510,7 +528,8 @@ def fit_blocks(header, netlist, folder, vdd, workers):
     cells = kit.with_bench_cells(netlist, folder, DRIVERS)
     ring = fit_ring(header, netlist, folder, vdd, workers)
     band = chosen_band(ring, [fraction * vdd for fraction in TAP_FRACTIONS])
-    lock_vc = fit.control_voltage(ring["curves"][band], 2 * M_LOOP * F_REF, ring["centre"], ring["low"], ring["high"])
+    lock_vc, lock_hz = lock_point(header, netlist, folder / "lock", vdd, band, ring)
+    ring["curves"][band] = fit.anchored(ring["curves"][band], lock_vc, lock_hz, ring["centre"], ring["low"], ring["high"])
     lpf = fit_filter(header, cells, folder, vdd, lock_vc)
     dac = fit_dac(header, cells, folder, vdd, lock_vc, lock_vc)
     counts = table_counts(ring, band, dac["taps"])
@@ -520,7 +539,7 @@ def fit_blocks(header, netlist, folder, vdd, workers):
         charge_job = pool.submit(fit_charge, header, cells, folder / "charge", vdd, lock_vc, scale, pump["idle"])
         divider_job = pool.submit(fit_divider, header, cells, folder / "divider", vdd)
         charge, divider = charge_job.result(), divider_job.result()
-    blocks = {"ring": ring, "band": band, "lock_vc": lock_vc, "lpf": lpf, "dac": dac, "counts": counts,
+    blocks = {"ring": ring, "band": band, "lock_vc": lock_vc, "lock_hz": lock_hz, "lpf": lpf, "dac": dac, "counts": counts,
               "scale": scale, "pump": pump, "charge": charge, "divider": divider, "fit_cpu_s": child_cpu() - started}
     (folder / "fit.json").write_text(json.dumps(blocks, indent=1, default=float))
     return blocks
@@ -549,11 +568,11 @@ def model_figures(header, netlist, folder, vdd, blocks, noise_budget=True):
     if noise_budget:
         import noise as budget_bench
         chosen = choices[M_LOOP]
-        lock = {"band": blocks["band"], "vc": chosen["vc"], "v1": chosen["vc"], "kvco_hz_per_v": chosen["kvco_hz_per_v"],
+        started = child_cpu()
+        lock = {"band": blocks["band"], "vc": blocks["lock_vc"], "v1": blocks["lock_vc"], "kvco_hz_per_v": chosen["kvco_hz_per_v"],
                 "icp_a": chosen["icp_a"], "cp_scale": chosen["cp_scale"], "r_ohm": blocks["lpf"]["r"],
                 "c1_f": blocks["lpf"]["c1"], "c2_f": blocks["lpf"]["c2"], "n": 2 * M_LOOP, "f_ref_hz": F_REF,
                 "pulse_s": blocks["charge"]["reset_width"]}
-        started = child_cpu()
         result = budget_bench.budget(header, netlist, folder / "noise", lock)
         figures["jitter_ps"] = result["jitter_ps"]
         for name in ("jitter_pump_ps", "jitter_filter_ps", "jitter_ring_white_ps", "jitter_ring_flicker_ps"):
@@ -573,6 +592,7 @@ def main():
     blocks = fit_blocks(header, netlist, folder, vdd, args.workers)
     print(f"fit_cpu_s = {blocks['fit_cpu_s']:.1f}")
     print(f"chosen_band = {blocks['band']}")
+    print(f"lock_ring_mhz = {blocks['lock_hz'] / 1e6:.3f}")
 
     if args.loop:
         import loop as transistor

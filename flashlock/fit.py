@@ -55,6 +55,14 @@ def slope(coefficients, vc, centre, low, high):
     return a1 + 2 * a2 * x + 3 * a3 * x * x
 
 
+def anchored(coefficients, vc, frequency, centre, low, high):
+    """The curve shifted to pass through a measured point (VC, FREQUENCY), where the loop locks."""
+    if not (math.isfinite(vc) and math.isfinite(frequency) and frequency > 0):
+        raise FitError("the anchor point must be finite with a positive frequency")
+    shift = frequency - evaluate(coefficients, vc, centre, low, high)
+    return [coefficients[0] + shift, *coefficients[1:]]
+
+
 def control_voltage(coefficients, target, centre, low, high):
     """vc at which the fitted curve reaches TARGET (Hz), by bisection over the curve's rising part."""
     below, above = low - 0.5, high + 0.5

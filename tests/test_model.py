@@ -49,6 +49,15 @@ def test_curve_continues_straight_beyond_its_ends():
     assert fit.slope(coefficients, 1.6, 0.9, 0.45, 1.35) == pytest.approx(1.08e9)
 
 
+def test_anchored_curve_passes_through_the_measured_point():
+    coefficients = [8e8, 9e8, 2e8, 1e7]
+    moved = fit.anchored(coefficients, 1.2, 1.0e9, 0.9, 0.45, 1.35)
+    assert fit.evaluate(moved, 1.2, 0.9, 0.45, 1.35) == pytest.approx(1.0e9)
+    assert moved[1:] == coefficients[1:]
+    with pytest.raises(FitError):
+        fit.anchored(coefficients, 1.2, NAN, 0.9, 0.45, 1.35)
+
+
 def test_control_voltage_inverts_the_curve():
     coefficients = [1e9, 1e9, 0, 0]
     assert fit.control_voltage(coefficients, 0.5e9, 0.9, 0.45, 1.35) == pytest.approx(0.4, abs=1e-9)
