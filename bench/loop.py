@@ -42,7 +42,6 @@ TABLE_SKIP = 50e-9
 # transistor run: probe the divider's phase with the pump off, then close the loop
 PROBE_STOP = 100e-9
 PROBE_SKIP = 40e-9
-LOCKED_CYCLES = 25
 CHECK_ERROR = 200e-12
 
 # stepped run: locked cycles, then every reference edge 1 ns later
@@ -290,26 +289,6 @@ def reference_delay(fb_edges, driver, error=CHECK_ERROR):
     return (fb_edges[0] - error - driver - EDGE / 2) % T_REF
 
 
-def transistor_run(folder, header, cells_file, kick, band, settled, frequencies, volts):
-    """Ten and more reference cycles with every block on transistors, started in lock."""
-    target = 2 * M_LOOP * F_REF
-    _, f_probe, _ = probe(folder, header, cells_file, kick, band, settled, "probe_settled")
-    # the table's straight lines between taps miss the curve a little, so vc is moved by the
-    # local slope before the phase is taken
-    slope = np.interp(settled[0], volts[1:], np.diff(frequencies) / np.diff(volts))
-    start = (settled[0] + (target - f_probe) / slope, settled[1] + (target - f_probe) / slope)
-    edges, f_start, driver = probe(folder, header, cells_file, kick, band, start, "probe_start")
-    delay = reference_delay(edges, driver)
-    enable = delay + 3.5 * T_REF
-    stop = enable + (LOCKED_CYCLES + 0.5) * T_REF
-    probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
-    text, data = locked_deck("locked", folder, header, cells_file, kick, band, start, delay, enable, stop, probes)
-    started = child_cpu()
-    run(text, folder, "locked", minutes=30)
-    cpu = child_cpu() - started
-    return enable, read_wrdata(data, ["ref", "fb", "clk_out", "vc", "v1", "ivdd"]), f_start, start, cpu
-
-
 def figures(wave, vdd, release):
     level = vdd / 2
     ref = measure.rising_edges(wave["time"], wave["ref"], level)
@@ -505,7 +484,9 @@ def compare(header, netlist, folder, vdd, blocks, model):
         "preset_code": code,
         "locked_cpu_s": stepped["cpu"],
     }
-    (folder / "loop.json").write_text(json.dumps(values | {"band": band, "start_v": stepped["start"]}, indent=1))
+    record = values | {"band": band, "code": code, "release_s": release, "start_v": stepped["start"],
+                       "start_hz": stepped["f_start"]}
+    (folder / "loop.json").write_text(json.dumps(record, indent=1))
     return values
 
 
@@ -531,8 +512,12 @@ def supply():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--whole", action="store_true", help="run the whole loop on transistors from the preset instead")
+    parser.add_argument("--whole", action="store_true", help="run the whole loop on transistors from the preset")
     args = parser.parse_args()
+    if not args.whole:
+        # the loop bench proper fits its blocks first, so it runs from the model bench's script
+        import model
+        return model.main(["--loop", "--workers", str(args.workers)])
 
     header, netlist, folder, _ = environment()
     vdd = supply()
@@ -557,42 +542,6 @@ def main():
             print(f"whole_{name} = {value:.6g}")
         return
 
-    release, settle_wave = settling_run(folder, header, netlist, band, code, frequencies, volts)
-    settle, ref, fb = settle_figures(settle_wave, vdd, release)
-    settled = (float(settle_wave["vc"][-1]), float(settle_wave["v1"][-1]))
-
-    enable, wave, f_start, start, cpu = transistor_run(folder, header, cells_file, kick, band, settled, frequencies, volts)
-    locked, locked_ref, locked_fb = figures(wave, vdd, enable)
-
-    values = {
-        "lock_error_ps": max(settle["settle_error_ps"], locked["lock_error_ps"]),
-        "settle_error_ps": settle["settle_error_ps"],
-        "initial_error_ps": settle["initial_error_ps"],
-        "locked_error_ps": locked["lock_error_ps"],
-        "count_error": locked["count_error"],
-        "power_mw": locked["power_mw"],
-        "spur_dbc": locked["spur_dbc"],
-        "correction_sign": locked["correction_sign"],
-        "locked_start_error_ps": locked["initial_error_ps"],
-    }
-    record = {"band": band, "frequencies_hz": frequencies, "volts": volts,
-              "band_ends_hz": {f"{b}/{c}": f for (b, c), f in ends.items()}, "counts": counts, "code": code,
-              "release_s": release, "settled_v": settled, "start_v": start, "start_hz": f_start,
-              "locked_cpu_s": cpu, **values}
-    (folder / "loop.json").write_text(json.dumps(record, indent=1))
-    np.savetxt(folder / "phase_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
-               header="settling run: ref_edge_s phase_error_s")
-    np.savetxt(folder / "locked_error.txt", np.column_stack([locked_ref, measure.phase_errors(locked_ref, locked_fb)]),
-               header="transistor run: ref_edge_s phase_error_s")
-
-    print(f"chosen_band = {band}")
-    for index, count in enumerate(counts):
-        print(f"count{index} = {count}")
-    print(f"preset_code = {code}")
-    print(f"preset_error_pct = {100 * abs(frequencies[code] / (2 * M_LOOP * F_REF) - 1):.3f}")
-    print(f"locked_cpu_s = {cpu:.1f}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -581,11 +581,11 @@ def model_figures(header, netlist, folder, vdd, blocks, noise_budget=True):
     return figures, params
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     header, netlist, folder, _ = environment()
     vdd = supply(header)

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Lock transient of a loop run: vc and phase error in the settling run, then the transistor run."""
-
 import json
 import sys
 from pathlib import Path
@@ -23,7 +21,8 @@ def main():
     record = json.loads((folder / "loop.json").read_text())
     settle = read_wrdata(folder / "settle.dat", ["ref", "fb", "vc", "v1"])
     errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
-    locked = np.loadtxt(folder / "locked_error.txt", ndmin=2)
+    locked = np.loadtxt(folder / "step_error.txt", ndmin=2)
+    model = np.loadtxt(folder / "model_step_error.txt", ndmin=2)
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.4), dpi=100,
                                                  gridspec_kw={"height_ratios": [2, 2, 1.4]})
@@ -39,10 +38,11 @@ def main():
     middle.axhspan(-0.1, 0.1, color="green", alpha=0.15, lw=0)
     middle.set_ylabel("phase error (ns)")
     middle.set_xlabel("time (us)")
-    bottom.plot(1e9 * (locked[:, 0] - locked[0, 0]), 1e12 * locked[:, 1], ".-", ms=3, lw=0.6, color="C3")
-    bottom.axhspan(-100, 100, color="green", alpha=0.15, lw=0)
+    bottom.plot(1e9 * locked[:, 0], 1e12 * locked[:, 1], ".-", ms=3, lw=0.6, color="C3", label="transistors")
+    bottom.plot(1e9 * model[:, 0], 1e12 * model[:, 1], ".-", ms=3, lw=0.6, color="C0", label="model")
     bottom.set_ylabel("error (ps)")
-    bottom.set_xlabel("transistor run, every block schematic: ns from the first compared edge")
+    bottom.set_xlabel("stepped run, every block schematic, and the model: ns from the first edge")
+    bottom.legend(fontsize=7, loc="lower right")
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -943,3 +943,10 @@ def test_bench_edges_take_repeated_printed_times():
     assert divider.rising(time, value, 0.9) == pytest.approx([1e-9], abs=1e-18)
     where, direction = buf_switch.crossings(time, value, 0.9)
     assert where == pytest.approx([1e-9], abs=1e-18) and list(direction) == [1]
+
+
+def test_loop_reference_step_moves_only_later_edges():
+    edges = loop.reference_edges(10e-9, 55e-9, 100e-9)
+    assert edges == pytest.approx([10e-9, 30e-9, 50e-9, 71e-9, 91e-9])
+    text = loop.reference_source(10e-9, 55e-9, 100e-9)
+    assert "7.100000e-08 0" in text and "5.000000e-08 0" in text
