@@ -59,42 +59,73 @@ Every other row of the specification is not built yet and stands in `signoff/pen
 reason: the preset, pump and model benches, the noise budget, the control logic and its flow, the
 layout and the faults. The last run ended SIGNOFF OPEN.
 
+## The loop model
+
+`model/` holds the behavioural loop that the release ships (`model/README.rst` shows how to
+instantiate it). The ring is a Verilog-A module, compiled with OpenVAF at run time, whose phase is
+the integral of the fitted frequency curve with the feedback divider folded in. The PFD and its lock
+window are XSPICE flops and gates, the pump, filter and DAC are behavioural sources, and the RTL
+controller runs inside the simulation through d_cosim and Icarus.
+
+The model bench (`bench/model.py`, bench `model`) fits the model at the corner from short block
+benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+
+| Block bench | Run | Model parameters |
+|---|---|---|
+| ring (vco bench deck) | four bands at five vc points, then ring points at the lock until it runs within 0.1% of 1 GHz | cubic curve for each band, anchored at the lock point |
+| pump | operating points of each leg up and down, vc held at the lock | leg currents, up to down ratio, idle current |
+| PFD and pump | four reference cycles at zero phase | net charge a cycle, reset pulse width |
+| DAC | operating points at each code, 0.1 V either side of the tap, and with the DAC off | tap voltages, output resistance, off leakage |
+| filter | admittance at 10 Hz and 200 MHz | R, C1, C2 with wire loads |
+| dividers | restart at 1 GHz, M = 10 | ring cycles to the first feedback edge, clock-to-output delay |
+
+It then runs the model from reset through the controller's bias wait, band search and calibration
+to lock at M = 5, writes M = 10 (`relock_us`), writes M = 5, and writes M = 10 again with the DAC
+cut off (`speedup` is the relock time without the preset over the time with it). A hop's relock
+time runs from the register write to the reference edge after which the phase error stays under
+100 ps. The loop gain for every M uses the code and cp_scale that the RTL controller picks from the
+model's table, and includes the half-period sampling delay. Bandwidth is the unity-gain frequency,
+and the closed-loop -3 dB bandwidth is printed for the datasheet. Finally the noise budget
+(`bench/noise.py`) runs at the fitted M = 10 lock point and gives `jitter_ps`. It is an estimate from
+simulated sensitivities and device noise, with the reference taken as clean. No noiseless transient
+is used for it.
+
 ## The loop bench
 
-The loop bench (`bench/loop.py`, bench `loop`) first takes the table on transistors. For each band
-from the slowest, the DAC drives the filter at codes 0 and 7 with the pump off, and the ring
-frequency is read from the feedback clock at M = 5 and turned into calibration counts (fout/10 over
-80 reference cycles). The first band whose code 7 reaches 160 counts is taken if its code 0 is at
-most 80, and its six middle codes are measured too. The RTL flash comparator and priority encoder
-(`rtl/flash_encoder.sv`, run in Icarus) then pick the preset code for M = 10 from the eight counts.
-
-The whole loop on transistors took 57 minutes of CPU at tt (the one `make loop-whole` run described
-below, schematic), which is over the 30 minutes a corner that the specification allows, so the bench
-uses the split that the specification describes:
+The loop bench (bench `loop`) is the same script with `--loop`. It fits the blocks as above and
+takes the preset code for M = 10 from the RTL encoder and the fitted table. The whole loop on
+transistors took 57 minutes of CPU at tt (the one `make loop-whole` run described below,
+schematic), which is over the 30 minutes a corner that the specification allows, so the bench uses
+the split that the specification describes:
 
 - **Settling run.** Every block is transistors except the ring and the two dividers, which are
-  behavioural sources fitted to the table run at the same corner (the ring's frequency against vc
-  through the eight table points, and the divider's restart latency from the divider bench). The DAC
-  drives vc and v1 for the 32-cycle preset window with the pump off and the PFD and divider held,
-  then everything is released on a reference edge with a 2 ns phase error, and the run goes on to
-  3.2 us. Its fastest signals are the 50 MHz clocks, so it takes a few minutes.
-- **Transistor run.** Every block is transistors. It starts in lock from the settling run's vc and
-  v1, after a short run with the pump off that corrects vc for the table's interpolation and finds
-  the divider's phase. The reference is then placed 200 ps ahead of the feedback clock and the pump
-  is enabled for 25 reference cycles. This run gives the count, the power and the spur, and shows
-  the correction's sign.
+  behavioural sources fitted at the same corner (the ring's fitted curve through the eight tap
+  voltages, and the divider's restart latency). The DAC drives vc and v1 for the 32-cycle preset
+  window with the pump off and the PFD and divider held, then everything is released on a
+  reference edge with a 2 ns phase error, and the run goes on to 3.2 us.
+- **Stepped run.** Every block is transistors. It starts in lock from the settling run's vc and v1,
+  after two short runs with the pump off that correct vc for the fit and find the divider's phase.
+  The reference is placed at zero phase error, the pump is enabled, and 22 reference cycles run in
+  lock. Every reference edge then comes 1 ns later, and 36 more cycles run. The cycles ahead of the
+  step give the count and the lock error (last ten), and the power and the spur (last twenty).
+- **Model.** The fitted model starts from the same vc, v1 and phase error at the first compared
+  edge and gets the same step. `step_error_pct` is the largest difference of the two phase errors
+  over the 32 edges after the step, each less its own mean over the ten edges before it, as a
+  percentage of the step.
 
-`lock_error_ps` is the worse of the two runs' largest phase error over their last ten reference
-cycles. The transistor run's CPU time is printed as `locked_cpu_s`.
+`lock_error_ps` is the worse of the settling run's and the stepped run's largest phase error over
+their last ten reference cycles before any step. The stepped run's CPU time is printed as
+`locked_cpu_s`.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 The plot is from `make loop` (the loop bench at tt, schematic). `doc/tuning.png` shows the ring's
 tuning curves from the vco bench at tt (schematic).
 
-`make loop-whole` runs the whole loop on transistors from the preset instead. It is not part of CI.
-Its one run at tt, on a netlist whose pump had every leg unit as a separate device, took 3439 s of CPU
-and settled to 10 ps (count error 0, 1.87 mW, spur -78 dBc, schematic).
+`make loop-whole` runs the whole loop on transistors from the preset instead (`bench/loop.py
+--whole`, which takes its table on transistors). It is not part of CI. Its one run at tt, on a
+netlist whose pump had every leg unit as a separate device, took 3439 s of CPU and settled to 10 ps
+(count error 0, 1.87 mW, spur -78 dBc, schematic).
 
 ## Commands
 
