@@ -2,7 +2,6 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import resource
 import subprocess
 import sys
@@ -44,7 +43,6 @@ HOP_SPACING = 12e-6
 SLOW_HOP_WINDOW = 24e-6
 RELOCK_LIMIT = 100e-12
 RELOCK_HOLD = 40
-MODEL_STEP = 1e-9
 
 
 def supply(header):
@@ -58,6 +56,11 @@ def supply(header):
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def total_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return child_cpu() + usage.ru_utime + usage.ru_stime
 
 
 def bits(value, width):
@@ -421,7 +424,7 @@ def writes(schedule):
 def controller_deck(params, osdi, vvp, vdd, schedule, stop, data):
     nets = writes(schedule)
     sources = [f"vrst_n rst_n_a 0 {pwl(level_changes([(100e-9, 1)], 0), vdd)}",
-               f"vaddr1 addr1_a 0 0", f"vaddr0 addr0_a 0 0"]
+               "vaddr1 addr1_a 0 0", "vaddr0 addr0_a 0 0"]
     for net, changes in nets.items():
         sources.append(f"v{net} {net}_a 0 {pwl(level_changes(changes, 0), vdd)}")
     outputs = " ".join(f"{net}_d" for net in CONTROLLER_OUTPUTS.split())
@@ -599,12 +602,14 @@ def main(argv=None):
         values = transistor.compare(header, netlist, folder, vdd, blocks, sys.modules[__name__])
         for name, value in values.items():
             print(f"{name} = {value:.6g}")
+        print(f"bench_cpu_s = {total_cpu():.1f}")
         return 0
 
     figures, _ = model_figures(header, netlist, folder, vdd, blocks)
     print("jitter_ps is a noise-budget estimate with the reference taken as clean, not the jitter of a simulation")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"bench_cpu_s = {total_cpu():.1f}")
     return 0
 
 
