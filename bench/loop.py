@@ -460,7 +460,14 @@ def compare(header, netlist, folder, vdd, blocks, model):
     step_tr = stepped["step_time"]
     stepped["ref_first"] = ref_tr[0]
 
-    params = model.parameters(vdd, blocks["ring"], blocks["pump"], blocks["charge"], blocks["dac"], blocks["lpf"],
+    # The ring in the whole top runs a few tenths of a percent off the ring bench at one vc, which
+    # would start the model off frequency and drift its phase through the cycles before the step.
+    # Its curve is anchored at the frequency that the probe with the pump off measured at the start vc.
+    ring = dict(blocks["ring"])
+    ring["curves"] = list(ring["curves"])
+    ring["curves"][band] = fit.anchored(ring["curves"][band], stepped["start"][0], stepped["f_start"],
+                                        ring["centre"], ring["low"], ring["high"])
+    params = model.parameters(vdd, ring, blocks["pump"], blocks["charge"], blocks["dac"], blocks["lpf"],
                               blocks["divider"])
     osdi, _ = model.compile_models(folder / "model")
     ref_model, errors_model, step_model = model_step(model, params, osdi, folder, vdd, band, stepped, errors_tr[0])
