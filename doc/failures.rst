@@ -149,6 +149,12 @@ Noise budget
   onoise.NAME.PART and a resistor's onoise_NAME_PART, and the reading expected only the second form,
   so every transistor fell outside its group. Fix: both forms are read, and a test case holds one of
   each.
+- **Impulse sensitivity lost at ss_hot.** The first model bench run at ss_hot gave 114.7 ps, with an
+  ISF of rms 52.0 and DC term -49.8 (``signoff sim`` of the model bench, schematic). Cause: the ring
+  at the fitted lock vc ran with a period of 993 ps, and the kick analysis numbers the ring's edges
+  from the 1 ns target period, so over about 210 cycles edges were given to the wrong cycle. Fix: the
+  model bench moves the lock vc by ring points until the transistor ring runs within 0.1% of 1 GHz,
+  and anchors the fitted curve there.
 - **Jitter estimate over the limit.** The budget gives 46.1 ps at tt, 50.4 ps at ss_hot and 45.3 ps
   at ff_cold against 15 ps. These come from ``make noise`` at ss_hot and the same script run by hand
   at tt and ff_cold, on schematics, at the nominal loop (R = 12 kOhm, Icp = 23.25 uA) with band, vc
@@ -183,6 +189,16 @@ Loop model
   ring points and the other block benches each wrote their kit cells to one file name in the run
   folder, and the ring's list had only the inverter. Fix: the ring points keep their cells file in
   a folder of their own.
+- **Model drifted ahead of the step.** The first stepped loop runs gave ``step_error_pct`` of 18.9%
+  at tt and 27.4% at ss_hot. The model's mean phase error before the step was -163 ps and -287 ps
+  against -24 ps and -36 ps on transistors (``signoff sim`` of the loop bench, schematic and model).
+  Cause: at the start vc the fitted curve ran 0.32% fast at tt (1003.1 against 999.97 MHz), so the
+  model pulled in a frequency error through the cycles before the step and was still recovering
+  after it. Anchoring the curve at a point of the ring bench did not remove it, because the ring in
+  the whole top runs a few tenths of a percent off the ring bench at one vc. Fix: for the
+  comparison the curve is anchored at the frequency that the loop's own probe (pump off) measured
+  at the start vc. The same transistor waveforms, compared again by hand with that model, gave 5.1%
+  (tt) and 6.5% (ss_hot).
 - **Relock speedup under the stretch goal.** Without the preset the hop from M = 5 to 10 relocked
   in 2.63 us against 1.61 us with it, a speedup of 1.63 against the stretch goal of 3 (tt, model,
   ``signoff sim`` of the model bench). Cause: with Icp at 30 units the pump slews vc by the 0.62 V
