@@ -154,7 +154,7 @@ Noise budget
   at the fitted lock vc ran with a period of 993 ps, and the kick analysis numbers the ring's edges
   from the 1 ns target period, so over about 210 cycles edges were given to the wrong cycle. Fix: the
   model bench moves the lock vc by ring points until the transistor ring runs within 0.1% of 1 GHz,
-  and anchors the fitted curve there.
+  and anchors the fitted curve there. The estimate at ss_hot is now 51.4 ps (same bench, schematic).
 - **Jitter estimate over the limit.** The budget gives 46.1 ps at tt, 50.4 ps at ss_hot and 45.3 ps
   at ff_cold against 15 ps. These come from ``make noise`` at ss_hot and the same script run by hand
   at tt and ff_cold, on schematics, at the nominal loop (R = 12 kOhm, Icp = 23.25 uA) with band, vc
@@ -198,7 +198,7 @@ Loop model
   the whole top runs a few tenths of a percent off the ring bench at one vc. Fix: for the
   comparison the curve is anchored at the frequency that the loop's own probe (pump off) measured
   at the start vc. The same transistor waveforms, compared again by hand with that model, gave 5.1%
-  (tt) and 6.5% (ss_hot).
+  (tt) and 6.5% (ss_hot). Fresh loop bench runs then gave 6.0% (tt) and 6.5% (ss_hot).
 - **Relock speedup under the stretch goal.** Without the preset the hop from M = 5 to 10 relocked
   in 2.63 us against 1.61 us with it, a speedup of 1.63 against the stretch goal of 3 (tt, model,
   ``signoff sim`` of the model bench). Cause: with Icp at 30 units the pump slews vc by the 0.62 V

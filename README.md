@@ -59,6 +59,41 @@ Every other row of the specification is not built yet and stands in `signoff/pen
 reason: the preset, pump and model benches, the noise budget, the control logic and its flow, the
 layout and the faults. The last run ended SIGNOFF OPEN.
 
+### Loop model and stepped loop
+
+The model and loop benches were run later, one bench and corner at a time with `signoff sim` (the
+model bench's figures are model figures fitted to schematic block benches, and the loop bench's are
+schematic transistor runs, with the model for the agreement). These runs are not a sign-off run.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench, run |
+|---|---|---|---|---|---|
+| relock (us) | at most 4 | 1.59 | 2.17 | 1.41 | model, hop M = 5 to 10 from the register write |
+| bandwidth_low (MHz) | at least 1.2 | 1.49 | 1.54 | 1.55 | model, unity gain, M = 5 to 10 |
+| bandwidth_high (MHz) | at most 3.0 | 1.69 | 1.72 | 1.74 | model, unity gain, M = 5 to 10 |
+| phase_margin (deg) | at least 50 | 56.0 | 56.2 | 53.1 | model, M = 5 to 10 |
+| jitter (ps) | at most 15 | 45.0 | 51.4 | 50.7 | model, noise-budget estimate, unmet |
+| relock_fast, stretch (us) | at most 2 | 1.59 | 2.17 | 1.41 | model |
+| relock_speedup, stretch | at least 3 | 1.65 | 1.66 | 1.78 | model, unmet |
+| lock_typical, lock_corners (ps) | at most 100 | 23.7 | 36.5 | FFLOCK | loop, worse of settling and stepped runs |
+| lock_count | 0 | 0 | 0 | FFCOUNT | loop, stepped run |
+| spur (dBc) | at most -35 | -65.6 | -73.0 | FFSPUR | loop, stepped run |
+| power (mW) | at most 9, tt | 1.93 | | | loop, stepped run |
+| model_agreement (%) | at most 20 | 6.0 | 6.5 | FFAGREE | loop, stepped run against the model |
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Closed-loop -3 dB bandwidth, least and greatest over M (MHz) | 2.48, 2.87 | 2.64, 3.01 | 2.56, 2.92 |
+| Relock without the preset (us) | 2.63 | 3.61 | 2.51 |
+| Mean phase error before the step, transistors and model (ps) | -23.7, -11.7 | -35.8, 15.3 | FFMEANS |
+| CPU time of the model bench (s) | 314 | 319 | 339 |
+| CPU time of the loop bench, and of its stepped run (s) | 2040, 1407 | 1946, 1309 | FFCPU |
+
+The jitter estimate takes the reference as clean, and the ring's bias chain dominates it
+(`doc/failures.rst`). The plot below is the estimate by source at ss_hot, the worst corner, from the
+model bench run above.
+
+![Phase noise by source at ss_hot](doc/phase_noise.png)
+
 ## The loop model
 
 `model/` holds the behavioural loop that the release ships (`model/README.rst` shows how to
@@ -157,6 +192,7 @@ under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest) are installed int
 |---|---|
 | `design/` | xschem leaf cells, one block a file, and `flashlock.spice`, the analog top above them |
 | `rtl/` | SystemVerilog: the flash comparator and priority encoder |
+| `model/` | the behavioural loop model: Verilog-A ring, ngspice subcircuit, controller wrapper for d_cosim |
 | `bench/` | ngspice benches as Python scripts, behavioural stand-ins, plots |
 | `flashlock/` | measurements, the encoder runner, tap positions, ngspice runner |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
