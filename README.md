@@ -74,19 +74,19 @@ schematic transistor runs, with the model for the agreement). These runs are not
 | jitter (ps) | at most 15 | 45.0 | 51.4 | 50.7 | model, noise-budget estimate, unmet |
 | relock_fast, stretch (us) | at most 2 | 1.59 | 2.17 | 1.41 | model |
 | relock_speedup, stretch | at least 3 | 1.65 | 1.66 | 1.78 | model, unmet |
-| lock_typical, lock_corners (ps) | at most 100 | 23.7 | 36.5 | FFLOCK | loop, worse of settling and stepped runs |
-| lock_count | 0 | 0 | 0 | FFCOUNT | loop, stepped run |
-| spur (dBc) | at most -35 | -65.6 | -73.0 | FFSPUR | loop, stepped run |
+| lock_typical, lock_corners (ps) | at most 100 | 23.7 | 36.5 | 29.4 | loop, worse of settling and stepped runs |
+| lock_count | 0 | 0 | 0 | 0 | loop, stepped run |
+| spur (dBc) | at most -35 | -65.6 | -73.0 | -64.9 | loop, stepped run |
 | power (mW) | at most 9, tt | 1.93 | | | loop, stepped run |
-| model_agreement (%) | at most 20 | 6.0 | 6.5 | FFAGREE | loop, stepped run against the model |
+| model_agreement (%) | at most 20 | 6.0 | 6.5 | 3.5 | loop, stepped run against the model |
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Closed-loop -3 dB bandwidth, least and greatest over M (MHz) | 2.48, 2.87 | 2.64, 3.01 | 2.56, 2.92 |
 | Relock without the preset (us) | 2.63 | 3.61 | 2.51 |
-| Mean phase error before the step, transistors and model (ps) | -23.7, -11.7 | -35.8, 15.3 | FFMEANS |
+| Mean phase error before the step, transistors and model (ps) | -23.7, -11.7 | -35.8, 15.3 | -28.0, -14.4 |
 | CPU time of the model bench (s) | 314 | 319 | 339 |
-| CPU time of the loop bench, and of its stepped run (s) | 2040, 1407 | 1946, 1309 | FFCPU |
+| CPU time of the loop bench, and of its stepped run (s) | 2040, 1407 | 1946, 1309 | 2580, 1669 |
 
 The jitter estimate takes the reference as clean, and the ring's bias chain dominates it
 (`doc/failures.rst`). The plot below is the estimate by source at ss_hot, the worst corner, from the
