@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv) rtl/pump_scale_table.sv)
 
-.PHONY: all venv netlists rtl test signoff loop loop-whole vco noise crossings clean
+.PHONY: all venv netlists rtl test signoff loop loop-whole vco noise crossings model clean
 
 all: netlists rtl
 
@@ -92,6 +92,15 @@ $(BUILD)/crossings/%.txt: | venv all
 	  samples=$$(if [ $$bench = pump ]; then echo 2; else echo 0; fi); \
 	  { /usr/bin/time -f 'cpu_s %U' signoff sim crossings/flashlock.toml $$bench --corner $$corner --samples $$samples -j 1 \
 	    --out $(BUILD)/crossings/$$corner/$$bench; echo "exit $$?"; } > $@.part 2>&1; mv $@.part $@
+# model bench at the corner where the noise budget is worst, with the phase-noise plot
+# The bench exits non-zero while its jitter row is missed, so its verdict is not used here.
+MODEL_CORNER := ss_hot
+MODEL_RUN := $(BUILD)/signoff/flashlock.sim.model/spec/model/$(MODEL_CORNER)
+model: venv all
+	-signoff sim signoff/flashlock.toml model --corner $(MODEL_CORNER)
+	python3 bench/plot_noise.py $(MODEL_RUN)/noise doc/phase_noise.png --corner $(MODEL_CORNER) \
+	  --jitter $$(sed -n 's/^jitter_ps = //p' $(MODEL_RUN)/command.log) \
+	  --run "make model: model bench, noise budget at the fitted M = 10 lock point (schematic)"
 
 clean:
 	rm -rf $(BUILD)

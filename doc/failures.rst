@@ -248,6 +248,12 @@ Noise budget
   onoise.NAME.PART and a resistor's onoise_NAME_PART, and the reading expected only the second form,
   so every transistor fell outside its group. Fix: both forms are read, and a test case holds one of
   each.
+- **Impulse sensitivity lost at ss_hot.** The first model bench run at ss_hot gave 114.7 ps, with an
+  ISF of rms 52.0 and DC term -49.8 (``signoff sim`` of the model bench, schematic). Cause: the ring
+  at the fitted lock vc ran with a period of 993 ps, and the kick analysis numbers the ring's edges
+  from the 1 ns target period, so over about 210 cycles edges were given to the wrong cycle. Fix: the
+  model bench moves the lock vc by ring points until the transistor ring runs within 0.1% of 1 GHz,
+  and anchors the fitted curve there. The estimate at ss_hot is now 51.4 ps (same bench, schematic).
 - **Jitter estimate over the limit.** The budget gives 46.1 ps at tt, 50.4 ps at ss_hot and 45.3 ps
   at ff_cold against 15 ps. These come from ``make noise`` at ss_hot and the same script run by hand
   at tt and ff_cold, on schematics, at the nominal loop (R = 12 kOhm, Icp = 23.25 uA) with band, vc
@@ -287,6 +293,42 @@ Noise budget
   specification's 15 ps at every corner but not the 12 ps stretch. At ff_cold the stages give
   -90.8 dBc/Hz white at 1 MHz and the bias chain -87.2 dBc/Hz, of which Mn1 is 40%, the band
   mirror 15% and the two fixed mirrors 17%.
+
+Loop model
+----------
+
+- **Feedback edges late by up to a time step.** The first model run locked with its phase error
+  held at -492 ps for 30 reference cycles at a time, relocked in 2.71 us and gave a speedup of 0.96
+  (tt, model, first run of bench/model.py by hand). Cause: the XSPICE flops see ``fb`` only at the
+  analog time points, and with a 1 ns step bound an edge could arrive up to 1 ns late, so pump
+  pulses came out in whole steps. Fix: the ring model bounds the step to 0.4 of the time left to
+  the next ``fb`` crossing, down to 2 ps. The static error is now -5 ps and the relock 1.61 us, for
+  28 s of CPU for cold start and three hops.
+- **Count held at zero in the ring model.** The divider's restart pulled the count towards its
+  reset value at a fixed rate and never reached it. Cause: OpenVAF reads a variable that is used
+  inside its own ``idt`` as zero. Fix: the count is an internal node, so the integral sees its own
+  value.
+- **Cells file overwritten.** The DAC block bench stopped on an unknown kit buffer. Cause: the
+  ring points and the other block benches each wrote their kit cells to one file name in the run
+  folder, and the ring's list had only the inverter. Fix: the ring points keep their cells file in
+  a folder of their own.
+- **Model drifted ahead of the step.** The first stepped loop runs gave ``step_error_pct`` of 18.9%
+  at tt and 27.4% at ss_hot. The model's mean phase error before the step was -163 ps and -287 ps
+  against -24 ps and -36 ps on transistors (``signoff sim`` of the loop bench, schematic and model).
+  Cause: at the start vc the fitted curve ran 0.32% fast at tt (1003.1 against 999.97 MHz), so the
+  model pulled in a frequency error through the cycles before the step and was still recovering
+  after it. Anchoring the curve at a point of the ring bench did not remove it, because the ring in
+  the whole top runs a few tenths of a percent off the ring bench at one vc. Fix: for the
+  comparison the curve is anchored at the frequency that the loop's own probe (pump off) measured
+  at the start vc. The same transistor waveforms, compared again by hand with that model, gave 5.1%
+  (tt) and 6.5% (ss_hot). Fresh loop bench runs then gave 6.0% (tt) and 6.5% (ss_hot).
+- **Relock speedup under the stretch goal.** Without the preset the hop from M = 5 to 10 relocked
+  in 2.63 us against 1.61 us with it, a speedup of 1.63 against the stretch goal of 3 (tt, model,
+  ``signoff sim`` of the model bench). Cause: with Icp at 30 units the pump slews vc by the 0.62 V
+  of the hop in about 1.2 us, and the preset leaves a 1.5% frequency error whose phase transient
+  takes about 0.9 us to settle. No change was made for it. A smaller preset error needs the
+  tighter code spacing that the ring's span rework brings, and the stretch row stays printed as
+  missed.
 
 Control logic
 -------------
