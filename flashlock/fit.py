@@ -65,7 +65,10 @@ def anchored(coefficients, vc, frequency, centre, low, high):
 
 def control_voltage(coefficients, target, centre, low, high):
     """vc at which the fitted curve reaches TARGET (Hz), by bisection over the curve's rising part."""
-    below, above = low - 0.5, high + 0.5
+    # Inside the fitted span first, since a cubic can bend back just below its lowest point
+    below, above = low, high
+    if not evaluate(coefficients, below, centre, low, high) < target < evaluate(coefficients, above, centre, low, high):
+        below, above = low - 0.5, high + 0.5
     if not evaluate(coefficients, below, centre, low, high) < target < evaluate(coefficients, above, centre, low, high):
         raise FitError(f"the curve does not reach {target:.4g} Hz")
     for _ in range(100):

@@ -210,3 +210,14 @@ def test_figures_refuse_no_loop():
         loopgain.figures({})
     with pytest.raises(NoiseError):
         loopgain.figures({5: "loop"})
+
+
+def test_control_voltage_inside_a_curve_that_bends_back_below_its_span():
+    # band 1 at tt of the reworked ring (model bench, schematic): the cubic turns down below 0.41 V
+    volts = [0.45, 0.675, 0.9, 1.125, 1.35]
+    hertz = [405.7e6, 488.8e6, 689.4e6, 905.4e6, 1111.3e6]
+    coefficients = fit.curve(volts, hertz, 0.9)
+    assert fit.slope(coefficients, 0.36, 0.9, 0.36, 1.44) < 0
+    vc = fit.control_voltage(coefficients, 5e8, 0.9, 0.36, 1.44)
+    assert 0.675 < vc < 0.9
+    assert fit.evaluate(coefficients, vc, 0.9, 0.36, 1.44) == pytest.approx(5e8, rel=1e-6)
