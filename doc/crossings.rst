@@ -174,7 +174,58 @@ Oscillator, output buffer, dividers and DAC
      - 0.54
      - 1.68
 
-CPU seconds of each run, as ``make crossings`` measured them on a shared machine:
+The oscillator rows above are from the ring before its span and noise rework. The reworked ring
+(span law, lower bias noise, commit a465839) was run again at the crossings with the vco bench
+alone (``make build/crossings/CROSSING/vco.txt``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - ss_cold
+     - ff_hot_low
+     - ss_passive_low
+     - ff_passive_high
+   * - range_low (at most 500 MHz)
+     - 341.8
+     - not measured
+     - 442.2
+     - 343.3
+   * - range_high (at least 1000 MHz)
+     - 869.8, missed
+     - not measured
+     - 1081.3
+     - 1041.5
+   * - band_overlap (at least 5%)
+     - 103.4
+     - not measured
+     - 106.8
+     - 152.2
+   * - Band chosen by band search
+     - none
+     - not measured
+     - 0
+     - 1
+   * - band_span_min (own row, at least 2.6)
+     - 2.28, missed
+     - not measured
+     - 2.31, missed
+     - 2.89
+   * - band_span_max (own row, at most 2.9)
+     - 2.55
+     - not measured
+     - 2.45
+     - 3.17, missed
+   * - CPU time (s)
+     - 255
+     - 10
+     - 181
+     - 237
+
+At ff_hot_low the bench stopped at its first point: band 0 at code 0 did not oscillate, so no
+period could be measured.
+
+CPU seconds of each run of the first ring, as ``make crossings`` measured them on a shared machine:
 
 .. list-table::
    :header-rows: 1
@@ -218,13 +269,14 @@ CPU seconds of each run, as ``make crossings`` measured them on a shared machine
 Findings
 --------
 
-- The ring misses its own span rows at every crossing, as it does at the signed-off corners. The
-  spans run from 2.11 (ss_passive_low, band 3) to 3.70 (ff_hot_low, band 0). Range and overlap
-  are met everywhere, but at ss_cold band search needs band 3, the last one, and at ff_hot_low the
-  chosen band 0 steps up to 1.26 a code. By arithmetic a target midway between two such codes is
-  11.5% from the nearer one, over the 10% of preset_error. The preset bench is not built, so this
-  was not run. The ring is not changed here, and the case stands in the pending list with the span
-  rows.
+- The first ring missed its own span rows at every crossing, as it did at the signed-off
+  corners, with spans from 2.11 (ss_passive_low, band 3) to 3.70 (ff_hot_low, band 0).
+- The reworked ring meets its span rows at the three signed-off corners but fails at the
+  crossings. At ss_cold no band reaches 1 GHz (869.8 MHz at code 7 of band 3), so range_high is
+  missed there. Its standard-threshold vc device, brought in to hold the span over the signed-off
+  corners, turns on late when the die is cold and the transistors slow. At ff_hot_low band 0 stops
+  at code 0. The spans run from 2.28 to 3.17. The ring is not mended yet, and the case stands in
+  the pending list (``crossings_ring``).
 - The pump meets static_phase and amp_overshoot at every crossing. The amplifier's offset reaches
   22 mV at ff_hot_low (vc = 0.25 vdd) and 12 to 13 mV at both ends of vc at ss_passive_low, both
   hot crossings at 1.71 V with low resistors. Which input pair runs short of headroom there was

@@ -172,6 +172,12 @@ Ring and bias
   above, now with the drain's share raised by its wire. Fix: a MIM capacitor on each stage output
   (10 fF, then 13 fF once the ring was scaled for noise), with the ring current raised to keep the
   range. The 4 fF loads stay in the schematic.
+- **Reworked ring at the crossings.** The vco bench at the crossings (schematic, commit a465839)
+  found no band reaching 1 GHz at ss_cold (869.8 MHz at code 7 of band 3), band 0 stopped at code
+  0 at ff_hot_low, and the spans ran from 2.28 to 3.17. Cause: the standard-threshold vc device
+  that holds the span over the signed-off corners turns on late when cold and slow, and the spans
+  still move with the transistors against the degeneration resistor. Fix: none yet; the case is
+  in the pending list.
 - **Band span at the crossings.** The vco bench at the crossings (``make crossings``, schematic,
   ring of commit 1a5cbdc, before the span rework above) missed both span rows (2.6 to 2.9). Every band of ss_cold spanned 2.31 to 2.33, and band search
   ended in band 3, the last one. At ff_hot_low the spans ran from 2.18 (band 3) to 3.70 (band 0),
@@ -329,6 +335,21 @@ Loop model
   takes about 0.9 us to settle. No change was made for it. A smaller preset error needs the
   tighter code spacing that the ring's span rework brings, and the stretch row stays printed as
   missed.
+- **No control voltage for 500 MHz on the reworked ring.** The model bench stopped at tt with "the
+  curve does not reach 5e+08 Hz" once the reworked ring was merged (``signoff sim`` of the model
+  bench, commit a465839 and after). Cause: the reworked ring runs almost flat below about 0.65 V,
+  where its standard-threshold vc device turns off, and the cubic through the five ring points
+  turns down just below its lowest point (-241 MHz/V at 0.36 V in band 1). The search for vc began
+  0.5 V below the fitted span and found the curve above 500 MHz there. Fix: the search looks inside
+  the fitted span first (relock 1.41 us, jitter estimate 13.5 ps, tt, model).
+- **Static phase error of the model at ff_cold.** On the reworked ring and the repaired pump the
+  model settles at -130 ps at M = 10 and -76 ps at M = 5 at ff_cold, -58 ps at tt and -12 ps at
+  ss_hot, so at ff_cold no hop reads under 100 ps and the bench stops (``signoff sim`` of the model
+  bench, commit 71899b6). The fitted charge at zero phase (+0.80 fC) and the leakage (-4.7 pA)
+  account for about 45 ps of it, and the pump bench puts the transistors under 85 ps at every
+  corner with mismatch. Cause: not found yet. The part that does not scale with the pump current
+  points at the model's detector or divider timing rather than its pump. Fix: none yet, and the
+  model's rows at ff_cold stay open.
 
 Control logic
 -------------
