@@ -350,6 +350,15 @@ Loop model
   corner with mismatch. Cause: not found yet. The part that does not scale with the pump current
   points at the model's detector or divider timing rather than its pump. Fix: none yet, and the
   model's rows at ff_cold stay open.
+- **Fault that cannot be judged.** The sign-off run failed its faults group on pump_mirror_doubled
+  (``.ci/run`` on commit 71899b6). Cause: the fault is aimed at phase_margin, which already goes
+  unmeasured at ff_cold because the model bench stops there, so no run can show that the fault
+  alone made it fail. Fix: none in the design yet. The fault stays written and is in the pending
+  list until the model runs at ff_cold.
+- **CI over its time.** The same run took 63.8 minutes against 60. Cause: the loop bench's stepped
+  transistor run takes 1450 to 1770 s of CPU in one thread at each corner, and the faults run only
+  after every bench. Fix: none yet. Shorter locked and stepped windows, or the ff_cold loop split
+  over two processes, are the candidates.
 
 Control logic
 -------------

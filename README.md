@@ -21,76 +21,82 @@ pump takes over.
 
 ## Results
 
-Figures from the last sign-off run (`.ci/run`, which runs `signoff run signoff/flashlock.toml`, on
-commit 4e20424 in a fresh clone with an empty HOME; 31 minutes on 8 cores), all from schematics
-with estimated wire loads; no block is drawn yet. The vco, buf and divider benches are transistor
-benches of their blocks. The loop figures come from the loop bench's two runs described below.
+Figures from the last sign-off run: `.ci/run` on commit 71899b6 in a fresh clone with an empty
+HOME, which ran `make test` and `signoff run signoff/flashlock.toml`. Every figure comes from
+schematics with estimated wire loads, since no block is drawn yet. The model figures come from the
+behavioural loop fitted to the schematic block benches at the same corner. Its spec rows ended
+OPEN, with every miss in `signoff/pending`, but the run as a whole ended SIGNOFF FAIL on one fault
+(below).
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench, run |
+| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 500 | 350.3 | 397.3 | 383.4 | vco, band by band search |
-| range_high (MHz) | at least 1000 | 1021.6 | 1072.5 | 1243.3 | vco, band by band search |
-| band_overlap (%) | at least 5 | 112.2 | 100.4 | 133.2 | vco |
-| band_span_min (own row) | at least 2.6 | 2.47 | 2.31 | 2.74 | vco, unmet |
-| band_span_max (own row) | at most 2.9 | 2.92 | 2.89 | 3.24 | vco, unmet |
-| lock_typical, lock_corners (ps) | at most 100 | 63.1 | 74.5 | 54.2 | loop, worse of settling and transistor runs |
-| lock_count | 0 | 0 | 0 | 0 | loop, transistor run |
-| spur (dBc) | at most -35 | -52.8 | -51.2 | -54.7 | loop, transistor run |
-| power (mW) | at most 9, tt | 1.93 | | | loop, transistor run |
-| switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.481 | buf, 41 toggles at 20 phases |
-| switch_failures (own row) | 0 | 0 | 0 | 0 | buf |
-| duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, 1 GHz into 200 fF |
-| divider (own row) | 0 | 0 | 0 | 0 | divider, 1.0 to 1.6 GHz, M = 5 and 10 |
+| range_low (MHz) | at most 500 | 405.7 | 385.5 | 456.8 | vco, schematic, band by band search |
+| range_high (MHz) | at least 1000 | 1111.3 | 1055.3 | 1271.7 | vco, schematic |
+| band_overlap (%) | at least 5 | 133.2 | 133.7 | 142.8 | vco, schematic |
+| band_span_min (own row) | at least 2.6 | 2.672 | 2.681 | 2.784 | vco, schematic |
+| band_span_max (own row) | at most 2.9 | 2.762 | 2.745 | 2.885 | vco, schematic |
+| preset_error (%) | at most 10 | 8.03 | 7.59 | 6.84 | preset, schematic |
+| static_phase (ps), 16 samples | at most 150 | 83.9 | 83.5 | 84.1 | pump, schematic with mismatch |
+| amp_overshoot (own row, %) | at most 10 | 0.0004 | 0 | 0.12 | pump_step, schematic |
+| relock (us) | at most 4 | 1.41 | 2.11 | not measured | model |
+| bandwidth_low (MHz) | at least 1.2 | 1.64 | 1.66 | not measured | model, unity gain, M = 5 to 10 |
+| bandwidth_high (MHz) | at most 3.0 | 2.40 | 2.16 | not measured | model |
+| phase_margin (deg) | at least 50 | 53.6 | 53.4 | not measured | model |
+| jitter (ps) | at most 15 | 13.5 | 12.6 | not measured | model bench, noise-budget estimate |
+| lock_typical, lock_corners (ps) | at most 100 | 49.7 | 55.7 | 45.8 | loop, schematic |
+| lock_count | 0 | 0 | 0 | 0 | loop, schematic |
+| spur (dBc) | at most -35 | -63.1 | -64.4 | -58.1 | loop, schematic |
+| power (mW) | at most 9, tt | 3.09 | | | loop, schematic |
+| model_agreement (%) | at most 20 | 5.1 | 6.8 | 6.0 | loop, schematic against the model |
+| switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.481 | buf, schematic |
+| switch_failures (own row) | 0 | 0 | 0 | 0 | buf, schematic |
+| duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, schematic |
+| divider (own row) | 0 | 0 | 0 | 0 | divider, schematic |
+| logic_bench, logic_cases | 0 failures, at least 8 cases | 0 of 19 | | | logic, RTL |
+| logic_reset | 0 | 0 | | | reset, RTL |
 
-Further figures of the same run, not rows:
+At ff_cold the model bench stops before it prints its figures. There the fitted model settles at
+-130 ps of static phase error at M = 10, so no hop reads under 100 ps. The transistor loop at the
+same corner settles at -45 ps, and the pump bench keeps every mismatch sample under 85 ps, so we
+take the model's detector or divider timing to be at fault (design failures, loop model). The
+noise budget run by hand on the vco bench at ff_cold gave 13.7 ps. The stretch rows are printed
+and gate nothing: jitter_stretch (12 ps) is missed at tt and ss_hot, relock_fast (2 us) is met at
+tt and missed at ss_hot (2.11 us), and relock_speedup (at least 3) reads 1.79 and 1.64.
+
+Further figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band chosen by the loop bench's band search | 0 | 1 | 0 |
-| Preset code for M = 10, from the RTL encoder | 7 | 7 | 6 |
-| Frequency error of that code against 1 GHz (%) | 1.79 | 6.60 | 4.19 |
-| Phase error at release, settling run (ps) | 2017 | 1927 | 1931 |
-| Phase error, last ten cycles of the settling run (ps) | 8.9 | 24.5 | 17.9 |
-| Phase error, last ten cycles of the transistor run (ps) | 63.1 | 74.5 | 54.2 |
-| Sign of the first correction in the transistor run (+1 right) | +1 | +1 | +1 |
-| CPU time of the transistor run (s), which moves with the machine's load | 505 | 472 | 555 |
+| Band chosen by band search | 1 | 2 | 0 |
+| Closed-loop -3 dB bandwidth, least and greatest over M (MHz), model | 2.77, 4.42 | 2.88, 3.94 | not measured |
+| Ring power at 1 GHz (mW), vco bench | 1.68 | 1.60 | 1.72 |
+| Mean phase error before the step, transistors and model (ps) | -47.4, -45.4 | -51.6, -12.6 | -45.5, -68.1 |
+| Preset code for M = 10 in the loop bench | 6 | 7 | 5 |
+| CPU time of the loop bench and of its stepped transistor run (s) | 2267, 1530 | 2165, 1453 | 2634, 1769 |
+| CPU time of the model bench (s) | 305 | 315 | stopped |
+| CPU time of the preset bench (s) | 631 | 386 | 383 |
 
-Every other row of the specification is not built yet and stands in `signoff/pending` with its
-reason: the pump and model benches, the noise budget, the control logic and its flow, the
-layout and the faults. The last run ended SIGNOFF OPEN.
+The faults that the run planted, each a patch applied to a copy:
 
-### Loop model and stepped loop
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| hop_keeps_locked | the controller leaves locked set when a hop starts | logic_bench |
+| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error |
+| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin |
 
-The model and loop benches were run later, one bench and corner at a time with `signoff sim` (the
-model bench's figures are model figures fitted to schematic block benches, and the loop bench's are
-schematic transistor runs, with the model for the agreement). These runs are not a sign-off run.
+hop_keeps_locked and dac_code_bits_crossed were caught. pump_mirror_doubled could not be judged,
+because phase_margin already goes unmeasured at ff_cold without it, and signoff failed the faults
+group for it. The fault now stands in `signoff/pending` until the model runs at ff_cold. Run by
+hand on the first model (old ring) it made phase_margin fail at ss_hot (46.5 deg).
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench, run |
-|---|---|---|---|---|---|
-| relock (us) | at most 4 | 1.59 | 2.17 | 1.41 | model, hop M = 5 to 10 from the register write |
-| bandwidth_low (MHz) | at least 1.2 | 1.49 | 1.54 | 1.55 | model, unity gain, M = 5 to 10 |
-| bandwidth_high (MHz) | at most 3.0 | 1.69 | 1.72 | 1.74 | model, unity gain, M = 5 to 10 |
-| phase_margin (deg) | at least 50 | 56.0 | 56.2 | 53.1 | model, M = 5 to 10 |
-| jitter (ps) | at most 15 | 45.0 | 51.4 | 50.7 | model, noise-budget estimate, unmet |
-| relock_fast, stretch (us) | at most 2 | 1.59 | 2.17 | 1.41 | model |
-| relock_speedup, stretch | at least 3 | 1.65 | 1.66 | 1.78 | model, unmet |
-| lock_typical, lock_corners (ps) | at most 100 | 23.7 | 36.5 | 29.4 | loop, worse of settling and stepped runs |
-| lock_count | 0 | 0 | 0 | 0 | loop, stepped run |
-| spur (dBc) | at most -35 | -65.6 | -73.0 | -64.9 | loop, stepped run |
-| power (mW) | at most 9, tt | 1.93 | | | loop, stepped run |
-| model_agreement (%) | at most 20 | 6.0 | 6.5 | 3.5 | loop, stepped run against the model |
+The whole `.ci/run` took 63.8 minutes of wall time and 16,445 s of CPU on 8 cores, over the 60
+minutes that it must stay within. The spec benches took 3069 s of wall time, led by the loop
+bench at ff_cold (2634 s of CPU, most of it the stepped transistor run in one thread), and the
+three faults 741 s after them. Only 4.3 cores were busy on average.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Closed-loop -3 dB bandwidth, least and greatest over M (MHz) | 2.48, 2.87 | 2.64, 3.01 | 2.56, 2.92 |
-| Relock without the preset (us) | 2.63 | 3.61 | 2.51 |
-| Mean phase error before the step, transistors and model (ps) | -23.7, -11.7 | -35.8, 15.3 | -28.0, -14.4 |
-| CPU time of the model bench (s) | 314 | 319 | 339 |
-| CPU time of the loop bench, and of its stepped run (s) | 2040, 1407 | 1946, 1309 | 2580, 1669 |
-
-The jitter estimate takes the reference as clean, and the ring's bias chain dominates it
-(`doc/failures.rst`). The plot below is the estimate by source at ss_hot, the worst corner, from the
-model bench run above.
+The jitter estimate takes the reference as clean. No noiseless transient is used for it. The plot
+below is the estimate by source at ss_hot from the noise budget on the vco bench run there
+(bench/noise.py, schematic, the ring of commit 51f1ba2).
 
 ![Phase noise by source at ss_hot](doc/phase_noise.png)
 
@@ -201,26 +207,63 @@ calibration. With tables taken at the far corners of that window (four at tt, 12
 at ss_hot, -35 C and 1.885 V at ff_cold) the preset stays within the specification's 10% at
 every corner, in the runs below.
 
-The figures come from `signoff sim signoff/flashlock.toml preset --corner CORNER` at each corner on
-this bench (schematic). Errors are magnitudes against M x 100 MHz.
+The figures come from the preset bench in the sign-off run above (schematic). Errors are
+magnitudes against M x 100 MHz.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| error_pct, worst of all (%) | 8.89 | 6.90 | 7.04 |
-| Worst case | table at 22 C, 1.795 V, M = 8 | table, M = 10 | table, M = 8 |
-| Band from band search | 0 | 1 | 0 |
-| Code for M = 5 to 10, RTL controller | 2 4 5 5 6 7 | 2 3 4 5 6 7 | 2 3 4 4 5 6 |
-| Table error, worst M (%) | 6.74 | 6.90 | 7.04 |
-| Error with a table from the window's corners, worst M (%) | 8.89 | 6.90 | 7.04 |
-| Hop 5 to 10 (%) | code 7: 1.93 | code 7: 6.76 | code 6: 4.33 |
-| Hop 10 to 5 (%) | code 2: 5.76 | code 2: 6.19 | code 2: 5.95 |
-| vc step at release, largest (mV) | 1.21 | 1.11 | 1.10 |
-| CPU time of the bench (s) | 500 | 330 | 428 |
+| error_pct, worst of all (%) | 8.03 | 7.59 | 6.84 |
+| Worst case | table at 22 C, M = 5 | hop 10 to 5, code 2 | table, M = 10 |
+| Band from band search | 1 | 2 | 0 |
+| Code for M = 5 to 10, RTL controller | 1 3 4 5 6 6 | 1 3 4 5 6 7 | 1 2 3 4 5 5 |
+| Table error, worst M (%) | 6.78 | 6.73 | 6.84 |
+| Hop 5 to 10 (%) | code 6: 3.86 | code 7: 5.37 | code 5: 6.81 |
+| Hop 10 to 5 (%) | code 1: 6.70, code 2: 7.95 | code 1: 6.77, code 2: 7.58 | code 1: 2.03 |
+| vc step at release, largest (mV) | 0.96 | 1.10 | 1.00 |
 
-At tt the table taken at 22 C and 1.795 V reads codes 5 and 6 three counts low, so M = 8 takes code 6
-and lands 8.9% off, against 6.7% with the corner's own table. The tables at the other three corners
-of the window leave every choice as it was. At ss_hot and ff_cold the window's corner inside the
-range leaves every choice as it was, and a hop with a new code was never needed.
+At tt the tables taken at 22 C move the choice for M = 5 and land 8.0% off, against 6.6% with the
+corner's own table. The hop 10 to 5 is run for every code that a table of the window picks.
+
+## Pump bench
+
+The pump bench (`bench/pump.py`, bench `pump`) runs the PFD, pump, filter, DAC and bias with the
+PFD held in reset through the operating point, the DAC off and leaking, and the pump at the scale
+that M = 10 uses. At vc of 0.25, 0.5 and 0.75 vdd it takes the net charge a reference cycle at zero
+phase and turns it into time by the measured pump current. `static_phase_ps` is the worst
+magnitude, over 16 fixed-seed mismatch samples at each corner. It also prints Icp R, which stayed
+between 0.133 and 0.163 of vdd over those samples. With `--step` (bench `pump_step`) it steps vc by
+20 mV at the same points and prints the replica amplifier's overshoot.
+
+## Control logic
+
+The controller (`rtl/flashlock_ctrl.sv`) runs on the reference clock. After reset it waits 256
+cycles for the bias, searches the bands from the slowest (the first whose code 7 reaches 320 counts
+with code 0 at most 160), and calibrates the eight codes of that band: each code settles 16 cycles
+(32 after a band change) and the 10-bit saturating counter in the feedback domain (`rtl/cal_counter.sv`)
+counts the divided clock at M = 5 over 160 cycles. At every hop the target 32 M is compared with the
+seven midpoints at once (`rtl/flash_encoder.sv`), the pump scale is set to round(3.1 M G_nom / G)
+from `rtl/pump_scale_table.sv` (generated by `flashlock/scale.py`), and the DAC presets the filter for
+32 cycles before the loop is released on a reference edge. Lock is 16 consecutive in-window cycles
+counted from release, and loss of lock is 4 out-of-window cycles while locked.
+
+| Register | Address | Bits |
+|---|---|---|
+| CTRL | 0 | m in 3:0, bypass in 4, band_override in 5, recalibrate in 6 (write only, reads 0) |
+| BAND | 1 | override band in 1:0 |
+| STATUS | 2 | locked in 0, lost_lock in 1 (write 1 to clear), cal_done in 2, cal_fail in 3, bad_m in 4 |
+| SETTING | 3 | band in 1:0 and the last preset code in 4:2, read only |
+
+An M outside 5 to 10 is refused and sets bad_m. A CTRL write starts a hop only when it changes m, and
+an M write during the preset restarts the hop with the new M. Writes in the two reference cycles
+after rst_n rises are dropped by the reset synchroniser. When calibration fails the controller keeps
+the first band whose code 7 reached 320 counts (the fastest if none did), sets cp_scale to
+round(3.1 M) and releases from code 3.
+
+The logic bench (`bench/logic.py`, bench `logic`) closes the controller's loops in Icarus around a
+SystemVerilog model of the analog side (`tests/rtl/pll_model.sv`) that carries the ring tables
+measured by the vco bench at each corner (`tests/cases/ring_*.csv`). The reset test (`bench/reset.py`,
+bench `reset`) asserts reset at time zero, during calibration and during a preset, and counts every
+output bit and register that is unknown after a reset edge.
 
 ## Commands
 
@@ -235,6 +278,16 @@ The tests build everything from source (xschem netlists, RTL) and run the Python
 
 CI (`.ci/run`) runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
+Runs outside CI, whose results are recorded in `doc/`:
+
+| Target | Run |
+|---|---|
+| `make vco` | vco bench at tt, with `doc/tuning.png` |
+| `make noise` | vco bench and noise budget at ss_hot, with `doc/phase_noise.png` |
+| `make model` | model bench at ss_hot, with the phase-noise plot from its noise budget |
+| `make loop-whole` | the whole loop on transistors from the preset, about an hour of CPU |
+| `make crossings` | the shortest bench of each block at the four crossings (`doc/crossings.rst`) |
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges the
@@ -242,7 +295,7 @@ benches against the specification's limits in `signoff/flashlock.limits.toml`. O
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which also lists every part of the specification not built yet.
 
-The tools are those of the machine: ngspice 45, xschem 3.4, Icarus Verilog 13 and the sky130A kit
+The tools are those of the machine: ngspice 45, xschem 3.4, Icarus Verilog 13, OpenVAF and the sky130A kit
 under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest) are installed into `build/venv` by
 `make`.
 
@@ -251,10 +304,11 @@ under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest) are installed int
 | Folder | Contents |
 |---|---|
 | `design/` | xschem leaf cells, one block a file, and `flashlock.spice`, the analog top above them |
-| `rtl/` | SystemVerilog: the flash comparator and priority encoder |
+| `rtl/` | SystemVerilog: the controller, its calibration counter, flash encoder and pump scale table |
 | `model/` | the behavioural loop model: Verilog-A ring, ngspice subcircuit, controller wrapper for d_cosim |
 | `bench/` | ngspice benches as Python scripts, behavioural stand-ins, plots |
 | `flashlock/` | measurements, the encoder runner, tap positions, ngspice runner |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `crossings/` | the configuration that adds the crossings to the sign-off benches, outside CI |
 | `tests/` | Python and RTL tests; `tests/cases/` holds inputs written here |
 | `doc/` | design review, design failures, plots |
