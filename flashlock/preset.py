@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from flashlock.measure import MeasurementError, rising_edges
+from flashlock.measure import MeasurementError, _number, rising_edges
 
 REFERENCE_HZ = 50e6
 STEP_HZ = 100e6  # target frequency per unit of M
@@ -18,16 +18,6 @@ VDD_RANGE = (1.71, 1.89)
 
 
 # INPUT CHECKS
-
-def _number(name, value, positive=False):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number) or (positive and number <= 0):
-        raise MeasurementError(f"{name} must be finite{' and positive' if positive else ''}: {value!r}")
-    return number
-
 
 def _m(value):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 5 <= value <= 10:
