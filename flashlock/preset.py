@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 from flashlock.measure import MeasurementError, _number, rising_edges
