@@ -231,7 +231,8 @@ PFD held in reset through the operating point, the DAC off and leaking, and the 
 that M = 10 uses. At vc of 0.25, 0.5 and 0.75 vdd it takes the net charge a reference cycle at zero
 phase and turns it into time by the measured pump current. `static_phase_ps` is the worst
 magnitude, over 16 fixed-seed mismatch samples at each corner. It also prints Icp R, which stayed
-between 0.133 and 0.163 of vdd over those samples. With `--step` (bench `pump_step`) it steps vc by
+between 0.133 and 0.163 of vdd over the 16 samples at each corner in the `signoff sim` runs of the
+pump bench made while designing (schematic). With `--step` (bench `pump_step`) it steps vc by
 20 mV at the same points and prints the replica amplifier's overshoot.
 
 ## Control logic
