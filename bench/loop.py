@@ -395,7 +395,7 @@ xmodel vdd 0 {ports} flashlock_model
 .ic v(xmodel.vc)={start[0]:.6f} v(xmodel.v1)={start[1]:.6f}
 .save v(ref) v(fb) v(xmodel.vc)
 .control
-pre_osdi {osdi}
+{osdi}
 tran 1n {stop:.6e} 0 1n
 wrdata {data} v(ref) v(fb) v(xmodel.vc)
 .endc

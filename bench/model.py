@@ -375,18 +375,19 @@ def parameter_lines(values):
 
 
 def compile_models(folder):
-    """The ring model for ngspice and the controller for d_cosim, built into FOLDER."""
+    """The ring and edge models for ngspice and the controller for d_cosim, built into FOLDER.
+    Returns the pre_osdi lines that load the models, and the controller."""
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = folder / "ring.osdi"
+    modules = [folder / "ring.osdi", folder / "edge.osdi"]
     vvp = folder / "controller.vvp"
-    commands = [["openvaf", str(ROOT / "model" / "ring.va"), "-o", str(osdi)],
-                ["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model" / "controller.sv"),
+    commands = [["openvaf", str(ROOT / "model" / module.with_suffix(".va").name), "-o", str(module)] for module in modules]
+    commands += [["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model" / "controller.sv"),
                  *sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))]]
     for command in commands:
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode != 0:
             raise SimulationError(f"{command[0]} failed: {(done.stdout + done.stderr).strip()[-400:]}")
-    return osdi, vvp
+    return "\n".join(f"pre_osdi {module}" for module in modules), vvp
 
 
 PORTS = ("ref bias_en cp_en scale0 scale1 scale2 scale3 scale4 scale5 preset code0 code1 code2 "
@@ -451,7 +452,7 @@ xmodel vdd 0 {PORTS.replace("bypass", "sel_ref")} flashlock_model
 .ic v(xmodel.vc)=0 v(xmodel.v1)=0
 .save v(ref) v(fb) v(locked) v(xmodel.vc) v(preset) v(cp_en)
 .control
-pre_osdi {osdi}
+{osdi}
 tran 1n {stop:.6e} 0 1n
 wrdata {data} v(ref) v(fb) v(locked) v(xmodel.vc) v(preset) v(cp_en)
 .endc

@@ -1,14 +1,15 @@
 * flashlock behavioural loop model
 
 * Same ports as flashlock_analog. Every parameter (fl_*) is fitted from block benches at one
-* corner and comes in by .param (see README.rst). The ring model needs ring.osdi, compiled
-* from ring.va by OpenVAF and loaded with pre_osdi. clk_out carries no clock, because the
-* feedback divider is folded into the ring model.
+* corner and comes in by .param (see README.rst). The ring and edge models need ring.osdi and
+* edge.osdi, compiled from ring.va and edge.va by OpenVAF and loaded with pre_osdi. clk_out
+* carries no clock, because the feedback divider is folded into the ring model.
 
 .subckt flashlock_model vdd vss ref bias_en cp_en scale0 scale1 scale2 scale3 scale4 scale5
 + preset code0 code1 code2 band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin
 
 * PHASE DETECTOR
+nref ref fl_edge
 ain [ref fb cp_en] [dref dfb den] fl_sense
 aone one fl_high
 aenb den denb fl_invert
@@ -57,10 +58,11 @@ rout clk_out vss 1meg
 + a00={fl_a00} a01={fl_a01} a02={fl_a02} a03={fl_a03} a10={fl_a10} a11={fl_a11} a12={fl_a12} a13={fl_a13}
 + a20={fl_a20} a21={fl_a21} a22={fl_a22} a23={fl_a23} a30={fl_a30} a31={fl_a31} a32={fl_a32} a33={fl_a33}
 + restart_cycles={fl_restart_cycles} fb_delay={fl_fb_delay})
+.model fl_edge flashlock_edge (vdd={fl_vdd})
 .model fl_sense adc_bridge (in_low={fl_vdd / 2} in_high={fl_vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
 .model fl_high d_pullup
 .model fl_invert d_inverter (rise_delay=1e-12 fall_delay=1e-12)
-.model fl_flop d_dff (clk_delay={fl_flop_delay} set_delay=1e-12 reset_delay=1e-12)
+.model fl_flop d_dff (clk_delay={fl_flop_delay} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model fl_reset_delay d_and (rise_delay={fl_reset_delay} fall_delay=1e-12)
 .model fl_or d_or (rise_delay=1e-12 fall_delay=1e-12)
 .model fl_and d_and (rise_delay=1e-12 fall_delay=1e-12)
