@@ -299,6 +299,19 @@ Noise budget
   specification's 15 ps at every corner but not the 12 ps stretch. At ff_cold the stages give
   -90.8 dBc/Hz white at 1 MHz and the bias chain -87.2 dBc/Hz, of which Mn1 is 40%, the band
   mirror 15% and the two fixed mirrors 17%.
+- **Jitter estimate over the limit at ff_cold on the fitted loop.** Once the model bench ran at
+  ff_cold, its budget gave 15.96 ps there against 15 ps (ring white 14.0 ps, ring flicker 7.3 ps,
+  filter 2.1 ps, pump 0.8 ps), with 13.5 ps at tt and 12.6 ps at ss_hot (``signoff sim`` of the
+  model bench, commit 3589f46, schematic). Cause: the 13.7 ps of attempt 3 was taken at the
+  nominal pump current of 23.25 uA and R = 12 kOhm with the Kvco of ff_cold, which overstates the
+  loop gain there. The controller sets cp_scale 21 at M = 10 at ff_cold (19.2 uA, R = 10.0 kOhm at
+  the corner), which gives 1.74 MHz, and the free-running ring at ff_cold is 1.8 dB noisier at 1 MHz
+  than at tt (-83.7 against -85.5 dBc/Hz) because band search picks band 0, where the ring
+  reaches 1 GHz at its lowest current. A higher cp_scale constant would move the loop off its
+  1.8 MHz design point, and scaling the budget's ring terms by hand (white with the inverse of
+  the bandwidth, flicker with its square) still leaves about 15.4 ps at 3.3 M.
+  Fix: none in this step. After three recorded attempts the row stays listed with 15.96 ps; the
+  ring's resizing for its drawn layout is the next chance to lower its noise.
 
 Loop model
 ----------
@@ -343,18 +356,27 @@ Loop model
   0.5 V below the fitted span and found the curve above 500 MHz there. Fix: the search looks inside
   the fitted span first (relock 1.41 us, jitter estimate 13.5 ps, tt, model).
 - **Static phase error of the model at ff_cold.** On the reworked ring and the repaired pump the
-  model settles at -130 ps at M = 10 and -76 ps at M = 5 at ff_cold, -58 ps at tt and -12 ps at
-  ss_hot, so at ff_cold no hop reads under 100 ps and the bench stops (``signoff sim`` of the model
+  model settled at -130 ps at M = 10 and -76 ps at M = 5 at ff_cold, -58 ps at tt and -12 ps at
+  ss_hot, so at ff_cold no hop read under 100 ps and the bench stopped (``signoff sim`` of the model
   bench, commit 71899b6). The fitted charge at zero phase (+0.80 fC) and the leakage (-4.7 pA)
-  account for about 45 ps of it, and the pump bench puts the transistors under 85 ps at every
-  corner with mismatch. Cause: not found yet. The part that does not scale with the pump current
-  points at the model's detector or divider timing rather than its pump. Fix: none yet, and the
-  model's rows at ff_cold stay open.
+  accounted for about 45 ps of it. Cause: two faults in the model's detector. The XSPICE ``d_dff``
+  has rise and fall delays of its own, 1 ns by default, which added to the 100 ps clock-to-output
+  delay and stretched the reset pulse from 250 ps to 1.29 ns, so the fitted charge at zero phase,
+  spread over the reset pulse, was injected five times over. Then a 51 ps time step across each
+  reference edge put the detector's reference edge up to 46 ps late, because the bridge sees a
+  crossing only at a time point. Fix: the flops get 1 ps rise and fall delays, and a small Verilog-A
+  module (``edge.va``) bounds the step while ``ref`` is in transit, as the ring model does for
+  ``fb``. The model now settles at -34 ps (M = 10) and -25 ps (M = 5) at ff_cold, -16 ps and -18 ps
+  at tt, and -3 ps and -7 ps at ss_hot, and the bench runs through at every corner (``signoff sim``
+  of the model bench, commit 3589f46, model). A guess that the divider delay, taken at the present
+  frequency, moved the feedback edge with the pump's ripple was tested first: taking it at a mean
+  frequency moved the static error by less than 0.1 ps, so that change was dropped.
 - **Fault that cannot be judged.** The sign-off run failed its faults group on pump_mirror_doubled
-  (``.ci/run`` on commit 71899b6). Cause: the fault is aimed at phase_margin, which already goes
-  unmeasured at ff_cold because the model bench stops there, so no run can show that the fault
-  alone made it fail. Fix: none in the design yet. The fault stays written and is in the pending
-  list until the model runs at ff_cold.
+  (``.ci/run`` on commit 71899b6). Cause: the fault is aimed at phase_margin, which went unmeasured
+  at ff_cold because the model bench stopped there, so no run could show that the fault alone made
+  it fail. Fix: the model's detector above. With the model bench running at every corner, the
+  fault applied to a copy gives 40.3 deg of phase margin and 3.69 MHz of bandwidth at ss_hot,
+  against 53.4 deg and 2.16 MHz without it (``signoff sim`` of the model bench, commit 3589f46).
 - **CI over its time.** The same run took 63.8 minutes against 60. Cause: the loop bench's stepped
   transistor run takes 1450 to 1770 s of CPU in one thread at each corner, and the faults run only
   after every bench. Fix: none yet. Shorter locked and stepped windows, or the ff_cold loop split
