@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flashlock import kit, noise  # noqa: E402
+from flashlock import kit, noise, top  # noqa: E402
 from flashlock.measure import rising_edges  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # noqa: E402
 from flashlock.rawfile import read_ascii  # noqa: E402
@@ -94,15 +94,7 @@ xlpf vc v1 0 lpf
 xmiring iring iring 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
 
 * WIRE LOADS
-cw_vc vc 0 15f
-cw_v1 v1 0 9f
-cw_up up 0 3f
-cw_upb upb 0 3f
-cw_dn dn 0 3f
-cw_dnb dnb 0 3f
-cw_icp icp 0 12f
-cw_iring iring 0 12f
-cw_iamp iamp 0 12f
+{top.wire_loads(["vc", "v1", "up", "upb", "dn", "dnb", "icp", "iring", "iamp"])}
 
 * vc is held at the lock point, and the noise current into the hold is read as a voltage
 vhold hold 0 dc {lock["vc"]:.5f} ac 1

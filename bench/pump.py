@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from flashlock import pump  # noqa: E402
+from flashlock import pump, top  # noqa: E402
 from flashlock.kit import with_bench_cells  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run  # noqa: E402
 
@@ -85,17 +85,7 @@ xlpf vc v1 0 lpf
 xdac vdd 0 preset code0 code1 code2 preset vc v1 dac
 xiring iring iring 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 x_inwin inwin 0 0 vdd vdd inwin_load sky130_fd_sc_hd__buf_2
-cw_vc vc 0 15f
-cw_v1 v1 0 9f
-cw_up up 0 3f
-cw_upb upb 0 3f
-cw_dn dn 0 3f
-cw_dnb dnb 0 3f
-cw_icp icp 0 12f
-cw_iring iring 0 12f
-cw_iamp iamp 0 12f
-cw_ref ref 0 9f
-cw_fb fb 0 9f"""
+""" + top.wire_loads(["vc", "v1", "up", "upb", "dn", "dnb", "icp", "iring", "iamp", "ref", "fb"])
 
 
 def fine_steps(edges):

@@ -950,3 +950,23 @@ def test_loop_reference_step_moves_only_later_edges():
     assert edges == pytest.approx([10e-9, 30e-9, 50e-9, 71e-9, 91e-9])
     text = loop.reference_source(10e-9, 55e-9, 100e-9)
     assert "7.100000e-08 0" in text and "5.000000e-08 0" in text
+
+
+# WIRE LOADS FROM THE TOP
+
+def test_wire_loads_read_from_the_top():
+    from flashlock import top
+    text = "xcp a b cp\ncw_vc vc vss 15f\ncw_fb fb vss 9f\n"
+    assert top.wire_loads(["fb", "vc"], text) == "cw_fb fb 0 9f\ncw_vc vc 0 15f"
+
+
+def test_wire_load_missing_from_the_top_fails():
+    from flashlock import top
+    with pytest.raises(KeyError):
+        top.wire_loads(["vc", "v9"], "cw_vc vc vss 15f\n")
+
+
+def test_wire_loads_of_the_design_top():
+    from flashlock import top
+    lines = top.wire_loads(["vc", "icp", "ref"]).splitlines()
+    assert lines == ["cw_vc vc 0 15f", "cw_icp icp 0 12f", "cw_ref ref 0 9f"]
