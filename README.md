@@ -105,7 +105,8 @@ below is the estimate by source at ss_hot from the noise budget on the vco bench
 `model/` holds the behavioural loop that the release ships (`model/README.rst` shows how to
 instantiate it). The ring is a Verilog-A module, compiled with OpenVAF at run time, whose phase is
 the integral of the fitted frequency curve with the feedback divider folded in. The PFD and its lock
-window are XSPICE flops and gates, the pump, filter and DAC are behavioural sources, and the RTL
+window are XSPICE flops and gates, and a second small Verilog-A module bounds the time step on each
+reference edge so that the flops see it on time. The pump, filter and DAC are behavioural sources, and the RTL
 controller runs inside the simulation through d_cosim and Icarus.
 
 The model bench (`bench/model.py`, bench `model`) fits the model at the corner from short block
@@ -306,7 +307,7 @@ under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest) are installed int
 |---|---|
 | `design/` | xschem leaf cells, one block a file, and `flashlock.spice`, the analog top above them |
 | `rtl/` | SystemVerilog: the controller, its calibration counter, flash encoder and pump scale table |
-| `model/` | the behavioural loop model: Verilog-A ring, ngspice subcircuit, controller wrapper for d_cosim |
+| `model/` | the behavioural loop model: Verilog-A ring and edge modules, ngspice subcircuit, controller wrapper for d_cosim |
 | `bench/` | ngspice benches as Python scripts, behavioural stand-ins, plots |
 | `flashlock/` | measurements, the encoder runner, tap positions, ngspice runner |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
