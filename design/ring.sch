@@ -51,54 +51,54 @@ C {lab_pin.sym} 1280 -700 0 0 {name=l22 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -670 0 1 {name=l23 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -730 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -700 0 1 {name=l25 sig_type=std_logic lab=vdd}
-T {216 units of 2/1: the bands copy 144, 180, 225 or 279 of them} 1390 -710 0 0 0.2 0.2 {}
+T {216 units of 2/1: the bands copy 288, 360, 450 or 558 of them} 1390 -710 0 0 0.2 0.2 {}
 C {capa.sym} 1400 -560 0 0 {name=Csum m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1400 -590 0 1 {name=l26 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1400 -530 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {BAND MIRROR (WEIGHTS 16, 20, 25, 31)} -200 -330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=288 nf=144 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=576 nf=288 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 -220 0 0 {name=l28 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -190 0 1 {name=l29 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -80 -250 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -220 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {144 units} -10 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=Msa L=0.15 W=144 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {288 units} -10 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=Msa L=0.15 W=288 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 -80 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -50 0 1 {name=l33 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 -110 0 1 {name=l34 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -80 -80 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {always on, matches the switches} -10 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -220 0 0 {name=Mbb L=1 W=72 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -220 0 0 {name=Mbb L=1 W=144 nf=72 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 330 -220 0 0 {name=l36 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 370 -190 0 1 {name=l37 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 370 -250 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 370 -220 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {36 units} 440 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 350 -80 0 0 {name=Msb L=0.15 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {72 units} 440 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 350 -80 0 0 {name=Msb L=0.15 W=72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 330 -80 0 0 {name=l40 sig_type=std_logic lab=band0b}
 C {lab_pin.sym} 370 -50 0 1 {name=l41 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 370 -110 0 1 {name=l42 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 370 -80 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {switch, 1 um a unit} 440 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -220 0 0 {name=Mbc L=1 W=162 nf=81 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -220 0 0 {name=Mbc L=1 W=324 nf=162 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -220 0 0 {name=l44 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 820 -190 0 1 {name=l45 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -250 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -220 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {81 units} 890 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=Msc L=0.15 W=81 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {162 units} 890 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=Msc L=0.15 W=162 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -80 0 0 {name=l48 sig_type=std_logic lab=band1b}
 C {lab_pin.sym} 820 -50 0 1 {name=l49 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 -110 0 1 {name=l50 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -80 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {switch, 1 um a unit} 890 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=Mbd L=1 W=36 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=Mbd L=1 W=72 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1230 -220 0 0 {name=l52 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1270 -190 0 1 {name=l53 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1270 -250 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1270 -220 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {18 units} 1340 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 -80 0 0 {name=Msd L=0.15 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {36 units} 1340 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -80 0 0 {name=Msd L=0.15 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1230 -80 0 0 {name=l56 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 1270 -50 0 1 {name=l57 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1270 -110 0 1 {name=l58 sig_type=std_logic lab=xd}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 2520 -10 0 1 {name=l89 sig_type=std_logic lab=nand}
 C {lab_pin.sym} 2520 50 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 20 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {2x for the stack} 2590 10 0 0 0.2 0.2 {}
-T {band0 adds 36 units, band1 adds 81, both add 18 more} 1900 80 0 0 0.25 0.25 {}
+T {band0 adds 72 units, band1 adds 162, both add 36 more} 1900 80 0 0 0.25 0.25 {}
 C {capa.sym} 1900 200 0 0 {name=Cbd0 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 1900 170 0 1 {name=l92 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 1900 230 0 1 {name=l93 sig_type=std_logic lab=vss}
@@ -170,24 +170,24 @@ C {capa.sym} 2500 200 0 0 {name=Cbd4 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 2500 170 0 1 {name=l100 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 2500 230 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {STARVER BIAS} -200 330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=10 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=20 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 450 0 0 {name=l102 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 420 0 1 {name=l103 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 480 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 450 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {diode, nearly an n starver: a large diode at the full current keeps its noise low} -10 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=Mn2 L=0.3 W=10 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {diode at 1.7 times an n starver's current and width: its noise reaches the starvers at a third of the power it had at 1:1.16} -10 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=Mn2 L=0.3 W=20 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 450 0 0 {name=l106 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 420 0 1 {name=l107 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 480 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 1 {name=l109 sig_type=std_logic lab=vss}
 T {as Mn1, copies the band current to the p side} 390 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=Mp2 L=1 W=27 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=Mp2 L=1 W=54 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 450 0 0 {name=l110 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 480 0 1 {name=l111 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 420 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 450 0 1 {name=l113 sig_type=std_logic lab=vdd}
-T {diode, nearly a p starver} 790 440 0 0 0.2 0.2 {}
+T {diode at 1.75 times a p starver, for the same reason as Mn1} 790 440 0 0 0.2 0.2 {}
 C {capa.sym} 1100 450 0 0 {name=Cnb m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1100 420 0 1 {name=l114 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1100 480 0 1 {name=l115 sig_type=std_logic lab=vss}
@@ -218,7 +218,7 @@ C {lab_pin.sym} -120 1140 0 0 {name=l130 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 1110 0 1 {name=l131 sig_type=std_logic lab=ns0}
 C {lab_pin.sym} -80 1170 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 1140 0 1 {name=l133 sig_type=std_logic lab=vss}
-T {1.16 times the nbias diode, wide to keep the n side out of triode at the top of band 3} -10 1130 0 0 0.2 0.2 {}
+T {0.58 times the nbias diode, wide to keep the n side out of triode at the top of band 3} -10 1130 0 0 0.2 0.2 {}
 C {capa.sym} 160 960 0 0 {name=Cn1 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 160 930 0 1 {name=l134 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 160 990 0 1 {name=l135 sig_type=std_logic lab=vss}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 480 1140 0 0 {name=l148 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 1110 0 1 {name=l149 sig_type=std_logic lab=ns1}
 C {lab_pin.sym} 520 1170 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1140 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {1.16 times the nbias diode, wide to keep the n side out of triode at the top of band 3} 590 1130 0 0 0.2 0.2 {}
+T {0.58 times the nbias diode, wide to keep the n side out of triode at the top of band 3} 590 1130 0 0 0.2 0.2 {}
 C {capa.sym} 760 960 0 0 {name=Cn2 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 760 930 0 1 {name=l152 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 760 990 0 1 {name=l153 sig_type=std_logic lab=vss}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 1080 1140 0 0 {name=l166 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1120 1110 0 1 {name=l167 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 1120 1170 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 1140 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {1.16 times the nbias diode, wide to keep the n side out of triode at the top of band 3} 1190 1130 0 0 0.2 0.2 {}
+T {0.58 times the nbias diode, wide to keep the n side out of triode at the top of band 3} 1190 1130 0 0 0.2 0.2 {}
 C {capa.sym} 1360 960 0 0 {name=Cn0 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1360 930 0 1 {name=l170 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1360 990 0 1 {name=l171 sig_type=std_logic lab=vss}
@@ -332,12 +332,12 @@ C {lab_pin.sym} 2420 -670 0 1 {name=lx13 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2420 -730 0 1 {name=lx14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 -700 0 1 {name=lx15 sig_type=std_logic lab=vdd}
 T {diode} 2490 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -700 0 0 {name=Mpg L=1 W=18 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -700 0 0 {name=Mpg L=1 W=36 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 -700 0 0 {name=lx16 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2820 -670 0 1 {name=lx17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2820 -730 0 1 {name=lx18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 -700 0 1 {name=lx19 sig_type=std_logic lab=vdd}
-T {1:1 into the nbias diode} 2890 -710 0 0 0.2 0.2 {}
+T {2:1 into the nbias diode, matching the doubled band mirror} 2890 -710 0 0 0.2 0.2 {}
 C {capa.sym} 2800 -520 0 0 {name=Cfp m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2800 -550 0 1 {name=lx20 sig_type=std_logic lab=fixp}
 C {lab_pin.sym} 2800 -490 0 1 {name=lx21 sig_type=std_logic lab=vss}
