@@ -312,6 +312,35 @@ Noise budget
   the bandwidth, flicker with its square) still leaves about 15.4 ps at 3.3 M.
   Fix: none in this step. After three recorded attempts the row stays listed with 15.96 ps; the
   ring's resizing for its drawn layout is the next chance to lower its noise.
+- **Jitter estimate, attempt 4.** The bias chain below the summing diode was doubled in width and
+  fingers, so that it carries twice the current at the same current density: the band mirror and
+  its switches, the starver diodes Mn1 and Mn2, the p-side diode Mp2 and the fixed share into nbias
+  (Mpg, now 2:1 from Mpf). The starvers, the summing diode, the vc device and the filtered fixed part
+  stay as they were. The starvers now run at 0.58 of their diode's current instead of 1.16, so the
+  noise of the diodes and of the band mirror reaches them at half its former power, while nbias and
+  pbias stay within 0.3 mV of the old ring (ff_cold operating points, run by hand). The model bench
+  gives 13.92 ps at ff_cold (ring white 12.15 ps, flicker 6.41 ps, filter 2.12 ps, pump 0.77 ps) on
+  the same loop as before (cp_scale 21, 1.74 MHz at M = 10), 11.67 ps at tt and 11.18 ps at ss_hot
+  (``signoff sim`` of the model bench, commit dcf4cb7, schematic). The row is met at every corner,
+  and the 12 ps stretch is met at tt and ss_hot. At ff_cold the free-running ring fell from -83.7 to
+  -84.9 dBc/Hz at 1 MHz, and the bias noise referred to vc from 68 to 56 nV/sqrt(Hz) (the budget's
+  bias deck at the lock point, run by hand). Mn1 is now 28% of the nbias noise, and the fixed-part
+  mirrors Mff and Mfm 24% together.
+
+  The cost is ring power: 2.39 mW at 1 GHz at tt against 1.68 mW, 2.31 mW at ss_hot and 2.39 mW at
+  ff_cold (vco bench, same commit). The larger band mirror also loads the summing node, so the path
+  from vc to the starver gates lags 0.3 to 0.6 deg more at 1.74 MHz (its -3 dB point fell from about
+  100 to 56 MHz for nbias at tt, ac runs by hand). The model's ring is static and does not carry
+  this lag. The tuning curves moved by -0.5% to +0.15% (vco bench, worst at code 0 of band 0 at
+  ss_hot). The spans are 2.677 to 2.768 at tt, 2.688 to 2.753 at ss_hot and 2.788 to 2.890 at
+  ff_cold, so ff_cold keeps 0.35% to the 2.9 row. The string re-cut by its rule from the new band 1
+  curve at tt (``bench/vco.py --curve 1``) moves the tap fractions by at most 2.2e-5 and no strip by
+  0.01 um, and the calibration counts of band 1 at tt are 129 and 355 as before, so the string, the
+  tap fractions and the pump scale table are unchanged. Longer fixed-part mirrors (Mfd, Mfm and Mff
+  at L = 8) took a further 0.6 ps off in a budget run by hand. They were left out because they would
+  double the gate capacitance on the filtered node, and with it the fixed part's settling after
+  power-up, which no bench checks. The preset bench at tt gives 7.79% (``signoff sim``, same commit,
+  schematic), against 8.03% before.
 
 Loop model
 ----------
