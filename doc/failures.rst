@@ -310,8 +310,7 @@ Noise budget
   reaches 1 GHz at its lowest current. A higher cp_scale constant would move the loop off its
   1.8 MHz design point, and scaling the budget's ring terms by hand (white with the inverse of
   the bandwidth, flicker with its square) still leaves about 15.4 ps at 3.3 M.
-  Fix: none in this step. After three recorded attempts the row stays listed with 15.96 ps; the
-  ring's resizing for its drawn layout is the next chance to lower its noise.
+  Fix: attempt 4 below.
 - **Jitter estimate, attempt 4.** The bias chain below the summing diode was doubled in width and
   fingers, so that it carries twice the current at the same current density: the band mirror and
   its switches, the starver diodes Mn1 and Mn2, the p-side diode Mp2 and the fixed share into nbias
