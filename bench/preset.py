@@ -165,29 +165,31 @@ def tag(conditions):
 # STATIC TABLE
 
 def static_run(job):
-    """Ring frequency and vc at CODES of BAND, each with the DAC driving the filter from its settled
-    state, in one simulator session. GUESSES (Hz, or None) set each run's step and length, and
-    MARGIN is how far off a guess can be."""
-    setting, band, codes, guesses, margin = job
+    """Ring frequency and vc at POINTS (band, code), each with the DAC driving the filter from its
+    settled state, in one simulator session. GUESSES (Hz, or None) set each run's step and length,
+    and MARGIN is how far off a guess can be."""
+    setting, points, guesses, margin = job
     header, cells, folder, conditions = setting
     vdd = supply(header, conditions)
-    name = f"static_{tag(conditions)}_b{band}_" + "".join(str(code) for code in codes)
-    static = levels(band, codes[0], M_CAL, preset_on=1, div_rst=0)
+    name = f"static_{tag(conditions)}_" + "_".join(f"b{band}c{code}" for band, code in points)
+    first_band, first_code = points[0]
+    static = levels(first_band, first_code, M_CAL, preset_on=1, div_rst=0)
     control, plans = [], []
-    for code, guess in zip(codes, guesses):
+    for (band, code), guess in zip(points, guesses):
         if guess is None:
             step, stop = SEARCH_STEP, SETTLE + SEARCH_WINDOW
         else:
             step = fine_step(margin * guess)
             stop = math.ceil((SETTLE + margin * (EDGES + 1) / guess) / 1e-9) * 1e-9
-        data = folder / f"{name}_c{code}.txt"
+        data = folder / f"{name}_b{band}c{code}.txt"
+        control += [f"alter v_band{bit} dc = {level * vdd:.6g}" for bit, level in enumerate(bits(band, 2))]
         control += [f"alter v_code{bit} dc = {level * vdd:.6g}" for bit, level in enumerate(bits(code, 3))]
         control += [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {data} " + " ".join(f"v({s})" for s in SIGNALS)]
-        plans.append((code, guess, data))
+        plans.append((band, code, guess, data))
     run(deck(name, header, cells, conditions, vdd, static, {}, ".ic v(xring.n0)=0", control), folder, name)
 
     found, slow = [], []
-    for code, guess, data in plans:
+    for band, code, guess, data in plans:
         wave = read_wrdata(data, SIGNALS)
         try:
             frequency = preset.ring_frequency(wave["time"], wave["ck"], vdd / 2, SETTLE, wave["time"][-1], minimum=EDGES)
@@ -195,67 +197,79 @@ def static_run(job):
             # a ring slower than its guess runs out of edges, so it gets one more run with room
             if guess is None or margin >= RETRY_MARGIN:
                 raise
-            slow.append((code, guess))
+            slow.append(((band, code), guess))
             continue
         held = wave["time"] >= SETTLE
         found.append((band, code, frequency, float(np.mean(wave["vc"][held]))))
-    for code, guess in slow:
-        found += static_run((setting, band, [code], [guess], RETRY_MARGIN))
-    return sorted(found, key=lambda point: point[1])
+    for point, guess in slow:
+        found += static_run((setting, [point], [guess], RETRY_MARGIN))
+    return sorted(found, key=lambda point: point[:2])
 
 
-def search(setting):
+def groups(items, count):
+    """ITEMS dealt into at most COUNT sessions in turn, so that fast and slow codes mix."""
+    return [items[start::count] for start in range(min(count, len(items)))]
+
+
+def search(setting, simulator):
     """Code 7 of each band from the slowest up, as the controller's band search measures it, until
-    one reaches 1 GHz. Returns the band and its code-7 point."""
+    one reaches 1 GHz. Returns the band, its code-7 point, and the code-7 frequency of every band
+    below it."""
+    below = {}
     for band in range(BANDS):
-        (_, _, frequency, volts), = static_run((setting, band, [CODES - 1], [None], None))
+        job = (setting, [(band, CODES - 1)], [None], None)
+        (_, _, frequency, volts), = simulator.submit(static_run, job).result()
         if reaches_high(frequency) or band == BANDS - 1:
-            return band, (frequency, volts)
+            return band, (frequency, volts), below
+        below[band] = frequency
 
 
 def reaches_high(frequency):
     return encoder.counts_from_frequencies([frequency] * CODES)[0] >= encoder.target_count(10)
 
 
-def table(setting, workers, known=None):
+def table(setting, simulator, workers, known=None):
     """The chosen band's eight codes after the controller's band search (code 7 from the slowest
-    band, then code 0 of the first that reaches 1 GHz). KNOWN (band, frequencies) from a nearby
-    table lets the search check only that band and the one below it, in parallel with the codes.
-    Returns the band, frequencies, vc, and whether band search succeeded."""
+    band, then code 0 of the first that reaches 1 GHz). KNOWN (band, frequencies, code-7 frequency
+    of each band below) from a nearby table lets the search check only that band and the one below
+    it, in the same sessions as the codes. Returns the band, frequencies, vc, whether band search
+    succeeded, and the code-7 frequency of each band below."""
     points = {}
     if known is None:
-        band, points[CODES - 1] = search(setting)
+        band, points[CODES - 1], below_known = search(setting, simulator)
         top = points[CODES - 1][0]
         guesses = {code: top / SPAN_GUESS ** ((CODES - 1 - code) / (CODES - 1)) for code in range(CODES - 1)}
-        halves = [[0, 2, 4, 6], [1, 3, 5]]
+        codes = list(range(CODES - 1))
         margin = GUESS_MARGIN
     else:
-        band, known_frequencies = known
+        band, known_frequencies, below_known = known
         guesses = dict(enumerate(known_frequencies))
-        halves = [[0, 2, 4, 6], [1, 3, 5, 7]]
+        codes = list(range(CODES))
         margin = KNOWN_MARGIN
 
-    jobs = [(setting, band, codes, [guesses[code] for code in codes], margin) for codes in halves]
+    # the band below goes last in the shortest session
+    jobs = [[((band, code), guesses[code]) for code in part] for part in groups(codes, workers)]
     if known is not None and band > 0:
-        jobs.append((setting, band - 1, [CODES - 1], [None], None))
+        jobs[-1].append(((band - 1, CODES - 1), below_known[band - 1]))
+    futures = [simulator.submit(static_run, (setting, [point for point, _ in job], [guess for _, guess in job], margin))
+               for job in jobs]
     below = None
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        for found in pool.map(static_run, jobs):
-            for point_band, code, frequency, volts in found:
-                if point_band == band:
-                    points[code] = (frequency, volts)
-                else:
-                    below = frequency
+    for future in futures:
+        for point_band, code, frequency, volts in future.result():
+            if point_band == band:
+                points[code] = (frequency, volts)
+            else:
+                below = frequency
 
     # a table that the search would not have ended in is taken again with the whole search
     if known is not None and (not reaches_high(points[CODES - 1][0]) or (below is not None and reaches_high(below))):
-        return table(setting, workers)
+        return table(setting, simulator, workers)
 
     frequencies = [points[code][0] for code in range(CODES)]
     volts = [points[code][1] for code in range(CODES)]
     counts = encoder.counts_from_frequencies(frequencies)
     found = counts[-1] >= encoder.target_count(10) and counts[0] <= encoder.target_count(5)
-    return band, frequencies, volts, found
+    return band, frequencies, volts, found, below_known
 
 
 # HOPS
@@ -327,7 +341,7 @@ def header_temperature(header):
 
 def main():
     parser = argparse.ArgumentParser(description="Flash preset at one corner: static table, RTL choice, real hops")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=3)
     args = parser.parse_args()
 
     header, netlist, folder, _ = environment()
@@ -336,55 +350,60 @@ def main():
     temp = header_temperature(header)
     started = child_cpu()
 
-    # TABLE AT THE CORNER
-    setting = (header, cells, folder, None)
-    band, frequencies, volts, found = table(setting, args.workers)
-    if not found:
-        raise SimulationError(f"band search found no band at the corner: {[round(f / 1e6, 1) for f in frequencies]} MHz")
-    counts = encoder.counts_from_frequencies(frequencies)
-    nominal = choices(counts, folder, "corner")
-    corner = {(band, code): (frequencies[code], volts[code]) for code in range(CODES)}
-    errors = {f"static_m{m}": preset.error_pct(frequencies[code], m) for m, code in nominal.items()}
-    hops = {(start, m, band, nominal[m]): corner for start, m in HOPS}
-    phases = {"corner_table_s": child_cpu() - started}
-    record = {"band": band, "frequencies_hz": frequencies, "volts": volts, "counts": counts,
-              "codes": nominal, "drift": []}
+    with concurrent.futures.ThreadPoolExecutor(args.workers) as simulator:
+        # TABLE AT THE CORNER
+        setting = (header, cells, folder, None)
+        band, frequencies, volts, found, below = table(setting, simulator, args.workers)
+        if not found:
+            raise SimulationError(f"band search found no band at the corner: {[round(f / 1e6, 1) for f in frequencies]} MHz")
+        counts = encoder.counts_from_frequencies(frequencies)
+        nominal = choices(counts, folder, "corner")
+        corner = {(band, code): (frequencies[code], volts[code]) for code in range(CODES)}
+        errors = {f"static_m{m}": preset.error_pct(frequencies[code], m) for m, code in nominal.items()}
+        hops = {(start, m, band, nominal[m]): corner for start, m in HOPS}
+        phases = {"corner_table_s": child_cpu() - started}
+        record = {"band": band, "frequencies_hz": frequencies, "volts": volts, "counts": counts,
+                  "codes": nominal, "drift": []}
 
-    # TABLES AT THE FAR END OF THE RECALIBRATION WINDOW
-    for conditions in preset.drift_conditions(temp, vdd):
-        drift_band, drift_frequencies, drift_volts, drift_found = table(
-            (header, cells, folder, conditions), args.workers, known=(band, frequencies))
-        if not drift_found:
-            raise SimulationError(f"band search found no band at {conditions}")
-        drift_counts = encoder.counts_from_frequencies(drift_frequencies)
-        drift_codes = choices(drift_counts, folder, tag(conditions))
-        drifted = {(drift_band, code): (drift_frequencies[code], drift_volts[code]) for code in range(CODES)}
-        missing = sorted({code for code in drift_codes.values() if (drift_band, code) not in corner})
-        if missing:
-            jobs = [(setting, drift_band, [code], [drift_frequencies[code]], KNOWN_MARGIN) for code in missing]
-            with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
-                for (_, code, frequency, volts_found), in pool.map(static_run, jobs):
+        # TABLES AT THE FAR END OF THE RECALIBRATION WINDOW
+        # The tables share the simulator sessions, each from a thread of its own that only waits.
+        far_ends = preset.drift_conditions(temp, vdd)
+        known = (band, frequencies, below)
+        with concurrent.futures.ThreadPoolExecutor(len(far_ends)) as tables:
+            drift_tables = list(tables.map(
+                lambda conditions: table((header, cells, folder, conditions), simulator, args.workers, known=known),
+                far_ends))
+
+        for conditions, (drift_band, drift_frequencies, drift_volts, drift_found, _) in zip(far_ends, drift_tables):
+            if not drift_found:
+                raise SimulationError(f"band search found no band at {conditions}")
+            drift_counts = encoder.counts_from_frequencies(drift_frequencies)
+            drift_codes = choices(drift_counts, folder, tag(conditions))
+            drifted = {(drift_band, code): (drift_frequencies[code], drift_volts[code]) for code in range(CODES)}
+            missing = sorted({code for code in drift_codes.values() if (drift_band, code) not in corner})
+            if missing:
+                jobs = [(setting, [(drift_band, code)], [drift_frequencies[code]], KNOWN_MARGIN) for code in missing]
+                for (_, code, frequency, volts_found), in simulator.map(static_run, jobs):
                     corner[drift_band, code] = (frequency, volts_found)
-        for m, code in drift_codes.items():
-            errors[f"drift_{tag(conditions)}_m{m}"] = preset.error_pct(corner[drift_band, code][0], m)
-        for start, m in HOPS:
-            key = (start, m, drift_band, drift_codes[m])
-            if key not in hops:
-                hops[key] = corner if drift_band == band else drifted
-        record["drift"].append({"conditions": conditions, "band": drift_band, "frequencies_hz": drift_frequencies,
-                                "counts": drift_counts, "codes": drift_codes})
+            for m, code in drift_codes.items():
+                errors[f"drift_{tag(conditions)}_m{m}"] = preset.error_pct(corner[drift_band, code][0], m)
+            for start, m in HOPS:
+                key = (start, m, drift_band, drift_codes[m])
+                if key not in hops:
+                    hops[key] = corner if drift_band == band else drifted
+            record["drift"].append({"conditions": conditions, "band": drift_band, "frequencies_hz": drift_frequencies,
+                                    "counts": drift_counts, "codes": drift_codes})
 
-    phases["drift_tables_s"] = child_cpu() - started - sum(phases.values())
+        phases["drift_tables_s"] = child_cpu() - started - sum(phases.values())
 
-    # REAL HOPS
-    jobs = []
-    for (start, m, hop_band, code), points in hops.items():
-        band_points = sorted((c, fv) for (b, c), fv in points.items() if b == hop_band)
-        start_v = preset.lock_voltage([fv[0] for _, fv in band_points], [fv[1] for _, fv in band_points],
-                                      preset.target_hz(start))
-        jobs.append((setting, hop_band, start, m, code, start_v, corner[hop_band, code][0]))
-    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
-        results = list(pool.map(hop, jobs))
+        # REAL HOPS
+        jobs = []
+        for (start, m, hop_band, code), points in hops.items():
+            band_points = sorted((c, fv) for (b, c), fv in points.items() if b == hop_band)
+            start_v = preset.lock_voltage([fv[0] for _, fv in band_points], [fv[1] for _, fv in band_points],
+                                          preset.target_hz(start))
+            jobs.append((setting, hop_band, start, m, code, start_v, corner[hop_band, code][0]))
+        results = list(simulator.map(hop, jobs))
     for result in results:
         errors[f"hop_{result['start_m']}_{result['m']}_c{result['code']}"] = preset.error_pct(result["frequency_hz"], result["m"])
     record["hops"] = results
