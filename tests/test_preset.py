@@ -186,3 +186,16 @@ def test_controls_switch_at_the_given_times():
                         "6.500000e-07 1.8 6.501000e-07 0)")
     assert lines[1] == "r_preset preset_source preset 100"
     assert lines[2] == "v_code0 code0_source 0 dc 1.8"
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 8, 9])
+def test_groups_deal_every_code_once(count):
+    module = bench()
+    dealt = module.groups(list(range(8)), count)
+    assert len(dealt) == min(count, 8)
+    assert sorted(code for group in dealt for code in group) == list(range(8))
+    assert max(map(len, dealt)) - min(map(len, dealt)) <= 1
+
+
+def test_groups_mix_fast_and_slow_codes():
+    assert bench().groups(list(range(7)), 3) == [[0, 3, 6], [1, 4], [2, 5]]
