@@ -49,6 +49,35 @@ Preset DAC
   table's vc out of that order. Fix: the start point is read from the table's points in order of
   vc, which lie on the ring's own curve. The fault then gave 45.12% at tt (every M on the
   fallback code 3 after cal_fail, ``signoff sim`` on a patched copy, schematic).
+- **Preset bench the longest fault job.** In the sign-off run on 71899b6 the preset bench took
+  631 s of CPU at tt, against 386 s at ss_hot and 383 s at ff_cold. Cause: at tt the
+  recalibration window has four far corners inside the specification's range (one at ss_hot and
+  one at ff_cold), and their tables ran one after another on two simulator sessions. The check of
+  the band below ran alone after each table's codes, at the search's 15 ps step. Most operating
+  points went through plain Newton and then dynamic and true gmin stepping, and some at 120 C
+  through source stepping as well. Fix: the far-corner tables share one pool of three sessions,
+  the band-below check goes into a session with the codes at a step set from the corner's own
+  search, and every operating point starts with gmin stepping (``.option noopiter``). Counts,
+  codes and hops stayed the same at all three corners, frequencies moved by under 0.006%, and
+  error_pct moved from 8.0326 to 8.0322% at tt and by under 0.001 point at ss_hot and ff_cold.
+  The bench now takes 397 s of CPU and 161 s of wall time at tt (432 s and 259 s before), 243 s
+  and 113 s at ss_hot (254 s and 158 s), and 274 s and 146 s at ff_cold (266 s and 156 s), in
+  ``signoff sim`` runs of 3589f46 and c794d9c, schematic, with other work on the machine. The same
+  unchanged bench took 531 s at tt when the machine was busier, so a few percent is within noise.
+- **Preset bench still over 300 s at tt.** Of its 397 s, 214 s go to the 36 static points of the
+  four far-corner tables, about 6 s a point, and 115 s to the three hops (``signoff sim``, tt,
+  schematic). One session of three points run again on its own spent 0.4 to 1.7 s a point on the
+  operating point and 3.3 to 4.9 s on the transient at 600 to 950 steps. Attempts:
+
+  1. Counting each code from 5 ns instead of 10 ns left every count the same and moved error_pct
+     by 0.0016 point at tt, but it saved 6 s in the corner table and nothing measurable in the
+     far-corner tables, and it reads the table further from the ring's settled level. Dropped.
+  2. The window deck of the hop 5 to 10, run again on its own with a step limit of 50 ps or 30 ps
+     instead of 100 ps, took 60 s instead of 66 s at ff_cold, and with 1 ns it took more steps at
+     tt (8464 against 8176), because Newton failures at the ring's edges set its cost. vc at the
+     hand-off moved by under 20 nV. Dropped.
+  3. No table point can be left out. The controller's rise check reads all eight counts and
+     every threshold sums two neighbouring counts, so each count can change some choice.
 
 Output buffer
 -------------

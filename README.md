@@ -200,6 +200,11 @@ netlist and the `flashlock` package, so it follows any change of the ring or the
 
 `error_pct` is the worst of the static errors for every M and table and of the hop errors.
 
+Each table's codes are dealt into as many simulator sessions as the bench has workers
+(`--workers`, three by default), and the tables at the window's corners run side by side. In
+`signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
+tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold.
+
 ### Recalibration window
 
 Recalibration is required after the die temperature has moved by 5 K or the supply by 5 mV since
