@@ -175,8 +175,9 @@ Oscillator, output buffer, dividers and DAC
      - 1.68
 
 The oscillator rows above are from the ring before its span and noise rework. The reworked ring
-(span law, lower bias noise, commit a465839) was run again at the crossings with the vco bench
-alone (``make build/crossings/CROSSING/vco.txt``, schematic):
+(span law and lower bias noise, with the bias chain at twice its current, commit dcf4cb7) was run
+again at the crossings with the vco bench alone (``make build/crossings/CROSSING/vco.txt``,
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -187,20 +188,20 @@ alone (``make build/crossings/CROSSING/vco.txt``, schematic):
      - ss_passive_low
      - ff_passive_high
    * - range_low (at most 500 MHz)
-     - 341.8
+     - 340.0
      - not measured
-     - 442.2
-     - 343.3
+     - 439.9
+     - 343.2
    * - range_high (at least 1000 MHz)
-     - 869.8, missed
+     - 866.6, missed
      - not measured
-     - 1081.3
-     - 1041.5
+     - 1079.4
+     - 1042.1
    * - band_overlap (at least 5%)
-     - 103.4
+     - 103.6
      - not measured
-     - 106.8
-     - 152.2
+     - 107.3
+     - 152.4
    * - Band chosen by band search
      - none
      - not measured
@@ -217,54 +218,13 @@ alone (``make build/crossings/CROSSING/vco.txt``, schematic):
      - 2.45
      - 3.17, missed
    * - CPU time (s)
-     - 255
-     - 10
-     - 181
-     - 237
+     - 212
+     - 9
+     - 153
+     - 192
 
-At ff_hot_low the bench stopped at its first point: band 0 at code 0 did not oscillate, so no
-period could be measured.
-
-CPU seconds of each run of the first ring, as ``make crossings`` measured them on a shared machine:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - ss_cold
-     - ff_hot_low
-     - ss_passive_low
-     - ff_passive_high
-   * - vco
-     - 184
-     - 206
-     - 209
-     - 246
-   * - buf
-     - 158
-     - 159
-     - 171
-     - 200
-   * - divider
-     - 405
-     - 477
-     - 447
-     - 534
-   * - pump (two samples)
-     - 81
-     - 85
-     - 54
-     - 60
-   * - pump_step
-     - 68
-     - 61
-     - 52
-     - 54
-   * - dac
-     - 11
-     - 10
-     - 13
-     - 18
+The same crossings on the ring of commit a465839, before its bias chain was doubled, gave figures
+within 0.7% of these, with the same misses.
 
 Findings
 --------
@@ -272,10 +232,10 @@ Findings
 - The first ring missed its own span rows at every crossing, as it did at the signed-off
   corners, with spans from 2.11 (ss_passive_low, band 3) to 3.70 (ff_hot_low, band 0).
 - The reworked ring meets its span rows at the three signed-off corners but fails at the
-  crossings. At ss_cold no band reaches 1 GHz (869.8 MHz at code 7 of band 3), so range_high is
+  crossings. At ss_cold no band reaches 1 GHz (866.6 MHz at code 7 of band 3), so range_high is
   missed there. Its standard-threshold vc device, brought in to hold the span over the signed-off
   corners, turns on late when the die is cold and the transistors slow. At ff_hot_low band 0 stops
-  at code 0. The spans run from 2.28 to 3.17. The ring is not mended yet, and the case stands in
+  at code 0, and the vco bench ends there because the ring gives no edge to measure. The spans run from 2.28 to 3.17. The ring is not mended yet, and the case stands in
   the pending list (``crossings_ring``).
 - The pump meets static_phase and amp_overshoot at every crossing. The amplifier's offset reaches
   22 mV at ff_hot_low (vc = 0.25 vdd) and 12 to 13 mV at both ends of vc at ss_passive_low, both

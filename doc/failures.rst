@@ -206,7 +206,8 @@ Ring and bias
   0 at ff_hot_low, and the spans ran from 2.28 to 3.17. Cause: the standard-threshold vc device
   that holds the span over the signed-off corners turns on late when cold and slow, and the spans
   still move with the transistors against the degeneration resistor. Fix: none yet; the case is
-  in the pending list.
+  in the pending list. The ring with its bias chain doubled (commit dcf4cb7) misses the same rows
+  there (866.6 MHz at ss_cold, spans 2.28 to 3.17, band 0 stopped at ff_hot_low).
 - **Band span at the crossings.** The vco bench at the crossings (``make crossings``, schematic,
   ring of commit 1a5cbdc, before the span rework above) missed both span rows (2.6 to 2.9). Every band of ss_cold spanned 2.31 to 2.33, and band search
   ended in band 3, the last one. At ff_hot_low the spans ran from 2.18 (band 3) to 3.70 (band 0),
