@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import warnings
 from pathlib import Path
 
@@ -29,24 +30,47 @@ def environment():
 
 def run(deck, folder, name, minutes=30):
     """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode and return its log text."""
+    return run_counted(deck, folder, name, minutes)[0]
+
+
+def run_counted(deck, folder, name, minutes=30):
+    """As run, and the CPU seconds of that ngspice process alone, which stay right when several
+    runs go at once from threads of one bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # sign-off points ngspice at its own start-up file; a run by hand gets the same settings here
-    if not os.environ.get("SPICE_USERINIT_DIR"):
+    # and must name the folder, because ngspice does not read a start-up file from its working folder
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=environment)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        # the status is taken here, so Popen must not wait for the process again
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"{path} ran past {minutes} minutes")
+    text = log.read_text()
     errors = [line for line in ERRORS.findall(text) if "warning" not in line.lower()]
-    if done.returncode != 0 or errors:
-        raise SimulationError(f"{path}: ngspice exit {done.returncode}: {'; '.join(errors[:3]) or 'see ' + str(log)}")
-    return text
+    if process.returncode != 0 or errors:
+        raise SimulationError(f"{path}: ngspice exit {process.returncode}: {'; '.join(errors[:3]) or 'see ' + str(log)}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def measures(text):

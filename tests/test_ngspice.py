@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run
+from flashlock.ngspice import SimulationError, environment, measures, read_wrdata, run, run_counted
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -118,6 +118,26 @@ def test_run_raises_on_a_broken_deck(tmp_path, plain_start, change):
     assert deck != RC_DECK
     with pytest.raises(SimulationError):
         run(deck, tmp_path, "broken")
+
+
+def test_run_by_hand_reads_its_start_up_file(tmp_path, plain_start):
+    deck = "* mode\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho mode=$ngbehavior threads=$num_threads\n.endc\n.end\n"
+    assert "mode=hsa threads=1" in run(deck, tmp_path, "mode")
+
+
+def test_run_counted_gives_the_log_and_its_own_cpu(tmp_path, plain_start):
+    text, cpu = run_counted(RC_DECK, tmp_path, "rc")
+    assert (tmp_path / "rc.log").read_text() == text
+    assert measures(text)["v_end"] == pytest.approx(1.8 * (1 - math.exp(-4.995)), rel=2e-3)
+    assert 0 < cpu < 30
+    # a longer run counts more CPU, so the figure is this process's and not a constant
+    _, longer = run_counted(RC_DECK.replace("tran 5p 6n", "tran 0.05p 6n"), tmp_path, "rc_fine")
+    assert longer > cpu
+
+
+def test_run_counted_stops_a_run_past_its_time(tmp_path, plain_start):
+    with pytest.raises(SimulationError, match="ran past"):
+        run_counted(RC_DECK.replace("tran 5p 6n", "tran 0.01p 60u"), tmp_path, "endless", minutes=0.02)
 
 
 # ENVIRONMENT
