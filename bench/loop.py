@@ -7,7 +7,6 @@ import concurrent.futures
 import json
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from flashlock import encoder, kit, measure, phase  # noqa: E402
-from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # noqa: E402
+from flashlock.ngspice import SimulationError, environment, read_wrdata, run, run_counted  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "dac", "ring", "div2", "divm", "bias", "buf"]
 DRIVERS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]
@@ -44,10 +43,10 @@ PROBE_STOP = 100e-9
 PROBE_SKIP = 40e-9
 CHECK_ERROR = 200e-12
 
-# stepped run: locked cycles, then every reference edge 1 ns later
+# locked and step runs: reference edges after the pump is enabled, and in the step run every
+# reference edge 1 ns later from then on
 LOCKED_START_CYCLES = 3.5
-STEP_LOCKED_CYCLES = 22
-STEP_AFTER_CYCLES = 36
+LOCKED_EDGES = 22
 REFERENCE_STEP = 1e-9
 STEP_BEFORE_EDGES = 10
 STEP_AFTER_EDGES = 32
@@ -241,8 +240,8 @@ def settling_run(folder, header, netlist, band, code, frequencies, volts):
     probes = ["v(ref)", "v(fb)", "v(xip.vc)", "v(xip.v1)"]
     text = deck("settling run", cells_file, header, levels, changes, SETTLE_STOP, probes, data,
                 f".ic v(xip.xdivm.count)={start:.6f}", step=SETTLE_STEP, params=params)
-    run(text, folder, "settle", minutes=30)
-    return release, read_wrdata(data, ["ref", "fb", "vc", "v1"])
+    _, cpu = run_counted(text, folder, "settle", minutes=30)
+    return release, read_wrdata(data, ["ref", "fb", "vc", "v1"]), cpu
 
 
 def settle_figures(wave, vdd, release):
@@ -267,18 +266,18 @@ def locked_deck(name, folder, header, cells_file, kick, band, start, ref_delay, 
 
 
 def probe(folder, header, cells_file, kick, band, start, name):
-    """Feedback edges with the pump off and the filter held at START (vc, v1), and the reference
-    driver's delay from its source to the PFD input."""
+    """Feedback edges with the pump off and the filter held at START (vc, v1), their frequency, the
+    reference driver's delay from its source to the PFD input, and the run's CPU seconds."""
     text, data = locked_deck(name, folder, header, cells_file, kick, band, start, FIRST_EDGE, None, PROBE_STOP,
                              ["v(fb)", "v(ref)"])
-    run(text, folder, name)
+    _, cpu = run_counted(text, folder, name)
     wave = read_wrdata(data, ["fb", "ref"])
     edges = measure.rising_edges(wave["time"], wave["fb"], supply() / 2)
     edges = edges[edges > PROBE_SKIP]
     if len(edges) < 2:
         raise SimulationError(f"{name}: {len(edges)} feedback edges with the pump off")
     driver = measure.rising_edges(wave["time"], wave["ref"], supply() / 2)[0] - (FIRST_EDGE + EDGE / 2)
-    return edges, 2 * M_LOOP * (len(edges) - 1) / (edges[-1] - edges[0]), driver
+    return edges, 2 * M_LOOP * (len(edges) - 1) / (edges[-1] - edges[0]), driver, cpu
 
 
 def reference_delay(fb_edges, driver, error=CHECK_ERROR):
@@ -320,52 +319,58 @@ def correction_sign(wave, start, ref, fb, cycles=3):
     return int(np.sign(moved) * np.sign(first))
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+# LOCKED AND STEP RUNS AND MODEL COMPARISON
 
-
-# STEPPED RUN AND MODEL COMPARISON
-
-def stepped_run(folder, header, cells_file, kick, band, settled, frequencies, volts):
-    """Every block on transistors, started in lock at zero phase error: locked cycles, then the
-    reference steps 1 ns later and the loop follows."""
+def start_point(folder, header, cells_file, kick, band, guess, frequencies, volts):
+    """The vc and v1 at which the ring in the whole top runs at the target, from GUESS corrected by
+    a probe with the pump off, and the reference delay that meets the feedback clock at zero phase."""
     target = 2 * M_LOOP * F_REF
-    _, f_probe, _ = probe(folder, header, cells_file, kick, band, settled, "probe_settled")
+    _, f_probe, _, first_cpu = probe(folder, header, cells_file, kick, band, guess, "probe_guess")
     # the table's straight lines between taps miss the curve a little, so vc is moved by the
     # local slope before the phase is taken
-    slope = np.interp(settled[0], volts[1:], np.diff(frequencies) / np.diff(volts))
-    start = (settled[0] + (target - f_probe) / slope, settled[1] + (target - f_probe) / slope)
-    edges, f_start, driver = probe(folder, header, cells_file, kick, band, start, "probe_start")
-    delay = reference_delay(edges, driver, error=0.0)
+    slope = np.interp(guess[0], volts[1:], np.diff(frequencies) / np.diff(volts))
+    start = (guess[0] + (target - f_probe) / slope, guess[1] + (target - f_probe) / slope)
+    edges, f_start, driver, second_cpu = probe(folder, header, cells_file, kick, band, start, "probe_start")
+    return {"start": start, "f_start": f_start, "delay": reference_delay(edges, driver, error=0.0),
+            "cpu": first_cpu + second_cpu}
+
+
+def run_times(delay, locked_edges, after_edges):
+    """Pump enable, step and stop times of a run whose reference source starts at DELAY. The run
+    stops at the step when AFTER_EDGES is 0."""
     enable = delay + LOCKED_START_CYCLES * T_REF
     # a quarter cycle clear of any source edge, so rounding cannot decide which edge moves
-    step_time = enable + (STEP_LOCKED_CYCLES + 0.25) * T_REF
-    stop = step_time + (STEP_AFTER_CYCLES + 0.25) * T_REF
+    step_time = enable + (locked_edges + 0.25) * T_REF
+    stop = step_time + (after_edges + 0.25) * T_REF if after_edges else step_time
+    return enable, step_time, stop
+
+
+def transistor_run(name, folder, header, cells_file, kick, band, point, locked_edges, after_edges):
+    """Every block on transistors from the start point at zero phase error. The pump is enabled,
+    LOCKED_EDGES reference edges pass, and with AFTER_EDGES every later edge comes REFERENCE_STEP late."""
+    delay, start = point["delay"], point["start"]
+    enable, step_time, stop = run_times(delay, locked_edges, after_edges)
     probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
     levels = static_levels(band, 0, M_LOOP, preset=0, cp_en=0, div_rst=0)
     initial = f"{kick}\n.ic v(xip.vc)={start[0]:.6f} v(xip.v1)={start[1]:.6f}"
-    data = folder / "stepped.dat"
-    text = deck("stepped", cells_file, header, levels, {"cp_en": [(enable, 1)]}, stop, probes, data, initial,
-                ref_delay=delay, step_time=step_time)
-    started = child_cpu()
-    run(text, folder, "stepped", minutes=40)
-    cpu = child_cpu() - started
+    data = folder / f"{name}.dat"
+    text = deck(name, cells_file, header, levels, {"cp_en": [(enable, 1)]}, stop, probes, data, initial,
+                ref_delay=delay, step_time=step_time if after_edges else None)
+    _, cpu = run_counted(text, folder, name, minutes=40)
     wave = read_wrdata(data, ["ref", "fb", "clk_out", "vc", "v1", "ivdd"])
-    return {"wave": wave, "enable": enable, "step_time": step_time, "stop": stop, "start": start,
-            "f_start": f_start, "delay": delay, "cpu": cpu}
+    return point | {"wave": wave, "enable": enable, "step_time": step_time, "stop": stop, "cpu": cpu}
 
 
-def locked_figures(wave, vdd, enable, step_time):
-    """Lock error, count, power and spur over the cycles ahead of the step."""
+def locked_figures(wave, vdd, enable, stop):
+    """Lock error, count, power and spur over the cycles between ENABLE and STOP."""
     level = vdd / 2
     ref = measure.rising_edges(wave["time"], wave["ref"], level)
     fb = measure.rising_edges(wave["time"], wave["fb"], level)
     out = measure.rising_edges(wave["time"], wave["clk_out"], level)
-    ahead = ref[(ref > enable) & (ref < step_time)]
+    ahead = ref[(ref > enable) & (ref < stop)]
     window = ahead[-21:]
     if len(window) < 21:
-        raise measure.MeasurementError(f"{len(ahead)} reference edges ahead of the step, 21 needed")
+        raise measure.MeasurementError(f"{len(ahead)} reference edges in lock, 21 needed")
     return {
         "lock_error_ps": measure.lock_error_ps(ahead, fb, cycles=10),
         "count_error": measure.count_error(out, ahead, cycles=10, per_cycle=2 * M_LOOP),
@@ -409,7 +414,7 @@ def model_step(model, params, osdi, folder, vdd, band, stepped, first_error):
     enable, step_time, stop = stepped["enable"], stepped["step_time"], stepped["stop"]
     # pump off: where the model's feedback edges fall
     data = folder / "model_probe.dat"
-    run(model_step_deck(model, params, osdi, vdd, band, stepped["start"], stepped["delay"], enable, stop, enable + 2 * T_REF,
+    _, probe_cpu = run_counted(model_step_deck(model, params, osdi, vdd, band, stepped["start"], stepped["delay"], enable, stop, enable + 2 * T_REF,
                         data.name, pump=False), folder, "model_probe")
     wave = read_wrdata(data, ["ref", "fb", "vc"])
     fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
@@ -422,17 +427,18 @@ def model_step(model, params, osdi, folder, vdd, band, stepped, first_error):
     shift = (fb[0] - first_error - EDGE / 2) - source
     delay = stepped["delay"] + shift
     data = folder / "model_step.dat"
-    run(model_step_deck(model, params, osdi, vdd, band, stepped["start"], delay, enable + shift, step_time + shift,
+    _, step_cpu = run_counted(model_step_deck(model, params, osdi, vdd, band, stepped["start"], delay, enable + shift, step_time + shift,
                         stop + shift, data.name, pump=True), folder, "model_step")
     wave = read_wrdata(data, ["ref", "fb", "vc"])
     ref = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
     fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
     ref = ref[ref > enable + shift]
-    return ref, measure.phase_errors(ref, fb), step_time + shift
+    return ref, measure.phase_errors(ref, fb), step_time + shift, probe_cpu + step_cpu
 
 
-def compare(header, netlist, folder, vdd, blocks, model):
-    """Settling run from the flash preset, the stepped transistor run and the model with the same step."""
+def compare(header, netlist, folder, vdd, blocks, model, workers=3):
+    """Settling run from the flash preset, the locked and step runs on transistors from the fitted
+    lock point, and the model with the same step. The three long runs go side by side."""
     kick = ".ic v(xip.xring.n0)=0"
     cells_file = folder / "loop_cells.spice"
     cells_file.write_text(cells_text(netlist, []))
@@ -443,40 +449,53 @@ def compare(header, netlist, folder, vdd, blocks, model):
     frequencies = [fit.evaluate(ring["curves"][band], v, ring["centre"], ring["low"], ring["high"]) for v in volts]
     counts = encoder.counts_from_frequencies(frequencies)
     code = encoder.preset_code(counts, M_LOOP, folder=folder / "encoder")
+    # in lock no current flows through the filter's resistor, so v1 starts at vc
+    guess = (blocks["lock_vc"], blocks["lock_vc"])
 
-    release, settle_wave = settling_run(folder, header, netlist, band, code, frequencies, volts)
-    settle, ref, fb = settle_figures(settle_wave, vdd, release)
-    settled = (float(settle_wave["vc"][-1]), float(settle_wave["v1"][-1]))
-    np.savetxt(folder / "phase_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
-               header="settling run: ref_edge_s phase_error_s")
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        settling = pool.submit(settling_run, folder, header, netlist, band, code, frequencies, volts)
+        point = pool.submit(start_point, folder, header, cells_file, kick, band, guess, frequencies, volts).result()
+        # the step run is the longest, so it takes the first free worker
+        stepped_job = pool.submit(transistor_run, "step", folder, header, cells_file, kick, band, point,
+                                  STEP_BEFORE_EDGES, STEP_AFTER_EDGES)
+        locked_job = pool.submit(transistor_run, "locked", folder, header, cells_file, kick, band, point,
+                                 LOCKED_EDGES, 0)
+        stepped = stepped_job.result()
 
-    stepped = stepped_run(folder, header, cells_file, kick, band, settled, frequencies, volts)
-    wave = stepped["wave"]
-    locked = locked_figures(wave, vdd, stepped["enable"], stepped["step_time"])
-    ref_tr = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
-    fb_tr = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
-    ref_tr = ref_tr[ref_tr > stepped["enable"]]
-    errors_tr = measure.phase_errors(ref_tr, fb_tr)
-    step_tr = stepped["step_time"]
-    stepped["ref_first"] = ref_tr[0]
+        wave = stepped["wave"]
+        ref_tr = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+        fb_tr = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
+        ref_tr = ref_tr[ref_tr > stepped["enable"]]
+        errors_tr = measure.phase_errors(ref_tr, fb_tr)
+        step_tr = stepped["step_time"]
+        stepped["ref_first"] = ref_tr[0]
 
-    # The ring in the whole top runs a few tenths of a percent off the ring bench at one vc, which
-    # would start the model off frequency and drift its phase through the cycles before the step.
-    # Its curve is anchored at the frequency that the probe with the pump off measured at the start vc.
-    ring = dict(blocks["ring"])
-    ring["curves"] = list(ring["curves"])
-    ring["curves"][band] = fit.anchored(ring["curves"][band], stepped["start"][0], stepped["f_start"],
-                                        ring["centre"], ring["low"], ring["high"])
-    params = model.parameters(vdd, ring, blocks["pump"], blocks["charge"], blocks["dac"], blocks["lpf"],
-                              blocks["divider"])
-    osdi, _ = model.compile_models(folder / "model")
-    ref_model, errors_model, step_model = model_step(model, params, osdi, folder, vdd, band, stepped, errors_tr[0])
+        # The ring in the whole top runs a few tenths of a percent off the ring bench at one vc, which
+        # would start the model off frequency and drift its phase through the cycles before the step.
+        # Its curve is anchored at the frequency that the probe with the pump off measured at the start vc.
+        ring = dict(blocks["ring"])
+        ring["curves"] = list(ring["curves"])
+        ring["curves"][band] = fit.anchored(ring["curves"][band], stepped["start"][0], stepped["f_start"],
+                                            ring["centre"], ring["low"], ring["high"])
+        params = model.parameters(vdd, ring, blocks["pump"], blocks["charge"], blocks["dac"], blocks["lpf"],
+                                  blocks["divider"])
+        osdi, _ = model.compile_models(folder / "model")
+        ref_model, errors_model, step_model, model_cpu = pool.submit(
+            model_step, model, params, osdi, folder, vdd, band, stepped, errors_tr[0]).result()
+        locked_run = locked_job.result()
+        release, settle_wave, settle_cpu = settling.result()
+
     agreement = phase.step_error_pct((ref_tr, errors_tr, step_tr), (ref_model, errors_model, step_model),
                                      REFERENCE_STEP, STEP_BEFORE_EDGES, STEP_AFTER_EDGES)
     np.savetxt(folder / "step_error.txt", np.column_stack([ref_tr - ref_tr[0], errors_tr]),
                header="transistor run: ref_edge_s from the first after enable, phase_error_s")
     np.savetxt(folder / "model_step_error.txt", np.column_stack([ref_model - ref_model[0], errors_model]),
                header="model: ref_edge_s from the first after enable, phase_error_s")
+
+    locked = locked_figures(locked_run["wave"], vdd, locked_run["enable"], locked_run["stop"])
+    settle, ref, fb = settle_figures(settle_wave, vdd, release)
+    np.savetxt(folder / "phase_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
+               header="settling run: ref_edge_s phase_error_s")
     values = {
         "lock_error_ps": max(settle["settle_error_ps"], locked["lock_error_ps"]),
         "settle_error_ps": settle["settle_error_ps"],
@@ -486,13 +505,18 @@ def compare(header, netlist, folder, vdd, blocks, model):
         "power_mw": locked["power_mw"],
         "spur_dbc": locked["spur_dbc"],
         "locked_mean_error_ps": locked["locked_mean_error_ps"],
+        "step_mean_error_ps": 1e12 * float(np.mean(errors_tr[ref_tr < step_tr][-STEP_BEFORE_EDGES:])),
         "model_mean_error_ps": 1e12 * float(np.mean(errors_model[ref_model < step_model][-STEP_BEFORE_EDGES:])),
         "step_error_pct": agreement,
         "preset_code": code,
-        "locked_cpu_s": stepped["cpu"],
+        "settle_cpu_s": settle_cpu,
+        "probe_cpu_s": point["cpu"],
+        "locked_cpu_s": locked_run["cpu"],
+        "step_cpu_s": stepped["cpu"],
+        "model_step_cpu_s": model_cpu,
     }
     record = values | {"band": band, "code": code, "release_s": release, "start_v": stepped["start"],
-                       "start_hz": stepped["f_start"]}
+                       "start_hz": stepped["f_start"], "guess_v": guess}
     (folder / "loop.json").write_text(json.dumps(record, indent=1))
     return values
 
@@ -506,9 +530,7 @@ def whole_run(folder, header, cells_file, kick, band, code, f_preset):
     data = folder / "whole.dat"
     probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
     text = deck("whole loop", cells_file, header, levels, changes, SETTLE_STOP, probes, data, kick)
-    started = child_cpu()
-    run(text, folder, "whole", minutes=120)
-    cpu = child_cpu() - started
+    _, cpu = run_counted(text, folder, "whole", minutes=120)
     return release, read_wrdata(data, ["ref", "fb", "clk_out", "vc", "v1", "ivdd"]), cpu
 
 
@@ -518,7 +540,7 @@ def supply():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--whole", action="store_true", help="run the whole loop on transistors from the preset")
     args = parser.parse_args()
     if not args.whole:

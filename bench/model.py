@@ -600,7 +600,7 @@ def main(argv=None):
 
     if args.loop:
         import loop as transistor
-        values = transistor.compare(header, netlist, folder, vdd, blocks, sys.modules[__name__])
+        values = transistor.compare(header, netlist, folder, vdd, blocks, sys.modules[__name__], args.workers)
         for name, value in values.items():
             print(f"{name} = {value:.6g}")
         print(f"bench_cpu_s = {total_cpu():.1f}")

@@ -41,7 +41,7 @@ def main():
     bottom.plot(1e9 * locked[:, 0], 1e12 * locked[:, 1], ".-", ms=3, lw=0.6, color="C3", label="transistors")
     bottom.plot(1e9 * model[:, 0], 1e12 * model[:, 1], ".-", ms=3, lw=0.6, color="C0", label="model")
     bottom.set_ylabel("error (ps)")
-    bottom.set_xlabel("stepped run, every block schematic, and the model: ns from the first edge")
+    bottom.set_xlabel("step run, every block schematic, and the model: ns from the first edge")
     bottom.legend(fontsize=7, loc="lower right")
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)

@@ -28,6 +28,20 @@ def environment():
     return Path(header), Path(netlist), folder, root
 
 
+START_UP = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def write_start_up(folder, name):
+    """The start-up file that ngspice reads from its working folder. Runs that share a folder start
+    at once from threads of one bench, so the file is replaced whole and never seen half written."""
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == START_UP:
+        return
+    part = folder / f".spiceinit.{name}"
+    part.write_text(START_UP)
+    os.replace(part, path)
+
+
 def run(deck, folder, name, minutes=30):
     """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode and return its log text."""
     return run_counted(deck, folder, name, minutes)[0]
@@ -39,17 +53,14 @@ def run_counted(deck, folder, name, minutes=30):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # sign-off points ngspice at its own start-up file; a run by hand gets the same settings here
-    # and must name the folder, because ngspice does not read a start-up file from its working folder
-    environment = dict(os.environ)
-    if not environment.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        write_start_up(folder, name)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, env=environment)
+                                   stdin=subprocess.DEVNULL)
         expired = threading.Event()
 
         def stop():

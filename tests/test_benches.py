@@ -869,6 +869,60 @@ def test_loop_figures_reject_missing_input():
         loop.figures({name: values for name, values in wave.items() if name != "ivdd"}, VDD, RELEASE)
 
 
+@pytest.mark.parametrize("tail, worst", [
+    ((1, -2, 3, -7, 2, 1, 0, -1, 2, 1), 7),
+    ((1, 2, -1, 0, 1, -2, 3, 1, 2, -7), 7),
+    ((-9, 2, 3, 1, 2, 1, 0, -1, 2, 4), 9),
+])
+def test_loop_locked_figures(tail, worst):
+    values = loop.locked_figures(loop_wave(tail), VDD, RELEASE, LOOP_STOP)
+    assert values["lock_error_ps"] == pytest.approx(worst, abs=1e-3)
+    assert values["count_error"] == 0
+    assert values["power_mw"] == pytest.approx(2e-3 * VDD * 1e3, rel=1e-9)
+    beta = 2 * np.pi * SPUR_PS * 1e-12 / 1e-9
+    assert values["spur_dbc"] == pytest.approx(20 * math.log10(beta / 2), abs=0.1)
+    assert values["locked_mean_error_ps"] == pytest.approx(np.mean(tail), abs=1e-3)
+
+
+def test_loop_locked_figures_end_at_the_stop():
+    wave = loop_wave((1, 2, -1, 0, 1, -2, 3, 1, 2, -7))
+    ref = np.arange(loop.FIRST_EDGE, LOOP_STOP - 15e-9, loop.T_REF)
+    # the last three edges, with the -7 ps one, fall after the stop
+    values = loop.locked_figures(wave, VDD, RELEASE, ref[-3] - 1e-9)
+    assert values["lock_error_ps"] == pytest.approx(3, abs=1e-3)
+    assert values["count_error"] == 0
+
+
+def test_loop_locked_figures_reject_missing_input():
+    wave = loop_wave()
+    with pytest.raises(MeasurementError):
+        loop.locked_figures(wave, VDD, LOOP_STOP - 300e-9, LOOP_STOP)
+    with pytest.raises(MeasurementError):
+        loop.locked_figures(wave, VDD, RELEASE, RELEASE + 300e-9)
+    with pytest.raises(MeasurementError):
+        loop.locked_figures(dict(wave, fb=np.zeros_like(wave["time"])), VDD, RELEASE, LOOP_STOP)
+    with pytest.raises(KeyError):
+        loop.locked_figures({name: values for name, values in wave.items() if name != "ivdd"}, VDD, RELEASE, LOOP_STOP)
+
+
+@pytest.mark.parametrize("delay", [0.0, 7.3e-9, 19.9e-9])
+def test_loop_run_times_hold_the_measured_edges(delay):
+    enable, step_time, stop = loop.run_times(delay, loop.STEP_BEFORE_EDGES, loop.STEP_AFTER_EDGES)
+    source = delay + loop.T_REF * np.arange(100)
+    edges = loop.reference_edges(delay, step_time, stop)
+    assert np.count_nonzero((edges > enable) & (edges < step_time)) == loop.STEP_BEFORE_EDGES
+    assert np.count_nonzero((edges >= step_time) & (edges < stop)) == loop.STEP_AFTER_EDGES
+    # the last stepped edge and its feedback edge are well inside the run
+    assert stop - np.max(edges[edges < stop]) > loop.T_REF / 2
+    # enable and the step sit at least a quarter cycle clear of every source edge
+    for moment in (enable, step_time):
+        assert np.min(np.abs(source - moment)) >= loop.T_REF / 4 - 1e-15
+
+    enable_locked, stop_locked, end = loop.run_times(delay, loop.LOCKED_EDGES, 0)
+    assert enable_locked == enable and end == stop_locked
+    assert np.count_nonzero((source > enable) & (source < stop_locked)) == loop.LOCKED_EDGES
+
+
 # SPLIT LOOP RUNS
 
 def test_loop_curve_params():

@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import shutil
 from pathlib import Path
@@ -120,9 +121,19 @@ def test_run_raises_on_a_broken_deck(tmp_path, plain_start, change):
         run(deck, tmp_path, "broken")
 
 
+MODE_DECK = "* mode\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho mode=$ngbehavior threads=$num_threads\n.endc\n.end\n"
+
+
 def test_run_by_hand_reads_its_start_up_file(tmp_path, plain_start):
-    deck = "* mode\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho mode=$ngbehavior threads=$num_threads\n.endc\n.end\n"
-    assert "mode=hsa threads=1" in run(deck, tmp_path, "mode")
+    assert "mode=hsa threads=1" in run(MODE_DECK, tmp_path, "mode")
+
+
+def test_runs_by_hand_in_one_folder_at_once_read_the_whole_start_up_file(tmp_path, plain_start):
+    # pairs of runs started together, as a bench's threads start them
+    for round_ in range(4):
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            texts = list(pool.map(lambda index: run(MODE_DECK, tmp_path, f"mode{round_}_{index}"), range(2)))
+        assert all("mode=hsa threads=1" in text for text in texts)
 
 
 def test_run_counted_gives_the_log_and_its_own_cpu(tmp_path, plain_start):

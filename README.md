@@ -144,19 +144,26 @@ the split that the specification describes:
   voltages, and the divider's restart latency). The DAC drives vc and v1 for the 32-cycle preset
   window with the pump off and the PFD and divider held, then everything is released on a
   reference edge with a 2 ns phase error, and the run goes on to 3.2 us.
-- **Stepped run.** Every block is transistors. It starts in lock from the settling run's vc and v1,
-  after two short runs with the pump off that correct vc for the fit and find the divider's phase.
-  The reference is placed at zero phase error, the pump is enabled, and 22 reference cycles run in
-  lock. Every reference edge then comes 1 ns later, and 36 more cycles run. The cycles ahead of the
-  step give the count and the lock error (last ten), and the power and the spur (last twenty).
+- **Start point.** The fit's lock point (vc where the ring bench runs within 0.1% of 1 GHz, with
+  v1 at the same voltage) is probed on the whole top with the pump off, vc and v1 are moved by the
+  table's slope to the target, and a second probe there gives the frequency and the divider's
+  phase. The reference is placed at zero phase error from it.
+- **Locked run.** Every block is transistors, from the start point. The pump is enabled and 22
+  reference cycles run in lock. The last ten give the count and the lock error, and the last
+  twenty the power and the spur.
+- **Step run.** Every block is transistors, from the same start point. The pump is enabled, ten
+  reference cycles run in lock, then every reference edge comes 1 ns later and 32 more cycles run.
 - **Model.** The fitted model starts from the same vc, v1 and phase error at the first compared
   edge and gets the same step. `step_error_pct` is the largest difference of the two phase errors
   over the 32 edges after the step, each less its own mean over the ten edges before it, as a
   percentage of the step.
 
-`lock_error_ps` is the worse of the settling run's and the stepped run's largest phase error over
-their last ten reference cycles before any step. The stepped run's CPU time is printed as
-`locked_cpu_s`.
+The settling run and the transistor runs do not depend on each other, so the bench runs the
+settling run, the locked run and the step run side by side (`--workers 3` in the sign-off
+configuration). The probes run beside the settling run, and the model follows the step run.
+`lock_error_ps` is the worse of the settling run's and the locked run's largest phase error over
+their last ten reference cycles. The CPU time of each ngspice run is printed (`settle_cpu_s`,
+`probe_cpu_s`, `locked_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
