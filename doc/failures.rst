@@ -224,6 +224,21 @@ Loop integration
 - **Too few feedback edges at ss_hot.** The loop bench's table stopped at band 0, code 0 with three
   feedback edges in its 160 ns window. Cause: the ring runs near 300 MHz there, so the M = 5 feedback
   clock has a 33 ns period. Fix: three edges (two periods) are enough for the frequency.
+- **Start probe without the kit's compatibility mode.** The first run by hand of the loop bench
+  with its runs side by side gave a lock error of 905 ps and a count error of 1 at tt (schematic).
+  Cause: the settling run and the first probe started together in one run folder, and each run by
+  hand rewrote the folder's ngspice start-up file, so the probe read it empty and ran without
+  ``ngbehavior=hsa``. Its ring ran at 1019 MHz at the lock vc against 999 MHz with the kit's
+  settings, and the start point came out 2% slow. Fix: the start-up file is written only when it
+  differs, and replaced whole. Sign-off runs name their own start-up file and were not affected.
+- **Locked error moved with the start point.** With the transistor runs started from the fit's
+  lock point (vc = v1) in place of the settling run's end, the locked run's error at tt fell from
+  49.7 to 38.1 ps and its mean from -47.4 to -37.1 ps, and the spur moved from -63.1 to
+  -60.6 dBc (loop bench at tt before and after the split, schematic). Cause: 22 cycles do not
+  reach the loop's static phase error, so the last ten still carry the start. The mean over the
+  step run's first ten cycles is -23.7 ps, and the new start runs at 999.96 MHz on the whole top
+  against 1000.12 MHz for the old one. No change was made for it.
+  ``lock_error_ps`` at tt is now the settling run's 48.4 ps (49.7 ps before).
 
 Measurements
 ------------
