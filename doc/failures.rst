@@ -372,8 +372,60 @@ Loop model
   list until the model runs at ff_cold.
 - **CI over its time.** The same run took 63.8 minutes against 60. Cause: the loop bench's stepped
   transistor run takes 1450 to 1770 s of CPU in one thread at each corner, and the faults run only
-  after every bench. Fix: none yet. Shorter locked and stepped windows, or the ff_cold loop split
-  over two processes, are the candidates.
+  after every bench. Fix: the loop bench runs its long simulations side by side on three workers.
+  The transistor runs start from the fit's lock point, probed on the whole top, so they no longer
+  wait for the settling run. The stepped run is split into a locked run (22 cycles, for lock
+  error, count, power and spur) and a step run (10 locked cycles, the step, 32 cycles) from the
+  same start point, with every measured window kept. The loop decks use the KLU solver. The step
+  run is now the critical path, behind the fit and the two probes.
+
+  We measured the bench on this machine while other jobs ran, with ``signoff sim`` and three
+  workers unless the table says otherwise (schematic):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Corner
+       - Wall (s)
+       - CPU (s)
+       - CPU of settle, probes, locked, step (s)
+     * - before (commit 3589f46, one worker)
+       - tt
+       - 1300
+       - 1289
+       - 154, 158, stepped run 819
+     * - split, default solver, two workers (run by hand)
+       - tt
+       - 874
+       - 1452
+       - 149, 153, 365, 637
+     * - split, default solver
+       - ff_cold
+       - 1157
+       - 1926
+       - 224, 217, 471, 846
+     * - split, KLU
+       - ff_cold
+       - 935
+       - 1592
+       - 180, 179, 397, 661
+     * - split, KLU
+       - tt
+       - 1002
+       - 1682
+       - 186, 196, 412, 709
+
+  Run side by side with both solvers, the locked run at tt took 375 s with KLU against 480 s and
+  gave the same figures to 1e-6 ps. The whole bench at tt moved by 0.13 ps at most with KLU
+  (lock_error_ps 48.3, count 0, 3.089 mW, -60.6 dBc, step_error_pct 5.42). At ff_cold KLU moved
+  the settling run's error from 44.0 to 38.6 ps and the locked run's from 45.9 to 47.0 ps
+  (lock_error_ps 47.0, count 0, -58.2 dBc, 3.291 mW, step_error_pct 5.96). The split moved the
+  locked error at tt (see loop integration). A 30 ps step bound for the locked and step runs, from
+  the same start point with the probes at 20 ps, took 24% off the step run at tt but moved the
+  locked error from 38.1 to 17.1 ps, the spur from -60.6 to -52.4 dBc and step_error_pct from 5.4
+  to 12.6%, so the bound stays at 20 ps. The CI run of commit 71899b6 took 1530 s for the stepped
+  run at tt against 819 s here, so the loop bench may still take near 30 minutes a corner in CI.
 
 Control logic
 -------------
