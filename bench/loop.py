@@ -129,8 +129,7 @@ c_spine clk_out 0 {SPINE_LOAD}
 x_inwin inwin 0 0 vbench vbench inwin_load sky130_fd_sc_hd__buf_2
 {params}
 {initial}
-* KLU gives these decks the waveforms of the default solver to round-off, for 22 to 30% less CPU
-.option method=trap klu
+.option method=trap
 .save {saves}
 .tran {min(step, STEP)} {stop} 0 {step}
 .control

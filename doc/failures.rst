@@ -456,7 +456,8 @@ Loop model
   The transistor runs start from the fit's lock point, probed on the whole top, so they no longer
   wait for the settling run. The stepped run is split into a locked run (22 cycles, for lock
   error, count, power and spur) and a step run (10 locked cycles, the step, 32 cycles) from the
-  same start point, with every measured window kept. The loop decks use the KLU solver. The step
+  same start point, with every measured window kept. The loop decks used the KLU solver for a
+  while (see the next entry). The step
   run is now the critical path, behind the fit and the two probes.
 
   We measured the bench on this machine while other jobs ran, with ``signoff sim`` and three
@@ -506,6 +507,16 @@ Loop model
   locked error from 38.1 to 17.1 ps, the spur from -60.6 to -52.4 dBc and step_error_pct from 5.4
   to 12.6%, so the bound stays at 20 ps. The CI run of commit 71899b6 took 1530 s for the stepped
   run at tt against 819 s here, so the loop bench may still take near 30 minutes a corner in CI.
+- **No operating point with KLU at ff_cold.** The first ``.ci/run`` after the loop bench moved to
+  the KLU solver and the ring's bias chain was doubled (commit 5d160e5) hung in the loop bench's
+  start probe at ff_cold: dynamic and true gmin stepping and source stepping all failed, with a
+  singular matrix at the ring's nbias, and the transient operating point that followed had made no
+  progress after 9 minutes of CPU. The same deck with the default solver found its operating point
+  by true gmin stepping at once. The KLU runs of the loop bench had been made on the ring before
+  its bias chain was doubled, and the probe of the guessed start point, at another vc, converged.
+  Cause: KLU's operating point on the new ring at ff_cold, not traced further. Fix: the loop decks
+  use the default solver again, for about a quarter more CPU in the locked and step runs. That CI
+  run was stopped.
 
 Control logic
 -------------

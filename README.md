@@ -162,9 +162,9 @@ the split that the specification describes:
 The settling run and the transistor runs do not depend on each other, so the bench runs the
 settling run, the locked run and the step run side by side (`--workers 3` in the sign-off
 configuration). The probes run beside the settling run, and the model follows the step run.
-The loop decks use ngspice's KLU solver, which gives the waveforms of its default solver to
-round-off for 22 to 30% less CPU (the start probe and the locked run at tt, each run with both
-solvers side by side, schematic).
+The loop decks use ngspice's default solver. KLU gave the same waveforms for 22 to 30% less CPU
+at tt, but it could not find the operating point of the start probe at ff_cold (design failures,
+loop integration).
 `lock_error_ps` is the worse of the settling run's and the locked run's largest phase error over
 their last ten reference cycles. The CPU time of each ngspice run is printed (`settle_cpu_s`,
 `probe_cpu_s`, `locked_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
