@@ -94,7 +94,7 @@ $(BUILD)/crossings/%.txt: | venv all
 	    --out $(BUILD)/crossings/$$corner/$$bench; echo "exit $$?"; } > $@.part 2>&1; mv $@.part $@
 # model bench at the corner where the noise budget is worst, with the phase-noise plot
 # The bench exits non-zero while its jitter row is missed, so its verdict is not used here.
-MODEL_CORNER := ss_hot
+MODEL_CORNER := ff_cold
 MODEL_RUN := $(BUILD)/signoff/flashlock.sim.model/spec/model/$(MODEL_CORNER)
 model: venv all
 	-signoff sim signoff/flashlock.toml model --corner $(MODEL_CORNER)

@@ -507,6 +507,11 @@ Loop model
   locked error from 38.1 to 17.1 ps, the spur from -60.6 to -52.4 dBc and step_error_pct from 5.4
   to 12.6%, so the bound stays at 20 ps. The CI run of commit 71899b6 took 1530 s for the stepped
   run at tt against 819 s here, so the loop bench may still take near 30 minutes a corner in CI.
+
+  The sign-off run of commit 269fc60 (``.ci/run`` in a fresh clone, default solver, the ring with
+  its bias chain doubled) took 40.5 minutes of wall time and 14,240 s of CPU: 1866 s for the spec
+  benches, led by the loop bench at ff_cold (2224 s of CPU, of which the step run 882 s), and 544 s
+  for the faults. That is within the 60 minutes but over the 30 that CI aims at.
 - **No operating point with KLU at ff_cold.** The first ``.ci/run`` after the loop bench moved to
   the KLU solver and the ring's bias chain was doubled (commit 5d160e5) hung in the loop bench's
   start probe at ff_cold: dynamic and true gmin stepping and source stepping all failed, with a

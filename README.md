@@ -21,33 +21,33 @@ pump takes over.
 
 ## Results
 
-Figures from the last sign-off run: `.ci/run` on commit 71899b6 in a fresh clone with an empty
-HOME, which ran `make test` and `signoff run signoff/flashlock.toml`. Every figure comes from
-schematics with estimated wire loads, since no block is drawn yet. The model figures come from the
-behavioural loop fitted to the schematic block benches at the same corner. Its spec rows ended
-OPEN, with every miss in `signoff/pending`, but the run as a whole ended SIGNOFF FAIL on one fault
-(below).
+Figures from the last sign-off run: `.ci/run` on commit 269fc60 in a fresh clone with an empty
+HOME, which ran `make test` and `signoff run signoff/flashlock.toml` and ended SIGNOFF OPEN. Every
+figure comes from schematics with estimated wire loads, since no block is drawn yet. The model
+figures come from the behavioural loop fitted to the schematic block benches at the same corner.
+Every row of the table is met at every corner that it names. The rows that stay open are the
+flow's, whose script is not built yet (`signoff/pending`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 500 | 405.7 | 385.5 | 456.8 | vco, schematic, band by band search |
-| range_high (MHz) | at least 1000 | 1111.3 | 1055.3 | 1271.7 | vco, schematic |
-| band_overlap (%) | at least 5 | 133.2 | 133.7 | 142.8 | vco, schematic |
-| band_span_min (own row) | at least 2.6 | 2.672 | 2.681 | 2.784 | vco, schematic |
-| band_span_max (own row) | at most 2.9 | 2.762 | 2.745 | 2.885 | vco, schematic |
-| preset_error (%) | at most 10 | 8.03 | 7.59 | 6.84 | preset, schematic |
+| range_low (MHz) | at most 500 | 404.5 | 383.9 | 456.3 | vco, schematic, band by band search |
+| range_high (MHz) | at least 1000 | 1110.5 | 1053.7 | 1272.3 | vco, schematic |
+| band_overlap (%) | at least 5 | 133.7 | 134.2 | 143.2 | vco, schematic |
+| band_span_min (own row) | at least 2.6 | 2.677 | 2.688 | 2.788 | vco, schematic |
+| band_span_max (own row) | at most 2.9 | 2.768 | 2.753 | 2.890 | vco, schematic |
+| preset_error (%) | at most 10 | 7.79 | 7.22 | 6.84 | preset, schematic |
 | static_phase (ps), 16 samples | at most 150 | 83.9 | 83.5 | 84.1 | pump, schematic with mismatch |
 | amp_overshoot (own row, %) | at most 10 | 0.0004 | 0 | 0.12 | pump_step, schematic |
-| relock (us) | at most 4 | 1.41 | 2.11 | not measured | model |
-| bandwidth_low (MHz) | at least 1.2 | 1.64 | 1.66 | not measured | model, unity gain, M = 5 to 10 |
-| bandwidth_high (MHz) | at most 3.0 | 2.40 | 2.16 | not measured | model |
-| phase_margin (deg) | at least 50 | 53.6 | 53.4 | not measured | model |
-| jitter (ps) | at most 15 | 13.5 | 12.6 | not measured | model bench, noise-budget estimate |
-| lock_typical, lock_corners (ps) | at most 100 | 49.7 | 55.7 | 45.8 | loop, schematic |
+| relock (us) | at most 4 | 1.47 | 2.17 | 1.59 | model |
+| bandwidth_low (MHz) | at least 1.2 | 1.56 | 1.62 | 1.62 | model, unity gain, M = 5 to 10 |
+| bandwidth_high (MHz) | at most 3.0 | 1.88 | 2.09 | 1.97 | model |
+| phase_margin (deg) | at least 50 | 55.7 | 53.9 | 53.4 | model |
+| jitter (ps) | at most 15 | 11.7 | 11.2 | 13.9 | model bench, noise-budget estimate |
+| lock_typical, lock_corners (ps) | at most 100 | 50.3 | 46.8 | 45.9 | loop, schematic |
 | lock_count | 0 | 0 | 0 | 0 | loop, schematic |
-| spur (dBc) | at most -35 | -63.1 | -64.4 | -58.1 | loop, schematic |
-| power (mW) | at most 9, tt | 3.09 | | | loop, schematic |
-| model_agreement (%) | at most 20 | 5.1 | 6.8 | 6.0 | loop, schematic against the model |
+| spur (dBc) | at most -35 | -61.0 | -65.9 | -57.9 | loop, schematic |
+| power (mW) | at most 9, tt | 3.79 | | | loop, schematic |
+| model_agreement (%) | at most 20 | 6.3 | 7.6 | 6.5 | loop, schematic against the model |
 | switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.481 | buf, schematic |
 | switch_failures (own row) | 0 | 0 | 0 | 0 | buf, schematic |
 | duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, schematic |
@@ -55,50 +55,42 @@ OPEN, with every miss in `signoff/pending`, but the run as a whole ended SIGNOFF
 | logic_bench, logic_cases | 0 failures, at least 8 cases | 0 of 19 | | | logic, RTL |
 | logic_reset | 0 | 0 | | | reset, RTL |
 
-At ff_cold the model bench stops before it prints its figures. There the fitted model settles at
--130 ps of static phase error at M = 10, so no hop reads under 100 ps. The transistor loop at the
-same corner settles at -45 ps, and the pump bench keeps every mismatch sample under 85 ps, so we
-take the model's detector or divider timing to be at fault (design failures, loop model). The
-noise budget run by hand on the vco bench at ff_cold gave 13.7 ps. The stretch rows are printed
-and gate nothing: jitter_stretch (12 ps) is missed at tt and ss_hot, relock_fast (2 us) is met at
-tt and missed at ss_hot (2.11 us), and relock_speedup (at least 3) reads 1.79 and 1.64.
+The stretch rows are printed and gate nothing. jitter_stretch (12 ps) is met at tt and ss_hot and
+missed at ff_cold, relock_fast (2 us) is met at tt and ff_cold and missed at ss_hot (2.17 us), and
+relock_speedup (at least 3) reads 1.67, 1.49 and 1.55.
 
 Further figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band chosen by band search | 1 | 2 | 0 |
-| Closed-loop -3 dB bandwidth, least and greatest over M (MHz), model | 2.77, 4.42 | 2.88, 3.94 | not measured |
-| Ring power at 1 GHz (mW), vco bench | 1.68 | 1.60 | 1.72 |
-| Mean phase error before the step, transistors and model (ps) | -47.4, -45.4 | -51.6, -12.6 | -45.5, -68.1 |
+| Closed-loop -3 dB bandwidth, least and greatest over M (MHz), model | 2.62, 3.27 | 2.81, 3.79 | 2.69, 3.39 |
+| Ring power at 1 GHz (mW), vco bench | 2.39 | 2.31 | 2.39 |
+| Icp R over vdd, pump bench, first mismatch sample | 0.162 | 0.162 | 0.163 |
+| Mean phase error, locked run, step run before the step, and model (ps) | -38.4, -24.3, -5.5 | -44.7, -21.5, 2.5 | -45.6, -33.4, -12.1 |
 | Preset code for M = 10 in the loop bench | 6 | 7 | 5 |
-| CPU time of the loop bench and of its stepped transistor run (s) | 2267, 1530 | 2165, 1453 | 2634, 1769 |
-| CPU time of the model bench (s) | 305 | 315 | stopped |
-| CPU time of the preset bench (s) | 631 | 386 | 383 |
+| CPU time of the loop bench (s) | 1990 | 1883 | 2224 |
+| CPU time of its settling run, probes, locked run and step run (s) | 237, 252, 510, 797 | 237, 204, 485, 765 | 298, 270, 578, 882 |
+| CPU time of the model bench (s) | 336 | 349 | 357 |
+| CPU time of the preset bench (s) | 633 | 373 | 418 |
 
-The faults that the run planted, each a patch applied to a copy:
+The faults that the run planted, each a patch applied to a copy, were all caught:
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
-| hop_keeps_locked | the controller leaves locked set when a hop starts | logic_bench |
-| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error |
-| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin |
+| hop_keeps_locked | the controller leaves locked set when a hop starts | logic_bench (6 failures) |
+| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error (37.6 to 38.5% over the corners) |
+| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin (41.4 to 49.6 deg over the corners) |
 
-hop_keeps_locked and dac_code_bits_crossed were caught. pump_mirror_doubled could not be judged,
-because phase_margin already goes unmeasured at ff_cold without it, and signoff failed the faults
-group for it. The fault now stands in `signoff/pending` until the model runs at ff_cold. Run by
-hand on the first model (old ring) it made phase_margin fail at ss_hot (46.5 deg).
-
-The whole `.ci/run` took 63.8 minutes of wall time and 16,445 s of CPU on 8 cores, over the 60
-minutes that it must stay within. The spec benches took 3069 s of wall time, led by the loop
-bench at ff_cold (2634 s of CPU, most of it the stepped transistor run in one thread), and the
-three faults 741 s after them. Only 4.3 cores were busy on average.
+The whole `.ci/run` took 40.5 minutes of wall time and 14,240 s of CPU on 8 cores, within the 60
+minutes that it must stay within but over the 30 that it aims at. The spec benches took 1866 s of
+wall time, led by the loop bench at ff_cold, and the three faults 544 s after them.
 
 The jitter estimate takes the reference as clean. No noiseless transient is used for it. The plot
-below is the estimate by source at ss_hot from the noise budget on the vco bench run there
-(bench/noise.py, schematic, the ring of commit 51f1ba2).
+below is the estimate by source at ff_cold, the worst corner, from the model bench of the same run
+(schematic).
 
-![Phase noise by source at ss_hot](doc/phase_noise.png)
+![Phase noise by source at ff_cold](doc/phase_noise.png)
 
 ## The loop model
 
@@ -164,15 +156,16 @@ settling run, the locked run and the step run side by side (`--workers 3` in the
 configuration). The probes run beside the settling run, and the model follows the step run.
 The loop decks use ngspice's default solver. KLU gave the same waveforms for 22 to 30% less CPU
 at tt, but it could not find the operating point of the start probe at ff_cold (design failures,
-loop integration).
+loop model).
 `lock_error_ps` is the worse of the settling run's and the locked run's largest phase error over
 their last ten reference cycles. The CPU time of each ngspice run is printed (`settle_cpu_s`,
 `probe_cpu_s`, `locked_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is from `make loop` (the loop bench at tt, schematic). `doc/tuning.png` shows the ring's
-tuning curves from the vco bench at tt (schematic).
+The plot is from the loop bench at tt in the sign-off run above (`make loop` makes it anew,
+schematic). `doc/tuning.png` shows the ring's tuning curves from the vco bench at tt in the same
+run (schematic).
 
 `make loop-whole` runs the whole loop on transistors from the preset instead (`bench/loop.py
 --whole`, which takes its table on transistors). It is not part of CI. Its one run at tt, on a
@@ -214,7 +207,8 @@ netlist and the `flashlock` package, so it follows any change of the ring or the
 Each table's codes are dealt into as many simulator sessions as the bench has workers
 (`--workers`, three by default), and the tables at the window's corners run side by side. In
 `signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
-tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold.
+tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off run above, with every
+core busy, it took 633, 373 and 418 s of CPU.
 
 ### Recalibration window
 
@@ -228,16 +222,16 @@ magnitudes against M x 100 MHz.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| error_pct, worst of all (%) | 8.03 | 7.59 | 6.84 |
-| Worst case | table at 22 C, M = 5 | hop 10 to 5, code 2 | table, M = 10 |
+| error_pct, worst of all (%) | 7.79 | 7.22 | 6.84 |
+| Worst case | table at 22 C, M = 5 | table, M = 5 | table, M = 10 |
 | Band from band search | 1 | 2 | 0 |
-| Code for M = 5 to 10, RTL controller | 1 3 4 5 6 6 | 1 3 4 5 6 7 | 1 2 3 4 5 5 |
-| Table error, worst M (%) | 6.78 | 6.73 | 6.84 |
-| Hop 5 to 10 (%) | code 6: 3.86 | code 7: 5.37 | code 5: 6.81 |
-| Hop 10 to 5 (%) | code 1: 6.70, code 2: 7.95 | code 1: 6.77, code 2: 7.58 | code 1: 2.03 |
+| Code for M = 5 to 10, RTL controller | 1 3 4 5 6 6 | 2 3 4 5 6 7 | 1 2 3 4 5 5 |
+| Table error, worst M (%) | 6.85 | 7.22 | 6.84 |
+| Hop 5 to 10 (%) | code 6: 3.95 | code 7: 5.21 | code 5: 6.82 |
+| Hop 10 to 5 (%) | code 1: 6.95, code 2: 7.70 | code 2: 7.20 | code 1: 1.92 |
 | vc step at release, largest (mV) | 0.96 | 1.10 | 1.00 |
 
-At tt the tables taken at 22 C move the choice for M = 5 and land 8.0% off, against 6.6% with the
+At tt the tables taken at 22 C move the choice for M = 5 and land 7.8% off, against 6.8% with the
 corner's own table. The hop 10 to 5 is run for every code that a table of the window picks.
 
 ## Pump bench
@@ -301,7 +295,7 @@ Runs outside CI, whose results are recorded in `doc/`:
 |---|---|
 | `make vco` | vco bench at tt, with `doc/tuning.png` |
 | `make noise` | vco bench and noise budget at ss_hot, with `doc/phase_noise.png` |
-| `make model` | model bench at ss_hot, with the phase-noise plot from its noise budget |
+| `make model` | model bench at ff_cold, with the phase-noise plot from its noise budget |
 | `make loop-whole` | the whole loop on transistors from the preset, about an hour of CPU |
 | `make crossings` | the shortest bench of each block at the four crossings (`doc/crossings.rst`) |
 
