@@ -414,8 +414,9 @@ def model_step(model, params, osdi, folder, vdd, band, stepped, first_error):
     enable, step_time, stop = stepped["enable"], stepped["step_time"], stepped["stop"]
     # pump off: where the model's feedback edges fall
     data = folder / "model_probe.dat"
-    _, probe_cpu = run_counted(model_step_deck(model, params, osdi, vdd, band, stepped["start"], stepped["delay"], enable, stop, enable + 2 * T_REF,
-                        data.name, pump=False), folder, "model_probe")
+    text = model_step_deck(model, params, osdi, vdd, band, stepped["start"], stepped["delay"], enable, stop,
+                           enable + 2 * T_REF, data.name, pump=False)
+    _, probe_cpu = run_counted(text, folder, "model_probe")
     wave = read_wrdata(data, ["ref", "fb", "vc"])
     fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
     fb = fb[fb > enable]
@@ -427,8 +428,9 @@ def model_step(model, params, osdi, folder, vdd, band, stepped, first_error):
     shift = (fb[0] - first_error - EDGE / 2) - source
     delay = stepped["delay"] + shift
     data = folder / "model_step.dat"
-    _, step_cpu = run_counted(model_step_deck(model, params, osdi, vdd, band, stepped["start"], delay, enable + shift, step_time + shift,
-                        stop + shift, data.name, pump=True), folder, "model_step")
+    text = model_step_deck(model, params, osdi, vdd, band, stepped["start"], delay, enable + shift,
+                           step_time + shift, stop + shift, data.name, pump=True)
+    _, step_cpu = run_counted(text, folder, "model_step")
     wave = read_wrdata(data, ["ref", "fb", "vc"])
     ref = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
     fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)

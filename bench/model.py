@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from flashlock import encoder, fit, kit, loopgain, measure, phase  # noqa: E402
+from flashlock import encoder, fit, kit, loopgain, measure, phase, top  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # noqa: E402
 from flashlock.noise import Loop  # noqa: E402
 from flashlock.taps import TAP_FRACTIONS  # noqa: E402
@@ -89,12 +89,10 @@ vbench vbench 0 {vdd}
 """
 
 
-BIAS = """xbias vdd 0 bias_en icp iring iamp bias
+BIAS = f"""xbias vdd 0 bias_en icp iring iamp bias
 * the ring's input diode on iring
 xmiring iring iring 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
-cw_icp icp 0 12f
-cw_iring iring 0 12f
-cw_iamp iamp 0 12f
+{top.wire_loads(["icp", "iring", "iamp"])}
 """
 
 
@@ -192,10 +190,7 @@ def charge_deck(header, netlist, vdd, vc, scale, data):
 xpfd vdd 0 ref fb en up upb dn dnb inwin pfd
 xcp vdd 0 up upb dn dnb en scale0 scale1 scale2 scale3 scale4 scale5 icp iamp vc cp
 x_inwin inwin 0 0 vbench vbench inwin_load sky130_fd_sc_hd__buf_2
-cw_up up 0 3f
-cw_upb upb 0 3f
-cw_dn dn 0 3f
-cw_dnb dnb 0 3f
+{top.wire_loads(["up", "upb", "dn", "dnb"])}
 vhold vc 0 dc {vc:.5f}
 .save v(up) v(dn) i(vhold)
 .tran 5p {stop:.4e} 0 20p
@@ -275,8 +270,7 @@ def fit_dac(header, netlist, folder, vdd, lock_vc, lock_v1):
 def fit_filter(header, netlist, folder, vdd, vc):
     text = f"""{head("filter admittance", header, netlist, vdd)}
 xlpf vc v1 0 lpf
-cw_vc vc 0 15f
-cw_v1 v1 0 9f
+{top.wire_loads(["vc", "v1"])}
 vac vc 0 dc {vc:.5f} ac 1
 .control
 ac lin 1 10 10
@@ -311,9 +305,7 @@ r_rst rst_src rst_in 100
 x_rst rst_in 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
 xdiv2 vdd 0 ck ck2 div2
 xdivm vdd 0 ck2 m0 m1 m2 m3 rst fb divm
-cw_ck ck 0 6f
-cw_ck2 ck2 0 3f
-cw_fb fb 0 9f
+{top.wire_loads(["ck", "ck2", "fb"])}
 x_fb fb 0 0 vbench vbench fb_load sky130_fd_sc_hd__buf_2
 .save v(ck) v(rst) v(fb)
 .tran 5p {stop:.4e} 0 10p

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from flashlock import encoder, kit, preset  # noqa: E402
+from flashlock import encoder, kit, preset, top  # noqa: E402
 from flashlock.measure import MeasurementError  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # noqa: E402
 
@@ -81,7 +81,7 @@ def deck(title, header, cells, conditions, vdd, static, changes, initial, contro
     """The preset path (bias, DAC, filter, ring, dividers) with the pump off, loaded as in the top.
     Without DIVIDER, divm and the phase detector's flop that it drives are left out."""
     overrides = []
-    feedback = ["xdivm vdd 0 ck2 m0 m1 m2 m3 div_rst fb divm", "cw_fb fb 0 9f"]
+    feedback = ["xdivm vdd 0 ck2 m0 m1 m2 m3 div_rst fb divm", top.wire_loads(["fb"])]
     feedback_load = ["* clock input stage of the phase detector's feedback flop",
                      "xpfd_clock_n pfd_clock fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
                      "xpfd_clock_p pfd_clock fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15"]
@@ -119,13 +119,7 @@ def deck(title, header, cells, conditions, vdd, static, changes, initial, contro
         *feedback,
         "",
         "* WIRE LOADS",
-        "cw_vc vc 0 15f",
-        "cw_v1 v1 0 9f",
-        "cw_ck ck 0 6f",
-        "cw_ck2 ck2 0 3f",
-        "cw_icp icp 0 12f",
-        "cw_iring iring 0 12f",
-        "cw_iamp iamp 0 12f",
+        top.wire_loads(["vc", "v1", "ck", "ck2", "icp", "iring", "iamp"]),
         "",
         "* LOADS OF THE BLOCKS LEFT OUT",
         "* The pump is off, so vc sees the gates of its replica amplifier's input pair and its open",
