@@ -155,7 +155,8 @@ The settling run and the transistor runs do not depend on each other, so the ben
 settling run, the locked run and the step run side by side (`--workers 3` in the sign-off
 configuration). The probes run beside the settling run, and the model follows the step run.
 The loop decks use ngspice's default solver. KLU gave the same waveforms for 22 to 30% less CPU
-at tt, but it could not find the operating point of the start probe at ff_cold (design failures,
+at tt (start probe and locked run with both solvers side by side, loop bench of commit c98fe82,
+schematic), but it could not find the operating point of the start probe at ff_cold (design failures,
 loop model).
 `lock_error_ps` is the worse of the settling run's and the locked run's largest phase error over
 their last ten reference cycles. The CPU time of each ngspice run is printed (`settle_cpu_s`,
