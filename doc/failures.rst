@@ -511,7 +511,8 @@ Loop model
   The sign-off run of commit 269fc60 (``.ci/run`` in a fresh clone, default solver, the ring with
   its bias chain doubled) took 40.5 minutes of wall time and 14,240 s of CPU: 1866 s for the spec
   benches, led by the loop bench at ff_cold (2224 s of CPU, of which the step run 882 s), and 544 s
-  for the faults. That is within the 60 minutes but over the 30 that CI aims at.
+  for the faults. That is within the 60 minutes but over the 30 that CI aims at. The next run, on
+  commit d4d7239 with the same figures, took 45.6 minutes and 15,645 s of CPU (2111 s and 607 s).
 - **No operating point with KLU at ff_cold.** The first ``.ci/run`` after the loop bench moved to
   the KLU solver and the ring's bias chain was doubled (commit 5d160e5) hung in the loop bench's
   start probe at ff_cold: dynamic and true gmin stepping and source stepping all failed, with a

@@ -21,7 +21,7 @@ pump takes over.
 
 ## Results
 
-Figures from the last sign-off run: `.ci/run` on commit 269fc60 in a fresh clone with an empty
+Figures from the last sign-off run: `.ci/run` on commit d4d7239 in a fresh clone with an empty
 HOME, which ran `make test` and `signoff run signoff/flashlock.toml` and ended SIGNOFF OPEN. Every
 figure comes from schematics with estimated wire loads, since no block is drawn yet. The model
 figures come from the behavioural loop fitted to the schematic block benches at the same corner.
@@ -69,10 +69,10 @@ Further figures of the same run:
 | Icp R over vdd, pump bench, first mismatch sample | 0.162 | 0.162 | 0.163 |
 | Mean phase error, locked run, step run before the step, and model (ps) | -38.4, -24.3, -5.5 | -44.7, -21.5, 2.5 | -45.6, -33.4, -12.1 |
 | Preset code for M = 10 in the loop bench | 6 | 7 | 5 |
-| CPU time of the loop bench (s) | 1990 | 1883 | 2224 |
-| CPU time of its settling run, probes, locked run and step run (s) | 237, 252, 510, 797 | 237, 204, 485, 765 | 298, 270, 578, 882 |
-| CPU time of the model bench (s) | 336 | 349 | 357 |
-| CPU time of the preset bench (s) | 633 | 373 | 418 |
+| CPU time of the loop bench (s) | 2249 | 2154 | 2546 |
+| CPU time of its settling run, probes, locked run and step run (s) | 239, 249, 591, 959 | 236, 213, 563, 926 | 298, 265, 674, 1094 |
+| CPU time of the model bench (s) | 336 | 340 | 349 |
+| CPU time of the preset bench (s) | 629 | 353 | 396 |
 
 The faults that the run planted, each a patch applied to a copy, were all caught:
 
@@ -82,13 +82,14 @@ The faults that the run planted, each a patch applied to a copy, were all caught
 | dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error (37.6 to 38.5% over the corners) |
 | pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin (41.4 to 49.6 deg over the corners) |
 
-The whole `.ci/run` took 40.5 minutes of wall time and 14,240 s of CPU on 8 cores, within the 60
-minutes that it must stay within but over the 30 that it aims at. The spec benches took 1866 s of
-wall time, led by the loop bench at ff_cold, and the three faults 544 s after them.
+The whole `.ci/run` took 45.6 minutes of wall time and 15,645 s of CPU on 8 cores, within the 60
+minutes that it must stay within but over the 30 that it aims at. The spec benches took 2111 s of
+wall time, led by the loop bench at ff_cold, and the three faults 607 s after them. The run before
+it, on commit 269fc60, gave the same figures in 40.5 minutes and 14,240 s of CPU.
 
 The jitter estimate takes the reference as clean. No noiseless transient is used for it. The plot
-below is the estimate by source at ff_cold, the worst corner, from the model bench of the same run
-(schematic).
+below is the estimate by source at ff_cold, the worst corner, from the model bench of the run on
+269fc60 (schematic), whose figures the last run repeated.
 
 ![Phase noise by source at ff_cold](doc/phase_noise.png)
 
@@ -164,7 +165,7 @@ their last ten reference cycles. The CPU time of each ngspice run is printed (`s
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is from the loop bench at tt in the sign-off run above (`make loop` makes it anew,
+The plot is from the loop bench at tt in the sign-off run on 269fc60 (`make loop` makes it anew,
 schematic). `doc/tuning.png` shows the ring's tuning curves from the vco bench at tt in the same
 run (schematic).
 
@@ -209,7 +210,7 @@ Each table's codes are dealt into as many simulator sessions as the bench has wo
 (`--workers`, three by default), and the tables at the window's corners run side by side. In
 `signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
 tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off run above, with every
-core busy, it took 633, 373 and 418 s of CPU.
+core busy, it took 629, 353 and 396 s of CPU.
 
 ### Recalibration window
 
