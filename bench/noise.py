@@ -27,7 +27,7 @@ PUMP_PULSE = 300e-12
 SWEEP = "dec 10 1k 1g"
 
 # ring kicks: about 1% of q_max each, spread over the cycle by a kick period that is not a whole
-# number of ring periods
+# number of ring periods, each a trapezoid with ramps of a quarter of its width
 KICKS = 30
 KICK_CYCLES = 6
 KICK_SKIP = 2
@@ -161,14 +161,21 @@ def kick_times(period):
     return first + spacing * np.arange(KICKS)
 
 
+def kick_points(times):
+    """PWL points (s, A) of a trapezoid of KICK_CHARGE starting at each of TIMES. Its ramps take a
+    quarter of the width each, so the top is KICK_CHARGE over three quarters of the width."""
+    height = KICK_CHARGE / (0.75 * KICK_WIDTH)
+    points = [(0.0, 0.0)]
+    for start in times:
+        points += [(start, 0.0), (start + KICK_WIDTH / 4, height), (start + 3 * KICK_WIDTH / 4, height),
+                   (start + KICK_WIDTH, 0.0)]
+    return points
+
+
 def kick_deck(header, netlist, lock, vdd, data_file):
     period = 1 / (lock["n"] * lock["f_ref_hz"])
     times = kick_times(period)
-    amplitude = KICK_CHARGE / KICK_WIDTH
-    points = ["0 0"]
-    for start in times:
-        points.append(f"{start:.6e} 0 {start + KICK_WIDTH / 4:.6e} {amplitude:.6e} "
-                      f"{start + 3 * KICK_WIDTH / 4:.6e} {amplitude:.6e} {start + KICK_WIDTH:.6e} 0")
+    points = " ".join(f"{time:.9e} {current:.6e}" for time, current in kick_points(times))
     stop = times[-1] + (KICK_CYCLES + 1) * period
     step = period / STEPS_PER_CYCLE
     vc_line = f"vtap tap 0 dc {lock['vc']:.5f}\nrtap tap vc 1k\ncfilter vc 0 2p"
@@ -178,7 +185,7 @@ def kick_deck(header, netlist, lock, vdd, data_file):
 
 {ring_section(lock, vdd, vc_line)}
 * KICKS
-ikick 0 xring.n0 pwl({" ".join(points)})
+ikick 0 xring.n0 pwl({points})
 
 * Started from its balance point, a ring in a noiseless run can stay there, so n0 is held low
 * for the operating point and released.
@@ -327,6 +334,50 @@ def interpolate_psd(frequency, psd, grid):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(psd, floor)))) * (np.interp(grid, frequency, psd) > 0)
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        raise ValueError(f"{word!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def pwl_of(deck, source):
+    """Time and value points of the pwl() of the element named SOURCE in the text DECK."""
+    lines = deck.splitlines()
+    found = [line for line in lines if line.split()[:1] and line.split()[0].lower() == source.lower()]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} lines define {source}")
+    match = re.search(r"(?i)\bpwl\s*\(([^)]*)\)", found[0])
+    if not match:
+        raise ValueError(f"{source} has no pwl()")
+    values = [spice_number(word) for word in match.group(1).replace(",", " ").split()]
+    if len(values) < 4 or len(values) % 2:
+        raise ValueError(f"the pwl of {source} has {len(values)} values, not time and value pairs")
+    time, value = np.array(values[0::2]), np.array(values[1::2])
+    if not np.all(np.isfinite(values)) or np.any(np.diff(time) < 0):
+        raise ValueError(f"the pwl of {source} does not run forward in time")
+    return time, value
+
+
+def pwl_integral(time, value):
+    """Integral of a PWL waveform, exact for its straight segments."""
+    return float(np.sum((value[1:] + value[:-1]) / 2 * np.diff(time)))
+
+
+def kick_charge(deck, count):
+    """Charge of one kick: the integral of the current that the deck's ikick injects, shared by its
+    COUNT kicks."""
+    if count < 1:
+        raise ValueError(f"{count} kicks")
+    charge = pwl_integral(*pwl_of(deck, "ikick")) / count
+    if not charge > 0:
+        raise ValueError(f"the kicks inject {charge:.3e} C each")
+    return charge
+
+
 # ISF
 
 def kick_shifts(time, ck, vdd, kicks, period):
@@ -450,6 +501,7 @@ def budget(header, netlist, folder, lock):
     run(text, ring_folder, "kicks", minutes=10)
     waves = read_wrdata(data, ["ck", "n0", "n1", "n2", "nbias", "pbias"])
     phases, shifts, period, edges = kick_shifts(waves["time"], waves["ck"], vdd, kicks, 1 / f0)
+    charge = kick_charge(text, kicks.size)
 
     # RING DEVICE NOISE
     frozen_phases, points, biases = frozen_points(waves["time"], waves, edges, period)
@@ -466,11 +518,11 @@ def budget(header, netlist, folder, lock):
     q_max = capacitance * vdd
     # a kick far below 1% of q_max is lost in the simulator's timing error, and one far above it is
     # no longer small
-    if not 0.25e-2 < KICK_CHARGE / q_max < 4e-2:
-        raise SimulationError(f"the kick is {100 * KICK_CHARGE / q_max:.2f}% of q_max ({1e15 * q_max:.1f} fC)")
+    if not 0.25e-2 < charge / q_max < 4e-2:
+        raise SimulationError(f"the kick is {100 * charge / q_max:.2f}% of q_max ({1e15 * q_max:.1f} fC)")
 
     # RING PHASE NOISE
-    kick_phases, gamma = noise.isf_from_kicks(phases, shifts, KICK_CHARGE, q_max)
+    kick_phases, gamma = noise.isf_from_kicks(phases, shifts, charge, q_max)
     gamma_dc, gamma_rms = noise.isf_terms(kick_phases, gamma)
     # the ISF on the frozen phases, periodic interpolation
     wrap_x = np.concatenate([kick_phases - 2 * np.pi, kick_phases, kick_phases + 2 * np.pi])
@@ -507,28 +559,31 @@ def budget(header, netlist, folder, lock):
     ring_flicker = ring_flicker + bias_flicker
 
     # LOOP SHAPING
-    pump_l = interpolate_psd(frequency, pump_psd, GRID) * noise.pump_transfer(GRID, loop) / 2
-    filter_l = interpolate_psd(frequency, filter_psd, GRID) * noise.pump_transfer(GRID, loop) / 2
-    high_pass = noise.ring_transfer(GRID, loop)
-    closed = {"pump": pump_l, "filter": filter_l, "ring_white": ring_white * high_pass, "ring_flicker": ring_flicker * high_pass}
+    pump_current = interpolate_psd(frequency, pump_psd, GRID)
+    filter_current = interpolate_psd(frequency, filter_psd, GRID)
+    closed = noise.closed_spectra(GRID, loop, pump_current, filter_current, ring_white, ring_flicker)
     total = sum(closed.values())
 
     result = {"jitter_ps": 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(total), f0)}
     for source, values in closed.items():
-        result[f"jitter_{source}_ps"] = 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(np.maximum(values, 1e-300)), f0)
+        result[f"jitter_{source}_ps"] = jitter_ps(values, f0)
         result[f"l_{source}_1mhz_dbc"] = float(noise.to_dbc(np.maximum(np.interp([1e6], GRID, values), 1e-300))[0])
     result["l_total_1mhz_dbc"] = float(noise.to_dbc(np.interp([1e6], GRID, total))[0])
     result["l_ring_free_1mhz_dbc"] = float(noise.to_dbc(np.interp([1e6], GRID, ring_white + ring_flicker))[0])
+    high_pass = noise.ring_transfer(GRID, loop)
     for name, values in (("stage_white", stage_white), ("stage_flicker", stage_flicker),
                          ("bias_white", bias_white), ("bias_flicker", bias_flicker)):
         result[f"l_ring_{name}_free_1mhz_dbc"] = float(noise.to_dbc(np.interp([1e6], GRID, values))[0])
+        result[f"jitter_ring_{name}_ps"] = jitter_ps(values * high_pass, f0)
+    result["jitter_ring_bias_ps"] = jitter_ps((bias_white + bias_flicker) * high_pass, f0)
     result["jitter_ring_stage_free_ps"] = 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(stage_white + stage_flicker), f0)
     result["jitter_ring_bias_free_ps"] = 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(bias_white + bias_flicker), f0)
     result["ring_period_ps"] = 1e12 * period
     result["gamma_rms"] = gamma_rms
     result["gamma_dc"] = gamma_dc
     result["q_max_fc"] = 1e15 * q_max
-    result["kick_fraction_pct"] = 100 * KICK_CHARGE / q_max
+    result["kick_charge_fc"] = 1e15 * charge
+    result["kick_fraction_pct"] = 100 * charge / q_max
     result["pump_duty"] = duty
     result["filter_noise_ratio"] = float(np.interp(1e6, frequency, filter_psd / theory))
     result["unity_gain_mhz"] = noise.unity_gain_hz(loop) / 1e6
@@ -536,8 +591,16 @@ def budget(header, netlist, folder, lock):
     result["noise_cpu_s"] = cpu_seconds() - started
 
     write_spectra(folder / "phase_noise.txt", netlist, lock, closed, total, ring_white + ring_flicker)
+    write_sources(folder / "sources.txt", netlist, lock, {
+        "pump_a2_hz": pump_current, "filter_a2_hz": filter_current, "stage_white": stage_white,
+        "stage_flicker": stage_flicker, "bias_white": bias_white, "bias_flicker": bias_flicker})
     write_isf(folder / "isf.txt", kick_phases, gamma)
+    (folder / "budget.json").write_text(json.dumps({"lock": lock, "result": result}, indent=1))
     return result
+
+
+def jitter_ps(values, f0):
+    return 1e12 * noise.integrate_jitter(GRID, noise.to_dbc(np.maximum(values, 1e-300)), f0)
 
 
 def write_spectra(path, netlist, lock, closed, total, ring_free):
@@ -549,6 +612,38 @@ def write_spectra(path, netlist, lock, closed, total, ring_free):
         for index, f in enumerate(GRID):
             values = [closed[source][index] for source in SOURCES] + [total[index], ring_free[index]]
             out.write(f"{f:.6e} " + " ".join(f"{10 * math.log10(max(v, 1e-300)):.3f}" for v in values) + "\n")
+
+
+def write_sources(path, netlist, lock, columns):
+    """The budget's sources ahead of the loop: noise currents into vc and the free ring's L(f), linear."""
+    with open(path, "w") as out:
+        out.write(f"# noise sources ahead of the loop, from simulations of {netlist}: currents into vc in A^2/Hz, "
+                  "free-running ring L(f) in 1/Hz\n")
+        out.write(f"# lock point: {json.dumps({key: lock[key] for key in sorted(lock)})}\n")
+        out.write(" ".join(["f_hz", *columns]) + "\n")
+        for index, f in enumerate(GRID):
+            out.write(f"{f:.6e} " + " ".join(f"{values[index]:.6e}" for values in columns.values()) + "\n")
+
+
+def read_sources(path):
+    """Columns of a sources table written by write_sources."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise ValueError(f"{path} holds no table")
+    names = lines[0].split()
+    needed = ["f_hz", "pump_a2_hz", "filter_a2_hz", "stage_white", "stage_flicker", "bias_white", "bias_flicker"]
+    if [name for name in needed if name not in names]:
+        raise ValueError(f"{path} lacks columns {[name for name in needed if name not in names]}")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(names):
+            raise ValueError(f"{path}: ragged row {line!r}")
+        rows.append([float(word) for word in words])
+    table = np.array(rows)
+    if table.ndim != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: too few rows or values that are not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def write_ranking(path, frequency, *plots, at=1e6):

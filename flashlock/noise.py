@@ -135,6 +135,18 @@ def ring_transfer(frequencies, loop):
     return np.abs(1 / (1 + open_loop(frequencies, loop))) ** 2
 
 
+def closed_spectra(frequencies, loop, pump_current, filter_current, ring_white, ring_flicker):
+    """Output L(f) by source in the loop: the pump's and filter's noise currents into vc (A^2/Hz,
+    one-sided) through the low-pass, and the free ring's L(f) through the high-pass."""
+    f = _frequencies("frequencies", frequencies)
+    low_pass = pump_transfer(f, loop) / 2
+    high_pass = ring_transfer(f, loop)
+    return {"pump": _psd("pump current PSD", pump_current, f) * low_pass,
+            "filter": _psd("filter current PSD", filter_current, f) * low_pass,
+            "ring_white": _psd("ring white L(f)", ring_white, f) * high_pass,
+            "ring_flicker": _psd("ring flicker L(f)", ring_flicker, f) * high_pass}
+
+
 def resistor_current_psd(frequencies, loop, temperature_c):
     """Short-circuit noise current of R in series with C1, seen from vc, in A^2/Hz."""
     s = 2j * np.pi * _frequencies("frequencies", frequencies)

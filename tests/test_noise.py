@@ -188,6 +188,22 @@ def test_resistor_noise_current_ends():
     assert noise.resistor_current_psd([low], loop, 26.85)[0] == pytest.approx(kt4 * loop.r * (2 * math.pi * low * loop.c1) ** 2, rel=1e-6)
 
 
+def test_closed_spectra_shape_each_source_by_its_own_path():
+    loop = designed_loop(1.8e6, 4, f_ref=50e6)
+    f = np.array([100.0, 1e6, 1e9])
+    flat = np.full(3, 1e-24)
+    closed = noise.closed_spectra(f, loop, flat, 4 * flat, np.full(3, 1e-10), np.full(3, 1e-12))
+    # inside the loop a current into vc is N times its phase over Icp: (2 pi N / Icp)^2 S / 2
+    assert closed["pump"][0] == pytest.approx(1e-24 * (2 * math.pi * loop.n / loop.icp) ** 2 / 2, rel=1e-4, abs=0)
+    assert closed["filter"] == pytest.approx(4 * closed["pump"], rel=1e-12, abs=0)
+    assert closed["ring_white"] == pytest.approx(1e-10 * noise.ring_transfer(f, loop), rel=1e-12, abs=0)
+    assert closed["ring_flicker"][2] == pytest.approx(1e-12, rel=1e-3, abs=0)
+    with pytest.raises(NoiseError):
+        noise.closed_spectra(f, loop, -flat, flat, flat, flat)
+    with pytest.raises(NoiseError):
+        noise.closed_spectra(f, loop, flat[:2], flat, flat, flat)
+
+
 # RING
 
 def test_white_phase_noise_by_hand():
@@ -362,6 +378,44 @@ def test_kick_shifts_recover_known_steps_through_alternating_periods():
     assert np.abs(np.angle(np.exp(1j * (phases - expected)))).max() < 1e-3
 
 
+def test_pwl_integral_of_known_trapezoids():
+    time, value = bench.pwl_of("ikick 0 n0 pwl(0 0 1n 2m 3n 2m 4n 0)", "ikick")
+    # 2 mA for 2 ns and two ramps of 1 ns
+    assert bench.pwl_integral(time, value) == pytest.approx(6e-12, rel=1e-12, abs=0)
+    time, value = bench.pwl_of("Ikick 0 n0 PWL(0 0 1e-9 0 2e-9 3e-3 5e-9 3e-3 6e-9 0)", "ikick")
+    assert bench.pwl_integral(time, value) == pytest.approx(3e-3 * 4e-9, rel=1e-12, abs=0)
+    assert bench.spice_number("1meg") == 1e6
+    assert bench.spice_number("3f") == pytest.approx(3e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("deck", [
+    "ikick 0 n0 pwl(0 0 1n 2m 3n)",
+    "ikick 0 n0 pwl(0 0 2n 2m 1n 0)",
+    "ikick 0 n0 pwl(0 0 1n two 3n 0)",
+    "ikick 0 n0 dc 1m",
+    "iother 0 n0 pwl(0 0 1n 2m 2n 0)",
+    "ikick 0 n0 pwl(0 0 1n 2m 2n 0)\nikick 0 n1 pwl(0 0 1n 2m 2n 0)",
+])
+def test_garbled_pwl_raises(deck):
+    with pytest.raises(ValueError):
+        bench.kick_charge(deck, 1)
+
+
+def test_kicks_inject_the_charge_that_the_isf_divides_by():
+    lock = {"band": 1, "vc": 0.9, "n": 20, "f_ref_hz": 50e6}
+    text, kicks = bench.kick_deck("header.spice", "cells.spice", lock, 1.8, "kicks.dat")
+    time, current = bench.pwl_of(text, "ikick")
+    each = []
+    for start in kicks:
+        inside = (time >= start - 1e-15) & (time <= start + bench.KICK_WIDTH + 1e-15)
+        each.append(np.trapezoid(current[inside], time[inside]))
+    assert len(each) == bench.KICKS
+    assert np.trapezoid(current, time) == pytest.approx(sum(each), rel=1e-9, abs=0)
+    # the ISF divides by KICK_CHARGE within 1%, and pytest.approx needs abs=0 at femtocoulombs
+    assert each == pytest.approx(np.full(bench.KICKS, bench.KICK_CHARGE), rel=1e-2, abs=0)
+    assert bench.kick_charge(text, kicks.size) == pytest.approx(bench.KICK_CHARGE, rel=1e-2, abs=0)
+
+
 def test_kick_shifts_refuse_a_stopped_ring():
     time = np.linspace(0, 300e-9, 30001)
     level = np.where(time < 5e-9, 1.8 * ((time // 0.5e-9) % 2), 0.0)
@@ -447,3 +501,22 @@ def test_frozen_points_sample_one_clean_cycle():
     assert points[:, 0] == pytest.approx(np.sin(phases), abs=1e-4)
     assert points[:, 1] == pytest.approx(np.cos(phases), abs=1e-4)
     assert biases == pytest.approx((0.7, 0.9), abs=1e-3)
+
+
+def test_sources_table_reads_back(tmp_path):
+    grid = bench.GRID
+    columns = {name: np.full(grid.size, 10.0 ** -index) * (1 + grid / 1e8)
+               for index, name in enumerate(["pump_a2_hz", "filter_a2_hz", "stage_white", "stage_flicker",
+                                             "bias_white", "bias_flicker"], start=20)}
+    bench.write_sources(tmp_path / "sources.txt", "cells.spice", {"band": 1}, columns)
+    table = bench.read_sources(tmp_path / "sources.txt")
+    assert table["f_hz"] == pytest.approx(grid, rel=1e-6, abs=0)
+    for name, values in columns.items():
+        assert table[name] == pytest.approx(values, rel=1e-6, abs=0)
+    text = (tmp_path / "sources.txt").read_text()
+    (tmp_path / "ragged.txt").write_text(text + "1e9 1\n")
+    with pytest.raises(ValueError):
+        bench.read_sources(tmp_path / "ragged.txt")
+    (tmp_path / "short.txt").write_text(text.replace("bias_flicker", "bias_other"))
+    with pytest.raises(ValueError):
+        bench.read_sources(tmp_path / "short.txt")
