@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import contextlib
 import csv
 import json
 import math
 import re
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -712,10 +714,100 @@ def design_netlist(netlist, folder):
     return path
 
 
+# LOOP FACTOR SWEEP
+
+@contextlib.contextmanager
+def controller_with_factor(factor, folder):
+    """The controller's RTL copied into FOLDER with its pump scale table rendered for
+    LOOP_FACTOR = FACTOR, and the encoder's probes pointed at it while inside."""
+    from flashlock import encoder, scale
+    root = Path(__file__).resolve().parent.parent
+    rtl = Path(folder).resolve() / "rtl"
+    rtl.mkdir(parents=True, exist_ok=True)
+    for source in (root / "rtl").glob("*.sv"):
+        shutil.copy(source, rtl / source.name)
+    saved = scale.LOOP_FACTOR, encoder.SOURCE, encoder.CONTROLLER
+    try:
+        scale.LOOP_FACTOR = factor
+        (rtl / "pump_scale_table.sv").write_text(scale.render())
+        encoder.SOURCE, encoder.CONTROLLER = rtl / encoder.SOURCE.name, rtl / encoder.CONTROLLER.name
+        yield rtl
+    finally:
+        scale.LOOP_FACTOR, encoder.SOURCE, encoder.CONTROLLER = saved
+
+
+def scale_choices(factor, ring, band, pump, lpf, counts, folder):
+    """The loop at each M that the controller sets up with LOOP_FACTOR = FACTOR, as in the model bench."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import model
+    with controller_with_factor(factor, folder):
+        return model.loops(ring, band, pump, lpf, counts, Path(folder).resolve())
+
+
+def sweep_run(run, factors, folder):
+    """Loop figures over every M and the jitter at the lock point for each loop factor, from one
+    model bench run in RUN: its fitted blocks and its noise budget's sources. The pump's noise
+    current is scaled with its current from the run's lock point, a shot-noise scaling."""
+    from flashlock import loopgain
+    run = Path(run)
+    blocks = json.loads((run / "fit.json").read_text())
+    saved = json.loads((run / "noise" / "budget.json").read_text())
+    sources = read_sources(run / "noise" / "sources.txt")
+    if not np.allclose(sources["f_hz"], GRID, rtol=1e-5):
+        raise ValueError(f"{run}: the sources table is not on the budget's grid")
+    lock = saved["lock"]
+    f0 = lock["n"] * lock["f_ref_hz"]
+    m = round(lock["n"] / 2)
+    pump = {key: blocks["pump"][key] for key in ("up", "down", "idle")}
+    rows = []
+    for factor in factors:
+        loops, choices = scale_choices(factor, blocks["ring"], blocks["band"], pump, blocks["lpf"], blocks["counts"],
+                                       Path(folder) / f"{factor:.3f}")
+        _, summary = loopgain.figures(loops)
+        closed = noise.closed_spectra(GRID, loops[m], sources["pump_a2_hz"] * loops[m].icp / lock["icp_a"],
+                                      sources["filter_a2_hz"], sources["stage_white"] + sources["bias_white"],
+                                      sources["stage_flicker"] + sources["bias_flicker"])
+        high_pass = noise.ring_transfer(GRID, loops[m])
+        row = {"factor": factor, **summary, "jitter_ps": jitter_ps(sum(closed.values()), f0)}
+        row |= {f"jitter_{source}_ps": jitter_ps(values, f0) for source, values in closed.items()}
+        row["jitter_ring_bias_ps"] = jitter_ps((sources["bias_white"] + sources["bias_flicker"]) * high_pass, f0)
+        row["scales"] = [choices[index]["cp_scale"] for index in sorted(choices)]
+        rows.append(row)
+    return rows
+
+
+def sweep(runs, factors, folder):
+    """Per run and then across the runs: the loop's extremes over M and every corner, and the jitter
+    at each corner, for each loop factor."""
+    columns = ["factor", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "jitter_ring_white_ps",
+               "jitter_ring_flicker_ps", "jitter_ring_bias_ps", "jitter_filter_ps", "jitter_pump_ps"]
+    tables = {}
+    for run in runs:
+        tables[run] = sweep_run(run, factors, Path(folder) / Path(run).name)
+        print(f"# {run}")
+        print(" ".join(columns) + " cp_scale_m5_to_m10")
+        for row in tables[run]:
+            print(" ".join(f"{row[name]:.3f}" for name in columns) + " " + ",".join(map(str, row["scales"])))
+    names = [Path(run).name for run in runs]
+    print("# across the runs")
+    print("factor bw_min_mhz bw_max_mhz pm_min_deg " + " ".join(f"jitter_{name}_ps" for name in names))
+    for index, factor in enumerate(factors):
+        rows = [tables[run][index] for run in runs]
+        print(f"{factor:.3f} {min(row['bw_min_mhz'] for row in rows):.3f} {max(row['bw_max_mhz'] for row in rows):.3f} "
+              f"{min(row['pm_min_deg'] for row in rows):.3f} " + " ".join(f"{row['jitter_ps']:.3f}" for row in rows))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Noise budget at the design's nominal lock point")
     parser.add_argument("--vco", help="folder of a vco bench run at this corner (default: the header's)")
+    parser.add_argument("--sweep", nargs="+", metavar="RUN", help="model bench run folders to sweep the loop factor over")
+    parser.add_argument("--factors", default="2.5:4.5:0.1", help="loop factors, first:last:step")
+    parser.add_argument("--scratch", default="build/sweep", help="folder for the sweep's RTL probes")
     args = parser.parse_args()
+    if args.sweep:
+        first, last, step = (float(value) for value in args.factors.split(":"))
+        sweep(args.sweep, np.round(np.arange(first, last + step / 2, step), 6), args.scratch)
+        return 0
     header, netlist, folder, _ = environment()
     band, vc, kvco = vco_lock_point(args.vco or header.parent)
     m = 10

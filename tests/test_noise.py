@@ -520,3 +520,18 @@ def test_sources_table_reads_back(tmp_path):
     (tmp_path / "short.txt").write_text(text.replace("bias_flicker", "bias_other"))
     with pytest.raises(ValueError):
         bench.read_sources(tmp_path / "short.txt")
+
+
+def test_controller_with_a_loop_factor_scales_the_pump(tmp_path):
+    from flashlock import encoder, scale
+    table = [112, 129, 151, 175, 205, 238, 278, 326]
+    source = encoder.SOURCE
+    with bench.controller_with_factor(scale.LOOP_FACTOR, tmp_path / "same"):
+        same = encoder.preset_choice(table, 10)
+    with bench.controller_with_factor(2 * scale.LOOP_FACTOR, tmp_path / "double"):
+        assert encoder.SOURCE != source
+        double = encoder.preset_choice(table, 10)
+    assert encoder.SOURCE == source
+    assert same == encoder.preset_choice(table, 10)
+    assert double[0] == same[0]
+    assert abs(double[1] - 2 * same[1]) <= 1
