@@ -336,6 +336,8 @@ def interpolate_psd(frequency, psd, grid):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(psd, floor)))) * (np.interp(grid, frequency, psd) > 0)
 
 
+# KICK CHARGE
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
