@@ -42,8 +42,8 @@ def test_flat_noise_integrates_by_hand():
     f = np.logspace(3, 8, 51)
     # 2 x 1e-10 x (25 MHz - 10 kHz) rad^2
     expected = math.sqrt(2 * 1e-10 * (25e6 - 10e3)) / (2 * math.pi * 1e9)
-    assert expected == pytest.approx(11.25e-12, rel=1e-3)
-    assert noise.integrate_jitter(f, np.full(f.size, -100.0), 1e9) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(11.25e-12, rel=1e-3, abs=0)
+    assert noise.integrate_jitter(f, np.full(f.size, -100.0), 1e9) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_twenty_db_a_decade_integrates_by_hand():
@@ -51,8 +51,8 @@ def test_twenty_db_a_decade_integrates_by_hand():
     level = -100 - 20 * np.log10(f / 1e6)
     # 1e-10 x (1e6)^2 x (1 / 10 kHz - 1 / 25 MHz)
     expected = math.sqrt(2 * 1e2 * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * 1e9)
-    assert expected == pytest.approx(22.50e-12, rel=1e-3)
-    assert noise.integrate_jitter(f, level, 1e9) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(22.50e-12, rel=1e-3, abs=0)
+    assert noise.integrate_jitter(f, level, 1e9) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_ten_db_a_decade_takes_the_logarithmic_branch():
@@ -60,15 +60,15 @@ def test_ten_db_a_decade_takes_the_logarithmic_branch():
     level = np.array([-90.0, -140.0])
     # L = 1e-9 x 1e3 / f, so the integral is 1e-6 x ln(2500)
     expected = math.sqrt(2 * 1e-6 * math.log(25e6 / 10e3)) / (2 * math.pi * 1e9)
-    assert noise.integrate_jitter(f, level, 1e9) == pytest.approx(expected, rel=1e-9)
+    assert noise.integrate_jitter(f, level, 1e9) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_jitter_scales_with_the_carrier_and_the_band():
     f = np.logspace(3, 8, 51)
     flat = np.full(f.size, -100.0)
-    assert noise.integrate_jitter(f, flat, 0.5e9) == pytest.approx(2 * noise.integrate_jitter(f, flat, 1e9))
+    assert noise.integrate_jitter(f, flat, 0.5e9) == pytest.approx(2 * noise.integrate_jitter(f, flat, 1e9), rel=1e-6, abs=0)
     assert noise.integrate_jitter(f, flat, 1e9, low=1e5, high=1e6) == pytest.approx(
-        math.sqrt(2 * 1e-10 * 9e5) / (2 * math.pi * 1e9))
+        math.sqrt(2 * 1e-10 * 9e5) / (2 * math.pi * 1e9), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("f, level", [
@@ -89,7 +89,7 @@ def test_garbled_spectra_raise(f, level):
 
 
 def test_to_dbc_refuses_zero_and_negative():
-    assert noise.to_dbc([1e-10, 1e-12]) == pytest.approx([-100.0, -120.0])
+    assert noise.to_dbc([1e-10, 1e-12]) == pytest.approx([-100.0, -120.0], rel=1e-6, abs=0)
     with pytest.raises(NoiseError):
         noise.to_dbc([1e-10, 0.0])
     with pytest.raises(NoiseError):
@@ -100,7 +100,7 @@ def test_to_dbc_refuses_zero_and_negative():
 
 def test_unity_gain_and_margin_of_a_known_loop():
     loop = designed_loop(1.8e6, 4)
-    assert noise.unity_gain_hz(loop) == pytest.approx(1.8e6, rel=1e-9)
+    assert noise.unity_gain_hz(loop) == pytest.approx(1.8e6, rel=1e-9, abs=0)
     expected = math.degrees(math.atan(4) - math.atan(0.25))
     assert expected == pytest.approx(61.93, abs=0.01)
     assert noise.phase_margin_deg(loop) == pytest.approx(expected, abs=1e-6)
@@ -111,9 +111,9 @@ def test_sampling_delay_takes_half_a_reference_period_of_margin():
     sampled = designed_loop(1.8e6, 4, f_ref=50e6)
     # exp(-s T / 2) at fc: 360 x fc x T / 2 degrees
     lost = 180 * 1.8e6 / 50e6
-    assert lost == pytest.approx(6.48)
+    assert lost == pytest.approx(6.48, rel=1e-6, abs=0)
     assert noise.phase_margin_deg(fast) - noise.phase_margin_deg(sampled) == pytest.approx(lost, abs=1e-6)
-    assert noise.unity_gain_hz(sampled) == pytest.approx(1.8e6, rel=1e-9)
+    assert noise.unity_gain_hz(sampled) == pytest.approx(1.8e6, rel=1e-9, abs=0)
 
 
 def test_a_long_sampling_delay_gives_a_negative_margin():
@@ -141,15 +141,15 @@ def test_loop_gain_is_type_two_and_double_pump_doubles_it():
     f = np.array([1e3, 1e4])
     gain = noise.open_loop(f, loop)
     assert np.angle(gain, deg=True) == pytest.approx([-180, -180], abs=2.0)
-    assert abs(gain[0] / gain[1]) == pytest.approx(100, rel=1e-3)
-    assert noise.open_loop(f, double) == pytest.approx(2 * gain)
+    assert abs(gain[0] / gain[1]) == pytest.approx(100, rel=1e-3, abs=0)
+    assert noise.open_loop(f, double) == pytest.approx(2 * gain, rel=1e-6, abs=0)
 
 
 def test_filter_impedance_ends():
     loop = designed_loop(1.8e6, 4)
     low, high = 1.0, 1e11
-    assert abs(noise.filter_impedance([low], loop)[0]) == pytest.approx(1 / (2 * math.pi * low * (loop.c1 + loop.c2)), rel=1e-6)
-    assert abs(noise.filter_impedance([high], loop)[0]) == pytest.approx(1 / (2 * math.pi * high * loop.c2), rel=1e-3)
+    assert abs(noise.filter_impedance([low], loop)[0]) == pytest.approx(1 / (2 * math.pi * low * (loop.c1 + loop.c2)), rel=1e-6, abs=0)
+    assert abs(noise.filter_impedance([high], loop)[0]) == pytest.approx(1 / (2 * math.pi * high * loop.c2), rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("field", ["icp", "r", "c1", "c2", "kvco", "n", "f_ref"])
@@ -167,7 +167,7 @@ def test_pump_noise_is_low_pass_with_gain_two_pi_n_over_icp():
     loop = designed_loop(1.8e6, 4)
     f = np.array([100.0, 1e9])
     transfer = noise.pump_transfer(f, loop)
-    assert transfer[0] == pytest.approx((2 * math.pi * loop.n / loop.icp) ** 2, rel=1e-4)
+    assert transfer[0] == pytest.approx((2 * math.pi * loop.n / loop.icp) ** 2, rel=1e-4, abs=0)
     assert transfer[1] < 1e-6 * transfer[0]
 
 
@@ -175,17 +175,17 @@ def test_ring_noise_is_high_pass_and_complements_the_closed_loop():
     loop = designed_loop(1.8e6, 4, f_ref=50e6)
     f = np.logspace(2, 9, 15)
     assert noise.ring_transfer([100.0], loop)[0] < 1e-8
-    assert noise.ring_transfer([1e9], loop)[0] == pytest.approx(1, rel=1e-3)
+    assert noise.ring_transfer([1e9], loop)[0] == pytest.approx(1, rel=1e-3, abs=0)
     complement = 1 / (1 + noise.open_loop(f, loop))
-    assert noise.closed_loop(f, loop) + complement == pytest.approx(np.ones(f.size))
+    assert noise.closed_loop(f, loop) + complement == pytest.approx(np.ones(f.size), rel=1e-6, abs=0)
 
 
 def test_resistor_noise_current_ends():
     loop = designed_loop(1.8e6, 4)
     kt4 = 4 * noise.BOLTZMANN * 300.0
-    assert noise.resistor_current_psd([1e11], loop, 26.85)[0] == pytest.approx(kt4 / loop.r, rel=1e-6)
+    assert noise.resistor_current_psd([1e11], loop, 26.85)[0] == pytest.approx(kt4 / loop.r, rel=1e-6, abs=0)
     low = 1.0
-    assert noise.resistor_current_psd([low], loop, 26.85)[0] == pytest.approx(kt4 * loop.r * (2 * math.pi * low * loop.c1) ** 2, rel=1e-6)
+    assert noise.resistor_current_psd([low], loop, 26.85)[0] == pytest.approx(kt4 * loop.r * (2 * math.pi * low * loop.c1) ** 2, rel=1e-6, abs=0)
 
 
 def test_closed_spectra_shape_each_source_by_its_own_path():
@@ -208,16 +208,16 @@ def test_closed_spectra_shape_each_source_by_its_own_path():
 
 def test_white_phase_noise_by_hand():
     # 0.25 x 1e-24 / (2 x 1e-28 x (2 pi 1e6)^2)
-    assert noise.white_phase_noise([1e6], 0.5, 10e-15, 1e-24)[0] == pytest.approx(3.1662e-11, rel=1e-4)
+    assert noise.white_phase_noise([1e6], 0.5, 10e-15, 1e-24)[0] == pytest.approx(3.1662e-11, rel=1e-4, abs=0)
 
 
 def test_flicker_phase_noise_by_hand():
     # c0 = 0.2: 0.04 x 1e-22 / (8 x 1e-28 x (2 pi 1e4)^2)
-    assert noise.flicker_phase_noise([1e4], 0.1, 10e-15, 1e-22)[0] == pytest.approx(1.2665e-6, rel=1e-4)
+    assert noise.flicker_phase_noise([1e4], 0.1, 10e-15, 1e-22)[0] == pytest.approx(1.2665e-6, rel=1e-4, abs=0)
 
 
 def test_vco_referred_noise_by_hand():
-    assert noise.vco_phase_noise([1e6], 1e9, [1e-16])[0] == pytest.approx(5e-11, rel=1e-12)
+    assert noise.vco_phase_noise([1e6], 1e9, [1e-16])[0] == pytest.approx(5e-11, rel=1e-12, abs=0)
 
 
 def test_isf_from_kicks_recovers_a_known_isf_in_either_order():
@@ -227,8 +227,8 @@ def test_isf_from_kicks_recovers_a_known_isf_in_either_order():
     shifts = gamma * charge / q_max
     for order in (np.arange(32), np.arange(32)[::-1], np.roll(np.arange(32), 7)):
         got_phases, got = noise.isf_from_kicks(phases[order] + 2 * np.pi, shifts[order], charge, q_max)
-        assert got_phases == pytest.approx(phases)
-        assert got == pytest.approx(gamma)
+        assert got_phases == pytest.approx(phases, rel=1e-6, abs=0)
+        assert got == pytest.approx(gamma, rel=1e-6, abs=0)
     dc, rms = noise.isf_terms(phases, gamma)
     assert dc == pytest.approx(0.2, abs=1e-12)
     assert rms == pytest.approx(math.sqrt(0.5 + 0.04), abs=1e-12)
@@ -238,8 +238,8 @@ def test_isf_sign_follows_the_phase_shift():
     phases = np.linspace(0, 6, 8)
     plus = noise.isf_from_kicks(phases, np.full(8, 1e-3), 1e-15, 100e-15)[1]
     minus = noise.isf_from_kicks(phases, np.full(8, -1e-3), 1e-15, 100e-15)[1]
-    assert plus == pytest.approx(np.full(8, 0.1))
-    assert minus == pytest.approx(np.full(8, -0.1))
+    assert plus == pytest.approx(np.full(8, 0.1), rel=1e-6, abs=0)
+    assert minus == pytest.approx(np.full(8, -0.1), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("phases, shifts, charge", [
@@ -257,11 +257,11 @@ def test_garbled_kicks_raise(phases, shifts, charge):
 def test_cyclostationary_terms_by_hand():
     phases = 2 * np.pi * np.arange(64) / 64
     white = 1e-24 * (1 + np.cos(phases))
-    assert noise.cyclostationary_white(phases, np.cos(phases), white) == pytest.approx(0.5e-24, rel=1e-9)
+    assert noise.cyclostationary_white(phases, np.cos(phases), white) == pytest.approx(0.5e-24, rel=1e-9, abs=0)
     flat = np.full(64, 4e-20)
-    assert noise.cyclostationary_flicker(phases, np.cos(phases) + 0.1, flat) == pytest.approx(0.1 * 2e-10, rel=1e-9)
+    assert noise.cyclostationary_flicker(phases, np.cos(phases) + 0.1, flat) == pytest.approx(0.1 * 2e-10, rel=1e-9, abs=0)
     swinging = 4e-20 * (1 + np.cos(phases)) ** 2
-    assert noise.cyclostationary_flicker(phases, np.cos(phases) + 0.1, swinging) == pytest.approx(0.6 * 2e-10, rel=1e-9)
+    assert noise.cyclostationary_flicker(phases, np.cos(phases) + 0.1, swinging) == pytest.approx(0.6 * 2e-10, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("phases, gamma, psd", [
@@ -292,15 +292,15 @@ def test_negative_psd_raises_everywhere():
 def test_raw_noise_plot_reads_known_values():
     (name, vectors), = read_ascii(CASES / "noise_two_devices_ascii.txt")
     assert name == "Noise Spectral Density Curves"
-    assert vectors["frequency"] == pytest.approx([1e3, 1e6, 1e9])
-    assert vectors["onoise.m.x1.m0.id"] == pytest.approx([2e-11] * 3)
+    assert vectors["frequency"] == pytest.approx([1e3, 1e6, 1e9], rel=1e-6, abs=0)
+    assert vectors["onoise.m.x1.m0.id"] == pytest.approx([2e-11] * 3, rel=1e-6, abs=0)
 
 
 def test_raw_ac_plot_reads_complex_values():
     (name, vectors), = read_ascii(CASES / "ac_probe_ascii.txt")
     assert name == "AC Analysis"
-    assert vectors["v(xring.n0)"] == pytest.approx([1000 - 500j, 400 - 200j])
-    assert vectors["i(vhold1)"][1] == pytest.approx(-1.25e-4 + 2e-6j)
+    assert vectors["v(xring.n0)"] == pytest.approx([1000 - 500j, 400 - 200j], rel=1e-6, abs=0)
+    assert vectors["i(vhold1)"][1] == pytest.approx(-1.25e-4 + 2e-6j, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("damage", ["no_values", "short", "nan", "count", "empty", "missing"])
@@ -330,12 +330,12 @@ def test_device_parts_split_totals_and_flicker():
     parts = bench.device_parts(vectors)
     assert sorted(parts) == ["m.x1.m0", "r.x2.rbody"]
     total, flicker = parts["m.x1.m0"]
-    assert flicker == pytest.approx([1e-18, 1e-21, 1e-24])
-    assert total - flicker == pytest.approx([4e-22] * 3, rel=1e-6)
-    assert parts["r.x2.rbody"][1] == pytest.approx([0.0] * 3)
+    assert flicker == pytest.approx([1e-18, 1e-21, 1e-24], rel=1e-6, abs=0)
+    assert total - flicker == pytest.approx([4e-22] * 3, rel=1e-6, abs=0)
+    assert parts["r.x2.rbody"][1] == pytest.approx([0.0] * 3, rel=1e-6, abs=0)
     groups = bench.grouped(vectors, {"ring": ["x1."]})
-    assert groups["ring"][0] == pytest.approx(total)
-    assert groups["other"][0] == pytest.approx([9e-22] * 3)
+    assert groups["ring"][0] == pytest.approx(total, rel=1e-6, abs=0)
+    assert groups["other"][0] == pytest.approx([9e-22] * 3, rel=1e-6, abs=0)
 
 
 def test_noise_plot_refuses_an_ac_plot():
@@ -345,7 +345,7 @@ def test_noise_plot_refuses_an_ac_plot():
 
 def test_node_capacitance_by_hand():
     # 1 A into a node that reads 1000 - 500j V: Im(1 / Z) = 4e-4 S at 1 GHz
-    assert bench.node_capacitance(CASES / "ac_probe_ascii.txt") == pytest.approx(4e-4 / (2 * math.pi * 1e9), rel=1e-9)
+    assert bench.node_capacitance(CASES / "ac_probe_ascii.txt") == pytest.approx(4e-4 / (2 * math.pi * 1e9), rel=1e-9, abs=0)
 
 
 def ring_wave(edges, stop, step=5e-12, vdd=1.8):
@@ -371,7 +371,7 @@ def test_kick_shifts_recover_known_steps_through_alternating_periods():
     fine = np.arange(0, edges[-1] + period, 3e-12)
     level = np.interp(fine, points, levels)
     phases, shifts, fitted, found = bench.kick_shifts(fine, level, 1.8, kicks, period)
-    assert fitted == pytest.approx(period, rel=1e-5)
+    assert fitted == pytest.approx(period, rel=1e-5, abs=0)
     assert shifts == pytest.approx(-2 * np.pi * steps / period, abs=2e-4)
     before = np.array([edges[edges <= moment][-1] for moment in kicks])
     expected = 2 * np.pi * (((kicks + bench.KICK_WIDTH / 2 - before) / period) % 1)
@@ -445,8 +445,8 @@ def test_lock_point_from_a_vco_table(tmp_path):
     # band 0 tops out at 930 MHz; band 1 reaches 1 GHz 95% of the way from 0.95 V (905 MHz) to 1.05 V
     assert band == 1
     assert vc == pytest.approx(1.045, abs=1e-9)
-    assert kvco == pytest.approx(1e9, rel=1e-9)
-    assert bench.vco_lock_point(tmp_path, target=405e6)[1:] == pytest.approx((0.45, 1e9))
+    assert kvco == pytest.approx(1e9, rel=1e-9, abs=0)
+    assert bench.vco_lock_point(tmp_path, target=405e6)[1:] == pytest.approx((0.45, 1e9), rel=1e-6, abs=0)
 
 
 def test_lock_point_outside_the_band_or_without_a_table_raises(tmp_path):
@@ -460,8 +460,8 @@ def test_lock_point_outside_the_band_or_without_a_table_raises(tmp_path):
 def test_psd_interpolation_is_exact_for_power_laws():
     f = np.array([1e3, 1e5, 1e7])
     grid = np.logspace(3, 7, 9)
-    assert bench.interpolate_psd(f, 1e-18 / f, grid) == pytest.approx(1e-18 / grid, rel=1e-9)
-    assert bench.interpolate_psd(f, np.zeros(3), grid) == pytest.approx(np.zeros(9))
+    assert bench.interpolate_psd(f, 1e-18 / f, grid) == pytest.approx(1e-18 / grid, rel=1e-9, abs=0)
+    assert bench.interpolate_psd(f, np.zeros(3), grid) == pytest.approx(np.zeros(9), rel=1e-6, abs=0)
 
 
 def test_spectra_table_reads_back(tmp_path):
@@ -474,9 +474,9 @@ def test_spectra_table_reads_back(tmp_path):
     lock = {"band": 1, "vc": 1.0}
     bench.write_spectra(tmp_path / "phase_noise.txt", "cells.spice", lock, closed, total, 2 * total)
     spectra = module.read_spectra(tmp_path / "phase_noise.txt")
-    assert spectra["f_hz"] == pytest.approx(grid)
-    assert spectra["l_pump_dbc"] == pytest.approx(np.full(grid.size, -100.0))
-    assert spectra["l_ring_flicker_dbc"] == pytest.approx(np.full(grid.size, -130.0))
+    assert spectra["f_hz"] == pytest.approx(grid, rel=1e-6, abs=0)
+    assert spectra["l_pump_dbc"] == pytest.approx(np.full(grid.size, -100.0), rel=1e-6, abs=0)
+    assert spectra["l_ring_flicker_dbc"] == pytest.approx(np.full(grid.size, -130.0), rel=1e-6, abs=0)
     assert spectra["l_ring_free_dbc"] == pytest.approx(spectra["l_total_dbc"] + 3.0103, abs=2e-3)
 
     text = (tmp_path / "phase_noise.txt").read_text()
@@ -497,7 +497,7 @@ def test_frozen_points_sample_one_clean_cycle():
              "n2": np.full(time.size, 0.3), "nbias": np.full(time.size, 0.7), "pbias": 0.9 + 0.1 * np.sin(2 * np.pi * time / period)}
     edges = np.arange(40) * period
     phases, points, biases = bench.frozen_points(time, waves, edges, period)
-    assert phases == pytest.approx(2 * np.pi * np.arange(bench.FROZEN) / bench.FROZEN)
+    assert phases == pytest.approx(2 * np.pi * np.arange(bench.FROZEN) / bench.FROZEN, rel=1e-6, abs=0)
     assert points[:, 0] == pytest.approx(np.sin(phases), abs=1e-4)
     assert points[:, 1] == pytest.approx(np.cos(phases), abs=1e-4)
     assert biases == pytest.approx((0.7, 0.9), abs=1e-3)
