@@ -80,8 +80,8 @@ noise: venv all
 # shortest bench of each block at the crossings, one run folder each, not run in CI
 # A missed row makes signoff sim exit non-zero; the run is kept and its exit status recorded.
 # The pump bench runs two mismatch samples, the least that signoff sim takes; the others none.
-CROSSINGS := ss_cold ff_hot_low ss_passive_low ff_passive_high
-CROSSING_BENCHES := vco buf divider pump pump_step dac
+CROSSINGS := ss_cold ff_hot_low ff_hot_high ss_passive_low ff_passive_high
+CROSSING_BENCHES := vco buf divider pump pump_step dac model
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench).txt))
 crossings: $(CROSSING_RUNS)
 	@grep -H '^exit' $^

@@ -385,6 +385,19 @@ Noise budget
   double the gate capacitance on the filtered node, and with it the fixed part's settling after
   power-up, which no bench checks. The preset bench at tt gives 7.79% (``signoff sim``, same commit,
   schematic), against 8.03% before.
+- **Kick charge counted at 0.75.** The ring's ISF kicks were trapezoids whose ramps each take a
+  quarter of the width, so each kick injected 0.75 of the 1.4 fC that the ISF divided by, and every
+  ring term, white and flicker, read 2.5 dB low. Fix: the kick carries its stated charge, and the
+  ISF divides by the charge integrated from the PWL that the kick deck itself writes. A test
+  integrates that PWL kick by kick and fails on the old height.
+- **Jitter estimate with the corrected kicks, attempt 1.** On the ring of attempt 4 above, the model
+  bench gives 13.00 ps at tt, 12.42 ps at ss_hot and 15.90 ps at ff_cold (``signoff sim`` of the
+  model bench, commit bbb5850, schematic), so ff_cold misses the 15 ps row. At ff_cold the ring
+  gives 13.93 ps white and 7.34 ps flicker, of which the bias chain alone is 10.88 ps and the
+  stages' own devices 10.08 ps white and 5.28 ps flicker, with the filter at 2.12 ps and the pump
+  at 0.77 ps. The loop factor alone cannot close the gap: the budget's loop algebra on the same
+  runs gives 15.22 ps at ff_cold with a factor of 3.5, beyond which the least phase margin (M = 5,
+  ss_hot) falls under 52 deg. Fix: the ring of the next section.
 
 Loop model
 ----------
