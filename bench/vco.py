@@ -6,94 +6,22 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flashlock.kit import with_bench_cells  # noqa: E402
+from flashlock import oscillator  # noqa: E402
+from flashlock.oscillator import BANDS, CYCLES, timing  # noqa: E402
 from flashlock.ngspice import SimulationError, environment, measures, run  # noqa: E402
 from flashlock.encoder import counts_from_frequencies, target_count  # noqa: E402
 from flashlock.taps import TAP_FRACTIONS  # noqa: E402
 
-BANDS = 4
-CYCLES = 20
-EDGE = 80e-12
 FIRST_GUESS_MHZ = 250.0
-STEPS_PS = (20, 10, 5, 4, 2)
 HIGH_MHZ = 1000.0
 CURVE_FRACTIONS = [0.25 + 0.05 * i for i in range(11)]
 
 
 # DECK
 
-def timing(guess_mhz):
-    """Settling, stop time and largest step for a ring expected at no less than GUESS_MHZ."""
-    period = 1e-6 / guess_mhz
-    settle = max(5e-9, 4 * period)
-    # The next code runs up to about 1.2 times faster, so the step is sized for that. The
-    # stop time is a whole number of steps, because ngspice can fail on a sliver of a last step.
-    wanted = period / (50 * 1.3) * 1e12
-    step = next((size for size in STEPS_PS if size <= wanted), STEPS_PS[-1]) * 1e-12
-    stop = math.ceil((settle + (CYCLES + 3) * period) / 1e-9) * 1e-9
-    return settle, stop, step
-
-
 def deck(header, netlist, band, fraction, guess_mhz):
     settle, stop, step = timing(guess_mhz)
-    band_inputs = ["0" if (band >> bit) & 1 else "vdd" for bit in (0, 1)]
-    return "\n".join([
-        f"* vco bench, band {band}, vc = {fraction:.4f} vdd",
-        f".include {header}",
-        f".include {netlist}",
-        ".option method=trap",
-        f".param fraction={fraction:.6f}",
-        "Vsupply vdd 0 {vdd}",
-        "Vring vdd_ring 0 {vdd}",
-        "Vbias vdd_bias 0 {vdd}",
-        "",
-        "* CONTROLS",
-        "Xen 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_2",
-        f"Xband0 {band_inputs[0]} 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_2",
-        f"Xband1 {band_inputs[1]} 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_2",
-        "Cw_band0 band0 0 2f",
-        "Cw_band1 band1 0 2f",
-        "",
-        "* TAP VOLTAGE",
-        "* DAC tap through its output resistance into the filter node",
-        "Vtap tap 0 {fraction*vdd}",
-        "Rtap tap vc 1k",
-        "Cfilter vc 0 2p",
-        "Cw_vc vc 0 15f",
-        "",
-        "* BIAS",
-        "Xbias vdd_bias 0 en icp iring_out iamp bias",
-        "Viring iring_out iring 0",
-        "Vicp icp icp_in 0",
-        "Viamp iamp iamp_in 0",
-        "* input diodes of the pump and of its replica amplifier",
-        "XMicp icp_in icp_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1",
-        "XMiamp iamp_in iamp_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1",
-        "Cw_icp icp 0 12f",
-        "Cw_iring iring 0 12f",
-        "Cw_iamp iamp 0 12f",
-        "",
-        "* RING",
-        "Xring vdd_ring 0 vc band0 band1 iring ck ring",
-        "Cw_ck ck 0 6f",
-        "",
-        "* LOADS ON CK",
-        "Xdiv vdd 0 ck q div2",
-        "Xbuf vdd 0 ck ref bypass clk_out buf",
-        "Cw_q q 0 3f",
-        "Xdiv_load q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_2",
-        "Cspine clk_out 0 200f",
-        f"Vref_source ref_source 0 PULSE(0 {{vdd}} 0 {EDGE:.3g} {EDGE:.3g} {10e-9 - EDGE:.4g} 20n)",
-        "Xref ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
-        "Xbypass vdd 0 0 vdd vdd bypass sky130_fd_sc_hd__inv_2",
-        "Cw_ref ref 0 9f",
-        "",
-        "* Started from its balance point, a ring in a noiseless run can stay there, so n0",
-        "* is held low for the operating point and released.",
-        ".ic v(xring.n0)=0",
-        "",
-        ".control",
-        "set num_threads=1",
+    return oscillator.deck(f"vco bench, band {band}, vc = {fraction:.4f} vdd", header, netlist, band, fraction, [
         f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
         "let half = v(vdd)[0] / 2",
         f"meas tran t_first when v(ck)=$&half rise=1 td={settle:.3g}",
@@ -105,9 +33,6 @@ def deck(header, netlist, band, fraction, guess_mhz):
         "meas tran i_iring avg i(viring) from=$&t_first to=$&t_last",
         "meas tran i_icp avg i(vicp) from=$&t_first to=$&t_last",
         "meas tran i_iamp avg i(viamp) from=$&t_first to=$&t_last",
-        ".endc",
-        ".end",
-        "",
     ])
 
 
@@ -231,7 +156,7 @@ def main():
                         help="run one band on evenly spaced vc from 0.25 to 0.75 vdd instead")
     args = parser.parse_args()
     header, netlist, folder, _ = environment()
-    netlist = with_bench_cells(netlist, folder, ["sky130_fd_sc_hd__inv_2"])
+    netlist = oscillator.bench_cells(netlist, folder)
 
     if args.curve is not None:
         points = sweep(header, netlist, folder, [args.curve], CURVE_FRACTIONS)
