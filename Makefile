@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv) rtl/pump_scale_table.sv)
 
-.PHONY: all venv netlists rtl test signoff loop loop-whole vco noise crossings model clean
+.PHONY: all venv netlists rtl test signoff loop loop-whole vco noise crossings model ring-tables clean
 
 all: netlists rtl
 
@@ -101,6 +101,13 @@ model: venv all
 	python3 bench/plot_noise.py $(MODEL_RUN)/noise doc/phase_noise.png --corner $(MODEL_CORNER) \
 	  --jitter $$(sed -n 's/^jitter_ps = //p' $(MODEL_RUN)/command.log) \
 	  --run "make model: model bench, noise budget at the fitted M = 10 lock point (schematic)"
+
+# ring tables of the logic bench from vco runs at its three corners, with the sources they depend on
+# The vco run exits non-zero while its own span rows are missed, so its verdict is not used here.
+RING_TABLE_RUNS := $(BUILD)/signoff/flashlock.sim.vco/spec/vco
+ring-tables: venv all
+	-signoff sim signoff/flashlock.toml vco --corner tt,ss_hot,ff_cold -j 1
+	python3 -m flashlock.ring_tables tests/cases $(RING_TABLE_RUNS)/tt $(RING_TABLE_RUNS)/ss_hot $(RING_TABLE_RUNS)/ff_cold
 
 clean:
 	rm -rf $(BUILD)
