@@ -204,6 +204,7 @@ def main():
         write_codes(folder / "ring_codes.csv", chosen, codes)
 
     print(f"band = {-1 if chosen is None else chosen}")
+    print(f"search_found = {int(codes is not None and calibrates(codes[0]))}")
     for band, mhz in enumerate(code7):
         print(f"search_b{band}_mhz = {0.0 if mhz is None else mhz:.6g}")
     if codes is not None:
