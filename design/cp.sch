@@ -380,25 +380,25 @@ C {lab_pin.sym} 470 70 0 0 {name=l235 lab=nload}
 C {lab_pin.sym} 430 100 0 1 {name=l236 lab=dummy}
 C {lab_pin.sym} 470 130 0 0 {name=l237 lab=ntailamp}
 C {lab_pin.sym} 470 100 0 0 {name=l238 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=Mnload1 L=4.0 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L=4 W=2 lvt: load, keeps the n pair in saturation near vdd - 0.35 V} 345 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=Mnload1 L=4.0 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=4 W=4 lvt: load, holds nload near first so that both n inputs keep drain room up to vdd - 0.35 V} 345 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 30 0 0 {name=l239 lab=first}
 C {lab_pin.sym} 280 0 0 1 {name=l240 lab=nload}
 C {lab_pin.sym} 320 -30 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l242 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 0 0 0 {name=Mnload2 L=4.0 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 0 0 0 {name=Mnload2 L=4.0 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {as Mnload1} 495 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 470 30 0 0 {name=l243 lab=nload}
 C {lab_pin.sym} 430 0 0 1 {name=l244 lab=nload}
 C {lab_pin.sym} 470 -30 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 470 0 0 0 {name=l246 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mpin1 L=4.0 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L=4 W=16 lvt: p input, covers vc down to 0.35 V, area for offset} 645 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mpin1 L=4.0 W=16.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L=4 W=16: p input down to vc = 0.35 V, standard threshold because lvt ran short of drain room when hot} 645 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 30 0 0 {name=l247 lab=first}
 C {lab_pin.sym} 580 0 0 1 {name=l248 lab=vc}
 C {lab_pin.sym} 620 -30 0 0 {name=l249 lab=ptailamp}
 C {lab_pin.sym} 620 0 0 0 {name=l250 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=Mpin2 L=4.0 W=16.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=Mpin2 L=4.0 W=16.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {as Mpin1} 795 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 770 30 0 0 {name=l251 lab=pload}
 C {lab_pin.sym} 730 0 0 1 {name=l252 lab=dummy}
@@ -416,8 +416,8 @@ C {lab_pin.sym} 770 70 0 0 {name=l259 lab=pload}
 C {lab_pin.sym} 730 100 0 1 {name=l260 lab=pload}
 C {lab_pin.sym} 770 130 0 0 {name=l261 lab=vss}
 C {lab_pin.sym} 770 100 0 0 {name=l262 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=Mout L=2.0 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {L=2 W=2: output sink, takes the full leg current into dummy} 945 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=Mout L=3.0 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {L=3 W=2: output sink for the full leg current into dummy, long so that first sits high enough for the n inputs near vdd - 0.35 V} 945 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 70 0 0 {name=l263 lab=dummy}
 C {lab_pin.sym} 880 100 0 1 {name=l264 lab=first}
 C {lab_pin.sym} 920 130 0 0 {name=l265 lab=vss}
