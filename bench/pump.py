@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import resource
 import sys
@@ -44,6 +45,10 @@ FINE_BEFORE, FINE_AFTER = 0.2e-9, 1.6e-9
 STEP = 0.02
 STEP_UP, STEP_DOWN, STEP_STOP = 20e-9, 220e-9, 420e-9
 STEP_MAX_STEP = 100e-12
+
+# Static offset: operating points over the pump's range, vdd - 0.35 V to 0.35 V at 1.71 V
+OFFSET_FRACTIONS = (0.20, 0.25, 0.50, 0.75, 0.80)
+VC_TOLERANCE = 1e-3
 
 R_TEST = 0.1
 
@@ -164,6 +169,38 @@ wrdata {data_file} v(vc) v(xcp.dummy)
 """
 
 
+def offset_deck(header, netlist, vdd):
+    """Operating points at each vc, with cp_en low so that the PFD sits in reset. Every leg then
+    runs into dummy, as it does between pump pulses, and the flops cannot start with up set."""
+    levels = controls()
+    levels["cp_en"] = 0
+    points = []
+    for fraction in OFFSET_FRACTIONS:
+        name = round(fraction * 100)
+        points += [f"alter v_vc dc = {fraction * vdd:.6f}",
+                   "op",
+                   f"let vc_{name} = v(vc)",
+                   f"let dummy_{name} = v(xcp.dummy)",
+                   f"let supply_{name} = v(vdd)",
+                   f"print vc_{name} dummy_{name} supply_{name}"]
+    newline = "\n"
+    return f"""* replica amplifier static offset
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+{levels_text(levels)}
+v_ref ref 0 0
+v_fb fb 0 0
+{blocks().replace("cw_ref ref 0 9f", "").replace("cw_fb fb 0 9f", "")}
+v_vc vc_src 0 {OFFSET_FRACTIONS[0] * vdd:.6f}
+r_vc vc_src vc {SOURCE_OHMS}
+.control
+{newline.join(points)}
+.endc
+.end
+"""
+
+
 # MEASUREMENT
 
 def zero_phase(folder, fraction, vdd):
@@ -196,6 +233,37 @@ def amplifier_step(header, netlist, folder, fraction):
     return {"up_pct": 100 * up, "down_pct": 100 * down, "offset_mv": 1e3 * offset}
 
 
+def static_offsets(values, vdd, fractions=OFFSET_FRACTIONS):
+    """Dummy less vc in mV at each of FRACTIONS of VDD, from the values that the offset run printed."""
+    offsets = {}
+    for fraction in fractions:
+        name = round(fraction * 100)
+        try:
+            vc, dummy, supply = (float(values[f"{node}_{name}"]) for node in ("vc", "dummy", "supply"))
+        except KeyError:
+            raise pump.PumpError(f"no operating point at vc = {fraction} vdd") from None
+        except (TypeError, ValueError):
+            raise pump.PumpError(f"operating point at vc = {fraction} vdd is not a number") from None
+        if not all(math.isfinite(value) for value in (vc, dummy, supply)):
+            raise pump.PumpError(f"operating point at vc = {fraction} vdd is not finite")
+        if abs(supply - vdd) > VC_TOLERANCE:
+            raise pump.PumpError(f"the run's supply is {supply:.4f} V, not {vdd} V")
+        if abs(vc - fraction * vdd) > VC_TOLERANCE:
+            raise pump.PumpError(f"vc sits at {vc:.4f} V, not at {fraction} vdd")
+        offsets[fraction] = 1e3 * (dummy - vc)
+    return offsets
+
+
+def worst_offset(offsets):
+    """Largest magnitude of OFFSETS, a mapping of vc points to offsets."""
+    return abs(pump.worst(offsets.values()))
+
+
+def static_offset(header, netlist, folder, vdd):
+    text = run(offset_deck(header, netlist, vdd), folder, "offset")
+    return static_offsets(measures(text), vdd)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -215,12 +283,16 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         if args.step:
+            offsets = static_offset(header, netlist, folder, vdd)
             results = {fraction: amplifier_step(header, netlist, folder, fraction) for fraction in VC_FRACTIONS}
+            for fraction, offset in offsets.items():
+                print(f"{label(fraction)}_static_offset_mv = {offset:.4g}")
             for fraction, figures in results.items():
                 for name, value in figures.items():
                     print(f"{label(fraction)}_{name} = {value:.4g}")
             worst = max(max(f["up_pct"], f["down_pct"]) for f in results.values())
             print(f"overshoot_pct = {worst:.4g}")
+            print(f"offset_mv = {worst_offset(offsets):.4g}")
             print(f"step_cpu_s = {cpu_seconds():.1f}")
             return 0
 

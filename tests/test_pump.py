@@ -1,8 +1,11 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from flashlock.ngspice import measures
 from flashlock.pump import PumpError, charge, average, overshoot, static_phase, worst
 
 NAN = float("nan")
@@ -164,13 +167,16 @@ def test_overshoot_refuses_a_still_or_garbled_signal():
 
 # BENCH SCHEDULE
 
-def test_bench_measures_whole_zero_phase_cycles():
-    import importlib.util
-    from pathlib import Path
+def bench_module():
     path = Path(__file__).resolve().parent.parent / "bench" / "pump.py"
     spec = importlib.util.spec_from_file_location("bench_pump", path)
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+
+def test_bench_measures_whole_zero_phase_cycles():
+    bench = bench_module()
 
     levels = bench.controls()
     assert sum(levels[f"scale{bit}"] << bit for bit in range(6)) == 31
@@ -186,3 +192,80 @@ def test_bench_measures_whole_zero_phase_cycles():
     assert bench.UP_REF + bench.CURRENT_SKIP + bench.CURRENT_SPAN < bench.UP_FB
     assert bench.DOWN_FB + bench.CURRENT_SKIP + bench.CURRENT_SPAN < bench.DOWN_REF
     assert bench.DOWN_REF < bench.STOP
+
+
+# STATIC OFFSET
+
+def offset_log(vdd, offsets, supply=None, drop=None):
+    """Lines that the offset run prints, with vc at each fraction of VDD and dummy OFFSETS (V) above it."""
+    lines = ["Note: Simulation executed from .control section"]
+    for fraction, offset in offsets.items():
+        name = round(fraction * 100)
+        for node, value in (("vc", fraction * vdd), ("dummy", fraction * vdd + offset), ("supply", supply or vdd)):
+            if (node, name) != drop:
+                lines.append(f"{node}_{name} = {value:.10e}")
+    return "\n".join(lines)
+
+
+OLD_FF_HOT_LOW = {0.20: 40.9e-3, 0.25: 11.6e-3, 0.50: 0.08e-3, 0.75: 0.43e-3, 0.80: 0.59e-3}
+
+
+def test_static_offset_reads_dummy_less_vc_in_millivolts():
+    bench = bench_module()
+    offsets = bench.static_offsets(measures(offset_log(1.71, OLD_FF_HOT_LOW)), 1.71)
+    assert list(offsets) == list(bench.OFFSET_FRACTIONS)
+    for fraction, volts in OLD_FF_HOT_LOW.items():
+        assert offsets[fraction] == pytest.approx(volts * 1e3, abs=1e-6)
+    assert bench.worst_offset(offsets) == pytest.approx(40.9, abs=1e-6)
+
+
+def test_static_offset_keeps_the_sign_and_takes_the_worst_in_either_order():
+    bench = bench_module()
+    below = {0.20: 0.2e-3, 0.25: -0.1e-3, 0.50: -2.7e-3, 0.75: 1.9e-3, 0.80: 0.4e-3}
+    offsets = bench.static_offsets(measures(offset_log(1.89, below)), 1.89)
+    assert offsets[0.50] == pytest.approx(-2.7, abs=1e-6)
+    assert offsets[0.75] == pytest.approx(1.9, abs=1e-6)
+    assert bench.worst_offset(offsets) == pytest.approx(2.7, abs=1e-6)
+    reverse = dict(reversed(list(offsets.items())))
+    assert bench.worst_offset(reverse) == pytest.approx(2.7, abs=1e-6)
+    assert bench.worst_offset({0.2: 1.9, 0.8: -2.7}) == pytest.approx(2.7)
+    assert bench.worst_offset({0.2: -2.7, 0.8: 1.9}) == pytest.approx(2.7)
+
+
+def test_static_offset_refuses_a_missing_or_garbled_point():
+    bench = bench_module()
+    for drop in (("vc", 80), ("dummy", 20), ("supply", 50)):
+        with pytest.raises(PumpError):
+            bench.static_offsets(measures(offset_log(1.8, OLD_FF_HOT_LOW, drop=drop)), 1.8)
+    values = measures(offset_log(1.8, OLD_FF_HOT_LOW))
+    for bad in (NAN, float("inf"), None, "x"):
+        garbled = dict(values, dummy_25=bad)
+        with pytest.raises(PumpError):
+            bench.static_offsets(garbled, 1.8)
+    with pytest.raises(PumpError):
+        bench.static_offsets({}, 1.8)
+    with pytest.raises(PumpError):
+        bench.worst_offset({})
+
+
+def test_static_offset_refuses_a_run_at_another_supply_or_point():
+    bench = bench_module()
+    # a run at 1.8 V read as one at 1.71 V
+    with pytest.raises(PumpError):
+        bench.static_offsets(measures(offset_log(1.8, OLD_FF_HOT_LOW)), 1.71)
+    with pytest.raises(PumpError):
+        bench.static_offsets(measures(offset_log(1.71, OLD_FF_HOT_LOW, supply=1.8)), 1.71)
+    values = measures(offset_log(1.71, OLD_FF_HOT_LOW))
+    bench.static_offsets(dict(values, vc_50=values["vc_50"] + 0.5e-3), 1.71)
+    with pytest.raises(PumpError):
+        bench.static_offsets(dict(values, vc_50=values["vc_50"] + 2e-3), 1.71)
+
+
+def test_offset_deck_holds_the_pfd_in_reset_at_every_point():
+    bench = bench_module()
+    deck = bench.offset_deck("header.spice", "cells.spice", 1.71)
+    assert "v_cp_en cp_en_src 0 {0*vdd}" in deck
+    assert deck.count("\nop\n") == len(bench.OFFSET_FRACTIONS)
+    for fraction in bench.OFFSET_FRACTIONS:
+        assert f"alter v_vc dc = {fraction * 1.71:.6f}" in deck
+    assert bench.OFFSET_FRACTIONS[0] <= 0.20 and bench.OFFSET_FRACTIONS[-1] >= 0.80
