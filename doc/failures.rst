@@ -145,6 +145,23 @@ Phase detector and pump
   spread is common to the three vc points of a sample, and a fit to offset and current mismatch
   explains 8%. This points at timing skew between the up and down steering edges (PFD flops and
   switch drivers), which does not depend on vc.
+- **Replica amplifier short of input range when hot.** At ff, 1.71 V, 125 C the dummy sat 11.62 mV
+  above vc at 0.25 vdd (``pump_step`` at the crossing ff_hot_low, schematic), and 40.9 mV at 0.20
+  vdd. Cause: the n pair was off there, and the lvt p inputs ran in triode because the first
+  stage's output and the p load sat above vc plus their 0.35 V threshold. Fix: standard-threshold
+  p inputs of the same size, which take a drain up to about 0.9 V above vc. On the way two faults
+  of the high end turned up. At ss with low passives the narrow n-pair loads put the n input in
+  triode at 0.8 vdd (64.6 mV), and at ff, 1.89 V, the n input had too little drain room. Fix: the
+  n loads twice as wide and the output device at L = 3. The worst offset from 0.20 to 0.80 vdd is
+  now 0.94 mV at tt, 0.48 mV at ss_hot and 1.86 mV at ff_cold (``pump_step``, commit 1432827,
+  schematic), and static phase over 16 samples is 74.1, 74.3 and 82.4 ps.
+- **Replica amplifier at the passive crossings.** The offset is still 3.10 mV at ss_passive_low
+  (0.20 vdd) and 4.94 mV at ff_passive_high (0.80 vdd), against the 3 mV of the project's own row
+  (``pump_step`` at those crossings, commit 1432827, schematic). Cause: the first stage's output
+  is the output device's gate voltage, whose current follows iamp from 3.3 to 8.8 uA over the
+  corners. The low end wants it low and the high end high, so both crossings cannot be met with
+  this stage. A folded-cascode summing stage or a steadier output current would be needed. These
+  crossings are listed in the pending list.
 
 Ring and bias
 -------------
