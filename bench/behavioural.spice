@@ -8,7 +8,8 @@
 * curve, in GHz, on the global node fl_rate, and the divider counts ring cycles by integrating
 * it while rst is low. Nothing in the settling run takes the ring clock, so ck stays low and
 * the output buffer idles. Parameters: ring_v0..7 and ring_f0..7 (V, GHz) from the table run
-* at the corner, and div_m. The bench sets the count held while rst is high with .ic.
+* at the corner, and div_m. The bench sets the count held while rst is high with .ic, so that
+* the first feedback edge comes the divider's fitted restart latency after rst falls.
 .global fl_rate
 
 .subckt ring vdd vss vc band0 band1 iring ck

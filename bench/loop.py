@@ -24,10 +24,15 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 M_CAL = 5
 M_LOOP = 10
-SCALE_LOOP = round(3.1 * M_LOOP)
 PRESET_CYCLES = 32
-INITIAL_ERROR = 2e-9
 STEP = 20e-12
+
+# The controller releases a clock-to-output after a reference edge, and the divider's restart
+# latency puts the first feedback edge about 2 ns after the next one. A preset within 10% moves
+# that edge by at most 10% of the latency, so a start further out means a broken stand-in.
+RELEASE_LAG = 0.5e-9
+INITIAL_ERROR = 2e-9
+INITIAL_SPREAD = 0.1 * (1 / F_REF + INITIAL_ERROR)
 
 # The whole loop on transistors took over 30 minutes of CPU at tt, so the settling run has the
 # behavioural ring and dividers and its fastest signals are the 50 MHz clocks.
@@ -43,21 +48,21 @@ PROBE_STOP = 100e-9
 PROBE_SKIP = 40e-9
 CHECK_ERROR = 200e-12
 
-# locked and step runs: reference edges after the pump is enabled, and in the step run every
-# reference edge 1 ns later from then on
+# transistor run: reference edges in lock after the pump is enabled, then every reference edge
+# 1 ns later. The last ten edges before the step give the lock figures and the step's baseline,
+# the last twenty cycles the power and spur. The lock figures stand only if the phase error moves
+# by less than DRIFT_LIMIT across their ten cycles, a twentieth of the lock limit.
 LOCKED_START_CYCLES = 3.5
-LOCKED_EDGES = 22
+LOCKED_EDGES = 30
 REFERENCE_STEP = 1e-9
 STEP_BEFORE_EDGES = 10
 STEP_AFTER_EDGES = 32
+LOCK_CYCLES = 10
+WINDOW_CYCLES = 20
+DRIFT_LIMIT = 5e-12
 FIRST_EDGE = 10e-9
 EDGE = 100e-12
 SPINE_LOAD = "200f"
-
-# divm's first feedback edge follows the (M+1)th clk edge after rst falls, so M to M+1 clk
-# periods and a clock-to-output delay later; the bench aims at the middle
-DIVM_LATENCY = M_LOOP + 0.5
-DIVM_DELAY = 0.52e-9
 
 
 def bits(value, width):
@@ -151,9 +156,9 @@ def cells_text(netlist, behavioural):
     return text + kit.subcircuits(DRIVERS, text)
 
 
-def static_levels(band, code, m, preset, cp_en, div_rst):
+def static_levels(band, code, m, scale, preset, cp_en, div_rst):
     levels = {"bias_en": 1, "cp_en": cp_en, "preset": preset, "div_rst": div_rst, "bypass": 0}
-    levels |= {f"scale{i}": b for i, b in enumerate(bits(SCALE_LOOP, 6))}
+    levels |= {f"scale{i}": b for i, b in enumerate(bits(scale, 6))}
     levels |= {f"code{i}": b for i, b in enumerate(bits(code, 3))}
     levels |= {f"band{i}": b for i, b in enumerate(bits(band, 2))}
     levels |= {f"m{i}": b for i, b in enumerate(bits(m, 4))}
@@ -168,7 +173,7 @@ def settled_frequency(job):
     band, code, folder, header, cells_file, kick = job
     name = f"table_b{band}_c{code}"
     data = folder / f"{name}.dat"
-    levels = static_levels(band, code, M_CAL, preset=1, cp_en=0, div_rst=0)
+    levels = static_levels(band, code, M_CAL, 0, preset=1, cp_en=0, div_rst=0)
     text = deck(name, cells_file, header, levels, {}, TABLE_STOP, ["v(fb)", "v(xip.vc)"], data, kick)
     run(text, folder, name)
     wave = read_wrdata(data, ["fb", "vc"])
@@ -202,14 +207,26 @@ def table(folder, header, cells_file, kick, workers):
 
 # SETTLING RUN
 
-def release_time(f_preset):
-    """Release just after a reference edge, so that the first feedback edge lands INITIAL_ERROR after the next one."""
-    if not (np.isfinite(f_preset) and f_preset > 0):
-        raise ValueError(f"preset frequency {f_preset} is not finite and positive")
-    delay = DIVM_LATENCY * 2 / f_preset + DIVM_DELAY
-    preset_end = FIRST_EDGE + PRESET_CYCLES * T_REF
-    offset = (T_REF + INITIAL_ERROR - delay) % T_REF
-    return preset_end + offset
+def release_time():
+    """A clock-to-output after the reference edge that ends the preset window, as the controller releases."""
+    return FIRST_EDGE + PRESET_CYCLES * T_REF + RELEASE_LAG
+
+
+def start_count(restart_cycles, fb_delay, f_preset):
+    """Ring cycles that the stand-in divider holds while rst is high, so that its first feedback
+    edge comes the divider's fitted restart latency after rst falls, with the ring at F_PRESET."""
+    values = (restart_cycles, fb_delay, f_preset)
+    if not all(np.isfinite(value) for value in values) or restart_cycles <= 0 or fb_delay < 0 or f_preset <= 0:
+        raise ValueError(f"restart {restart_cycles} cycles and {fb_delay} s at {f_preset} Hz is not a latency")
+    return 2 * M_LOOP - restart_cycles - fb_delay * f_preset
+
+
+def check_start(initial_error_ps):
+    """The settling run's first phase error, which must lie within INITIAL_SPREAD of INITIAL_ERROR."""
+    error = 1e-12 * initial_error_ps
+    if not np.isfinite(error) or abs(error - INITIAL_ERROR) > INITIAL_SPREAD:
+        raise measure.MeasurementError(f"the settling run starts {initial_error_ps:.1f} ps off, not "
+                                       f"{1e12 * INITIAL_ERROR:.0f} +- {1e12 * INITIAL_SPREAD:.0f} ps")
 
 
 def curve_params(frequencies, volts):
@@ -220,22 +237,20 @@ def curve_params(frequencies, volts):
     return ".param " + " ".join(pairs)
 
 
-def preset_controls(band, code, release):
+def preset_controls(band, code, scale, release):
     """DAC presetting the filter at CODE with the pump off and the dividers held, all released at RELEASE."""
-    levels = static_levels(band, code, M_LOOP, preset=1, cp_en=0, div_rst=1)
+    levels = static_levels(band, code, M_LOOP, scale, preset=1, cp_en=0, div_rst=1)
     changes = {"preset": [(release, 0)], "cp_en": [(release, 1)], "div_rst": [(release, 0)]}
     return levels, changes
 
 
-def settling_run(folder, header, netlist, band, code, frequencies, volts):
-    f_preset = frequencies[code]
-    release = release_time(f_preset)
+def settling_run(folder, header, netlist, band, code, scale, frequencies, volts, divider):
+    release = release_time()
     cells_file = folder / "settle_cells.spice"
     cells_file.write_text(cells_text(netlist, ["ring", "div2", "divm"]))
-    # the count held while rst is high puts the first feedback edge where divm's would come
-    start = 2 * M_LOOP - (2 * DIVM_LATENCY + DIVM_DELAY * f_preset)
+    start = start_count(divider["restart_cycles"], divider["fb_delay"], frequencies[code])
     params = f"{curve_params(frequencies, volts)}\n.param div_m={M_LOOP}"
-    levels, changes = preset_controls(band, code, release)
+    levels, changes = preset_controls(band, code, scale, release)
     data = folder / "settle.dat"
     probes = ["v(ref)", "v(fb)", "v(xip.vc)", "v(xip.v1)"]
     text = deck("settling run", cells_file, header, levels, changes, SETTLE_STOP, probes, data,
@@ -248,8 +263,11 @@ def settle_figures(wave, vdd, release):
     ref = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
     fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
     ref_after = ref[ref > release]
+    if len(ref_after) < LOCK_CYCLES:
+        raise measure.MeasurementError(f"{len(ref_after)} reference edges after release, {LOCK_CYCLES} needed")
     values = {
-        "settle_error_ps": measure.lock_error_ps(ref_after, fb, cycles=10),
+        "settle_error_ps": measure.lock_error_ps(ref_after, fb, cycles=LOCK_CYCLES),
+        "settle_mean_error_ps": 1e12 * float(np.mean(measure.phase_errors(ref_after[-LOCK_CYCLES:], fb))),
         "initial_error_ps": 1e12 * measure.phase_errors(ref_after[:1], fb)[0],
     }
     return values, ref_after, fb
@@ -257,19 +275,19 @@ def settle_figures(wave, vdd, release):
 
 # TRANSISTOR RUN
 
-def locked_deck(name, folder, header, cells_file, kick, band, start, ref_delay, enable, stop, probes):
-    levels = static_levels(band, 0, M_LOOP, preset=0, cp_en=0, div_rst=0)
+def locked_deck(name, folder, header, cells_file, kick, band, scale, start, ref_delay, enable, stop, probes):
+    levels = static_levels(band, 0, M_LOOP, scale, preset=0, cp_en=0, div_rst=0)
     changes = {"cp_en": [(enable, 1)]} if enable else {}
     initial = f"{kick}\n.ic v(xip.vc)={start[0]:.6f} v(xip.v1)={start[1]:.6f}"
     data = folder / f"{name}.dat"
     return deck(name, cells_file, header, levels, changes, stop, probes, data, initial, ref_delay=ref_delay), data
 
 
-def probe(folder, header, cells_file, kick, band, start, name):
+def probe(folder, header, cells_file, kick, band, scale, start, name):
     """Feedback edges with the pump off and the filter held at START (vc, v1), their frequency, the
     reference driver's delay from its source to the PFD input, and the run's CPU seconds."""
-    text, data = locked_deck(name, folder, header, cells_file, kick, band, start, FIRST_EDGE, None, PROBE_STOP,
-                             ["v(fb)", "v(ref)"])
+    text, data = locked_deck(name, folder, header, cells_file, kick, band, scale, start, FIRST_EDGE, None,
+                             PROBE_STOP, ["v(fb)", "v(ref)"])
     _, cpu = run_counted(text, folder, name)
     wave = read_wrdata(data, ["fb", "ref"])
     edges = measure.rising_edges(wave["time"], wave["fb"], supply() / 2)
@@ -294,12 +312,12 @@ def figures(wave, vdd, release):
     fb = measure.rising_edges(wave["time"], wave["fb"], level)
     out = measure.rising_edges(wave["time"], wave["clk_out"], level)
     ref_after = ref[ref > release]
-    window = ref_after[-21:]
-    if len(window) < 21:
-        raise measure.MeasurementError(f"{len(window)} reference edges after release, 21 needed")
+    window = ref_after[-(WINDOW_CYCLES + 1):]
+    if len(window) < WINDOW_CYCLES + 1:
+        raise measure.MeasurementError(f"{len(window)} reference edges after release, {WINDOW_CYCLES + 1} needed")
     values = {
-        "lock_error_ps": measure.lock_error_ps(ref_after, fb, cycles=10),
-        "count_error": measure.count_error(out, ref_after, cycles=10, per_cycle=2 * M_LOOP),
+        "lock_error_ps": measure.lock_error_ps(ref_after, fb, cycles=LOCK_CYCLES),
+        "count_error": measure.count_error(out, ref_after, cycles=LOCK_CYCLES, per_cycle=2 * M_LOOP),
         "power_mw": measure.mean_power_mw(wave["time"], wave["ivdd"], vdd, window[0], window[-1]),
         "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out <= window[-1])], F_REF),
         "initial_error_ps": 1e12 * measure.phase_errors(ref_after[:1], fb)[0],
@@ -321,18 +339,17 @@ def correction_sign(wave, start, ref, fb, cycles=3):
 
 # LOCKED AND STEP RUNS AND MODEL COMPARISON
 
-def start_point(folder, header, cells_file, kick, band, guess, frequencies, volts):
+def start_point(folder, header, cells_file, kick, band, scale, guess, frequencies, volts):
     """The vc and v1 at which the ring in the whole top runs at the target, from GUESS corrected by
-    a probe with the pump off, and the reference delay that meets the feedback clock at zero phase."""
+    a probe with the pump off, and the feedback edges and reference driver delay found there."""
     target = 2 * M_LOOP * F_REF
-    _, f_probe, _, first_cpu = probe(folder, header, cells_file, kick, band, guess, "probe_guess")
+    _, f_probe, _, first_cpu = probe(folder, header, cells_file, kick, band, scale, guess, "probe_guess")
     # the table's straight lines between taps miss the curve a little, so vc is moved by the
     # local slope before the phase is taken
     slope = np.interp(guess[0], volts[1:], np.diff(frequencies) / np.diff(volts))
     start = (guess[0] + (target - f_probe) / slope, guess[1] + (target - f_probe) / slope)
-    edges, f_start, driver, second_cpu = probe(folder, header, cells_file, kick, band, start, "probe_start")
-    return {"start": start, "f_start": f_start, "delay": reference_delay(edges, driver, error=0.0),
-            "cpu": first_cpu + second_cpu}
+    edges, f_start, driver, second_cpu = probe(folder, header, cells_file, kick, band, scale, start, "probe_start")
+    return {"start": start, "f_start": f_start, "edges": edges, "driver": driver, "cpu": first_cpu + second_cpu}
 
 
 def run_times(delay, locked_edges, after_edges):
@@ -345,13 +362,14 @@ def run_times(delay, locked_edges, after_edges):
     return enable, step_time, stop
 
 
-def transistor_run(name, folder, header, cells_file, kick, band, point, locked_edges, after_edges):
-    """Every block on transistors from the start point at zero phase error. The pump is enabled,
-    LOCKED_EDGES reference edges pass, and with AFTER_EDGES every later edge comes REFERENCE_STEP late."""
+def transistor_run(name, folder, header, cells_file, kick, band, scale, point, locked_edges, after_edges):
+    """Every block on transistors from the start point, with the reference placed by its delay. The
+    pump is enabled, LOCKED_EDGES reference edges pass, and with AFTER_EDGES every later edge comes
+    REFERENCE_STEP late."""
     delay, start = point["delay"], point["start"]
     enable, step_time, stop = run_times(delay, locked_edges, after_edges)
     probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
-    levels = static_levels(band, 0, M_LOOP, preset=0, cp_en=0, div_rst=0)
+    levels = static_levels(band, 0, M_LOOP, scale, preset=0, cp_en=0, div_rst=0)
     initial = f"{kick}\n.ic v(xip.vc)={start[0]:.6f} v(xip.v1)={start[1]:.6f}"
     data = folder / f"{name}.dat"
     text = deck(name, cells_file, header, levels, {"cp_en": [(enable, 1)]}, stop, probes, data, initial,
@@ -361,28 +379,51 @@ def transistor_run(name, folder, header, cells_file, kick, band, point, locked_e
     return point | {"wave": wave, "enable": enable, "step_time": step_time, "stop": stop, "cpu": cpu}
 
 
+def drift(errors, cycles=LOCK_CYCLES):
+    """Change of the phase error across its last CYCLES values, from a least-squares line through them."""
+    cycles = measure._count("cycles", cycles)
+    values = measure._samples("phase errors", errors, max(cycles, 2))[-cycles:]
+    slope = np.polyfit(np.arange(cycles), values, 1)[0]
+    return float(slope * (cycles - 1))
+
+
 def locked_figures(wave, vdd, enable, stop):
-    """Lock error, count, power and spur over the cycles between ENABLE and STOP."""
+    """Lock error, count, drift, power and spur over the cycles between ENABLE and STOP."""
     level = vdd / 2
     ref = measure.rising_edges(wave["time"], wave["ref"], level)
     fb = measure.rising_edges(wave["time"], wave["fb"], level)
     out = measure.rising_edges(wave["time"], wave["clk_out"], level)
     ahead = ref[(ref > enable) & (ref < stop)]
-    window = ahead[-21:]
-    if len(window) < 21:
-        raise measure.MeasurementError(f"{len(ahead)} reference edges in lock, 21 needed")
+    window = ahead[-(WINDOW_CYCLES + 1):]
+    if len(window) < WINDOW_CYCLES + 1:
+        raise measure.MeasurementError(f"{len(ahead)} reference edges in lock, {WINDOW_CYCLES + 1} needed")
+    errors = measure.phase_errors(ahead[-LOCK_CYCLES:], fb)
     return {
-        "lock_error_ps": measure.lock_error_ps(ahead, fb, cycles=10),
-        "count_error": measure.count_error(out, ahead, cycles=10, per_cycle=2 * M_LOOP),
+        "lock_error_ps": measure.lock_error_ps(ahead, fb, cycles=LOCK_CYCLES),
+        "lock_drift_ps": 1e12 * abs(drift(errors)),
+        "count_error": measure.count_error(out, ahead, cycles=LOCK_CYCLES, per_cycle=2 * M_LOOP),
         "power_mw": measure.mean_power_mw(wave["time"], wave["ivdd"], vdd, window[0], window[-1]),
         "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out <= window[-1])], F_REF),
         "locked_mean_error_ps": 1e12 * float(np.mean(measure.phase_errors(ahead[-STEP_BEFORE_EDGES:], fb))),
     }
 
 
-def model_step_deck(model, params, osdi, vdd, band, start, delay, enable, step_time, stop, data, pump):
+def check_settled(drift_ps):
+    """The lock figures stand only if the phase error has stopped drifting across their cycles."""
+    if not drift_ps <= 1e12 * DRIFT_LIMIT:
+        raise measure.MeasurementError(f"the phase error drifts {drift_ps:.1f} ps over the last {LOCK_CYCLES} "
+                                       f"cycles before the step, {1e12 * DRIFT_LIMIT:.0f} ps allowed")
+
+
+def check(values):
+    """The bench's own conditions on a finished run, after its figures are printed."""
+    check_start(values["initial_error_ps"])
+    check_settled(values["lock_drift_ps"])
+
+
+def model_step_deck(model, params, osdi, vdd, band, scale, start, delay, enable, step_time, stop, data, pump):
     """The model at the transistor run's vc, v1 and cp_scale, with the same reference and step."""
-    levels = static_levels(band, 0, M_LOOP, preset=0, cp_en=0, div_rst=0)
+    levels = static_levels(band, 0, M_LOOP, scale, preset=0, cp_en=0, div_rst=0)
     lines = [f"v_{name} {name} 0 {level * vdd:.4f}" for name, level in levels.items() if name != "cp_en"]
     enable_level = [(0.0, 0), (enable, 0), (enable + EDGE, 1)] if pump else [(0.0, 0)]
     lines.append("v_cp_en cp_en 0 pwl(" + " ".join(f"{t:.6e} {v * vdd:.4f}" for t, v in enable_level) + ")")
@@ -408,13 +449,13 @@ wrdata {data} v(ref) v(fb) v(xmodel.vc)
 """
 
 
-def model_step(model, params, osdi, folder, vdd, band, stepped, first_error):
+def model_step(model, params, osdi, folder, vdd, band, scale, stepped, first_error):
     """The model from the same vc and v1, its reference placed so that the first edge after the
     pump is enabled meets the same phase error as on transistors, then the same step."""
     enable, step_time, stop = stepped["enable"], stepped["step_time"], stepped["stop"]
     # pump off: where the model's feedback edges fall
     data = folder / "model_probe.dat"
-    text = model_step_deck(model, params, osdi, vdd, band, stepped["start"], stepped["delay"], enable, stop,
+    text = model_step_deck(model, params, osdi, vdd, band, scale, stepped["start"], stepped["delay"], enable, stop,
                            enable + 2 * T_REF, data.name, pump=False)
     _, probe_cpu = run_counted(text, folder, "model_probe")
     wave = read_wrdata(data, ["ref", "fb", "vc"])
@@ -428,7 +469,7 @@ def model_step(model, params, osdi, folder, vdd, band, stepped, first_error):
     shift = (fb[0] - first_error - EDGE / 2) - source
     delay = stepped["delay"] + shift
     data = folder / "model_step.dat"
-    text = model_step_deck(model, params, osdi, vdd, band, stepped["start"], delay, enable + shift,
+    text = model_step_deck(model, params, osdi, vdd, band, scale, stepped["start"], delay, enable + shift,
                            step_time + shift, stop + shift, data.name, pump=True)
     _, step_cpu = run_counted(text, folder, "model_step")
     wave = read_wrdata(data, ["ref", "fb", "vc"])
@@ -439,8 +480,8 @@ def model_step(model, params, osdi, folder, vdd, band, stepped, first_error):
 
 
 def compare(header, netlist, folder, vdd, blocks, model, workers=3):
-    """Settling run from the flash preset, the locked and step runs on transistors from the fitted
-    lock point, and the model with the same step. The three long runs go side by side."""
+    """Settling run from the flash preset beside the start probes, then the transistor run from the
+    fitted lock point and the settled phase error, and the model with the same step."""
     kick = ".ic v(xip.xring.n0)=0"
     cells_file = folder / "loop_cells.spice"
     cells_file.write_text(cells_text(netlist, []))
@@ -450,19 +491,29 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
     from flashlock import fit
     frequencies = [fit.evaluate(ring["curves"][band], v, ring["centre"], ring["low"], ring["high"]) for v in volts]
     counts = encoder.counts_from_frequencies(frequencies)
-    code = encoder.preset_code(counts, M_LOOP, folder=folder / "encoder")
+    code, scale = encoder.preset_choice(counts, M_LOOP, folder=folder / "encoder")
+    # the pump and charge fits ran at the scale that the controller picks from the fitted table
+    if scale != blocks["scale"]:
+        raise SimulationError(f"the controller picks cp_scale {scale} here and {blocks['scale']} in the block fit")
     # in lock no current flows through the filter's resistor, so v1 starts at vc
     guess = (blocks["lock_vc"], blocks["lock_vc"])
 
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        settling = pool.submit(settling_run, folder, header, netlist, band, code, frequencies, volts)
-        point = pool.submit(start_point, folder, header, cells_file, kick, band, guess, frequencies, volts).result()
-        # the step run is the longest, so it takes the first free worker
-        stepped_job = pool.submit(transistor_run, "step", folder, header, cells_file, kick, band, point,
-                                  STEP_BEFORE_EDGES, STEP_AFTER_EDGES)
-        locked_job = pool.submit(transistor_run, "locked", folder, header, cells_file, kick, band, point,
-                                 LOCKED_EDGES, 0)
-        stepped = stepped_job.result()
+        settling = pool.submit(settling_run, folder, header, netlist, band, code, scale, frequencies, volts,
+                               blocks["divider"])
+        point = pool.submit(start_point, folder, header, cells_file, kick, band, scale, guess, frequencies,
+                            volts).result()
+        release, settle_wave, settle_cpu = settling.result()
+        settle, ref, fb = settle_figures(settle_wave, vdd, release)
+        check_start(settle["initial_error_ps"])
+
+        # The transistor run starts at the phase error that the settling run settled to, which
+        # its own pump and phase detector set. From zero it would take the loop's slowest time
+        # constant, about ten reference cycles, several times over to get there.
+        settled_error = 1e-12 * settle["settle_mean_error_ps"]
+        point["delay"] = reference_delay(point["edges"], point["driver"], error=settled_error)
+        stepped = pool.submit(transistor_run, "step", folder, header, cells_file, kick, band, scale, point,
+                              LOCKED_EDGES, STEP_AFTER_EDGES).result()
 
         wave = stepped["wave"]
         ref_tr = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
@@ -483,9 +534,7 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
                                   blocks["divider"])
         osdi, _ = model.compile_models(folder / "model")
         ref_model, errors_model, step_model, model_cpu = pool.submit(
-            model_step, model, params, osdi, folder, vdd, band, stepped, errors_tr[0]).result()
-        locked_run = locked_job.result()
-        release, settle_wave, settle_cpu = settling.result()
+            model_step, model, params, osdi, folder, vdd, band, scale, stepped, errors_tr[0]).result()
 
     agreement = phase.step_error_pct((ref_tr, errors_tr, step_tr), (ref_model, errors_model, step_model),
                                      REFERENCE_STEP, STEP_BEFORE_EDGES, STEP_AFTER_EDGES)
@@ -494,26 +543,26 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
     np.savetxt(folder / "model_step_error.txt", np.column_stack([ref_model - ref_model[0], errors_model]),
                header="model: ref_edge_s from the first after enable, phase_error_s")
 
-    locked = locked_figures(locked_run["wave"], vdd, locked_run["enable"], locked_run["stop"])
-    settle, ref, fb = settle_figures(settle_wave, vdd, release)
+    locked = locked_figures(wave, vdd, stepped["enable"], step_tr)
     np.savetxt(folder / "phase_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
                header="settling run: ref_edge_s phase_error_s")
     values = {
         "lock_error_ps": max(settle["settle_error_ps"], locked["lock_error_ps"]),
         "settle_error_ps": settle["settle_error_ps"],
+        "settle_mean_error_ps": settle["settle_mean_error_ps"],
         "initial_error_ps": settle["initial_error_ps"],
         "locked_error_ps": locked["lock_error_ps"],
+        "lock_drift_ps": locked["lock_drift_ps"],
         "count_error": locked["count_error"],
         "power_mw": locked["power_mw"],
         "spur_dbc": locked["spur_dbc"],
         "locked_mean_error_ps": locked["locked_mean_error_ps"],
-        "step_mean_error_ps": 1e12 * float(np.mean(errors_tr[ref_tr < step_tr][-STEP_BEFORE_EDGES:])),
         "model_mean_error_ps": 1e12 * float(np.mean(errors_model[ref_model < step_model][-STEP_BEFORE_EDGES:])),
         "step_error_pct": agreement,
         "preset_code": code,
+        "cp_scale": scale,
         "settle_cpu_s": settle_cpu,
         "probe_cpu_s": point["cpu"],
-        "locked_cpu_s": locked_run["cpu"],
         "step_cpu_s": stepped["cpu"],
         "model_step_cpu_s": model_cpu,
     }
@@ -525,10 +574,10 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
 
 # WHOLE LOOP ON TRANSISTORS
 
-def whole_run(folder, header, cells_file, kick, band, code, f_preset):
+def whole_run(folder, header, cells_file, kick, band, code, scale):
     """The whole loop on transistors from the preset, as the split stands in for. Not run in CI."""
-    release = release_time(f_preset)
-    levels, changes = preset_controls(band, code, release)
+    release = release_time()
+    levels, changes = preset_controls(band, code, scale, release)
     data = folder / "whole.dat"
     probes = ["v(ref)", "v(fb)", "v(clk_out)", "v(xip.vc)", "v(xip.v1)", "i(vip)"]
     text = deck("whole loop", cells_file, header, levels, changes, SETTLE_STOP, probes, data, kick)
@@ -559,15 +608,16 @@ def main():
 
     band, frequencies, volts, ends = table(folder, header, cells_file, kick, args.workers)
     counts = encoder.counts_from_frequencies(frequencies)
-    code = encoder.preset_code(counts, M_LOOP, folder=folder / "encoder")
+    code, scale = encoder.preset_choice(counts, M_LOOP, folder=folder / "encoder")
 
     if args.whole:
-        release, wave, cpu = whole_run(folder, header, cells_file, kick, band, code, frequencies[code])
+        release, wave, cpu = whole_run(folder, header, cells_file, kick, band, code, scale)
         values, ref, fb = figures(wave, vdd, release)
         np.savetxt(folder / "whole_error.txt", np.column_stack([ref, measure.phase_errors(ref, fb)]),
                    header="whole loop on transistors: ref_edge_s phase_error_s")
         print(f"chosen_band = {band}")
         print(f"preset_code = {code}")
+        print(f"cp_scale = {scale}")
         print(f"whole_cpu_s = {cpu:.1f}")
         for name, value in values.items():
             print(f"whole_{name} = {value:.6g}")

@@ -596,6 +596,7 @@ def main(argv=None):
         for name, value in values.items():
             print(f"{name} = {value:.6g}")
         print(f"bench_cpu_s = {total_cpu():.1f}")
+        transistor.check(values)
         return 0
 
     figures, _ = model_figures(header, netlist, folder, vdd, blocks)

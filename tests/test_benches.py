@@ -750,7 +750,7 @@ def test_dac_figures_need_every_code():
 # LOOP
 
 def test_loop_bits():
-    assert loop.bits(loop.SCALE_LOOP, 6) == [1, 1, 1, 1, 1, 0]
+    assert loop.bits(27, 6) == [1, 1, 0, 1, 1, 0]
     assert loop.bits(10, 4) == [0, 1, 0, 1]
     assert loop.bits(6, 3) == [0, 1, 1]
 
@@ -762,7 +762,8 @@ def test_loop_bits_reject_values_that_do_not_fit(value, width):
 
 
 def test_static_levels():
-    levels = loop.static_levels(2, 5, 10, preset=1, cp_en=0, div_rst=1)
+    levels = loop.static_levels(2, 5, 10, 21, preset=1, cp_en=0, div_rst=1)
+    assert [levels[f"scale{i}"] for i in range(6)] == [1, 0, 1, 0, 1, 0]
     assert [levels[f"code{i}"] for i in range(3)] == [1, 0, 1]
     assert [levels[f"band{i}"] for i in range(2)] == [0, 1]
     assert [levels[f"m{i}"] for i in range(4)] == [0, 1, 0, 1]
@@ -788,25 +789,6 @@ def test_control_sources_changes():
 def test_control_sources_reject_an_unknown_control():
     with pytest.raises(ValueError):
         loop.control_sources({"preset": 1}, {"presets": [(650e-9, 0)]})
-
-
-@pytest.mark.parametrize("f_preset", [0.95e9, 1e9, 1.05e9, 0.5e9])
-def test_release_time_places_the_first_feedback_edge(f_preset):
-    release = loop.release_time(f_preset)
-    preset_end = loop.FIRST_EDGE + loop.PRESET_CYCLES * loop.T_REF
-    assert preset_end <= release < preset_end + loop.T_REF
-    first_fb = release + loop.DIVM_LATENCY * 2 / f_preset + loop.DIVM_DELAY
-    assert (first_fb - loop.FIRST_EDGE) % loop.T_REF == pytest.approx(loop.INITIAL_ERROR, abs=1e-15)
-
-
-def test_release_time_at_one_gigahertz():
-    assert loop.release_time(1e9) == pytest.approx(650.48e-9, abs=1e-15)
-
-
-@pytest.mark.parametrize("f_preset", [0.0, -1e9, NAN, math.inf])
-def test_release_time_rejects_garbled_frequencies(f_preset):
-    with pytest.raises(ValueError):
-        loop.release_time(f_preset)
 
 
 RELEASE = 650.48e-9
@@ -884,6 +866,14 @@ def test_loop_locked_figures(tail, worst):
     assert values["locked_mean_error_ps"] == pytest.approx(np.mean(tail), abs=1e-3)
 
 
+def test_loop_locked_figures_read_the_drift():
+    values = loop.locked_figures(loop_wave(tuple(range(-10, 0))), VDD, RELEASE, LOOP_STOP)
+    assert values["lock_drift_ps"] == pytest.approx(9, abs=1e-3)
+    assert values["lock_error_ps"] == pytest.approx(10, abs=1e-3)
+    values = loop.locked_figures(loop_wave(tuple(range(-1, -11, -1))), VDD, RELEASE, LOOP_STOP)
+    assert values["lock_drift_ps"] == pytest.approx(9, abs=1e-3)
+
+
 def test_loop_locked_figures_end_at_the_stop():
     wave = loop_wave((1, 2, -1, 0, 1, -2, 3, 1, 2, -7))
     ref = np.arange(loop.FIRST_EDGE, LOOP_STOP - 15e-9, loop.T_REF)
@@ -907,10 +897,10 @@ def test_loop_locked_figures_reject_missing_input():
 
 @pytest.mark.parametrize("delay", [0.0, 7.3e-9, 19.9e-9])
 def test_loop_run_times_hold_the_measured_edges(delay):
-    enable, step_time, stop = loop.run_times(delay, loop.STEP_BEFORE_EDGES, loop.STEP_AFTER_EDGES)
+    enable, step_time, stop = loop.run_times(delay, loop.LOCKED_EDGES, loop.STEP_AFTER_EDGES)
     source = delay + loop.T_REF * np.arange(100)
     edges = loop.reference_edges(delay, step_time, stop)
-    assert np.count_nonzero((edges > enable) & (edges < step_time)) == loop.STEP_BEFORE_EDGES
+    assert np.count_nonzero((edges > enable) & (edges < step_time)) == loop.LOCKED_EDGES
     assert np.count_nonzero((edges >= step_time) & (edges < stop)) == loop.STEP_AFTER_EDGES
     # the last stepped edge and its feedback edge are well inside the run
     assert stop - np.max(edges[edges < stop]) > loop.T_REF / 2
@@ -987,6 +977,10 @@ def test_loop_settle_figures():
     wave = loop_wave((1, -2, 3, -7, 2, 1, 0, -1, 2, 1))
     values, ref, _ = loop.settle_figures(wave, VDD, RELEASE)
     assert values["settle_error_ps"] == pytest.approx(7, abs=1e-3)
+    assert values["settle_mean_error_ps"] == pytest.approx(0, abs=1e-3)
+    offset, _, _ = loop.settle_figures(loop_wave((-40, -42, -38, -47, -40, -39, -40, -41, -38, -35)), VDD, RELEASE)
+    assert offset["settle_mean_error_ps"] == pytest.approx(-40, abs=1e-3)
+    assert offset["settle_error_ps"] == pytest.approx(47, abs=1e-3)
     assert values["initial_error_ps"] == pytest.approx(1e12 * loop.INITIAL_ERROR, abs=1e-3)
     assert ref[0] == pytest.approx(670e-9, abs=1e-15)
 

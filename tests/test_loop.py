@@ -1,0 +1,138 @@
+import importlib.util
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from flashlock import kit, measure
+from flashlock.measure import MeasurementError
+from flashlock.ngspice import read_wrdata, run
+
+ROOT = Path(__file__).resolve().parent.parent
+NAN = float("nan")
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = bench("loop")
+
+
+# RELEASE AND START
+
+def test_release_follows_the_reference_edge_that_ends_the_preset():
+    # source edges at 10 ns and every 20 ns, the 32nd cycle ending at 650 ns
+    assert loop.release_time() == pytest.approx(650.5e-9, abs=1e-15)
+
+
+def test_start_count_by_hand():
+    # 21.25 ring cycles and 0.8 ns at 1 GHz is 22.05 cycles to the first edge at count 20
+    assert loop.start_count(21.25, 0.8e-9, 1e9) == pytest.approx(-2.05, abs=1e-12)
+    # at 1.25 GHz the delay is 1.0 cycle
+    assert loop.start_count(21.25, 0.8e-9, 1.25e9) == pytest.approx(-2.25, abs=1e-12)
+
+
+@pytest.mark.parametrize("restart, delay, frequency", [
+    (NAN, 0.8e-9, 1e9), (21.25, NAN, 1e9), (21.25, 0.8e-9, 0.0), (0.0, 0.8e-9, 1e9), (21.25, -1e-9, 1e9),
+    (21.25, 0.8e-9, math.inf),
+])
+def test_start_count_rejects_garbled_fits(restart, delay, frequency):
+    with pytest.raises(ValueError):
+        loop.start_count(restart, delay, frequency)
+
+
+STAND_IN = """* stand-in divider restart
+.include divm.spice
+.param div_m=10
+vdd vdd 0 1.8
+vrate fl_rate 0 {rate}
+vrst rst 0 pwl(0 1.8 5n 1.8 5.1n 0)
+xdivm vdd 0 clk 0 0 0 0 rst fb divm
+.ic v(xdivm.count)={count}
+.options method=trap
+.control
+tran 5p 60n 0 5p
+wrdata fb.txt v(rst) v(fb)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("rate, first", [(1.0, 22.05e-9), (1.25, 17.8e-9)])
+def test_stand_in_divider_restarts_after_the_fitted_latency(tmp_path, rate, first):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    models = (ROOT / "bench" / "behavioural.spice").read_text()
+    (tmp_path / "divm.spice").write_text(kit.without(models, ["ring", "div2"]))
+    count = loop.start_count(21.25, 0.8e-9, rate * 1e9)
+    run(STAND_IN.format(rate=rate, count=f"{count:.6f}"), tmp_path, "divm")
+    wave = read_wrdata(tmp_path / "fb.txt", ["rst", "fb"])
+    released = measure.rising_edges(wave["time"], -wave["rst"], -0.9)[0]
+    edges = measure.rising_edges(wave["time"], wave["fb"], 0.9)
+    # worked by hand: 21.25 cycles and 0.8 ns after rst falls, then every 20 ring cycles
+    assert edges[0] - released == pytest.approx(first, abs=20e-12)
+    assert edges[1] - edges[0] == pytest.approx(20e-9 / rate, abs=20e-12)
+
+
+@pytest.mark.parametrize("error_ps", [2050.0, 3400.0, 200.0, 4100.0])
+def test_start_near_two_nanoseconds_passes(error_ps):
+    loop.check_start(error_ps)
+
+
+@pytest.mark.parametrize("error_ps", [22050.0, -2050.0, -300.0, 4300.0, NAN])
+def test_start_far_from_two_nanoseconds_fails(error_ps):
+    with pytest.raises(MeasurementError):
+        loop.check_start(error_ps)
+
+
+# DRIFT
+
+def test_drift_of_a_ramp_in_both_directions():
+    ramp = 1e-12 * np.arange(10)
+    assert loop.drift(ramp - 40e-12) == pytest.approx(9e-12, abs=1e-18)
+    assert loop.drift(-ramp - 40e-12) == pytest.approx(-9e-12, abs=1e-18)
+
+
+def test_drift_reads_only_the_last_cycles():
+    errors = np.concatenate([np.linspace(-2e-9, -50e-12, 30), np.full(10, -45e-12)])
+    assert loop.drift(errors) == pytest.approx(0, abs=1e-18)
+    # one edge of the steep part, 5 ps below: slope 25/110 ps an edge over ten edges
+    assert loop.drift(errors, cycles=11) == pytest.approx(250 / 110 * 1e-12, abs=1e-18)
+
+
+def test_drift_of_ripple_alone():
+    # alternating +-3 ps on a flat offset: slope -15/82.5 ps an edge over nine edges
+    ripple = 3e-12 * (-1.0) ** np.arange(10)
+    assert loop.drift(ripple - 40e-12) == pytest.approx(-9 * 15 / 82.5 * 1e-12, abs=1e-18)
+
+
+def test_drift_refuses_short_or_garbled_errors():
+    with pytest.raises(MeasurementError):
+        loop.drift(np.zeros(9))
+    with pytest.raises(MeasurementError):
+        loop.drift(np.array([0.0] * 9 + [NAN]))
+    with pytest.raises(MeasurementError):
+        loop.drift(np.zeros(12), cycles=0)
+
+
+def test_settled_bound():
+    loop.check_settled(4.9)
+    for drift_ps in (5.1, 40.0, NAN):
+        with pytest.raises(MeasurementError):
+            loop.check_settled(drift_ps)
+
+
+def test_check_needs_both_figures():
+    loop.check({"initial_error_ps": 2300.0, "lock_drift_ps": 3.0})
+    with pytest.raises(MeasurementError):
+        loop.check({"initial_error_ps": 22300.0, "lock_drift_ps": 3.0})
+    with pytest.raises(MeasurementError):
+        loop.check({"initial_error_ps": 2300.0, "lock_drift_ps": 6.0})
+    with pytest.raises(KeyError):
+        loop.check({"initial_error_ps": 2300.0})
