@@ -80,15 +80,32 @@ def test_stand_in_divider_restarts_after_the_fitted_latency(tmp_path, rate, firs
     assert edges[1] - edges[0] == pytest.approx(20e-9 / rate, abs=20e-12)
 
 
-@pytest.mark.parametrize("error_ps", [2050.0, 3400.0, 200.0, 4100.0])
-def test_start_near_two_nanoseconds_passes(error_ps):
-    loop.check_start(error_ps)
+def test_expected_start_by_hand():
+    # 0.5 ns after the reference edge, 21.25 ns and 0.8 ns to the first feedback edge, 20 ns to the next reference
+    assert loop.expected_start(21.25, 0.8e-9, 1e9) == pytest.approx(2.55e-9, abs=1e-15)
+    # a ring 6.25% fast: 17 ns and 0.8 ns
+    assert loop.expected_start(21.25, 0.8e-9, 1.0625e9) == pytest.approx(1.3e-9, abs=1e-15)
 
 
-@pytest.mark.parametrize("error_ps", [22050.0, -2050.0, -300.0, 4300.0, NAN])
-def test_start_far_from_two_nanoseconds_fails(error_ps):
+@pytest.mark.parametrize("error_ps, expected_ps", [(2550.0, 2550.0), (3400.0, 3100.0), (-500.0, -200.0),
+                                                   (4600.0, 4300.0)])
+def test_start_near_two_nanoseconds_passes(error_ps, expected_ps):
+    loop.check_start(error_ps, expected_ps)
+
+
+@pytest.mark.parametrize("error_ps, expected_ps", [
+    (22550.0, 2550.0),   # released a cycle early
+    (2550.0, 22550.0),
+    (3400.0, 2550.0),    # off the fitted restart
+    (1700.0, 2550.0),
+    (4800.0, 4800.0),    # far from 2 ns, as the fit says
+    (-800.0, -800.0),
+    (NAN, 2550.0),
+    (2550.0, NAN),
+])
+def test_start_far_from_the_restart_or_two_nanoseconds_fails(error_ps, expected_ps):
     with pytest.raises(MeasurementError):
-        loop.check_start(error_ps)
+        loop.check_start(error_ps, expected_ps)
 
 
 # DRIFT
@@ -129,10 +146,11 @@ def test_settled_bound():
 
 
 def test_check_needs_both_figures():
-    loop.check({"initial_error_ps": 2300.0, "lock_drift_ps": 3.0})
+    start = {"initial_error_ps": 2300.0, "start_expected_ps": 2400.0}
+    loop.check(start | {"lock_drift_ps": 3.0})
     with pytest.raises(MeasurementError):
-        loop.check({"initial_error_ps": 22300.0, "lock_drift_ps": 3.0})
+        loop.check(start | {"initial_error_ps": 22300.0, "lock_drift_ps": 3.0})
     with pytest.raises(MeasurementError):
-        loop.check({"initial_error_ps": 2300.0, "lock_drift_ps": 6.0})
+        loop.check(start | {"lock_drift_ps": 6.0})
     with pytest.raises(KeyError):
-        loop.check({"initial_error_ps": 2300.0})
+        loop.check(start)
