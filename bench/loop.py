@@ -28,13 +28,15 @@ PRESET_CYCLES = 32
 STEP = 20e-12
 
 # The controller releases a clock-to-output after a reference edge, and the divider's restart
-# latency puts the first feedback edge about 2 ns after the next one. A preset within 10% moves
-# that edge by up to 10% of the latency, and the release lag adds to it. The start must also be
-# where the fitted restart puts it, within START_TOLERANCE.
+# latency puts the first feedback edge about 2 ns after the next one with the ring at the target.
+# The start must be where the fitted restart puts it at the preset's frequency, the restart at the
+# target within NOMINAL_SPREAD of 2 ns, and the preset within 10%, which moves the edge by up to
+# 10% of the latency.
 RELEASE_LAG = 0.5e-9
 INITIAL_ERROR = 2e-9
-INITIAL_SPREAD = 0.1 * (1 / F_REF + INITIAL_ERROR) + RELEASE_LAG
 START_TOLERANCE = 0.5e-9
+NOMINAL_SPREAD = 1e-9
+PRESET_SPREAD = 0.1 * (1 / F_REF + INITIAL_ERROR) + START_TOLERANCE
 
 # The whole loop on transistors took over 30 minutes of CPU at tt, so the settling run has the
 # behavioural ring and dividers and its fastest signals are the 50 MHz clocks.
@@ -229,16 +231,22 @@ def expected_start(restart_cycles, fb_delay, f_preset):
     return RELEASE_LAG + latency - T_REF
 
 
-def check_start(initial_error_ps, expected_ps):
-    """The settling run's first phase error, within START_TOLERANCE of EXPECTED_PS and within
-    INITIAL_SPREAD of INITIAL_ERROR."""
-    error, expected = 1e-12 * initial_error_ps, 1e-12 * expected_ps
-    if not np.isfinite(error) or not np.isfinite(expected) or abs(error - expected) > START_TOLERANCE:
+def check_start(initial_error_ps, expected_ps, nominal_ps):
+    """The settling run's first phase error against EXPECTED_PS, where the fitted restart puts it
+    at the preset's frequency, and NOMINAL_PS, where it puts it at the target."""
+    values = np.array([initial_error_ps, expected_ps, nominal_ps]) * 1e-12
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"start errors {values} are not all finite")
+    error, expected, nominal = values
+    if abs(error - expected) > START_TOLERANCE:
         raise measure.MeasurementError(f"the settling run starts {initial_error_ps:.1f} ps off, where the "
                                        f"divider's fitted restart puts {expected_ps:.1f} ps")
-    if abs(error - INITIAL_ERROR) > INITIAL_SPREAD:
-        raise measure.MeasurementError(f"the settling run starts {initial_error_ps:.1f} ps off, not "
-                                       f"{1e12 * INITIAL_ERROR:.0f} +- {1e12 * INITIAL_SPREAD:.0f} ps")
+    if abs(nominal - RELEASE_LAG - INITIAL_ERROR) > NOMINAL_SPREAD:
+        raise measure.MeasurementError(f"the divider's restart starts the loop {nominal_ps:.1f} ps off at the "
+                                       f"target, not {1e12 * (RELEASE_LAG + INITIAL_ERROR):.0f} ps")
+    if abs(error - nominal) > PRESET_SPREAD:
+        raise measure.MeasurementError(f"the settling run starts {initial_error_ps:.1f} ps off, more than "
+                                       f"{1e12 * PRESET_SPREAD:.0f} ps from {nominal_ps:.1f} ps at the target")
 
 
 def curve_params(frequencies, volts):
@@ -429,7 +437,7 @@ def check_settled(drift_ps):
 
 def check(values):
     """The bench's own conditions on a finished run, after its figures are printed."""
-    check_start(values["initial_error_ps"], values["start_expected_ps"])
+    check_start(values["initial_error_ps"], values["start_expected_ps"], values["start_nominal_ps"])
     check_settled(values["lock_drift_ps"])
 
 
@@ -517,9 +525,10 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
                             volts).result()
         release, settle_wave, settle_cpu = settling.result()
         settle, ref, fb = settle_figures(settle_wave, vdd, release)
-        start_expected_ps = 1e12 * expected_start(blocks["divider"]["restart_cycles"], blocks["divider"]["fb_delay"],
-                                                  frequencies[code])
-        check_start(settle["initial_error_ps"], start_expected_ps)
+        restart = (blocks["divider"]["restart_cycles"], blocks["divider"]["fb_delay"])
+        start_expected_ps = 1e12 * expected_start(*restart, frequencies[code])
+        start_nominal_ps = 1e12 * expected_start(*restart, 2 * M_LOOP * F_REF)
+        check_start(settle["initial_error_ps"], start_expected_ps, start_nominal_ps)
 
         # The transistor run starts at the phase error that the settling run settled to, which
         # its own pump and phase detector set. From zero it would take the loop's slowest time
@@ -566,6 +575,7 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
         "settle_mean_error_ps": settle["settle_mean_error_ps"],
         "initial_error_ps": settle["initial_error_ps"],
         "start_expected_ps": start_expected_ps,
+        "start_nominal_ps": start_nominal_ps,
         "locked_error_ps": locked["lock_error_ps"],
         "lock_drift_ps": locked["lock_drift_ps"],
         "count_error": locked["count_error"],

@@ -87,25 +87,34 @@ def test_expected_start_by_hand():
     assert loop.expected_start(21.25, 0.8e-9, 1.0625e9) == pytest.approx(1.3e-9, abs=1e-15)
 
 
-@pytest.mark.parametrize("error_ps, expected_ps", [(2550.0, 2550.0), (3400.0, 3100.0), (-500.0, -200.0),
-                                                   (4600.0, 4300.0)])
-def test_start_near_two_nanoseconds_passes(error_ps, expected_ps):
-    loop.check_start(error_ps, expected_ps)
-
-
-@pytest.mark.parametrize("error_ps, expected_ps", [
-    (22550.0, 2550.0),   # released a cycle early
-    (2550.0, 22550.0),
-    (3400.0, 2550.0),    # off the fitted restart
-    (1700.0, 2550.0),
-    (4800.0, 4800.0),    # far from 2 ns, as the fit says
-    (-800.0, -800.0),
-    (NAN, 2550.0),
-    (2550.0, NAN),
+@pytest.mark.parametrize("error_ps, expected_ps, nominal_ps", [
+    (2550.0, 2550.0, 2550.0),
+    (3400.0, 3100.0, 2550.0),
+    (4900.0, 5200.0, 2550.0),   # a preset 9% slow
+    (400.0, 500.0, 2550.0),     # and 9% fast
+    (1600.0, 1600.0, 1600.0),
+    (3400.0, 3400.0, 3400.0),
 ])
-def test_start_far_from_the_restart_or_two_nanoseconds_fails(error_ps, expected_ps):
+def test_start_near_the_restart_passes(error_ps, expected_ps, nominal_ps):
+    loop.check_start(error_ps, expected_ps, nominal_ps)
+
+
+@pytest.mark.parametrize("error_ps, expected_ps, nominal_ps", [
+    (22550.0, 2550.0, 2550.0),  # released a cycle early
+    (2550.0, 22550.0, 2550.0),
+    (3400.0, 2550.0, 2550.0),   # off the fitted restart
+    (1700.0, 2550.0, 2550.0),
+    (5600.0, 5600.0, 2550.0),   # a preset 12% slow
+    (-500.0, -500.0, 2550.0),
+    (4800.0, 4800.0, 4800.0),   # a restart far from 2 ns at the target
+    (1300.0, 1300.0, 1300.0),
+    (NAN, 2550.0, 2550.0),
+    (2550.0, NAN, 2550.0),
+    (2550.0, 2550.0, NAN),
+])
+def test_start_off_the_restart_or_far_from_two_nanoseconds_fails(error_ps, expected_ps, nominal_ps):
     with pytest.raises(MeasurementError):
-        loop.check_start(error_ps, expected_ps)
+        loop.check_start(error_ps, expected_ps, nominal_ps)
 
 
 # DRIFT
@@ -146,7 +155,7 @@ def test_settled_bound():
 
 
 def test_check_needs_both_figures():
-    start = {"initial_error_ps": 2300.0, "start_expected_ps": 2400.0}
+    start = {"initial_error_ps": 2300.0, "start_expected_ps": 2400.0, "start_nominal_ps": 2600.0}
     loop.check(start | {"lock_drift_ps": 3.0})
     with pytest.raises(MeasurementError):
         loop.check(start | {"initial_error_ps": 22300.0, "lock_drift_ps": 3.0})
