@@ -357,7 +357,7 @@ def correction_sign(wave, start, ref, fb, cycles=3):
     return int(np.sign(moved) * np.sign(first))
 
 
-# LOCKED AND STEP RUNS AND MODEL COMPARISON
+# START POINT, STEP RUN AND MODEL COMPARISON
 
 def start_point(folder, header, cells_file, kick, band, scale, guess, frequencies, volts):
     """The vc and v1 at which the ring in the whole top runs at the target, from GUESS corrected by
@@ -530,9 +530,8 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
         start_nominal_ps = 1e12 * expected_start(*restart, 2 * M_LOOP * F_REF)
         check_start(settle["initial_error_ps"], start_expected_ps, start_nominal_ps)
 
-        # The transistor run starts at the phase error that the settling run settled to, which
-        # its own pump and phase detector set. From zero it would take the loop's slowest time
-        # constant, about ten reference cycles, several times over to get there.
+        # The transistor run starts at the settling run's offset rather than at zero. The two runs
+        # need not settle to the same offset, and the drift check judges whatever is left.
         settled_error = 1e-12 * settle["settle_mean_error_ps"]
         point["delay"] = reference_delay(point["edges"], point["driver"], error=settled_error)
         stepped = pool.submit(transistor_run, "step", folder, header, cells_file, kick, band, scale, point,
