@@ -128,46 +128,84 @@ is used for it.
 ## The loop bench
 
 The loop bench (bench `loop`) is the same script with `--loop`. It fits the blocks as above and
-takes the preset code for M = 10 from the RTL encoder and the fitted table. The whole loop on
-transistors took 57 minutes of CPU at tt (the one `make loop-whole` run described below,
-schematic), which is over the 30 minutes a corner that the specification allows, so the bench uses
-the split that the specification describes:
+takes the preset code and cp_scale for M = 10 from the RTL controller and the fitted table, so
+every transistor and model deck runs the pump at the gain whose margin the model bench reports
+(`cp_scale` is printed). The whole loop on transistors took 57 minutes of CPU at tt (the one
+`make loop-whole` run described below, schematic), which is over the 30 minutes a corner that the
+specification allows, so the bench uses the split that the specification describes:
 
 - **Settling run.** Every block is transistors except the ring and the two dividers, which are
-  behavioural sources fitted at the same corner (the ring's fitted curve through the eight tap
-  voltages, and the divider's restart latency). The DAC drives vc and v1 for the 32-cycle preset
-  window with the pump off and the PFD and divider held, then everything is released on a
-  reference edge with a 2 ns phase error, and the run goes on to 3.2 us.
+  behavioural sources fitted at the same corner. The ring follows its fitted curve through the
+  eight tap voltages. The divider restarts as the divider's block bench measured it, with the ring
+  cycles from the fall of rst to the clock edge before the first feedback edge and the delay after
+  that edge. The DAC drives vc and v1 for the 32-cycle preset window with the pump off and the PFD
+  and divider held. Everything is released 0.5 ns after the reference edge that ends the window,
+  as the controller's registers release it, and the run goes on to 3.2 us.
+- **Start error.** The divider's restart latency puts the first feedback edge about 2 ns after
+  the next reference edge (`initial_error_ps`), and a preset within the specification's 10% moves
+  that edge by up to 2.2 ns. The bench fails when the start lies more than 0.5 ns from where the
+  fitted restart puts it at the preset's frequency (`start_expected_ps`), when the fitted restart
+  puts it more than 1 ns from 2.5 ns (2 ns and the release lag) with the ring at the target
+  (`start_nominal_ps`), or when the two differ by more than 2.7 ns.
 - **Start point.** The fit's lock point (vc where the ring bench runs within 0.1% of 1 GHz, with
   v1 at the same voltage) is probed on the whole top with the pump off, vc and v1 are moved by the
   table's slope to the target, and a second probe there gives the frequency and the divider's
-  phase. The reference is placed at zero phase error from it.
-- **Locked run.** Every block is transistors, from the start point. The pump is enabled and 22
-  reference cycles run in lock. The last ten give the count and the lock error, and the last
-  twenty the power and the spur.
-- **Step run.** Every block is transistors, from the same start point. The pump is enabled, ten
-  reference cycles run in lock, then every reference edge comes 1 ns later and 32 more cycles run.
+  phase. The reference is placed at the phase error that the settling run settled to
+  (`settle_mean_error_ps`, the mean over its last ten cycles) rather than at zero, so that the
+  transistor run starts near its own offset. The two offsets need not agree, since the settling
+  run's ring and dividers are behavioural and its ring clock does not switch. In the runs below
+  they were -7.2 and -36.9 ps at tt and -31.0 and -45.5 ps at ff_cold, and the transistor run
+  settled within ten cycles at both corners.
+- **Transistor run.** Every block is transistors, from the start point. The pump is enabled and
+  30 reference cycles run in lock, then every reference edge comes 1 ns later and 32 more cycles
+  run. The last ten cycles before the step give the count and the lock error, and the last twenty
+  the power and the spur. These figures stand only if the phase error moves by less than 5 ps
+  over the ten cycles (`lock_drift_ps`, from a straight line fitted through them), and the bench
+  fails otherwise.
 - **Model.** The fitted model starts from the same vc, v1 and phase error at the first compared
   edge and gets the same step. `step_error_pct` is the largest difference of the two phase errors
   over the 32 edges after the step, each less its own mean over the ten edges before it, as a
   percentage of the step.
 
-The settling run and the transistor runs do not depend on each other, so the bench runs the
-settling run, the locked run and the step run side by side (`--workers 3` in the sign-off
-configuration). The probes run beside the settling run, and the model follows the step run.
-The loop decks use ngspice's default solver. KLU gave the same waveforms for 22 to 30% less CPU
-at tt (start probe and locked run with both solvers side by side, loop bench of commit c98fe82,
-schematic), but it could not find the operating point of the start probe at ff_cold (design failures,
-loop model).
-`lock_error_ps` is the worse of the settling run's and the locked run's largest phase error over
-their last ten reference cycles. The CPU time of each ngspice run is printed (`settle_cpu_s`,
-`probe_cpu_s`, `locked_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
+The settling run and the start probes run side by side (`--workers 3` in the sign-off
+configuration), and the transistor run and the model follow them. The loop decks use ngspice's
+default solver. KLU gave the same waveforms for 22 to 30% less CPU at tt (start probe and locked
+run with both solvers side by side, loop bench of commit c98fe82, schematic), but it could not find
+the operating point of the start probe at ff_cold (design failures, loop model).
+`lock_error_ps` is the worse of the settling run's largest phase error over its last ten reference
+cycles and the transistor run's over its last ten before the step. The CPU time of each ngspice
+run is printed (`settle_cpu_s`, `probe_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
+
+The bench's own runs (`signoff sim`, schematic) gave the figures below, on commit 5a13c9b at tt
+and 5c997fd at ff_cold. These differ from the bench as it stands in the start check alone. The
+start at the target, and at tt also the start at the preset, were worked out afterwards from each
+run's fit with the bench's own function, and both runs' start errors pass the present check.
+Other benches shared the machine, which adds to CPU time.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| Preset code, cp_scale | 6, 27 | 5, 21 |
+| `initial_error_ps`, and where the fitted restart puts it at the preset and at the target | 3751, 3841, 2885 | 4314, 4183, 2726 |
+| Mean phase error, settling run and transistor run (ps) | -7.2, -36.9 | -31.0, -45.5 |
+| `lock_error_ps` (settling run, transistor run) | 37.0 (11.0, 37.0) | 45.6 (37.3, 45.6) |
+| `lock_drift_ps` | 0.11 | 0.14 |
+| `count_error` | 0 | 0 |
+| `power_mw` | 3.79 | 3.95 |
+| `spur_dbc` | -84.1 | -77.4 |
+| `step_error_pct` | 4.70 | 4.24 |
+| CPU time: fit, settling run, probes, transistor run, bench (s) | 171, 204, 223, 1379, 1978 | 194, 276, 248, 1640, 2358 |
+| Wall time (s) | 1886 | 2023 |
+
+Before these changes (commit 54280ae, cp_scale 31, a locked run and a step run from zero phase
+error) the bench took 1588 s of CPU and 946 s of wall time at tt on a less busy machine, with 72
+reference cycles on transistors against 66 now. Its settling run started 20.5 ns off, and its spur
+read -61.0 dBc over a window that still held the settling from zero phase error.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is from the loop bench at tt in the sign-off run on 269fc60 (`make loop` makes it anew,
-schematic). `doc/tuning.png` shows the ring's tuning curves from the vco bench at tt in the same
-run (schematic).
+The plot is from the loop bench at tt in the sign-off run on 269fc60, whose locked and step runs
+started at zero phase error (`make loop` makes it anew, schematic). `doc/tuning.png` shows the
+ring's tuning curves from the vco bench at tt in the same run (schematic).
 
 `make loop-whole` runs the whole loop on transistors from the preset instead (`bench/loop.py
 --whole`, which takes its table on transistors). It is not part of CI. Its one run at tt, on a
