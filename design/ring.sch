@@ -12,17 +12,25 @@ C {ipin.sym} -400 -640 0 0 {name=p5 lab=band1}
 C {ipin.sym} -400 -600 0 0 {name=p6 lab=iring}
 C {opin.sym} -400 -560 0 0 {name=p7 lab=ck}
 T {VC TO CURRENT} -200 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -700 0 0 {name=Mvc L=0.5 W=36 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -700 0 0 {name=Mvc L=0.5 W=108 nf=27 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 -700 0 0 {name=l1 sig_type=std_logic lab=vc}
 C {lab_pin.sym} -80 -730 0 1 {name=l2 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -670 0 1 {name=l3 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -700 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {standard threshold: off at vc = 0.25 vdd even at 125 C, and its larger Vgs narrows the span spread over corners} -10 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg L=2.03 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {low threshold: little of vc is lost to Vgs, so the vc share moves less with vdd and temperature than it did with a standard device} -10 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg0 L=3.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 250 -560 0 0 {name=Rdeg1 L=3.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 250 -590 0 1 {name=lr1a sig_type=std_logic lab=sdeg}
+C {lab_pin.sym} 250 -530 0 1 {name=lr1b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 230 -560 0 0 {name=lr1c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 380 -560 0 0 {name=Rdeg2 L=3.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 380 -590 0 1 {name=lr2a sig_type=std_logic lab=sdeg}
+C {lab_pin.sym} 380 -530 0 1 {name=lr2b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 -560 0 0 {name=lr2c sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -590 0 1 {name=l5 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -530 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 -560 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {3.0k: sets the span near 2.7 at every corner} 10 -570 0 0 0.2 0.2 {}
+T {three in parallel, so the vc share is three times what one gives at the same Vgs} 10 -570 0 0 0.2 0.2 {}
 C {capa.sym} 20 -560 0 0 {name=Cdeg m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 20 -590 0 1 {name=l8 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} 20 -530 0 1 {name=l9 sig_type=std_logic lab=vss}
@@ -36,22 +44,22 @@ C {lab_pin.sym} 620 -730 0 1 {name=l13 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 620 -670 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -700 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {diode for the 3 uA from bias, L=4 as its mirrors} 690 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=Mfm L=4 W=32 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=Mfm L=4 W=130 nf=65 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -560 0 0 {name=l16 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 620 -590 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 620 -530 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -560 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {48 uA into sum, the share that the band scales; L=4 for low flicker} 690 -570 0 0 0.2 0.2 {}
+T {195 uA into sum, scaled by the band with the vc share; 65 times the diode, so the filtered bias sets a large share with little noise; L=4 for low flicker} 690 -570 0 0 0.2 0.2 {}
 C {capa.sym} 700 -420 0 0 {name=Cir m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 700 -450 0 1 {name=l20 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 700 -390 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {SUMMING DIODE} 1200 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=432 nf=216 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=380 nf=190 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 -700 0 0 {name=l22 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -670 0 1 {name=l23 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -730 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -700 0 1 {name=l25 sig_type=std_logic lab=vdd}
-T {216 units of 2/1: the bands copy 288, 360, 450 or 558 of them} 1390 -710 0 0 0.2 0.2 {}
+T {190 units of 2/1: the bands copy 288, 360, 450 or 558 of them, so the summed current reaches the starvers at near unity gain} 1390 -710 0 0 0.2 0.2 {}
 C {capa.sym} 1400 -560 0 0 {name=Csum m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1400 -590 0 1 {name=l26 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1400 -530 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -201,18 +209,18 @@ C {lab_pin.sym} -80 810 0 1 {name=l119 sig_type=std_logic lab=ps0}
 C {lab_pin.sym} -80 750 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 780 0 1 {name=l121 sig_type=std_logic lab=vdd}
 T {L=1: keeps f/I flat from 0.4 to 1.2 GHz} -10 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 900 0 0 {name=Mpi0 L=0.15 W=15.43 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 900 0 0 {name=Mpi0 L=0.35 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 900 0 0 {name=l122 sig_type=std_logic lab=n0}
 C {lab_pin.sym} -80 930 0 1 {name=l123 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -80 870 0 1 {name=l124 sig_type=std_logic lab=ps0}
 C {lab_pin.sym} -80 900 0 1 {name=l125 sig_type=std_logic lab=vdd}
-T {L=0.15: at twice minimum the ring compresses above 1 GHz} -10 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1020 0 0 {name=Mni0 L=0.15 W=7.71 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low threshold at the kit's shortest lvt length: the stage delay follows its starved current, not (Vtn + |Vtp|) / vdd} -10 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 1020 0 0 {name=Mni0 L=0.15 W=11.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 1020 0 0 {name=l126 sig_type=std_logic lab=n0}
 C {lab_pin.sym} -80 990 0 1 {name=l127 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -80 1050 0 1 {name=l128 sig_type=std_logic lab=ns0}
 C {lab_pin.sym} -80 1020 0 1 {name=l129 sig_type=std_logic lab=vss}
-T {half the p width} -10 1010 0 0 0.2 0.2 {}
+T {low threshold, minimum length, 0.38 of the p width for the shorter channel} -10 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 1140 0 0 {name=Mns0 L=0.3 W=11.6 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 1140 0 0 {name=l130 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 1110 0 1 {name=l131 sig_type=std_logic lab=ns0}
@@ -228,18 +236,18 @@ C {lab_pin.sym} 520 810 0 1 {name=l137 sig_type=std_logic lab=ps1}
 C {lab_pin.sym} 520 750 0 1 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 780 0 1 {name=l139 sig_type=std_logic lab=vdd}
 T {L=1: keeps f/I flat from 0.4 to 1.2 GHz} 590 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=Mpi1 L=0.15 W=15.43 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 900 0 0 {name=Mpi1 L=0.35 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 900 0 0 {name=l140 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 520 930 0 1 {name=l141 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 520 870 0 1 {name=l142 sig_type=std_logic lab=ps1}
 C {lab_pin.sym} 520 900 0 1 {name=l143 sig_type=std_logic lab=vdd}
-T {L=0.15: at twice minimum the ring compresses above 1 GHz} 590 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1020 0 0 {name=Mni1 L=0.15 W=7.71 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low threshold at the kit's shortest lvt length: the stage delay follows its starved current, not (Vtn + |Vtp|) / vdd} 590 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1020 0 0 {name=Mni1 L=0.15 W=11.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 1020 0 0 {name=l144 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 520 990 0 1 {name=l145 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 520 1050 0 1 {name=l146 sig_type=std_logic lab=ns1}
 C {lab_pin.sym} 520 1020 0 1 {name=l147 sig_type=std_logic lab=vss}
-T {half the p width} 590 1010 0 0 0.2 0.2 {}
+T {low threshold, minimum length, 0.38 of the p width for the shorter channel} 590 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1140 0 0 {name=Mns1 L=0.3 W=11.6 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 1140 0 0 {name=l148 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 1110 0 1 {name=l149 sig_type=std_logic lab=ns1}
@@ -255,18 +263,18 @@ C {lab_pin.sym} 1120 810 0 1 {name=l155 sig_type=std_logic lab=ps2}
 C {lab_pin.sym} 1120 750 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 780 0 1 {name=l157 sig_type=std_logic lab=vdd}
 T {L=1: keeps f/I flat from 0.4 to 1.2 GHz} 1190 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 900 0 0 {name=Mpi2 L=0.15 W=15.43 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 900 0 0 {name=Mpi2 L=0.35 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 900 0 0 {name=l158 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 930 0 1 {name=l159 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1120 870 0 1 {name=l160 sig_type=std_logic lab=ps2}
 C {lab_pin.sym} 1120 900 0 1 {name=l161 sig_type=std_logic lab=vdd}
-T {L=0.15: at twice minimum the ring compresses above 1 GHz} 1190 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1020 0 0 {name=Mni2 L=0.15 W=7.71 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low threshold at the kit's shortest lvt length: the stage delay follows its starved current, not (Vtn + |Vtp|) / vdd} 1190 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1020 0 0 {name=Mni2 L=0.15 W=11.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 1020 0 0 {name=l162 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 990 0 1 {name=l163 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1120 1050 0 1 {name=l164 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 1120 1020 0 1 {name=l165 sig_type=std_logic lab=vss}
-T {half the p width} 1190 1010 0 0 0.2 0.2 {}
+T {low threshold, minimum length, 0.38 of the p width for the shorter channel} 1190 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1140 0 0 {name=Mns2 L=0.3 W=11.6 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 1140 0 0 {name=l166 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1120 1110 0 1 {name=l167 sig_type=std_logic lab=ns2}
@@ -319,28 +327,6 @@ C {lab_pin.sym} 1820 -550 0 1 {name=lx5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -490 0 1 {name=lx6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -520 0 1 {name=lx7 sig_type=std_logic lab=vss}
 T {gate capacitor, about 1.7 pF} 1890 -530 0 0 0.2 0.2 {}
-T {FIXED PART INTO THE STARVER DIODE} 2300 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -520 0 0 {name=Mff L=4 W=18 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 -520 0 0 {name=lx8 sig_type=std_logic lab=fixg}
-C {lab_pin.sym} 2420 -550 0 1 {name=lx9 sig_type=std_logic lab=fixp}
-C {lab_pin.sym} 2420 -490 0 1 {name=lx10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 -520 0 1 {name=lx11 sig_type=std_logic lab=vss}
-T {27 uA that the band does not scale, which widens the upper bands to match band 0} 2490 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -700 0 0 {name=Mpf L=1 W=18 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 -700 0 0 {name=lx12 sig_type=std_logic lab=fixp}
-C {lab_pin.sym} 2420 -670 0 1 {name=lx13 sig_type=std_logic lab=fixp}
-C {lab_pin.sym} 2420 -730 0 1 {name=lx14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -700 0 1 {name=lx15 sig_type=std_logic lab=vdd}
-T {diode} 2490 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -700 0 0 {name=Mpg L=1 W=36 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2780 -700 0 0 {name=lx16 sig_type=std_logic lab=fixp}
-C {lab_pin.sym} 2820 -670 0 1 {name=lx17 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2820 -730 0 1 {name=lx18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2820 -700 0 1 {name=lx19 sig_type=std_logic lab=vdd}
-T {2:1 into the nbias diode, matching the doubled band mirror} 2890 -710 0 0 0.2 0.2 {}
-C {capa.sym} 2800 -520 0 0 {name=Cfp m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 2800 -550 0 1 {name=lx20 sig_type=std_logic lab=fixp}
-C {lab_pin.sym} 2800 -490 0 1 {name=lx21 sig_type=std_logic lab=vss}
 C {capa.sym} 1000 -420 0 0 {name=Cfg m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1000 -450 0 1 {name=lx22 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 1000 -390 0 1 {name=lx23 sig_type=std_logic lab=vss}
