@@ -5,9 +5,10 @@ import math
 LOW, HIGH = 0.25, 0.75
 CODES = 8
 
-# Ring band 1 at tt, schematic, from `bench/vco.py --curve 1` with vc stepped by 0.05 vdd
+# Ring band 0 at tt, the band that band search picks there, schematic, from `bench/vco.py --curve 0`
+# with vc stepped by 0.05 vdd (ring of commit a1aca0d)
 MEASURED_FRACTIONS = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75]
-MEASURED_MHZ = [405.69, 418.04, 458.01, 524.37, 604.15, 689.41, 776.24, 863.59, 948.62, 1031.31, 1111.28]
+MEASURED_MHZ = [332.04, 372.52, 431.13, 499.71, 573.68, 650.40, 728.19, 805.74, 883.10, 957.98, 1030.57]
 
 
 def equal_ratio_fractions(fractions, frequencies, codes=CODES):

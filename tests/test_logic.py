@@ -38,7 +38,7 @@ def test_generated_table_is_up_to_date():
 
 
 def test_nominal_gain_from_the_tt_band():
-    assert scale.nominal_gain() == pytest.approx((355 - 129) / 0.5)
+    assert scale.nominal_gain() == pytest.approx((329 - 106) / 0.5)
 
 
 def test_neighbours_at_the_ends_and_inside():
@@ -49,21 +49,21 @@ def test_neighbours_at_the_ends_and_inside():
 
 def test_numerators_known_answers():
     values = scale.numerators()
-    assert values[0] == round(3.1 * 452 * (TAP_FRACTIONS[1] - TAP_FRACTIONS[0]) * 256)
-    assert values[7] == round(3.1 * 452 * (TAP_FRACTIONS[7] - TAP_FRACTIONS[6]) * 256)
-    assert values[3] == round(3.1 * 452 * (TAP_FRACTIONS[4] - TAP_FRACTIONS[2]) * 256)
+    assert values[0] == round(3.1 * 446 * (TAP_FRACTIONS[1] - TAP_FRACTIONS[0]) * 256)
+    assert values[7] == round(3.1 * 446 * (TAP_FRACTIONS[7] - TAP_FRACTIONS[6]) * 256)
+    assert values[3] == round(3.1 * 446 * (TAP_FRACTIONS[4] - TAP_FRACTIONS[2]) * 256)
     assert all(8000 < value < 2 ** scale.NUMERATOR_BITS for value in values)
 
 
 # PRESET CHOICE
 
 @pytest.mark.parametrize("counts, m, code, cp_scale", [
-    (TT_TABLE, 5, 2, 16),
-    (TT_TABLE, 10, 7, 27),
-    ([122, 144, 170, 202, 238, 282, 335, 397], 7, 4, 15),
-    ([127, 147, 169, 195, 225, 259, 298, 343], 10, 6, 28),
+    (TT_TABLE, 5, 2, 17),
+    (TT_TABLE, 10, 7, 30),
+    ([122, 144, 170, 202, 238, 282, 335, 397], 7, 4, 16),
+    ([127, 147, 169, 195, 225, 259, 298, 343], 10, 6, 31),
     # half the nominal count step at code 7, so a larger pump current
-    ([56, 64, 75, 87, 102, 119, 139, 163], 5, 7, 27),
+    ([56, 64, 75, 87, 102, 119, 139, 163], 5, 7, 30),
 ])
 def test_preset_choice_known_answers(counts, m, code, cp_scale):
     assert preset_choice(counts, m) == (code, cp_scale)
@@ -106,7 +106,7 @@ def test_preset_choice_code_matches_the_encoder_on_rising_tables():
 
 
 def test_preset_choice_in_a_given_folder(tmp_path):
-    assert preset_choice(TT_TABLE, 5, folder=tmp_path / "probe") == (2, 16)
+    assert preset_choice(TT_TABLE, 5, folder=tmp_path / "probe") == (2, 17)
     assert (tmp_path / "probe" / "choice_probe.vvp").is_file()
 
 
