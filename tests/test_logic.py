@@ -140,7 +140,7 @@ def test_preset_choice_fails_when_nothing_is_released(monkeypatch):
 # LOGIC BENCH TABLES
 
 def test_ring_tables_give_the_measured_band_search():
-    for corner, chosen in (("tt", 1), ("ss_hot", 2), ("ff_cold", 0)):
+    for corner, chosen in (("tt", 0), ("ss_hot", 2), ("ff_cold", 0)):
         table = logic.read_ring(CASES / f"ring_{corner}.csv")
         for band in range(4):
             counts = counts_from_frequencies([1e6 * mhz for _, mhz in table[band]])
@@ -161,7 +161,7 @@ def test_case_tables_hit_their_counts():
     assert counts("saturating")[7] == 1023 and counts("saturating")[6] < 1023
     assert counts("code0_high")[0] == 161 and counts("code0_high")[7] >= 320
     assert all(counts("too_slow", band)[7] < 320 for band in range(4))
-    flat = counts("not_rising", 1)
+    flat = counts("not_rising", 0)
     assert flat[3] == flat[4] and flat[0] <= 160 <= 320 <= flat[7]
 
 
