@@ -124,6 +124,7 @@ def figures(table, volts):
         result[f"band{k}_span"] = row[-1] / row[0]
         result[f"band{k}_step_max"] = max(row[code + 1] / row[code] for code in range(len(row) - 1))
         result[f"band{k}_kvco_mhz_per_v"] = kvco(row, volts, HIGH_MHZ)
+    result["chosen_step_max"] = result[f"band{band}_step_max"]
     return result
 
 

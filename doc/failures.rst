@@ -232,6 +232,52 @@ Ring and bias
   here. The span depends on both the transistors and the degeneration resistor, and the crossings
   move the two apart. Range and overlap were met at every crossing. Fix: the span rework above.
   The crossings record gives the reworked ring's figures.
+- **Ring slow when cold and stalled when fast and hot.** On the ring of commit dcf4cb7, band 3's
+  code 7 reached only 866.8 MHz at ss, 1.71 V, -40 C, so no band reached 1 GHz, and at ff, 125 C
+  band 0 stopped at codes 0 to 3 (1.71 V) and 0 to 5 (1.89 V) although its code 7 reached 1 GHz
+  (``ring`` bench at the twelve points of its own configuration, commit 69f3003, schematic). The
+  spans ran from 2.45 to 3.49. Cause: the stage inverters were standard-threshold devices at L =
+  0.15, so the delay followed (Vtn + abs(Vtp)) / vdd, from 51% of vdd fast and hot to 96% slow and
+  cold, and the sign-off corners pair slow with hot and fast with cold, the middle of that spread.
+  The vc device's Vgs set the span, so the span moved with threshold and supply. Attempts, each
+  judged on codes 0 and 7 of every band at the twelve points with short transients:
+
+  - Low-threshold stage inverters with the band-independent share removed and the band-scaled fixed
+    share at 54 times the bias current. Band 0's code 0 fell to about 190 MHz or stopped at 9 of
+    the 12 points, because too little current was left.
+  - The fixed share at 70 times and the summing diode at 138 units. The spread of one band and code
+    came down to 1.47 to 1.86, but the span ran from 1.88 to 3.01, and code 0 sat at 501 MHz at ss,
+    1.71 V, -40 C. The standard-threshold vc device raised the span by about 0.3 from 1.71 to 1.89 V.
+  - A low-threshold vc device and wider inverters. The span spread tightened to 1.92 to 2.51 and
+    the spread to 1.36 to 1.66, with the whole range too slow.
+  - Three more trims of the fixed share and the scale. Coverage failed by 0.4% at ss, 1.71 V,
+    125 C in each.
+  - One current-fed rail shared by three low-threshold stages, decoupled by 4 pF, with a native
+    vc follower referred to a quarter of vdd and a restorer ahead of div2 and the buffer. It held
+    the spread to 2.0 and the span to 2.50 to 2.87, but left 0.3% of coverage at ff, 1.71 V, 125 C,
+    found a false operating point at one code, and its current fold gave 51 ps at ff_cold in the
+    noise budget. It was dropped.
+  - The vc-to-current stage three times larger for less noise, with the fixed share and the
+    summing diode tuned again. This is the ring now in the design.
+
+  Fix: the stage inverters are low-threshold devices (p at L = 0.35, the shortest that the kit's
+  pfet_01v8_lvt model takes), the fixed share is 65 times the bias current and scaled by the band
+  with the vc share, and the vc-to-current device is a low-threshold device three times its old
+  size. The ring runs at every code of the chosen band at all twelve points, and codes 0 and 7 of
+  that band cover 500 MHz to 1.0 GHz with a margin of at least 2.2% (ss_hot corner, 125 C, 1.89 V,
+  code 7 at 1022 MHz) (``ring`` bench at every corner, commit a1aca0d with the re-cut taps,
+  schematic). The spread of one band and code over the twelve points is at most 1.92. Ring power
+  at 1 GHz rose from 2.39 to 5.60 mW at tt (``vco`` bench), because both low-threshold devices of
+  a stage conduct through each edge.
+- **Span of a band depends on the band.** On the reworked ring the spans run from 2.42 (band 3) to
+  3.10 (band 0) at tt, 2.06 to 2.73 at ss_hot and 2.86 to 3.43 at ff_cold (``vco`` bench, commit
+  a1aca0d with the re-cut taps, schematic), against the project's own rows of 2.6 to 2.9, and the
+  worst code step of the chosen band is 1.178 at tt and 1.200 at ff_cold against 1.16. Cause: the
+  current span is the same in every band (2.34 to 2.58), but the frequency rises faster than the
+  current at low current and compresses at the top of band 3 when cold, so band 0 spans about 1.2
+  times more than band 3. The old ring hid this with a share of current that the band did not
+  scale, which the plan now rules out. The preset still holds: 8.43% at tt, 7.32% at ss_hot and
+  7.22% at ff_cold (``preset`` bench, same commit). The two span rows stay in the pending list.
 
 Loop integration
 ----------------
@@ -415,6 +461,11 @@ Noise budget
   at 0.77 ps. The loop factor alone cannot close the gap: the budget's loop algebra on the same
   runs gives 15.22 ps at ff_cold with a factor of 3.5, beyond which the least phase margin (M = 5,
   ss_hot) falls under 52 deg. Fix: the ring of the next section.
+- **Jitter estimate with the corrected kicks, attempt 2.** On the reworked ring of the section
+  above (low-threshold stages, the vc-to-current stage three times larger), at the same loop
+  factor of 3.1, the model bench gives 8.15 ps at tt, 6.78 ps at ss_hot and 8.57 ps at ff_cold
+  (``signoff sim`` of the model bench, commit a1aca0d with the re-cut taps, schematic). The row and
+  the 12 ps stretch are met at every corner.
 
 Loop model
 ----------

@@ -107,6 +107,7 @@ FIGURES_FOUND = {
     "band1_span": 1050 / 450, "band1_step_max": 1.2, "band1_kvco_mhz_per_v": 1500,
     "band2_span": 2.0, "band2_step_max": 1200 / 1070, "band2_kvco_mhz_per_v": 950,
     "band3_span": 1560 / 800, "band3_step_max": 1180 / 1060, "band3_kvco_mhz_per_v": 900,
+    "chosen_step_max": 1.2,
 }
 
 FIGURES_FAILED = {
@@ -116,6 +117,7 @@ FIGURES_FAILED = {
     "band1_span": 680 / 320, "band1_step_max": 1.125, "band1_kvco_mhz_per_v": 600,
     "band2_span": 920 / 420, "band2_step_max": 530 / 470, "band2_kvco_mhz_per_v": 900,
     "band3_span": 1800 / 800, "band3_step_max": 1800 / 1430, "band3_kvco_mhz_per_v": 950,
+    "chosen_step_max": 1800 / 1430,
 }
 
 
