@@ -277,7 +277,27 @@ Ring and bias
   current at low current and compresses at the top of band 3 when cold, so band 0 spans about 1.2
   times more than band 3. The old ring hid this with a share of current that the band did not
   scale, which the plan now rules out. The preset still holds: 8.43% at tt, 7.32% at ss_hot and
-  7.22% at ff_cold (``preset`` bench, same commit). The two span rows stay in the pending list.
+  7.22% at ff_cold (``preset`` bench, same commit). Probes of one stage showed that the band
+  mirror holds its weights and that the frequency follows the starver current alone. The shape
+  comes from the stage: at low current both low-threshold devices of a stage conduct longer
+  (charge a cycle falls from 286 fC at band 0, code 0 to 195 fC at band 3, code 7, tt), and at the
+  top of band 3 the n starvers and the p-side copy run into triode, so the p side gets 12% less
+  current than the n side at tt. Attempts on the three sign-off corners:
+
+  - The starver mirror twice as wide: the band spread of the span (greatest over least) went from
+    1.28, 1.33 and 1.21 to 1.30, 1.35 and 1.19 at tt, ss_hot and ff_cold.
+  - The same without stage capacitors: 1.39, 1.44 and 1.25.
+  - Standard-threshold stage devices: spans of 1.7 to 2.4, with heavy compression.
+  - The wider starver mirror with stage capacitors of 38 fF: 1.20, 1.25 and 1.12, but ss_hot's
+    spans still run 2.35 to 2.94 and ff_cold's 3.10 to 3.47, the code-0 margin at ss_hot falls to
+    3%, and ring power rises by 14 to 18%. Not taken.
+  - Larger capacitors, a stage 1.3 times wider, or capacitors alone: the spread fell to 1.03 to
+    1.18, but code 7 of band 3 at ss_hot fell to 825 to 983 MHz, under 1 GHz.
+  - A stage at two thirds of its width, or a starver mirror three times wider: worse.
+
+  The spread within a band between ss_hot and ff_cold is 1.3 to 1.5, while the rows' window is
+  1.115 wide, so the rows need a vc share whose weight follows temperature, which is not built.
+  The span rows and the code-step row stay in the pending list.
 
 Loop integration
 ----------------
