@@ -3,11 +3,11 @@ Crossings
 
 The signed-off corners pair slow transistors with heat, low supply and high passives (ss_hot), and
 fast transistors with cold, high supply and low passives (ff_cold). The specification's ranges
-also allow the five crossings below, and we run the shortest bench of each block once at each of
-them. These runs are outside CI. ``make crossings`` runs the vco, buf, divider, pump, pump_step,
-dac and model benches at every crossing from ``crossings/flashlock.toml``, which includes the
-sign-off configuration and adds the five corners and the DAC bench. It lies outside ``signoff/``
-so that the sign-off run does not pick it up.
+also allow the five crossings below, and we run the shortest bench of each block and the model
+bench once at each of them. These runs are outside CI. ``make crossings`` runs the vco, buf,
+divider, pump, pump_step, dac and model benches at every crossing from
+``crossings/flashlock.toml``, which includes the sign-off configuration and adds the five corners
+and the DAC bench. It lies outside ``signoff/`` so that the sign-off run does not pick it up.
 
 .. list-table::
    :header-rows: 1
@@ -44,13 +44,15 @@ so that the sign-off run does not pick it up.
      - high
 
 Every figure below is from the schematics with estimated wire loads, one ``signoff sim`` run a
-bench and crossing (``build/crossings/CROSSING/BENCH``). The buf, divider, pump, pump_step and dac
-runs used the schematics of commit 949b31b, which carries the replica amplifier of commit a506d75,
-at all five crossings. The pump bench ran two mismatch samples, the least that ``signoff sim``
+bench and crossing (``build/crossings/CROSSING/BENCH``). The buf, divider, pump and pump_step runs
+used the schematics of commit 949b31b, which carries the replica amplifier of commit a506d75, so
+the pump and pump_step runs include the DAC string from before its re-cut. The vco, dac and model
+runs used the schematics of commit babc5e8: the ring reworked in commit a1aca0d, with the DAC taps
+and string re-cut from it. The pump bench ran two mismatch samples, the least that ``signoff sim``
 takes, and every other bench ran without mismatch. The CPU time of a run is the user time of its
-whole ``signoff sim`` command, ngspice included. The ring's figures are older, from the commits
-named in its section, and cover the first four crossings only. The vco bench has not been run at
-ff_hot_high yet, and the model bench at no crossing.
+whole ``signoff sim`` command, ngspice included. A run exits 1 when a locked row or one of the
+project's own rows is missed, and the run is kept. A missed stretch row does not change the exit
+status.
 
 Pump
 ----
@@ -277,6 +279,8 @@ No case failed, and every run exited 0.
 DAC
 ---
 
+The DAC runs used the taps and string re-cut in commit babc5e8.
+
 .. list-table::
    :header-rows: 1
 
@@ -286,18 +290,18 @@ DAC
      - ff_hot_high
      - ss_passive_low
      - ff_passive_high
-   * - Tap error, worst code (%)
+   * - Tap error, worst code (% of vdd)
      - 0.14
      - 0.53
      - 0.50
-     - 0.44
+     - 0.45
      - 0.18
    * - Output resistance, worst code (Ohm)
-     - 1773
-     - 1071
-     - 958
-     - 1381
-     - 993
+     - 1909
+     - 1076
+     - 953
+     - 1346
+     - 1005
    * - Off leakage into vc, worst of five levels (pA)
      - 0.009
      - 1248
@@ -308,8 +312,8 @@ DAC
      - 170
      - 139
      - 129
-     - 160
-     - 133
+     - 161
+     - 132
    * - Release step on vc (mV)
      - 0.69
      - 0.71
@@ -323,60 +327,26 @@ DAC
      - 1.49
      - 1.50
    * - CPU time (s)
-     - 8.5
-     - 9.2
+     - 16.4
      - 10.3
-     - 10.3
-     - 11.6
+     - 9.8
+     - 15.7
+     - 14.8
 
-The DAC bench has no rows, and every run exited 0.
+The DAC bench has no rows, and every run exited 0. The output resistance at ss_cold rose from
+1773 Ohm before the re-cut (commit 949b31b) to 1909 Ohm, and the other figures moved little.
 
 Oscillator
 ----------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (row)
-     - ss_cold
-     - ff_hot_low
-     - ss_passive_low
-     - ff_passive_high
-   * - range_low (at most 500 MHz)
-     - 493.6
-     - 378.9
-     - 407.6
-     - 370.6
-   * - range_high (at least 1000 MHz)
-     - 1140.5
-     - 1402.4
-     - 1096.8
-     - 1202.9
-   * - band_overlap (at least 5%)
-     - 95.6
-     - 93.2
-     - 86.7
-     - 147.0
-   * - Band chosen by band search
-     - 3
-     - 0
-     - 0
-     - 1
-   * - band_span_min (own row, at least 2.6)
-     - 2.31, missed
-     - 2.18, missed
-     - 2.11, missed
-     - 2.96
-   * - band_span_max (own row, at most 2.9)
-     - 2.33
-     - 3.70, missed
-     - 2.69
-     - 3.32, missed
-
-The rows above are from the ring before its span and noise rework (schematics of commit
-95e5e6c). The reworked ring (span law and lower bias noise, with the bias chain at twice its
-current, commit dcf4cb7) was run again at the crossings with the vco bench alone
-(``make build/crossings/CROSSING/vco.txt``, schematic):
+The ring was reworked because its earlier version failed at the crossings. On the ring of commit
+dcf4cb7 no band reached 1 GHz at ss_cold (866.6 MHz at code 7 of band 3), and at ff_hot_low band 0
+stopped at code 0, so the vco bench ended there. The reworked ring of commit a1aca0d has
+low-threshold stage devices, a fixed share of current scaled by the band together with the vc
+share, and a low-threshold vc device three times larger. The vco bench now also prints the worst
+frequency ratio of adjacent codes in the band that band search picks, held at 1.16 by the
+project's own row ``code_step_max``. The figures below are from the vco runs on the schematics of
+commit babc5e8.
 
 .. list-table::
    :header-rows: 1
@@ -384,63 +354,198 @@ current, commit dcf4cb7) was run again at the crossings with the vco bench alone
    * - Figure (row)
      - ss_cold
      - ff_hot_low
+     - ff_hot_high
      - ss_passive_low
      - ff_passive_high
-   * - range_low (at most 500 MHz)
-     - 340.0
-     - not measured
-     - 439.9
-     - 343.2
-   * - range_high (at least 1000 MHz)
-     - 866.6, missed
-     - not measured
-     - 1079.4
-     - 1042.1
-   * - band_overlap (at least 5%)
-     - 103.6
-     - not measured
-     - 107.3
-     - 152.4
+   * - range_low, code 0 of the chosen band (at most 500 MHz)
+     - 462.2
+     - 438.0
+     - 354.7
+     - 503.1, missed
+     - 338.5
+   * - range_high, code 7 of the chosen band (at least 1000 MHz)
+     - 1133.9
+     - 1185.4
+     - 1063.8
+     - 1140.4
+     - 1152.4
    * - Band chosen by band search
-     - none
-     - not measured
+     - 1
+     - 1
      - 0
      - 1
-   * - band_span_min (own row, at least 2.6)
-     - 2.28, missed
-     - not measured
-     - 2.31, missed
+     - 1
+   * - band_overlap (at least 5%)
+     - 88.7
+     - 94.5
+     - 106.2
+     - 65.5
+     - 158.8
+   * - band_span_min, band 3 (own row, at least 2.6)
+     - 2.15, missed
+     - 2.17, missed
+     - 2.33, missed
+     - 1.78, missed
+     - 3.14
+   * - band_span_max, band 0 (own row, at most 2.9)
+     - 2.61
      - 2.89
-   * - band_span_max (own row, at most 2.9)
-     - 2.55
-     - not measured
-     - 2.45
-     - 3.17, missed
+     - 3.00, missed
+     - 2.51
+     - 3.43, missed
+   * - code_step_max, worst code step of the chosen band (own row, at most 1.16)
+     - 1.158
+     - 1.180, missed
+     - 1.196, missed
+     - 1.138
+     - 1.199, missed
+   * - Ring power at 1 GHz in the chosen band (mW)
+     - 4.19
+     - 5.88
+     - 7.49
+     - 5.32
+     - 6.22
+   * - Exit status
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - CPU time (s)
-     - 212
-     - 9
-     - 153
-     - 192
+     - 189
+     - 181
+     - 176
+     - 195
+     - 229
 
-The same crossings on the ring of commit a465839, before its bias chain was doubled, gave figures
-within 0.7% of these, with the same misses.
+Every vco run exited 1. The ring now runs at every code of every band at all five crossings, and
+range_high and band_overlap are met everywhere. Three misses remain.
+
+- At ss_passive_low code 0 of the chosen band 1 runs at 503.1 MHz, over 500 MHz, so range_low is
+  missed and that band does not cover 500 MHz there. Band 0 reaches only 997.8 MHz at code 7, so
+  no band covers both ends of the range at this crossing. Band search works on calibration counts,
+  and the counter reads 160 at both 500 and 503.1 MHz (one count is 3.125 MHz at M = 5), so it
+  takes band 1 as covering the range.
+- The spans run from 1.78 (band 3, ss_passive_low) to 3.43 (band 0, ff_passive_high) against the
+  project's own rows of 2.6 to 2.9. Band 3 has the least span and band 0 the greatest at every
+  crossing, and band 0 spans 1.09 to 1.41 times as much as band 3.
+- The worst code step of the chosen band reaches 1.199 at ff_passive_high against 1.16, and the
+  row is also missed at ff_hot_low (1.180) and ff_hot_high (1.196).
+
+The ring's bias takes a further 0.04 to 0.08 mW.
 
 Model
 -----
 
-The model bench's runs at the crossings, on the reworked ring, follow.
+The model bench fits the behavioural loop to short schematic benches of every block at the
+crossing, runs the hops between M = 5 and 10 in that model, and takes the loop gain at each M with
+the code and cp_scale that the controller picks. Its jitter figure is a noise-budget estimate at
+the M = 10 lock point, not the jitter of a simulation. The budget shapes by the loop the simulated
+sensitivities and device noise: the pump's and filter's noise current into vc from ``.noise``, and
+the ring's impulse sensitivity from charge kicks with its device noise from ``.noise``. The
+reference is taken as clean. The figures below are from the model runs on the schematics of commit
+babc5e8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - ss_cold
+     - ff_hot_low
+     - ff_hot_high
+     - ss_passive_low
+     - ff_passive_high
+   * - Band chosen by band search on the fitted curves
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+   * - relock, hop M = 5 to 10 (at most 4 us, stretch relock_fast at most 2 us)
+     - 1.41
+     - 1.49
+     - 1.49
+     - 1.93
+     - 1.71
+   * - bandwidth_low, least over M (at least 1.2 MHz)
+     - 1.63
+     - 1.64
+     - 1.66
+     - 1.55
+     - 1.59
+   * - bandwidth_high, greatest over M (at most 3 MHz)
+     - 1.86
+     - 1.84
+     - 1.72
+     - 2.02
+     - 1.67
+   * - phase_margin, least over M (at least 50 deg)
+     - 55.7
+     - 54.4
+     - 54.5
+     - 54.0
+     - 56.6
+   * - jitter, noise-budget estimate (at most 15 ps, stretch jitter_stretch at most 12 ps)
+     - 7.60
+     - 8.38
+     - 8.84
+     - 6.48
+     - 8.96
+   * - relock_speedup, relock without the preset over relock with it (stretch, at least 3)
+     - 2.25, missed
+     - 1.30, missed
+     - 1.58, missed
+     - 1.26, missed
+     - 1.89, missed
+   * - Exit status
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU time (s)
+     - 290
+     - 290
+     - 317
+     - 304
+     - 317
+
+Every gating row is met at every crossing, and so are the stretch rows relock_fast and
+jitter_stretch. The stretch row relock_speedup is missed at all five, and every run exited 0. The
+speedup is lowest where the hop without the preset is already short: 1.93 us at ff_hot_low and
+2.43 us at ss_passive_low, against 3.17 and 3.23 us at ss_cold and ff_passive_high. The hop back
+from M = 10 to 5 has no row. It takes 1.45 to 1.71 us except at ss_passive_low, where it takes
+2.65 us.
+
+At ss_passive_low, where code 0 of band 1 misses 500 MHz on the vco bench, the fitted curve puts
+500 MHz at vc = 0.426 V, under the DAC's code-0 output of 0.438 V in the same fit. After the
+preset the pump pulls vc down to it, and the hop rows are met. No transistor run checks that lock
+point.
+
+The jitter estimate runs from 6.48 ps (ss_passive_low) to 8.96 ps (ff_passive_high), against 8.15,
+6.78 and 8.57 ps at tt, ss_hot and ff_cold on the same ring (failures record, noise budget). The
+ring's white noise is the largest part everywhere, 5.56 to 7.41 ps, then its flicker noise, 2.68
+to 4.89 ps. The filter gives 1.72 to 2.23 ps and the pump 0.80 to 0.96 ps.
 
 Findings
 --------
 
-- The first ring missed its own span rows at every crossing, as it did at the signed-off
-  corners, with spans from 2.11 (ss_passive_low, band 3) to 3.70 (ff_hot_low, band 0).
-- The reworked ring meets its span rows at the three signed-off corners but fails at the
-  crossings. At ss_cold no band reaches 1 GHz (866.6 MHz at code 7 of band 3), so range_high is
-  missed there. Its standard-threshold vc device, brought in to hold the span over the signed-off
-  corners, turns on late when the die is cold and the transistors slow. At ff_hot_low band 0 stops
-  at code 0, and the vco bench ends there because the ring gives no edge to measure. The spans run from 2.28 to 3.17. The ring is not mended yet, and the case stands in
-  the pending list (``crossings_ring``).
+- The ring before its rework (commit dcf4cb7) reached no more than 866.6 MHz at ss_cold and
+  stopped on band 0 at ff_hot_low. The reworked ring (schematics of commit babc5e8) runs at every
+  code of every band at all five crossings and meets range_high and band_overlap everywhere.
+- At ss_passive_low code 0 of the chosen band 1 runs at 503.1 MHz, so range_low is missed and
+  that band does not cover 500 MHz there. Band 0 stops at 997.8 MHz, so no band covers the whole
+  range at that crossing. Row ``ring_coverage`` of the ring's own configuration runs at the
+  twelve points of the signed-off corners, which pair ss transistors with high passives only, so
+  it does not see this case. It stands in the pending list (``crossings_ring``).
+- The spans run from 1.78 to 3.43 against the project's own rows of 2.6 to 2.9, and the chosen
+  band's worst code step reaches 1.199 against 1.16 (ff_passive_high). Band 0 spans more than band
+  3 at every crossing, as at the signed-off corners, where the same three rows are missed and
+  listed as pending.
+- The model bench meets relock, both bandwidth rows, phase_margin and jitter at every crossing,
+  with the least phase margin at 54.0 deg (ss_passive_low) and the greatest jitter estimate at
+  8.96 ps (ff_passive_high). The stretch row relock_speedup is missed everywhere, from 1.26 to
+  2.25.
 - The pump meets static_phase at every crossing, from 67.3 ps (ff_hot_low) to 105.3 ps (ss_cold),
   and amp_overshoot, at most 0.36%.
 - The replica amplifier misses its own row amp_offset at the two passive crossings: 3.10 mV at
