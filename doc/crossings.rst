@@ -440,11 +440,11 @@ Model
 The model bench fits the behavioural loop to short schematic benches of every block at the
 crossing, runs the hops between M = 5 and 10 in that model, and takes the loop gain at each M with
 the code and cp_scale that the controller picks. Its jitter figure is a noise-budget estimate at
-the M = 10 lock point, not the jitter of a simulation. The budget shapes by the loop the simulated
-sensitivities and device noise: the pump's and filter's noise current into vc from ``.noise``, and
-the ring's impulse sensitivity from charge kicks with its device noise from ``.noise``. The
-reference is taken as clean. The figures below are from the model runs on the schematics of commit
-babc5e8.
+the M = 10 lock point, not the jitter of a simulation. It is built from simulated sensitivities
+and device noise, each shaped by the loop: the pump's and filter's noise current into vc from
+``.noise``, and the ring's impulse sensitivity from charge kicks with its device noise from
+``.noise``. The reference is taken as clean. The figures below are from the model runs on the
+schematics of commit babc5e8.
 
 .. list-table::
    :header-rows: 1
