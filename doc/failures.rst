@@ -265,13 +265,13 @@ Ring and bias
   with the vc share, and the vc-to-current device is a low-threshold device three times its old
   size. The ring runs at every code of the chosen band at all twelve points, and codes 0 and 7 of
   that band cover 500 MHz to 1.0 GHz with a margin of at least 2.2% (ss_hot corner, 125 C, 1.89 V,
-  code 7 at 1022 MHz) (``ring`` bench at every corner, commit a1aca0d with the re-cut taps,
+  code 7 at 1022 MHz) (``ring`` bench at every corner, commit babc5e8,
   schematic). The spread of one band and code over the twelve points is at most 1.92. Ring power
   at 1 GHz rose from 2.39 to 5.60 mW at tt (``vco`` bench), because both low-threshold devices of
   a stage conduct through each edge.
 - **Span of a band depends on the band.** On the reworked ring the spans run from 2.42 (band 3) to
   3.10 (band 0) at tt, 2.06 to 2.73 at ss_hot and 2.86 to 3.43 at ff_cold (``vco`` bench, commit
-  a1aca0d with the re-cut taps, schematic), against the project's own rows of 2.6 to 2.9, and the
+  babc5e8, schematic), against the project's own rows of 2.6 to 2.9, and the
   worst code step of the chosen band is 1.178 at tt and 1.200 at ff_cold against 1.16. Cause: the
   current span is the same in every band (2.34 to 2.58), but the frequency rises faster than the
   current at low current and compresses at the top of band 3 when cold, so band 0 spans about 1.2
@@ -484,7 +484,7 @@ Noise budget
 - **Jitter estimate with the corrected kicks, attempt 2.** On the reworked ring of the section
   above (low-threshold stages, the vc-to-current stage three times larger), at the same loop
   factor of 3.1, the model bench gives 8.15 ps at tt, 6.78 ps at ss_hot and 8.57 ps at ff_cold
-  (``signoff sim`` of the model bench, commit a1aca0d with the re-cut taps, schematic). The row and
+  (``signoff sim`` of the model bench, commit babc5e8, schematic). The row and
   the 12 ps stretch are met at every corner.
 
 Loop model

@@ -21,33 +21,36 @@ pump takes over.
 
 ## Results
 
-Figures from the last sign-off run: `.ci/run` on commit d4d7239 in a fresh clone with an empty
-HOME, which ran `make test` and `signoff run signoff/flashlock.toml` and ended SIGNOFF OPEN. Every
-figure comes from schematics with estimated wire loads, since no block is drawn yet. The model
-figures come from the behavioural loop fitted to the schematic block benches at the same corner.
-Every row of the table is met at every corner that it names. The rows that stay open are the
-flow's, whose script is not built yet (`signoff/pending`).
+Figures from the last sign-off run: `.ci/run` on commit e9b1998 in a fresh clone with an empty
+HOME, which ran `make test` and `signoff run` on `signoff/flashlock.toml` and `signoff/ring.toml`,
+and ended SIGNOFF OPEN on both. Every figure comes from schematics with estimated wire loads, since
+no block is drawn yet. The model figures come from the behavioural loop fitted to the schematic
+block benches at the same corner. Every binding row is met at every corner that it names. The rows
+that stay open (`signoff/pending`) are the flow's, whose script is not built yet, the ring's own
+span and code-step rows, which the reworked ring misses, and the ring's layout item.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 500 | 404.5 | 383.9 | 456.3 | vco, schematic, band by band search |
-| range_high (MHz) | at least 1000 | 1110.5 | 1053.7 | 1272.3 | vco, schematic |
-| band_overlap (%) | at least 5 | 133.7 | 134.2 | 143.2 | vco, schematic |
-| band_span_min (own row) | at least 2.6 | 2.677 | 2.688 | 2.788 | vco, schematic |
-| band_span_max (own row) | at most 2.9 | 2.768 | 2.753 | 2.890 | vco, schematic |
-| preset_error (%) | at most 10 | 7.79 | 7.22 | 6.84 | preset, schematic |
-| static_phase (ps), 16 samples | at most 150 | 83.9 | 83.5 | 84.1 | pump, schematic with mismatch |
-| amp_overshoot (own row, %) | at most 10 | 0.0004 | 0 | 0.12 | pump_step, schematic |
-| relock (us) | at most 4 | 1.47 | 2.17 | 1.59 | model |
-| bandwidth_low (MHz) | at least 1.2 | 1.56 | 1.62 | 1.62 | model, unity gain, M = 5 to 10 |
-| bandwidth_high (MHz) | at most 3.0 | 1.88 | 2.09 | 1.97 | model |
-| phase_margin (deg) | at least 50 | 55.7 | 53.9 | 53.4 | model |
-| jitter (ps) | at most 15 | 11.7 | 11.2 | 13.9 | model bench, noise-budget estimate |
-| lock_typical, lock_corners (ps) | at most 100 | 50.3 | 46.8 | 45.9 | loop, schematic |
+| range_low (MHz) | at most 500 | 332.0 | 461.5 | 372.5 | vco, schematic, band by band search |
+| range_high (MHz) | at least 1000 | 1030.6 | 1060.5 | 1276.2 | vco, schematic |
+| band_overlap (%) | at least 5 | 112.4 | 85.5 | 143.4 | vco, schematic |
+| band_span_min (own row) | at least 2.6 | 2.423, missed | 2.058, missed | 2.856 | vco, schematic |
+| band_span_max (own row) | at most 2.9 | 3.104, missed | 2.731 | 3.426, missed | vco, schematic |
+| code_step_max (own row) | at most 1.16 | 1.178, missed | 1.146 | 1.200, missed | vco, schematic |
+| preset_error (%) | at most 10 | 8.43 | 7.32 | 7.22 | preset, schematic |
+| static_phase (ps), 16 samples | at most 150 | 74.1 | 74.3 | 82.4 | pump, schematic with mismatch |
+| amp_overshoot (own row, %) | at most 10 | 0 | 0 | 0.24 | pump_step, schematic |
+| amp_offset (own row, mV) | at most 3 | 0.94 | 0.48 | 1.86 | pump_step, schematic |
+| relock (us) | at most 4 | 1.67 | 1.91 | 1.41 | model |
+| bandwidth_low (MHz) | at least 1.2 | 1.56 | 1.57 | 1.60 | model, unity gain, M = 5 to 10 |
+| bandwidth_high (MHz) | at most 3.0 | 1.74 | 1.66 | 1.77 | model |
+| phase_margin (deg) | at least 50 | 56.0 | 56.5 | 53.3 | model |
+| jitter (ps) | at most 15 | 8.15 | 6.78 | 8.57 | model bench, noise-budget estimate |
+| lock_typical, lock_corners (ps) | at most 100 | 50.2 | 35.7 | 45.3 | loop, schematic |
 | lock_count | 0 | 0 | 0 | 0 | loop, schematic |
-| spur (dBc) | at most -35 | -61.0 | -65.9 | -57.9 | loop, schematic |
-| power (mW) | at most 9, tt | 3.79 | | | loop, schematic |
-| model_agreement (%) | at most 20 | 6.3 | 7.6 | 6.5 | loop, schematic against the model |
+| spur (dBc) | at most -35 | -78.4 | -75.0 | -82.3 | loop, schematic |
+| power (mW) | at most 9, tt | 7.00 | | | loop, schematic |
+| model_agreement (%) | at most 20 | 5.6 | 6.1 | 4.0 | loop, schematic against the model |
 | switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.481 | buf, schematic |
 | switch_failures (own row) | 0 | 0 | 0 | 0 | buf, schematic |
 | duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, schematic |
@@ -55,41 +58,60 @@ flow's, whose script is not built yet (`signoff/pending`).
 | logic_bench, logic_cases | 0 failures, at least 8 cases | 0 of 19 | | | logic, RTL |
 | logic_reset | 0 | 0 | | | reset, RTL |
 
-The stretch rows are printed and gate nothing. jitter_stretch (12 ps) is met at tt and ss_hot and
-missed at ff_cold, relock_fast (2 us) is met at tt and ff_cold and missed at ss_hot (2.17 us), and
-relock_speedup (at least 3) reads 1.67, 1.49 and 1.55.
+The ring's own row, `ring_coverage` (`signoff/ring.toml`), is met on the schematic at all twelve
+points (every corner at -40 and 125 C and at 1.71 and 1.89 V). Its least margin is 2.20%, at
+ss_hot's process and passives at 125 C and 1.89 V, where code 7 of band 1 runs at 1022 MHz, and the
+ring runs at every code of the chosen band at every point. Its layout item stays open until the
+ring is drawn.
+
+| Point | Band | Code 0 (MHz) | Code 7 (MHz) | coverage_pct |
+|---|---|---|---|---|
+| tt, -40 C, 1.71 V | 0 | 372.1 | 1092.2 | 9.22 |
+| tt, -40 C, 1.89 V | 0 | 360.7 | 1174.5 | 17.45 |
+| tt, 125 C, 1.71 V | 1 | 388.1 | 1025.6 | 2.56 |
+| tt, 125 C, 1.89 V | 1 | 401.9 | 1131.1 | 13.11 |
+| ss_hot, -40 C, 1.71 V | 1 | 462.2 | 1133.9 | 7.55 |
+| ss_hot, -40 C, 1.89 V | 0 | 361.6 | 1077.6 | 7.76 |
+| ss_hot, 125 C, 1.71 V | 2 | 461.5 | 1060.5 | 6.05 |
+| ss_hot, 125 C, 1.89 V | 1 | 375.1 | 1022.0 | 2.20 |
+| ff_cold, -40 C, 1.71 V | 0 | 378.2 | 1215.1 | 21.51 |
+| ff_cold, -40 C, 1.89 V | 0 | 372.5 | 1276.2 | 25.50 |
+| ff_cold, 125 C, 1.71 V | 1 | 438.0 | 1185.4 | 12.40 |
+| ff_cold, 125 C, 1.89 V | 0 | 354.7 | 1063.8 | 6.38 |
+
+The stretch rows are printed and gate nothing. jitter_stretch (12 ps) and relock_fast (2 us) are
+met at every corner, and relock_speedup (at least 3) reads 1.41, 1.68 and 1.68.
 
 Further figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band chosen by band search | 1 | 2 | 0 |
-| Closed-loop -3 dB bandwidth, least and greatest over M (MHz), model | 2.62, 3.27 | 2.81, 3.79 | 2.69, 3.39 |
-| Ring power at 1 GHz (mW), vco bench | 2.39 | 2.31 | 2.39 |
-| Icp R over vdd, pump bench, first mismatch sample | 0.162 | 0.162 | 0.163 |
-| Mean phase error, locked run, step run before the step, and model (ps) | -38.4, -24.3, -5.5 | -44.7, -21.5, 2.5 | -45.6, -33.4, -12.1 |
-| Preset code for M = 10 in the loop bench | 6 | 7 | 5 |
-| CPU time of the loop bench (s) | 2249 | 2154 | 2546 |
-| CPU time of its settling run, probes, locked run and step run (s) | 239, 249, 591, 959 | 236, 213, 563, 926 | 298, 265, 674, 1094 |
-| CPU time of the model bench (s) | 336 | 340 | 349 |
-| CPU time of the preset bench (s) | 629 | 353 | 396 |
+| Band chosen by band search | 0 | 2 | 0 |
+| Closed-loop -3 dB bandwidth, least and greatest over M (MHz), model | 2.61, 2.98 | 2.71, 2.88 | 2.64, 2.97 |
+| Ring power at 1 GHz (mW), vco bench | 5.60 | 5.53 | 6.15 |
+| Preset code and cp_scale for M = 10 in the loop bench | 7, 30 | 6, 42 | 6, 22 |
+| Mean phase error, settling run, transistor run and model (ps) | -44.1, -37.7, -13.6 | -10.0, -34.7, 3.7 | -28.5, -45.1, -33.7 |
+| Drift of the locked error over its last ten cycles (ps), loop bench | 1.46 | 1.90 | 0.28 |
+| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 171, 170, 192, 925 | 176, 172, 163, 832 | 187, 216, 208, 1010 |
+| CPU time of the model bench (s) | 305 | 304 | 323 |
+| CPU time of the preset bench (s) | 452 | 321 | 359 |
 
 The faults that the run planted, each a patch applied to a copy, were all caught:
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | hop_keeps_locked | the controller leaves locked set when a hop starts | logic_bench (6 failures) |
-| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error (37.6 to 38.5% over the corners) |
-| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin (41.4 to 49.6 deg over the corners) |
+| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error (36.5 to 46.1% over the corners) |
+| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin (49.8 deg at tt and 47.4 at ss_hot; 51.4 at ff_cold) |
 
-The whole `.ci/run` took 45.6 minutes of wall time and 15,645 s of CPU on 8 cores, within the 60
-minutes that it must stay within but over the 30 that it aims at. The spec benches took 2111 s of
-wall time, led by the loop bench at ff_cold, and the three faults 607 s after them. The run before
-it, on commit 269fc60, gave the same figures in 40.5 minutes and 14,240 s of CPU.
+The whole `.ci/run` took 40.1 minutes of wall time and 11,600 s of CPU on 8 cores, within the 60
+minutes that it must stay within but over the 30 that it aims at. The spec benches of
+`flashlock.toml` took 1770 s of wall time, led by the loop bench, the three faults 534 s after them,
+and the ring's configuration 72 s.
 
 The jitter estimate takes the reference as clean. No noiseless transient is used for it. The plot
-below is the estimate by source at ff_cold, the worst corner, from the model bench of the run on
-269fc60 (schematic), whose figures the last run repeated.
+below is the estimate by source at ff_cold, the worst corner, from a `signoff sim` run of the model
+bench on commit babc5e8 (schematic), whose figures the sign-off run repeated.
 
 ![Phase noise by source at ff_cold](doc/phase_noise.png)
 
@@ -153,9 +175,8 @@ specification allows, so the bench uses the split that the specification describ
   phase. The reference is placed at the phase error that the settling run settled to
   (`settle_mean_error_ps`, the mean over its last ten cycles) rather than at zero, so that the
   transistor run starts near its own offset. The two offsets need not agree, since the settling
-  run's ring and dividers are behavioural and its ring clock does not switch. In the runs below
-  they were -7.2 and -36.9 ps at tt and -31.0 and -45.5 ps at ff_cold, and the transistor run
-  settled within ten cycles at both corners.
+  run's ring and dividers are behavioural and its ring clock does not switch. In the sign-off run
+  they were -44.1 and -37.7 ps at tt and -28.5 and -45.1 ps at ff_cold (Results).
 - **Transistor run.** Every block is transistors, from the start point. The pump is enabled and
   30 reference cycles run in lock, then every reference edge comes 1 ns later and 32 more cycles
   run. The last ten cycles before the step give the count and the lock error, and the last twenty
@@ -176,36 +197,18 @@ the operating point of the start probe at ff_cold (design failures, loop model).
 cycles and the transistor run's over its last ten before the step. The CPU time of each ngspice
 run is printed (`settle_cpu_s`, `probe_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
 
-The bench's own runs (`signoff sim`, schematic) gave the figures below, on commit 5a13c9b at tt
-and 5c997fd at ff_cold. These differ from the bench as it stands in the start check alone. The
-start at the target, and at tt also the start at the preset, were worked out afterwards from each
-run's fit with the bench's own function, and both runs' start errors pass the present check.
-Other benches shared the machine, which adds to CPU time.
-
-| Figure | tt | ff_cold |
-|---|---|---|
-| Preset code, cp_scale | 6, 27 | 5, 21 |
-| `initial_error_ps`, and where the fitted restart puts it at the preset and at the target | 3751, 3841, 2885 | 4314, 4183, 2726 |
-| Mean phase error, settling run and transistor run (ps) | -7.2, -36.9 | -31.0, -45.5 |
-| `lock_error_ps` (settling run, transistor run) | 37.0 (11.0, 37.0) | 45.6 (37.3, 45.6) |
-| `lock_drift_ps` | 0.11 | 0.14 |
-| `count_error` | 0 | 0 |
-| `power_mw` | 3.79 | 3.95 |
-| `spur_dbc` | -84.1 | -77.4 |
-| `step_error_pct` | 4.70 | 4.24 |
-| CPU time: fit, settling run, probes, transistor run, bench (s) | 171, 204, 223, 1379, 1978 | 194, 276, 248, 1640, 2358 |
-| Wall time (s) | 1886 | 2023 |
-
-Before these changes (commit 54280ae, cp_scale 31, a locked run and a step run from zero phase
-error) the bench took 1588 s of CPU and 946 s of wall time at tt on a less busy machine, with 72
-reference cycles on transistors against 66 now. Its settling run started 20.5 ns off, and its spur
-read -61.0 dBc over a window that still held the settling from zero phase error.
+The sign-off run's figures of this bench are in Results. On the ring before the rework, the bench
+as it was before these changes (cp_scale 31, a locked run and a step run from zero phase error)
+took 1588 s of CPU and 946 s of wall time at tt (commit 54280ae, `signoff sim`, schematic). Its
+settling run started 20.5 ns off, and its spur read -61.0 dBc over a window that still held the
+settling from zero phase error. In the sign-off run the bench took 1343 to 1621 s
+of CPU a corner.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is from the loop bench at tt in the sign-off run on 269fc60, whose locked and step runs
-started at zero phase error (`make loop` makes it anew, schematic). `doc/tuning.png` shows the
-ring's tuning curves from the vco bench at tt in the same run (schematic).
+The plot is from a `signoff sim` run of the loop bench at tt on commit f4f0308 (`make loop` makes
+it anew, schematic), whose figures the sign-off run repeated. `doc/tuning.png` shows the ring's
+tuning curves from the vco bench at tt on the same schematics (schematic).
 
 `make loop-whole` runs the whole loop on transistors from the preset instead (`bench/loop.py
 --whole`, which takes its table on transistors). It is not part of CI. Its one run at tt, on a
@@ -262,17 +265,18 @@ magnitudes against M x 100 MHz.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| error_pct, worst of all (%) | 7.79 | 7.22 | 6.84 |
-| Worst case | table at 22 C, M = 5 | table, M = 5 | table, M = 10 |
-| Band from band search | 1 | 2 | 0 |
-| Code for M = 5 to 10, RTL controller | 1 3 4 5 6 6 | 2 3 4 5 6 7 | 1 2 3 4 5 5 |
-| Table error, worst M (%) | 6.85 | 7.22 | 6.84 |
-| Hop 5 to 10 (%) | code 6: 3.95 | code 7: 5.21 | code 5: 6.82 |
-| Hop 10 to 5 (%) | code 1: 6.95, code 2: 7.70 | code 2: 7.20 | code 1: 1.92 |
-| vc step at release, largest (mV) | 0.96 | 1.10 | 1.00 |
+| error_pct, worst of all (%) | 8.43 | 7.32 | 7.22 |
+| Worst case | hop 10 to 5, code 2 from the tables at 22 C | hop 10 to 5, code 0 from the table at 120 C | table, M = 8 |
+| Band from band search | 0 | 2 | 0 |
+| Code for M = 5 to 10, RTL controller | 3 4 5 5 6 7 | 1 2 3 4 5 6 | 2 3 4 4 5 6 |
+| Table error, worst M (%) | 7.83 | 6.32 | 7.22 |
+| Hop 5 to 10 (%) | code 7: 2.92 | code 6: 4.15 | code 6: 5.98 |
+| Hop 10 to 5 (%) | code 3: 7.77, code 2: 8.43 | code 1: 6.30, code 0: 7.32 | code 2: 4.33 |
+| vc step at release, largest (mV) | 1.19 | 0.85 | 1.08 |
 
-At tt the tables taken at 22 C move the choice for M = 5 and land 7.8% off, against 6.8% with the
-corner's own table. The hop 10 to 5 is run for every code that a table of the window picks.
+At tt the tables taken at 22 C move the choice for M = 5 from code 3 to code 2 and land 8.4% off,
+against 7.8% with the corner's own table. The hop 10 to 5 is run for every code that a table of
+the window picks.
 
 ## Pump bench
 
