@@ -1,28 +1,20 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import load
 from flashlock import taps
 from flashlock.encoder import EncoderError
 from flashlock.measure import MeasurementError
 from flashlock.ngspice import SimulationError
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 NAN = float("nan")
 
 
-def bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-vco, buf_switch, divider, dac_tt, loop = (bench(name) for name in ("vco", "buf_switch", "divider", "dac_tt", "loop"))
+vco, buf_switch, divider, dac_tt, loop = (load(name) for name in ("vco", "buf_switch", "divider", "dac_tt", "loop"))
 
 
 def grid(stop, step):

@@ -1,8 +1,8 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from benches import load
 from flashlock import encoder, scale
 from flashlock.encoder import EncoderError, counts_from_frequencies, preset_choice, preset_code
 from flashlock.taps import TAP_FRACTIONS
@@ -11,15 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-logic = load_bench("logic")
-reset = load_bench("reset")
+logic = load("logic")
+reset = load("reset")
 
 TT_TABLE = [112, 129, 151, 175, 205, 238, 278, 326]
 

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import load
 from flashlock import kit, measure
 from flashlock.measure import MeasurementError
 from flashlock.ngspice import read_wrdata, run
@@ -14,14 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NAN = float("nan")
 
 
-def bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-loop = bench("loop")
+loop = load("loop")
 
 
 # RELEASE AND START

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import re
 import subprocess
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import load
 from flashlock import oscillator
 from flashlock.measure import MeasurementError
 from flashlock.ngspice import SimulationError
@@ -17,14 +17,7 @@ VDD = 1.8
 NAN = float("nan")
 
 
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-ring = load_bench("ring")
+ring = load("ring")
 
 
 def band(low, high):
