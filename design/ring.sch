@@ -178,24 +178,24 @@ C {capa.sym} 2500 200 0 0 {name=Cbd4 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 2500 170 0 1 {name=l100 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 2500 230 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {STARVER BIAS} -200 330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=20 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 450 0 0 {name=l102 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 420 0 1 {name=l103 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 480 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 450 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {diode at 1.7 times an n starver's current and width: its noise reaches the starvers at a third of the power it had at 1:1.16} -10 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=Mn2 L=0.3 W=20 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {diode at 1.7 times an n starver's current and width: its noise reaches the starvers at a third of the power it had at 1:1.16; two fingers, since each drawn finger is a device in the extracted ring} -10 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 450 0 0 {name=Mn2 L=0.3 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 450 0 0 {name=l106 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 420 0 1 {name=l107 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 480 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 450 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {as Mn1, copies the band current to the p side} 390 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=Mp2 L=1 W=54 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {as Mn1, copies the band current to the p side; two fingers as Mn1} 390 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=Mp2 L=1 W=54 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 450 0 0 {name=l110 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 480 0 1 {name=l111 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 420 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 450 0 1 {name=l113 sig_type=std_logic lab=vdd}
-T {diode at 1.75 times a p starver, for the same reason as Mn1} 790 440 0 0 0.2 0.2 {}
+T {diode at 1.75 times a p starver, for the same reason as Mn1; three fingers as the p starvers} 790 440 0 0 0.2 0.2 {}
 C {capa.sym} 1100 450 0 0 {name=Cnb m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1100 420 0 1 {name=l114 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1100 480 0 1 {name=l115 sig_type=std_logic lab=vss}

@@ -1,0 +1,371 @@
+# SIZES (um; w is a finger's width)
+set stage_ps {w 10.29 l 1 nf 3}     ;# L=1 keeps f/I flat from 0.4 to 1.2 GHz, W=30.86
+set stage_pi {w 10 l 0.35 nf 3}     ;# low threshold at the shortest lvt length, W=30
+set stage_ni {w 5.75 l 0.15 nf 2}   ;# minimum length, 0.38 of the p width, W=11.5
+set stage_ns {w 3.865 l 0.3 nf 3}   ;# wide to keep the n side out of triode in band 3, W=11.6
+set diode_n {w 10 l 0.3 nf 2}       ;# Mn1 and Mn2 at 1.7 times an n starver, W=20
+set diode_p {w 18 l 1 nf 3}         ;# Mp2 at 1.75 times a p starver, W=54
+set restore_p {w 2 l 0.15 nf 1}     ;# light load on n0
+set restore_n {w 1 l 0.15 nf 1}     ;# half the p width
+set load_cap {w 2.41 l 2.41}        ;# 13 fF on each stage output
+
+# FLOORPLAN
+# Rows from the top: p starvers, p inverters, the band of stage wiring, n inverters, n starvers.
+# Neighbouring guard rings are laid on each other, so one rail of contacts ties a whole row.
+set stage_pitch 5.01                ;# a p starver's ring, so the starvers share their sides
+set band 2.0                        ;# p ring to n ring across the stage wiring
+set track_pitch 0.7
+set track_width 0.4
+
+set top_script_dir [file dirname [file normalize [info script]]]
+
+# DRAWING PRIMITIVES
+proc rect {layer x0 y0 x1 y1} {
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+proc hbar {layer y x0 x1 width} {
+    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+}
+
+proc vbar {layer x y0 y1 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
+}
+
+# Each cut gets its upper and lower metal 0.05 um longer on two sides, for the
+# one-direction enclosure rules.
+proc cut {type size lower upper x y} {
+    set h [expr {$size / 2.0}]
+    set e [expr {$h + 0.05}]
+    rect $lower [expr {$x - $e}] [expr {$y - $h}] [expr {$x + $e}] [expr {$y + $h}]
+    rect $upper [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc via1 {x y} { cut via1 0.26 metal1 metal2 $x $y }
+proc via2 {x y} { cut via2 0.28 metal2 metal3 $x $y }
+proc via3 {x y} { cut via3 0.32 metal3 metal4 $x $y }
+
+proc port_label {name layer x0 y0 x1 y1} {
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    label $name c $layer
+}
+
+# DEVICES
+# A device is placed by the centre of its guard ring. Its fingers, contacts and
+# gate pads follow the kit generator's spacing, checked against the ring it drew.
+proc device {kind name cx cy sizes} {
+    set params [sky130::${kind}_defaults]
+    dict for {key value} $sizes { dict set params $key $value }
+    box values 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$params
+    set ring [cellname property [instance list celldef $name] FIXED_BBOX]
+    set half_w [expr {([lindex $ring 2] - [lindex $ring 0]) / 400.0}]
+    set half_h [expr {([lindex $ring 3] - [lindex $ring 1]) / 400.0}]
+    select cell $name
+    set bbox [box values]
+    move to [expr {[lindex $bbox 0] + round(($cx - $half_w) * 200)}]i \
+        [expr {[lindex $bbox 1] + round(($cy - $half_h) * 200)}]i
+    select clear
+    if {$kind eq "sky130_fd_pr__cap_mim_m3_1"} {
+        return [dict create x $cx y $cy half_w $half_w half_h $half_h]
+    }
+    set w [dict get $sizes w]
+    set l [dict get $sizes l]
+    set nf [dict get $sizes nf]
+    # finger pitch: wider where the gate contacts must alternate
+    set pitch [expr {($nf > 1 && $l < 0.26) ? $l + 0.33 : $l + 0.29}]
+    set strip_half [expr {round($w * 100) / 200.0}]
+    set pad_gap [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
+    set guard_gap [expr {[string match *pfet* $kind] ? 0.83 : 0.785}]
+    set expect_w [expr {$nf * $pitch / 2.0 + 0.57}]
+    set expect_h [expr {$strip_half + $guard_gap}]
+    if {abs($expect_w - $half_w) > 0.006 || abs($expect_h - $half_h) > 0.006} {
+        error "$name: generator ring $half_w x $half_h, expected $expect_w x $expect_h"
+    }
+    set strips {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend strips [expr {$cx + ($j - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} {
+        lappend gates [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch}]
+    }
+    return [dict create x $cx y $cy half_w $half_w half_h $half_h strips $strips gates $gates \
+        top [expr {$cy + $strip_half}] bottom [expr {$cy - $strip_half}] \
+        pad_top [expr {$cy + $strip_half + $pad_gap}] pad_bottom [expr {$cy - $strip_half - $pad_gap}] \
+        ring_top [expr {$cy + $half_h}] ring_bottom [expr {$cy - $half_h}] \
+        pad_width [expr {max($l - 0.04, 0.29)}]]
+}
+
+proc strip {dev j} { lindex [dict get $dev strips] $j }
+
+# via on a finger's metal, 0.03 um in from its top or bottom end
+proc strip_via {dev j end} {
+    set x [strip $dev $j]
+    if {$end eq "top"} {
+        set y [expr {[dict get $dev top] - 0.16}]
+    } else {
+        set y [expr {[dict get $dev bottom] + 0.16}]
+    }
+    via1 $x $y
+    return $y
+}
+
+# metal 1 bar over a row of gate pads
+proc gate_bar {dev end x0 x1} {
+    set y [dict get $dev pad_$end]
+    hbar metal1 $y $x0 $x1 0.23
+    return $y
+}
+
+proc pad_bar {dev end} {
+    set half [expr {[dict get $dev pad_width] / 2.0}]
+    gate_bar $dev $end [expr {[lindex [dict get $dev gates] 0] - $half}] [expr {[lindex [dict get $dev gates] end] + $half}]
+}
+
+# contacts from a guard ring's li to a metal 1 rail
+proc ring_contacts {y x0 x1} {
+    rect mcon $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+}
+
+# CORE
+# Draws the starver bias, the three stages, their loads and the level restorer
+# into the edit cell. Returns the places where the core meets the bias cell.
+proc draw_ring_core {} {
+    foreach var {stage_ps stage_pi stage_ni stage_ns diode_n diode_p restore_p restore_n load_cap
+                 stage_pitch band track_pitch track_width} {
+        upvar #0 $var $var
+    }
+    set w2 0.32                      ;# metal 2 wire
+    set bar2 0.36                    ;# metal 2 over a row of finger vias
+    set rail 0.4
+
+    # row heights from the guard rings the generator draws
+    set ns_half [expr {round([dict get $stage_ns w] * 100) / 200.0 + 0.785}]
+    set ni_half [expr {round([dict get $stage_ni w] * 100) / 200.0 + 0.785}]
+    set pi_half [expr {round([dict get $stage_pi w] * 100) / 200.0 + 0.83}]
+    set ps_half [expr {round([dict get $stage_ps w] * 100) / 200.0 + 0.83}]
+    set vss_y 0.0
+    set ns_y [expr {$vss_y + $ns_half}]
+    set ni_y [expr {$ns_y + $ns_half + $ni_half}]
+    set n_top [expr {$ni_y + $ni_half}]
+    set p_bottom [expr {$n_top + $band}]
+    set pi_y [expr {$p_bottom + $pi_half}]
+    set ps_y [expr {$pi_y + $pi_half + $ps_half}]
+    set vdd_y [expr {$ps_y + $ps_half}]
+
+    # stage outputs n1, n2, n0 on three metal 3 tracks across the band
+    set mid [expr {($n_top + $p_bottom) / 2.0}]
+    set track_y [dict create n0 [expr {$mid + $track_pitch}] n1 $mid n2 [expr {$mid - $track_pitch}]]
+    set nets {n0 n1 n2}
+
+    # STAGES
+    for {set k 0} {$k < 3} {incr k} {
+        set x [expr {$k * $stage_pitch}]
+        set in [lindex $nets $k]
+        set out [lindex $nets [expr {($k + 1) % 3}]]
+        set ps [device sky130_fd_pr__pfet_01v8_lvt Mps$k $x $ps_y $stage_ps]
+        set pi [device sky130_fd_pr__pfet_01v8_lvt Mpi$k $x $pi_y $stage_pi]
+        set ni [device sky130_fd_pr__nfet_01v8_lvt Mni$k $x $ni_y $stage_ni]
+        set ns [device sky130_fd_pr__nfet_01v8_lvt Mns$k $x $ns_y $stage_ns]
+        dict set stage $k [dict create ps $ps pi $pi ni $ni ns $ns]
+
+        # p starver source to vdd
+        foreach j {0 2} {
+            set y [strip_via $ps $j top]
+            vbar metal2 [strip $ps $j] [expr {$y - 0.16}] [expr {$vdd_y + 0.16}] $w2
+            via1 [strip $ps $j] $vdd_y
+        }
+        # ps: starver drain to inverter source, across the shared ring
+        set ya [strip_via $ps 1 bottom]
+        strip_via $ps 3 bottom
+        hbar metal2 $ya [expr {[strip $ps 1] - 0.16}] [expr {[strip $ps 3] + 0.16}] $bar2
+        set yb [strip_via $pi 0 top]
+        strip_via $pi 2 top
+        hbar metal2 $yb [expr {[strip $pi 0] - 0.16}] [expr {[strip $pi 2] + 0.16}] $bar2
+        vbar metal2 [expr {$x - 0.16}] [expr {$yb - 0.16}] [expr {$ya + 0.16}] $w2
+
+        # output: p inverter drains and the n inverter drain
+        set yc [strip_via $pi 1 bottom]
+        strip_via $pi 3 bottom
+        hbar metal2 $yc [expr {[strip $pi 1] - 0.16}] [expr {[strip $pi 3] + 0.16}] $bar2
+        set yd [strip_via $ni 1 top]
+        vbar metal2 $x [expr {$yd - 0.16}] [expr {$yc + 0.16}] $w2
+        via2 $x [dict get $track_y $out]
+
+        # input: p gates, a jumper to the n gate pad and a via stack down to the track
+        set in_x [expr {$x + $stage_pitch / 2.0}]
+        set pad_x [lindex [dict get $ni gates] 1]
+        set yg [gate_bar $pi bottom [expr {[lindex [dict get $pi gates] 0] - 0.155}] [expr {$in_x + 0.2}]]
+        vbar metal1 $pad_x [expr {[dict get $ni pad_top] - 0.115}] [expr {$yg + 0.115}] 0.29
+        via1 $in_x $yg
+        vbar metal2 $in_x [expr {[dict get $track_y n2] - 0.2}] [expr {$yg + 0.16}] $w2
+        via2 $in_x [dict get $track_y $in]
+        # The generator contacts the two n inverter gates at opposite ends; a poly
+        # bridge joins the first gate to the second one's pad.
+        set g0 [lindex [dict get $ni gates] 0]
+        set l [dict get $stage_ni l]
+        rect poly [expr {$g0 - $l / 2.0}] [expr {[dict get $ni top] + 0.11}] \
+            [expr {$pad_x + 0.165}] [expr {[dict get $ni pad_top] + 0.165}]
+
+        # The pads at the far ends are left unwired, so each row of them gets a bar
+        # for the metal 1 minimum area.
+        pad_bar $pi top
+        pad_bar $ns top
+        set g0 [lindex [dict get $ni gates] 0]
+        hbar metal1 [dict get $ni pad_bottom] [expr {$g0 - 0.245}] [expr {$g0 + 0.245}] 0.23
+
+        # ns: n inverter sources to the starver drain
+        set ye [strip_via $ni 0 bottom]
+        strip_via $ni 2 bottom
+        hbar metal2 $ye [expr {[strip $ni 0] - 0.16}] [expr {[strip $ni 2] + 0.16}] $bar2
+        set yf [strip_via $ns 1 top]
+        strip_via $ns 3 top
+        hbar metal2 $yf [expr {[strip $ns 1] - 0.16}] [expr {[strip $ns 3] + 0.16}] $bar2
+        vbar metal2 $x [expr {$yf - 0.16}] [expr {$ye + 0.16}] $w2
+
+        # n starver source to vss, with a via up to the capacitor return
+        foreach j {0 2} {
+            set y [strip_via $ns $j bottom]
+            vbar metal2 [strip $ns $j] [expr {$vss_y - 0.16}] [expr {$y + 0.16}] $w2
+            via1 [strip $ns $j] $vss_y
+            via2 [strip $ns $j] [expr {$vss_y + 0.44}]
+        }
+        ring_contacts $vss_y [expr {$x - [dict get $ns half_w]}] [expr {$x + [dict get $ns half_w]}]
+
+        # load capacitor under the band, top plate up to the output track
+        set cap_y [expr {$n_top - 2.455}]
+        device sky130_fd_pr__cap_mim_m3_1 Cl$k $x $cap_y $load_cap
+        vbar metal4 [expr {$x + 0.8}] [expr {$cap_y + 0.6}] [expr {[dict get $track_y $out] + 0.21}] 0.4
+        via3 [expr {$x + 0.8}] [dict get $track_y $out]
+        # plate return down to the vss bus
+        rect metal3 [expr {$x - 0.5}] [expr {$vss_y + 0.14}] [expr {$x + 0.5}] [expr {$cap_y - 1.3}]
+    }
+    set ps0 [dict get $stage 0 ps]
+    set ps2 [dict get $stage 2 ps]
+    set ns0 [dict get $stage 0 ns]
+    set ns2 [dict get $stage 2 ns]
+    set cap_y [expr {$n_top - 2.455}]
+    # one capacitor return plate under all three
+    rect metal3 -1.405 [expr {$cap_y - 1.405}] [expr {2 * $stage_pitch + 2.865}] [expr {$cap_y + 1.405}]
+
+    # STARVER BIAS
+    set xp2 [expr {-$stage_pitch}]
+    set p2_half [expr {round([dict get $diode_p w] * 100) / 200.0 + 0.83}]
+    # Mp2's ring side lies on the first starver's, whose contacts it keeps.
+    set mp2 [device sky130_fd_pr__pfet_01v8_lvt Mp2 $xp2 [expr {$vdd_y - $p2_half}] [dict merge $diode_p {grc 0}]]
+    set n1_half_w [expr {[dict get $diode_n nf] * ([dict get $diode_n l] + 0.29) / 2.0 + 0.57}]
+    set n1_half_h [expr {round([dict get $diode_n w] * 100) / 200.0 + 0.785}]
+    set xn2 [expr {-[dict get $ps0 half_w] - $n1_half_w}]
+    set xn1 [expr {$xn2 - 2 * $n1_half_w}]
+    set mn2 [device sky130_fd_pr__nfet_01v8_lvt Mn2 $xn2 [expr {$vss_y + $n1_half_h}] $diode_n]
+    set mn1 [device sky130_fd_pr__nfet_01v8_lvt Mn1 $xn1 [expr {$vss_y + $n1_half_h}] $diode_n]
+
+    # Mp2: source to vdd, drain to its gates and to Mn2's drain
+    foreach j {0 2} {
+        set y [strip_via $mp2 $j top]
+        vbar metal2 [strip $mp2 $j] [expr {$y - 0.16}] [expr {$vdd_y + 0.16}] $w2
+        via1 [strip $mp2 $j] $vdd_y
+    }
+    set yp [strip_via $mp2 1 bottom]
+    strip_via $mp2 3 bottom
+    hbar metal2 $yp [expr {[strip $mp2 1] - 0.16}] [expr {[strip $mp2 3] + 0.16}] $bar2
+    set pbias_y [dict get $mp2 pad_top]
+    vbar metal2 [strip $mp2 3] [expr {$yp - 0.16}] [expr {$pbias_y + 0.16}] $w2
+    via1 [strip $mp2 3] $pbias_y
+    set yq [strip_via $mn2 1 top]
+    vbar metal2 $xn2 [expr {$yq - 0.16}] [expr {$yp + 0.16}] $w2
+
+    # Mn1 and Mn2: sources to vss, Mn1's drain to the gates
+    foreach dev [list $mn1 $mn2] {
+        foreach j {0 2} {
+            set y [strip_via $dev $j bottom]
+            vbar metal2 [strip $dev $j] [expr {$vss_y - 0.16}] [expr {$y + 0.16}] $w2
+            via1 [strip $dev $j] $vss_y
+        }
+    }
+    set nbias_y [dict get $mn1 pad_bottom]
+    set yn [strip_via $mn1 1 bottom]
+    via1 $xn1 $nbias_y
+    vbar metal2 $xn1 [expr {$nbias_y - 0.16}] [expr {$yn + 0.16}] $w2
+    ring_contacts $vss_y [expr {$xn1 - $n1_half_w}] [expr {$xn2 + $n1_half_w}]
+    pad_bar $mn1 top
+    pad_bar $mn2 top
+
+    # RESTORER
+    set x1 [expr {2 * $stage_pitch + $stage_pitch / 2.0 + 1.9}]
+    set op_half [expr {round([dict get $restore_p w] * 100) / 200.0 + 0.83}]
+    set on_half [expr {round([dict get $restore_n w] * 100) / 200.0 + 0.785}]
+    set o1p [device sky130_fd_pr__pfet_01v8 Mo1p $x1 [expr {$p_bottom + $op_half}] $restore_p]
+    set o1n [device sky130_fd_pr__nfet_01v8 Mo1n $x1 [expr {$n_top - $on_half}] $restore_n]
+    set x2 [expr {$x1 + 2 * [dict get $o1p half_w]}]
+    set o2p [device sky130_fd_pr__pfet_01v8 Mo2p $x2 [expr {$p_bottom + $op_half}] $restore_p]
+    set o2n [device sky130_fd_pr__nfet_01v8 Mo2n $x2 [expr {$n_top - $on_half}] $restore_n]
+    foreach {p n} [list $o1p $o1n $o2p $o2n] {
+        set gx [dict get $p x]
+        set yg [dict get $p pad_bottom]
+        vbar metal1 $gx [expr {[dict get $n pad_top] - 0.115}] [expr {$yg + 0.115}] 0.29
+        hbar metal1 $yg [expr {$gx - 0.145}] [expr {$gx + 0.145}] 0.23
+        hbar metal1 [dict get $p pad_top] [expr {$gx - 0.245}] [expr {$gx + 0.245}] 0.23
+        hbar metal1 [dict get $n pad_bottom] [expr {$gx - 0.245}] [expr {$gx + 0.245}] 0.23
+        # sources to the rails
+        set y [strip_via $p 0 top]
+        vbar metal2 [strip $p 0] [expr {$y - 0.16}] [expr {$vdd_y + 0.16}] $w2
+        via1 [strip $p 0] $vdd_y
+        set y [strip_via $n 0 bottom]
+        vbar metal2 [strip $n 0] [expr {$vss_y - 0.16}] [expr {$y + 0.16}] $w2
+        via1 [strip $n 0] $vss_y
+    }
+    # n0 into the first inverter
+    set in_x [expr {$x1 - 1.0}]
+    set yg [dict get $o1p pad_bottom]
+    hbar metal1 $yg [expr {$in_x - 0.2}] $x1 0.23
+    via1 $in_x $yg
+    vbar metal2 $in_x [expr {[dict get $track_y n0] - 0.2}] [expr {$yg + 0.16}] $w2
+    via2 $in_x [dict get $track_y n0]
+    # ckb: first inverter's drains to the second one's gate
+    set ya [strip_via $o1p 1 bottom]
+    set yb [strip_via $o1n 1 top]
+    vbar metal2 [strip $o1p 1] [expr {$yb - 0.16}] [expr {$ya + 0.16}] $w2
+    hbar metal2 $mid [strip $o1p 1] [expr {$x2 + 0.16}] $w2
+    via1 $x2 $mid
+    # ck on metal 3
+    set ya [strip_via $o2p 1 bottom]
+    set yb [strip_via $o2n 1 top]
+    via2 [strip $o2p 1] $ya
+    via2 [strip $o2n 1] $yb
+    vbar metal3 [strip $o2p 1] [expr {$yb - 0.2}] [expr {$ya + 0.2}] 0.4
+    set right [expr {$x2 + [dict get $o2p half_w] + 0.3}]
+
+    # RAILS AND BARS
+    set left [expr {$xp2 - [dict get $mp2 half_w] - 0.3}]
+    hbar metal1 $vdd_y $left $right $rail
+    ring_contacts $vdd_y [expr {$xp2 - [dict get $mp2 half_w]}] [expr {2 * $stage_pitch + [dict get $ps2 half_w]}]
+    hbar metal1 $vss_y $left $right $rail
+    set pad_half [expr {[dict get $ps0 pad_width] / 2.0}]
+    hbar metal1 $pbias_y [expr {[lindex [dict get $mp2 gates] 0] - $pad_half}] \
+        [expr {[lindex [dict get $ps2 gates] end] + $pad_half}] 0.23
+    hbar metal1 $nbias_y $left [expr {[lindex [dict get $ns2 gates] end] + 0.145}] 0.23
+    # vss bus under the capacitor returns
+    hbar metal3 [expr {$vss_y + 0.44}] [expr {[strip $ns0 0] - 0.3}] [expr {[strip $ns2 2] + 0.3}] 0.6
+    foreach {name y} [dict get $track_y] {
+        hbar metal3 $y -0.4 [expr {$in_x + 0.25}] $track_width
+    }
+    # one n well over every p device
+    rect nwell [expr {$left + 0.0}] [expr {$p_bottom - 0.265}] [expr {$right}] [expr {$vdd_y + 0.265}]
+
+    # LABELS
+    port_label vdd metal1 $left [expr {$vdd_y - 0.2}] [expr {$left + 0.4}] [expr {$vdd_y + 0.2}]
+    port_label vss metal1 $left [expr {$vss_y - 0.2}] [expr {$left + 0.4}] [expr {$vss_y + 0.2}]
+    port_label nbias metal1 $left [expr {$nbias_y - 0.115}] [expr {$left + 0.4}] [expr {$nbias_y + 0.115}]
+    set px [lindex [dict get $ps0 gates] 0]
+    port_label pbias metal1 $px [expr {$pbias_y - 0.115}] [expr {$px + 0.3}] [expr {$pbias_y + 0.115}]
+    foreach {name y} [dict get $track_y] {
+        port_label $name metal3 -0.4 [expr {$y - 0.2}] 0.0 [expr {$y + 0.2}]
+    }
+    set cx [strip $o2p 1]
+    port_label ck metal3 [expr {$cx - 0.2}] [expr {$mid - 0.2}] [expr {$cx + 0.2}] [expr {$mid + 0.2}]
+
+    return [dict create left $left vdd_y $vdd_y vss_y $vss_y nbias_y $nbias_y]
+}
