@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv) rtl/pump_scale_table.sv)
 
-.PHONY: all venv netlists rtl test signoff loop loop-whole vco noise crossings model ring-tables clean
+.PHONY: all venv netlists layout rtl test signoff loop loop-whole vco noise crossings model ring-tables clean
 
 all: netlists rtl
 
@@ -22,6 +22,22 @@ $(BUILD)/xschem/%.spice: design/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Magic exits 0 after a script error, so the script writes under a temporary
+# name and only a written file is kept.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := $(sort $(wildcard layout/*.tcl))
+
+layout: $(BUILD)/layout/ring.gds
+
+$(BUILD)/layout/ring.gds: $(LAYOUT_SCRIPTS)
+	@mkdir -p $(@D)
+	rm -f $@ $(@D)/ring.part.gds
+	cd $(@D) && RING_GDS=$(abspath $(@D))/ring.part.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/ring.tcl) < /dev/null > ring.log 2>&1
+	@test -s $(@D)/ring.part.gds || { tail -20 $(@D)/ring.log; echo "magic wrote no layout for ring"; exit 1; }
+	mv $(@D)/ring.part.gds $@
 
 venv: $(VENV)/ready
 

@@ -369,3 +369,84 @@ proc draw_ring_core {} {
 
     return [dict create left $left vdd_y $vdd_y vss_y $vss_y nbias_y $nbias_y]
 }
+
+# TOP CELL
+if {[info exists ring_core_only]} { return }
+
+set channel 4.4                     ;# bias cell edge to core edge: a via column and three supplies
+set ring_gds [expr {[info exists env(RING_GDS)] ? $env(RING_GDS) \
+    : [file join $top_script_dir .. build layout ring.gds]}]
+
+source [file join $top_script_dir ring_bias.tcl]
+set bias_pins [draw_ring_bias]
+
+load ring
+snap internal
+set core [draw_ring_core]
+
+# bias cell to the left of the core, bottoms level
+box values 0 0 0 0
+set bias_use [getcell ring_bias]
+select cell $bias_use
+set bias_box [box values]
+set shift_x [expr {round(([dict get $core left] - $channel) * 200) - [lindex $bias_box 2]}]
+set shift_y [expr {round(([dict get $core vss_y] - 0.3) * 200) - [lindex $bias_box 1]}]
+move to [expr {[lindex $bias_box 0] + $shift_x}]i [expr {[lindex $bias_box 1] + $shift_y}]i
+select clear
+set dx [expr {$shift_x / 200.0}]
+set dy [expr {$shift_y / 200.0}]
+set bias_right [expr {[lindex $bias_box 2] / 200.0 + $dx}]
+
+proc pin_rect {name} {
+    upvar #0 bias_pins bias_pins dx dx dy dy
+    lassign [dict get $bias_pins $name] layer x0 y0 x1 y1
+    return [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# stack from a pin's metal up to metal 3
+proc stack_to_metal3 {layer x y} {
+    switch -- $layer {
+        metal1 { via1 $x $y; via2 $x $y }
+        metal2 { via2 $x $y }
+        metal3 {}
+        default { error "ring_bias pin on $layer: expected metal 1 to 3" }
+    }
+}
+
+# SUPPLIES AND NBIAS ACROSS THE CHANNEL
+# Each net leaves the bias cell on its own metal, climbs to metal 3 beside the
+# cell, runs to its own metal 2 column and drops onto the core's metal 1 rail.
+set column [expr {$bias_right + 1.6}]
+foreach {net core_y} [list vdd [dict get $core vdd_y] nbias [dict get $core nbias_y] vss [dict get $core vss_y]] {
+    lassign [pin_rect $net] layer x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    set via_x [expr {$bias_right + 0.6}]
+    rect $layer $x0 $y0 [expr {$via_x + 0.25}] $y1
+    stack_to_metal3 $layer $via_x $y
+    hbar metal3 $y [expr {$via_x - 0.2}] [expr {$column + 0.3}] [expr {max(0.4, min(1.0, $y1 - $y0))}]
+    via2 $column $y
+    vbar metal2 $column [expr {min($y, $core_y) - 0.3}] [expr {max($y, $core_y) + 0.3}] 0.6
+    via1 $column $core_y
+    hbar metal1 $core_y [expr {$column - 0.3}] [dict get $core left] [expr {$net eq "nbias" ? 0.23 : 0.4}]
+    set column [expr {$column + 1.0}]
+}
+
+# PORTS
+# Every port is labelled in this cell: the core's on its rails, the bias cell's
+# on a copy of its pin's metal.
+foreach net {vc band0 band1 iring} {
+    lassign [pin_rect $net] layer x0 y0 x1 y1
+    rect $layer $x0 $y0 $x1 $y1
+    port_label $net $layer $x0 $y0 $x1 $y1
+}
+set index 1
+foreach net {vdd vss vc band0 band1 iring ck} {
+    select clear
+    if {[catch {goto $net} message]} { error "no label for port $net: $message" }
+    port make $index
+    incr index
+}
+select top cell
+file mkdir [file dirname $ring_gds]
+gds write $ring_gds
+quit -noprompt
