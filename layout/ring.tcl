@@ -13,8 +13,8 @@ set load_cap {w 2.41 l 2.41}        ;# 13 fF on each stage output
 # Rows from the top: p starvers, p inverters, the band of stage wiring, n inverters, n starvers.
 # Neighbouring guard rings are laid on each other, so one rail of contacts ties a whole row.
 set stage_pitch 5.01                ;# a p starver's ring, so the starvers share their sides
-set band 2.0                        ;# p ring to n ring across the stage wiring
-set track_pitch 0.7
+set band 2.6                        ;# p ring to n ring across the stage wiring
+set track_pitch 1.0                 ;# twice the metal 3 spacing, against coupling between stages
 set track_width 0.4
 
 set top_script_dir [file dirname [file normalize [info script]]]
@@ -137,6 +137,8 @@ proc draw_ring_core {} {
                  stage_pitch band track_pitch track_width} {
         upvar #0 $var $var
     }
+    # placement reads box values in internal units of 5 nm
+    units internal
     set w2 0.32                      ;# metal 2 wire
     set bar2 0.36                    ;# metal 2 over a row of finger vias
     set rail 0.4
@@ -381,7 +383,6 @@ source [file join $top_script_dir ring_bias.tcl]
 set bias_pins [draw_ring_bias]
 
 load ring
-snap internal
 set core [draw_ring_core]
 
 # bias cell to the left of the core, bottoms level
