@@ -12,12 +12,12 @@ C {ipin.sym} -400 -640 0 0 {name=p5 lab=band1}
 C {ipin.sym} -400 -600 0 0 {name=p6 lab=iring}
 C {opin.sym} -400 -560 0 0 {name=p7 lab=ck}
 T {VC TO CURRENT} -200 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -700 0 0 {name=Mvc L=0.5 W=108 nf=27 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -700 0 0 {name=Mvc L=0.5 W=108 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 -700 0 0 {name=l1 sig_type=std_logic lab=vc}
 C {lab_pin.sym} -80 -730 0 1 {name=l2 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -670 0 1 {name=l3 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -700 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {low threshold: little of vc is lost to Vgs, so the vc share moves less with vdd and temperature than it did with a standard device} -10 -710 0 0 0.2 0.2 {}
+T {low threshold: little of vc is lost to Vgs, so the vc share moves less with vdd and temperature than it did with a standard device; four 27 um fingers keep the extracted device count low} -10 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg0 L=3.55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 250 -560 0 0 {name=Rdeg1 L=3.55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 250 -590 0 1 {name=lr1a sig_type=std_logic lab=sdeg}
@@ -44,68 +44,68 @@ C {lab_pin.sym} 620 -730 0 1 {name=l13 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 620 -670 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -700 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {diode for the 3 uA from bias, L=4 as its mirrors} 690 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=Mfm L=4 W=130 nf=65 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=Mfm L=4 W=130 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -560 0 0 {name=l16 sig_type=std_logic lab=fixg}
 C {lab_pin.sym} 620 -590 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 620 -530 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -560 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {195 uA into sum, scaled by the band with the vc share; 65 times the diode, so the filtered bias sets a large share with little noise; L=4 for low flicker} 690 -570 0 0 0.2 0.2 {}
+T {195 uA into sum, scaled by the band with the vc share; 65 times the diode, so the filtered bias sets a large share with little noise; L=4 for low flicker; five 26 um fingers keep the extracted device count low} 690 -570 0 0 0.2 0.2 {}
 C {capa.sym} 700 -420 0 0 {name=Cir m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 700 -450 0 1 {name=l20 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 700 -390 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {SUMMING DIODE} 1200 -900 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=380 nf=190 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=380 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 -700 0 0 {name=l22 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -670 0 1 {name=l23 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -730 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -700 0 1 {name=l25 sig_type=std_logic lab=vdd}
-T {190 units of 2/1: the bands copy 288, 360, 450 or 558 of them, so the summed current reaches the starvers at near unity gain} 1390 -710 0 0 0.2 0.2 {}
+T {190 units of 2/1: the bands copy 288, 360, 450 or 558 of them, so the summed current reaches the starvers at near unity gain; ten 38 um fingers keep the extracted device count low} 1390 -710 0 0 0.2 0.2 {}
 C {capa.sym} 1400 -560 0 0 {name=Csum m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1400 -590 0 1 {name=l26 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1400 -530 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {BAND MIRROR (WEIGHTS 16, 20, 25, 31)} -200 -330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=576 nf=288 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=576 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 -220 0 0 {name=l28 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -190 0 1 {name=l29 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -80 -250 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -220 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {288 units} -10 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=Msa L=0.15 W=288 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {288 units, sixteen 36 um fingers to keep the extracted device count low} -10 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=Msa L=0.15 W=288 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 -80 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -50 0 1 {name=l33 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -80 -110 0 1 {name=l34 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -80 -80 0 1 {name=l35 sig_type=std_logic lab=vdd}
-T {always on, matches the switches} -10 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -220 0 0 {name=Mbb L=1 W=144 nf=72 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {always on, matches the switches; eight 36 um fingers} -10 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -220 0 0 {name=Mbb L=1 W=144 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 330 -220 0 0 {name=l36 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 370 -190 0 1 {name=l37 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 370 -250 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 370 -220 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {72 units} 440 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 350 -80 0 0 {name=Msb L=0.15 W=72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {72 units in four 36 um fingers} 440 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 350 -80 0 0 {name=Msb L=0.15 W=72 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 330 -80 0 0 {name=l40 sig_type=std_logic lab=band0b}
 C {lab_pin.sym} 370 -50 0 1 {name=l41 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 370 -110 0 1 {name=l42 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 370 -80 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {switch, 1 um a unit} 440 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -220 0 0 {name=Mbc L=1 W=324 nf=162 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {switch, 1 um a unit; two 36 um fingers} 440 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -220 0 0 {name=Mbc L=1 W=324 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -220 0 0 {name=l44 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 820 -190 0 1 {name=l45 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -250 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -220 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {162 units} 890 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=Msc L=0.15 W=162 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {162 units in nine 36 um fingers} 890 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -80 0 0 {name=Msc L=0.15 W=162 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -80 0 0 {name=l48 sig_type=std_logic lab=band1b}
 C {lab_pin.sym} 820 -50 0 1 {name=l49 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 -110 0 1 {name=l50 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -80 0 1 {name=l51 sig_type=std_logic lab=vdd}
-T {switch, 1 um a unit} 890 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=Mbd L=1 W=72 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {switch, 1 um a unit; six 27 um fingers} 890 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=Mbd L=1 W=72 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1230 -220 0 0 {name=l52 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1270 -190 0 1 {name=l53 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1270 -250 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1270 -220 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {36 units} 1340 -230 0 0 0.2 0.2 {}
+T {36 units in two 36 um fingers} 1340 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -80 0 0 {name=Msd L=0.15 W=36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1230 -80 0 0 {name=l56 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 1270 -50 0 1 {name=l57 sig_type=std_logic lab=nbias}

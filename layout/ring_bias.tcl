@@ -1,0 +1,508 @@
+# SIZES
+# Total widths and lengths are the schematic's; the fingers are wide so that
+# extraction gives few devices for the loop benches to simulate.
+set mirror_l 1         ;# band mirror and summing diode, units of 2/1
+set unit_w 36          ;# mirror and switch finger width
+set p0_w 38            ;# summing diode, 190 units: the bands copy 288 to 558
+set p0_nf 10
+set ba_nf 16           ;# always-on weight, 288 units
+set bb_nf 4            ;# band0 adds 72 units
+set bc_nf 9            ;# band1 adds 162 units
+set bd_nf 2            ;# both bands add 36 more
+set switch_l 0.15      ;# switches at 1 um a unit
+set sa_nf 8            ;# always on, matches the switches: 288 um
+set sb_nf 2            ;# 72 um
+set sc_w 27            ;# 162 um in six shorter fingers
+set sc_nf 6
+set sd_nf 1            ;# 36 um
+set vc_l 0.5           ;# low threshold: little of vc is lost to Vgs
+set vc_w 27            ;# 108 um in four fingers, as tall as Mfm
+set vc_nf 4
+set deg_l 3.55         ;# three in parallel, three times one's vc share
+set fd_l 4             ;# diode for the 3 uA from bias, L=4 as its mirrors
+set fd_w 2
+set fm_l 4             ;# L=4 for low flicker
+set fm_w 26            ;# 65 times the diode in five fingers
+set fm_nf 5
+set cf_l 10            ;# gate capacitor, about 1.7 pF
+set cf_w 10
+set cf_nf 2
+# 0.66 MOhm filter resistor in seven segments; the six bends add 1.98 um in
+# extraction, so 12.57 um segments extract at 89.97 um against the schematic's 90.
+set flt_l 12.57
+set flt_nx 7
+set logic_l 0.15       ;# band decode: static select, minimum devices
+set logic_wp 0.84
+set logic_wn 0.42
+set nand_wn 0.84       ;# nand pull-down, 2x for the stack
+
+# DRAWING HELPERS
+# Every coordinate is in um, in ring_bias coordinates.
+
+proc rb_f {v} { return [format %.3f $v] }
+
+proc rb_rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [rb_f $x0]um [rb_f $y0]um [rb_f $x1]um [rb_f $y1]um
+    paint $layer
+}
+
+# Vertical and horizontal met1 lines, 0.23 wide, on a centre line.
+proc rb_vline {x y0 y1 {hw 0.115}} { rb_rect metal1 [expr {$x - $hw}] $y0 [expr {$x + $hw}] $y1 }
+proc rb_hline {y x0 x1 {hw 0.115}} { rb_rect metal1 $x0 [expr {$y - $hw}] $x1 [expr {$y + $hw}] }
+
+# Via1 column on a met1 line at x, from y0 to y1.
+proc rb_via {x y0 y1} {
+    rb_rect metal1 [expr {$x - 0.145}] [expr {$y0 - 0.03}] [expr {$x + 0.145}] [expr {$y1 + 0.03}]
+    rb_rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+# Via1 on a horizontal met1 line at y, from x0 to x1.
+proc rb_hvia {y x0 x1} {
+    rb_rect metal1 [expr {$x0 - 0.03}] [expr {$y - 0.145}] [expr {$x1 + 0.03}] [expr {$y + 0.145}]
+    rb_rect via1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+}
+
+# Tap to met1 along a vertical guard-ring side at x.
+proc rb_vtie {x y0 y1} {
+    rb_rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rb_rect metal1 [expr {$x - 0.115}] [expr {$y0 - 0.06}] [expr {$x + 0.115}] [expr {$y1 + 0.06}]
+}
+
+# Tap to met1 along a horizontal guard-ring side at y.
+proc rb_htie {y x0 x1} {
+    rb_rect viali $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rb_rect metal1 [expr {$x0 - 0.06}] [expr {$y - 0.115}] [expr {$x1 + 0.06}] [expr {$y + 0.115}]
+}
+
+# The snake resistor's end contacts stop at local interconnect: add met1.
+proc rb_rcontact {x y0 y1} {
+    rb_rect viali [expr {$x - 0.095}] [expr {$y0 + 0.085}] [expr {$x + 0.095}] [expr {$y1 - 0.085}]
+    rb_rect metal1 [expr {$x - 0.125}] [expr {$y0 + 0.025}] [expr {$x + 0.125}] [expr {$y1 - 0.025}]
+}
+
+# Generate a kit device and place it: anchor "bottom" puts the lower edge of its
+# bounding box at y, anchor "top" puts its guard-ring centre line at y.
+proc rb_dev {name dev pars x y anchor} {
+    select clear
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$dev $name \
+        {*}[dict merge [sky130::sky130_fd_pr__${dev}_defaults] $pars]
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    if {$anchor eq "top"} {
+        set y [expr {$y + 0.18 - ($y1 - $y0)}]
+    }
+    move to [rb_f $x]um [rb_f $y]um
+    set bb [box values]
+    select clear
+    return $bb
+}
+
+# Geometry of a generated transistor from its bounding box. The guard ring runs
+# 0.18 inside the box; fingers are centred; with a top gate contact only, the
+# diffusion sits lower by 0.18 (pfet) or 0.155 (nfet).
+proc rb_mos {bb type nf l w cont} {
+    lassign $bb x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    if {$nf > 1 && $l < 0.185} {set pitch 0.48} else {set pitch [expr {$l + 0.29}]}
+    if {$cont eq "top"} {
+        set off [expr {$type eq "p" ? 0.18 : 0.155}]
+    } else {
+        set off 0
+    }
+    set gpc [expr {$type eq "p" ? 0.32 : 0.275}]
+    set dtop [expr {$cy + $w / 2.0 - $off}]
+    set dbot [expr {$cy - $w / 2.0 - $off}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend fingers [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
+    }
+    return [dict create cx $cx cy $cy pitch $pitch stripes $stripes fingers $fingers \
+        dtop $dtop dbot $dbot gtop [expr {$dtop + $gpc}] gbot [expr {$dbot - $gpc}] \
+        rl [expr {$x0 + 0.18}] rr [expr {$x1 - 0.18}] rt [expr {$y1 - 0.18}] rb [expr {$y0 + 0.18}] \
+        x0 $x0 y0 $y0 x1 $x1 y1 $y1 nf $nf l $l]
+}
+
+# Stripes of a device whose index parity is even (0) or odd (1).
+proc rb_pick {g parity} {
+    set out {}
+    set i 0
+    foreach s [dict get $g stripes] {
+        if {$i % 2 == $parity} {lappend out $s}
+        incr i
+    }
+    return $out
+}
+
+# Half width of a gate contact's met1 pad.
+proc rb_padhw {l} { return [expr {$l > 0.33 ? $l / 2.0 - 0.02 : 0.145}] }
+
+# Gate bar across the pads of the given fingers at height y.
+proc rb_gatebar {g fingers y {xa ""} {xb ""} {hh 0.115}} {
+    set hw [rb_padhw [dict get $g l]]
+    set lo [expr {[tcl::mathfunc::min {*}$fingers] - $hw}]
+    set hi [expr {[tcl::mathfunc::max {*}$fingers] + $hw}]
+    if {$xa ne ""} {set lo [expr {min($lo, $xa)}]}
+    if {$xb ne ""} {set hi [expr {max($hi, $xb)}]}
+    rb_hline $y $lo $hi $hh
+}
+
+# Stripe extended from the diffusion edge to y.
+proc rb_stub {x from y} { rb_vline $x $from $y }
+
+# Label a pin on its metal and record it for the level above.
+proc rb_pin {pinsvar name layer x0 y0 x1 y1} {
+    upvar $pinsvar pins
+    box values [rb_f $x0]um [rb_f $y0]um [rb_f $x1]um [rb_f $y1]um
+    label $name c $layer
+    port make
+    dict set pins $name [list $layer [rb_f $x0] [rb_f $y0] [rb_f $x1] [rb_f $y1]]
+}
+
+proc draw_ring_bias {} {
+    foreach v {mirror_l p0_w p0_nf ba_nf bb_nf bc_nf bd_nf unit_w switch_l sa_nf sb_nf sc_nf sc_w
+               sd_nf vc_l vc_w vc_nf deg_l fd_l fd_w fm_l fm_w fm_nf cf_l cf_w cf_nf flt_l flt_nx
+               logic_l logic_wp logic_wn nand_wn} {
+        upvar #0 $v $v
+    }
+    set saved_units [lindex [units] 0]
+    units microns
+    load ring_bias
+    select top cell
+    edit
+    set pins [dict create]
+
+    # Guard rings of neighbours stay apart by the tap spacing: the kit's
+    # rings may not overlap between subcells.
+    set ring_gap 0.1
+
+    # ROW TWO: FIXED PART, VC TO CURRENT, FILTER
+    set rail_top 2.045
+    set y2 1.72
+    set nt "guard 1 topc 1 botc 0"
+
+    set bb [rb_dev Rflt res_xhigh_po_0p35 "l $flt_l nx $flt_nx snake 1 guard 1" 0.5 $y2 bottom]
+    lassign $bb fx0 fy0 fx1 fy1
+    set fcx [expr {($fx0 + $fx1) / 2.0}]
+    set fcy [expr {($fy0 + $fy1) / 2.0}]
+    set fhalf [expr {($fy1 - $fy0) / 2.0}]
+    set fend [expr {($flt_nx - 1) / 2 * 0.83}]
+    set flt_top_x [expr {$fcx + $fend}]
+    set flt_top_y [expr {$fcy + $fhalf - 1.91}]
+    set flt_bot_x [expr {$fcx - $fend}]
+    set flt_bot_y [expr {$fcy - $fhalf + 1.91}]
+    rb_rcontact $flt_top_x [expr {$fcy + $fhalf - 2.99}] [expr {$fcy + $fhalf - 0.83}]
+    rb_rcontact $flt_bot_x [expr {$fcy - $fhalf + 0.83}] [expr {$fcy - $fhalf + 2.99}]
+
+    set bb [rb_dev Mfd nfet_01v8 "w $fd_w l $fd_l nf 1 $nt" [expr {$fx1 + 1.5}] $y2 bottom]
+    set gfd [rb_mos $bb n 1 $fd_l $fd_w top]
+    set bb [rb_dev Mcf nfet_01v8_lvt "w $cf_w l $cf_l nf $cf_nf $nt" [expr {[dict get $gfd x1] + 0.7}] $y2 bottom]
+    set gcf [rb_mos $bb n $cf_nf $cf_l $cf_w top]
+    set bb [rb_dev Mfm nfet_01v8 "w $fm_w l $fm_l nf $fm_nf $nt" [expr {[dict get $gcf x1] + 1.6}] $y2 bottom]
+    set gfm [rb_mos $bb n $fm_nf $fm_l $fm_w top]
+    set bb [rb_dev Mvc nfet_01v8_lvt "w $vc_w l $vc_l nf $vc_nf $nt" [expr {[dict get $gfm x1] + $ring_gap}] $y2 bottom]
+    set gvc [rb_mos $bb n $vc_nf $vc_l $vc_w top]
+    set bb [rb_dev Rdeg res_high_po_0p35 "l $deg_l nx 3 guard 1" [expr {[dict get $gvc x1] + 1.6}] $y2 bottom]
+    lassign $bb dx0 dy0 dx1 dy1
+    set dcx [expr {($dx0 + $dx1) / 2.0}]
+    set dcy [expr {($dy0 + $dy1) / 2.0}]
+    set row2_right $dx1
+
+    # vss rail, with every row-two guard ring tied along its bottom side
+    set ring_b [expr {$y2 + 0.18}]
+    foreach g [list $gfd $gcf $gfm $gvc] {
+        rb_htie $ring_b [expr {[dict get $g rl] + 0.3}] [expr {[dict get $g rr] - 0.3}]
+    }
+    rb_htie $ring_b [expr {$fx0 + 0.5}] [expr {$fx1 - 0.5}]
+    rb_htie $ring_b [expr {$dx0 + 0.5}] [expr {$dx1 - 0.5}]
+
+    # vss stripes down into the rail
+    foreach s [rb_pick $gfd 1] { rb_stub $s [expr {[dict get $gfd dbot] + 0.1}] 1.0 }
+    foreach s [dict get $gcf stripes] { rb_stub $s [expr {[dict get $gcf dbot] + 0.1}] 1.0 }
+    foreach s [rb_pick $gfm 0] { rb_stub $s [expr {[dict get $gfm dbot] + 0.1}] 1.0 }
+    foreach dxo {-0.83 0 0.83} {
+        rb_vline [expr {$dcx + $dxo}] 1.0 [expr {$dcy - 2.5}] 0.125
+    }
+
+    # iring: Mfd drain to its gate, on to the filter's lower end and the left edge
+    set sfd [lindex [dict get $gfd stripes] 0]
+    set ytop [dict get $gfd gtop]
+    rb_gatebar $gfd [dict get $gfd fingers] $ytop [expr {$sfd - 0.115}]
+    rb_vline $sfd [expr {[dict get $gfd dtop] - 0.1}] $ytop
+    set yir [expr {[dict get $gfd rt] + 0.7}]
+    rb_vline [dict get $gfd cx] $ytop $yir
+    rb_hline $yir 0 [dict get $gfd cx]
+    rb_vline $flt_bot_x $flt_bot_y $yir
+    rb_pin pins iring metal1 0 [expr {$yir - 0.115}] 0.6 [expr {$yir + 0.115}]
+
+    # fixg: Mfm gate bar to Mcf gate bar, on to the filter's upper end
+    set gcy [dict get $gcf gtop]
+    set gmy [dict get $gfm gtop]
+    set xgap [expr {([dict get $gcf x1] + [dict get $gfm x0]) / 2.0}]
+    set xfl [expr {($fx1 + [dict get $gfd x0]) / 2.0}]
+    rb_gatebar $gfm [dict get $gfm fingers] $gmy $xgap
+    rb_gatebar $gcf [dict get $gcf fingers] $gcy $xfl $xgap
+    rb_vline $xgap $gcy $gmy
+    rb_vline $xfl $gcy $flt_top_y
+    rb_hline $flt_top_y $flt_top_x $xfl
+
+    # sdeg: Mvc sources to the three degeneration resistors
+    set ysd [expr {$dcy + 2.8}]
+    foreach s [rb_pick $gvc 1] { rb_via $s [expr {$ysd - 0.6}] [expr {$ysd + 0.6}] }
+    foreach dxo {-0.83 0 0.83} { rb_via [expr {$dcx + $dxo}] [expr {$ysd - 0.6}] [expr {$ysd + 0.6}] }
+    rb_rect metal2 [expr {[lindex [rb_pick $gvc 1] 0] - 0.3}] [expr {$ysd - 0.75}] \
+        [expr {$dcx + 1.13}] [expr {$ysd + 0.75}]
+
+    # sum: Mfm and Mvc drains on a met2 track
+    set ysum [expr {$y2 + 14.3}]
+    set sumdr [concat [rb_pick $gfm 1] [rb_pick $gvc 0]]
+    foreach s $sumdr { rb_via $s [expr {$ysum - 1.2}] [expr {$ysum + 1.2}] }
+    rb_rect metal2 [expr {[lindex $sumdr 0] - 0.3}] [expr {$ysum - 1.35}] \
+        [expr {[lindex $sumdr end] + 0.3}] [expr {$ysum + 1.35}]
+
+    # vc: Mvc gate bar out to the right, down the gap, met2 to the bottom edge
+    set xvc [expr {([dict get $gvc x1] + $dx0) / 2.0}]
+    set yvg [dict get $gvc gtop]
+    rb_gatebar $gvc [dict get $gvc fingers] $yvg "" $xvc
+    rb_vline $xvc 3.2 $yvg
+    rb_via $xvc 3.2 3.6
+    rb_rect metal2 [expr {$xvc - 0.3}] 0 [expr {$xvc + 0.3}] 3.75
+    rb_pin pins vc metal2 [expr {$xvc - 0.3}] 0 [expr {$xvc + 0.3}] 0.6
+
+    # ROW ONE: BAND MIRROR BANK WITH ITS SWITCHES
+    set top_ring [expr {[dict get $gvc y1] + 4.4 + $p0_w + 1.66}]
+    set mt "guard 1 topc 1 botc 0"
+    set order [list \
+        Mbd pfet_01v8_lvt $bd_nf $unit_w $mirror_l $mt \
+        Msd pfet_01v8 $sd_nf $unit_w $switch_l $mt \
+        Mbb pfet_01v8_lvt $bb_nf $unit_w $mirror_l $mt \
+        Msb pfet_01v8 $sb_nf $unit_w $switch_l "guard 1" \
+        Mba pfet_01v8_lvt $ba_nf $unit_w $mirror_l $mt \
+        Msa pfet_01v8 $sa_nf $unit_w $switch_l "guard 1" \
+        Mp0 pfet_01v8_lvt $p0_nf $p0_w $mirror_l $mt \
+        Mbc pfet_01v8_lvt $bc_nf $unit_w $mirror_l $mt \
+        Msc pfet_01v8 $sc_nf $sc_w $switch_l "guard 1"]
+    set x 0.5
+    set row1 [dict create]
+    foreach {name dev nf w l extra} $order {
+        set bb [rb_dev $name $dev "w $w l $l nf $nf $extra" $x $top_ring top]
+        set cont [expr {[string match "*topc*" $extra] ? "top" : "both"}]
+        set g [rb_mos $bb p $nf $l $w $cont]
+        dict set row1 $name $g
+        set x [expr {[dict get $g x1] + $ring_gap}]
+    }
+    set ylow 1e9
+    dict for {name g} $row1 { set ylow [expr {min($ylow, [dict get $g y0])}] }
+    rb_rect nwell [dict get $row1 Mbd x0] $ylow [dict get $row1 Msc x1] [expr {$top_ring + 0.18}]
+    set gate_side [dict create \
+        Msd [dict get $row1 Msd rr] Msb [dict get $row1 Msb rr] \
+        Msa [dict get $row1 Msa rr] Msc [dict get $row1 Msc rl]]
+    set s0 [dict get $row1 Mbd rl]
+    set s8 [dict get $gate_side Msc]
+    set s9 [dict get $row1 Msc rr]
+    set vdd_feed [dict get $row1 Mbb rr]
+    set right [expr {max($s9, $row2_right) + 1.2}]
+
+    set gmir [dict get $row1 Mbd]
+    set ypad [dict get $gmir gtop]
+    set yvdd0 [expr {$top_ring - 8.5}]
+    set yvdd1 [expr {$top_ring - 5.5}]
+    set yx0 [expr {$top_ring - 14.5}]
+    set yx1 [expr {$top_ring - 11.5}]
+    set ynb0 [expr {$top_ring - 20.5}]
+    set ynb1 [expr {$top_ring - 17.5}]
+
+    # mirror gates, the diode and the sum track over the gates
+    foreach name {Mbd Mbb Mba Mp0 Mbc} {
+        set g [dict get $row1 $name]
+        rb_gatebar $g [dict get $g fingers] $ypad "" "" 0.16
+        foreach f [dict get $g fingers] {
+            rb_rect via1 [expr {$f - 0.13}] [expr {$ypad - 0.13}] [expr {$f + 0.13}] [expr {$ypad + 0.13}]
+        }
+        foreach s [rb_pick $g 0] { rb_via $s [expr {$yvdd0 + 0.15}] [expr {$yvdd1 - 0.15}] }
+    }
+    rb_rect metal2 [expr {$s0 + 0.5}] [expr {$ypad - 0.3}] [expr {$s8 - 0.5}] [expr {$ypad + 0.3}]
+    set gp0 [dict get $row1 Mp0]
+    set sumx [rb_pick $gp0 1]
+    set ysumbar [expr {[dict get $gp0 rb] - 0.9}]
+    foreach s $sumx {
+        rb_vline $s [expr {[dict get $gp0 dtop] - 0.1}] $ypad
+        rb_vline $s $ysumbar [expr {[dict get $gp0 dbot] + 0.1}]
+    }
+    rb_hline $ysumbar [expr {[lindex $sumx 0] - 0.115}] [expr {[lindex $sumx end] + 0.115}] 0.25
+    set xsum [lindex $sumx 2]
+    set ysv [expr {[dict get $gfm y1] + 0.5}]
+    rb_vline $xsum $ysv $ysumbar
+    rb_via $xsum $ysv [expr {$ysv + 0.3}]
+    rb_rect metal2 [expr {$xsum - 0.3}] [expr {$ysum}] [expr {$xsum + 0.3}] [expr {$ysv + 0.45}]
+
+    # vdd track with the well ties, x tracks, nbias track
+    rb_rect metal2 [expr {$s0 - 0.3}] $yvdd0 $right $yvdd1
+    set ringlow [expr {[dict get $gmir rb]}]
+    dict for {name g} $row1 {
+        foreach side {rl rr} {
+            set s [dict get $g $side]
+            if {$s in [dict values $gate_side]} continue
+            rb_vtie $s [expr {[dict get $g rb] + 0.4}] [expr {$top_ring - 0.4}]
+            rb_via $s [expr {$yvdd0 + 0.15}] [expr {$yvdd1 - 0.15}]
+        }
+    }
+    foreach {mname sname} {Mbd Msd Mbb Msb Mba Msa Mbc Msc} {
+        set gm [dict get $row1 $mname]
+        set gs [dict get $row1 $sname]
+        set xs [concat [rb_pick $gm 1] [rb_pick $gs 0]]
+        foreach s $xs { rb_via $s [expr {$yx0 + 0.15}] [expr {$yx1 - 0.15}] }
+        rb_rect metal2 [expr {[lindex $xs 0] - 0.3}] $yx0 [expr {[lindex $xs end] + 0.3}] $yx1
+        foreach s [rb_pick $gs 1] { rb_via $s [expr {$ynb0 + 0.15}] [expr {$ynb1 - 0.15}] }
+    }
+    set gsd [dict get $row1 Msd]
+    rb_rect metal2 [expr {[lindex [dict get $gsd stripes] 1] - 0.3}] $ynb0 $right $ynb1
+
+    # switch gates: bars to a line over the shared ring side, which runs down
+    set ybb [expr {[dict get $gvc y1] + 1.1}]
+    set yb1 [expr {[dict get $gvc y1] + 2.2}]
+    set gate_end [dict create Msd $ybb Msb 0 Msa [dict get $gfm rt] Msc $yb1]
+    foreach sname {Msd Msb Msa Msc} {
+        set g [dict get $row1 $sname]
+        set xs [dict get $gate_side $sname]
+        set fs [dict get $g fingers]
+        if {[llength $fs] == 1} {
+            rb_gatebar $g $fs [dict get $g gtop] $xs $xs
+        } else {
+            set odd {}
+            set even {}
+            set i 0
+            foreach f $fs {
+                if {$i % 2} {lappend odd $f} else {lappend even $f}
+                incr i
+            }
+            rb_gatebar $g $odd [dict get $g gtop] $xs $xs
+            rb_gatebar $g $even [dict get $g gbot] $xs $xs
+        }
+        dict set row1 $sname gx $xs
+        if {$sname ne "Msb"} {
+            rb_vline $xs [dict get $gate_end $sname] [expr {[dict get $g gtop] + 0.115}]
+        }
+    }
+    # Msa's gate lands on a vss tie on Mfm's top ring side
+    set xsa [dict get $gate_side Msa]
+    rb_htie [dict get $gfm rt] [expr {$xsa - 0.4}] [expr {$xsa + 0.4}]
+
+    # BAND DECODE
+    set dy_top [expr {[dict get $gcf y1] + 7.0}]
+    set pt "guard 1 topc 1 botc 0"
+    set x [expr {max([dict get $gcf x0] + 0.9, [dict get $gate_side Msb] + 1.0)}]
+    set dec [dict create]
+    foreach {name dev w} [list Mi0p pfet_01v8 $logic_wp Mnap pfet_01v8 $logic_wp \
+                              Mnbp pfet_01v8 $logic_wp Mi1p pfet_01v8 $logic_wp] {
+        set bb [rb_dev $name $dev "w $w l $logic_l nf 1 $pt" $x $dy_top top]
+        dict set dec $name [rb_mos $bb p 1 $logic_l $w top]
+        set x [expr {[dict get $dec $name x1] + $ring_gap}]
+    }
+    rb_rect nwell [dict get $dec Mi0p x0] [dict get $dec Mi0p y0] [dict get $dec Mi1p x1] [dict get $dec Mi0p y1]
+    set x [expr {$x + 1.0}]
+    foreach {name dev w} [list Mi0n nfet_01v8 $logic_wn Mnan nfet_01v8 $nand_wn \
+                              Mnbn nfet_01v8 $nand_wn Mi1n nfet_01v8 $logic_wn] {
+        set bb [rb_dev $name $dev "w $w l $logic_l nf 1 $pt" $x $dy_top top]
+        dict set dec $name [rb_mos $bb [string index $dev 0] 1 $logic_l $w top]
+        set x [expr {[dict get $dec $name x1] + $ring_gap}]
+    }
+    set low 1e9
+    dict for {name g} $dec { set low [expr {min($low, [dict get $g rb])}] }
+    set l0 [expr {$low - 0.5}]
+    set l1 [expr {$low - 1.2}]
+    set l2 [expr {$low - 2.0}]
+    set l3 [expr {$low - 2.8}]
+    set l4 [expr {$low - 3.6}]
+    set ga [expr {$dy_top + 0.7}]
+    set gb [expr {$dy_top + 1.5}]
+    # stripe 0 is the left stripe, stripe 1 the right one
+    set stub_net [dict create \
+        Mi0p {vdd b0b} Mnap {vdd bb} Mnbp {bb vdd} Mi1p {b1b vdd} \
+        Mi0n {b0b vss} Mnan {bb nand} Mnbn {nand vss} Mi1n {vss b1b}]
+    set level [dict create vdd $l1 vss $l1 b0b $l2 bb $l3 b1b $l4 nand $l0]
+    set netx [dict create]
+    dict for {name nets} $stub_net {
+        set g [dict get $dec $name]
+        foreach s [dict get $g stripes] net $nets {
+            set yl [dict get $level $net]
+            rb_vline $s [expr {[dict get $g dbot] + 0.05}] [expr {$yl - 0.145}]
+            if {$net ne "nand"} {
+                rb_via $s [expr {$yl - 0.13}] [expr {$yl + 0.13}]
+            }
+            dict lappend netx $net $s
+        }
+        if {$name in {Mnbp Mi1p Mnbn Mi1n}} {set gates $gb} else {set gates $ga}
+        rb_vline [dict get $g cx] [dict get $g gtop] [expr {$gates + 0.13}]
+        rb_via [dict get $g cx] [expr {$gates - 0.13}] [expr {$gates + 0.13}]
+        dict lappend netx [expr {$gates == $ga ? "band0" : "band1"}] [dict get $g cx]
+    }
+    # nand between the two pull-downs
+    set nx [dict get $netx nand]
+    rb_hline $l0 [tcl::mathfunc::min {*}$nx] [tcl::mathfunc::max {*}$nx]
+    foreach {name side} {Mi0p rl Mnap rl Mnbp rr Mi1p rr Mi0n rl Mnan rl Mnbn rr Mi1n rr} {
+        set g [dict get $dec $name]
+        set s [dict get $g $side]
+        rb_vtie $s [expr {[dict get $g rb] + 0.3}] [expr {[dict get $g rt] - 0.3}]
+        rb_vline $s $l1 [expr {[dict get $g rb] + 0.3}]
+        rb_via $s [expr {$l1 - 0.13}] [expr {$l1 + 0.13}]
+        dict lappend netx [expr {[string index $name end] eq "p" ? "vdd" : "vss"}] $s
+    }
+    set xl_vdd $vdd_feed
+    set xl_b0b [dict get $gate_side Msb]
+    set xr_bb [expr {$x + 0.6}]
+    set xr_b1b [expr {$xr_bb + 0.7}]
+    foreach {net lo hi} [list \
+        vdd $xl_vdd [tcl::mathfunc::max {*}[dict get $netx vdd]] \
+        vss [tcl::mathfunc::min {*}[dict get $netx vss]] [tcl::mathfunc::max {*}[dict get $netx vss]] \
+        b0b $xl_b0b [tcl::mathfunc::max {*}[dict get $netx b0b]] \
+        bb [tcl::mathfunc::min {*}[dict get $netx bb]] $xr_bb \
+        b1b [tcl::mathfunc::min {*}[dict get $netx b1b]] $xr_b1b] {
+        set yl [dict get $level $net]
+        rb_rect metal2 [expr {$lo - 0.3}] [expr {$yl - 0.2}] [expr {$hi + 0.3}] [expr {$yl + 0.2}]
+    }
+    rb_rect metal2 0 [expr {$ga - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $netx band0]] + 0.3}] [expr {$ga + 0.2}]
+    rb_rect metal2 0 [expr {$gb - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $netx band1]] + 0.3}] [expr {$gb + 0.2}]
+    rb_pin pins band0 metal2 0 [expr {$ga - 0.2}] 0.6 [expr {$ga + 0.2}]
+    rb_pin pins band1 metal2 0 [expr {$gb - 0.2}] 0.6 [expr {$gb + 0.2}]
+
+    # decode supplies: vdd from a row-one tie, vss down to Mcf's ring
+    rb_vline $vdd_feed $l1 [expr {$ringlow + 0.5}]
+    rb_via $vdd_feed [expr {$l1 - 0.13}] [expr {$l1 + 0.13}]
+    set nr [dict get $dec Mi1n rr]
+    rb_vline $nr [dict get $gcf rt] $l1
+    rb_htie [dict get $gcf rt] [expr {$nr - 0.4}] [expr {$nr + 0.4}]
+
+    # band0b up to Msb's gate line; both_b and band1b through the channel
+    set s4 [dict get $gate_side Msb]
+    set s2 [dict get $gate_side Msd]
+    rb_vline $s4 [expr {$l2 - 0.13}] [expr {[dict get $row1 Msb gtop] + 0.115}]
+    rb_via $s4 [expr {$l2 - 0.13}] [expr {$l2 + 0.13}]
+    rb_vline $xr_bb [expr {$l3 - 0.13}] [expr {$ybb + 0.13}]
+    rb_via $xr_bb [expr {$l3 - 0.13}] [expr {$l3 + 0.13}]
+    rb_via $xr_bb [expr {$ybb - 0.13}] [expr {$ybb + 0.13}]
+    rb_via $s2 [expr {$ybb - 0.13}] [expr {$ybb + 0.13}]
+    rb_rect metal2 [expr {$s2 - 0.3}] [expr {$ybb - 0.2}] [expr {$xr_bb + 0.3}] [expr {$ybb + 0.2}]
+    rb_vline $xr_b1b [expr {$l4 - 0.13}] [expr {$yb1 + 0.13}]
+    rb_via $xr_b1b [expr {$l4 - 0.13}] [expr {$l4 + 0.13}]
+    rb_via $xr_b1b [expr {$yb1 - 0.13}] [expr {$yb1 + 0.13}]
+    rb_via $s8 [expr {$yb1 - 0.13}] [expr {$yb1 + 0.13}]
+    rb_rect metal2 [expr {$xr_b1b - 0.3}] [expr {$yb1 - 0.2}] [expr {$s8 + 0.3}] [expr {$yb1 + 0.2}]
+
+    # POWER AND PINS
+    rb_rect metal1 0 0 $right $rail_top
+    rb_pin pins vss metal1 [expr {$right - 0.6}] 0 $right $rail_top
+    rb_pin pins vdd metal2 [expr {$right - 0.6}] $yvdd0 $right $yvdd1
+    rb_pin pins nbias metal2 [expr {$right - 0.6}] $ynb0 $right $ynb1
+
+    select clear
+    units $saved_units
+    return $pins
+}
