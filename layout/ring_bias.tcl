@@ -1,40 +1,43 @@
 # SIZES
-# Total widths and lengths are the schematic's; the fingers are wide so that
-# extraction gives few devices for the loop benches to simulate.
-set mirror_l 1         ;# band mirror and summing diode, units of 2/1
-set unit_w 36          ;# mirror and switch finger width
-set p0_w 38            ;# summing diode, 190 units: the bands copy 288 to 558
-set p0_nf 10
-set ba_nf 16           ;# always-on weight, 288 units
-set bb_nf 4            ;# band0 adds 72 units
-set bc_nf 9            ;# band1 adds 162 units
-set bd_nf 2            ;# both bands add 36 more
-set switch_l 0.15      ;# switches at 1 um a unit
-set sa_nf 8            ;# always on, matches the switches: 288 um
-set sb_nf 2            ;# 72 um
-set sc_w 27            ;# 162 um in six shorter fingers
-set sc_nf 6
-set sd_nf 1            ;# 36 um
-set vc_l 0.5           ;# low threshold: little of vc is lost to Vgs
-set vc_w 27            ;# 108 um in four fingers, as tall as Mfm
-set vc_nf 4
-set deg_l 3.55         ;# three in parallel, three times one's vc share
-set fd_l 4             ;# diode for the 3 uA from bias, L=4 as its mirrors
-set fd_w 2
-set fm_l 4             ;# L=4 for low flicker
-set fm_w 26            ;# 65 times the diode in five fingers
-set fm_nf 5
-set cf_l 10            ;# gate capacitor, about 1.7 pF
-set cf_w 10
-set cf_nf 2
-# 0.66 MOhm filter resistor in seven segments; the six bends add 1.98 um in
-# extraction, so 12.57 um segments extract at 89.97 um against the schematic's 90.
-set flt_l 12.57
-set flt_nx 7
-set logic_l 0.15       ;# band decode: static select, minimum devices
-set logic_wp 0.84
-set logic_wn 0.42
-set nand_wn 0.84       ;# nand pull-down, 2x for the stack
+# Kept in their own namespace, clear of the names of a script that sources this file.
+namespace eval ring_bias {
+    # Total widths and lengths are the schematic's; the fingers are wide so that
+    # extraction gives few devices for the loop benches to simulate.
+    variable mirror_l 1       ;# band mirror and summing diode, units of 2/1
+    variable unit_w 36        ;# mirror and switch finger width
+    variable p0_w 38          ;# summing diode, 190 units: the bands copy 288 to 558
+    variable p0_nf 10
+    variable ba_nf 16         ;# always-on weight, 288 units
+    variable bb_nf 4          ;# band0 adds 72 units
+    variable bc_nf 9          ;# band1 adds 162 units
+    variable bd_nf 2          ;# both bands add 36 more
+    variable switch_l 0.15    ;# switches at 1 um a unit
+    variable sa_nf 8          ;# always on, matches the switches: 288 um
+    variable sb_nf 2          ;# 72 um
+    variable sc_w 27          ;# 162 um in six shorter fingers
+    variable sc_nf 6
+    variable sd_nf 1          ;# 36 um
+    variable vc_l 0.5         ;# low threshold: little of vc is lost to Vgs
+    variable vc_w 27          ;# 108 um in four fingers, as tall as Mfm
+    variable vc_nf 4
+    variable deg_l 3.55       ;# three in parallel, three times one's vc share
+    variable fd_l 4           ;# diode for the 3 uA from bias, L=4 as its mirrors
+    variable fd_w 2
+    variable fm_l 4           ;# L=4 for low flicker
+    variable fm_w 26          ;# 65 times the diode in five fingers
+    variable fm_nf 5
+    variable cf_l 10          ;# gate capacitor, about 1.7 pF
+    variable cf_w 10
+    variable cf_nf 2
+    # 0.66 MOhm filter resistor in seven segments; the six bends add 1.98 um in
+    # extraction, so 12.57 um segments extract at 89.97 um against the schematic's 90.
+    variable flt_l 12.57
+    variable flt_nx 7
+    variable logic_l 0.15     ;# band decode: static select, minimum devices
+    variable logic_wp 0.84
+    variable logic_wn 0.42
+    variable nand_wn 0.84     ;# nand pull-down, 2x for the stack
+}
 
 # DRAWING HELPERS
 # Every coordinate is in um, in ring_bias coordinates.
@@ -167,10 +170,8 @@ proc rb_pin {pinsvar name layer x0 y0 x1 y1} {
 }
 
 proc draw_ring_bias {} {
-    foreach v {mirror_l p0_w p0_nf ba_nf bb_nf bc_nf bd_nf unit_w switch_l sa_nf sb_nf sc_nf sc_w
-               sd_nf vc_l vc_w vc_nf deg_l fd_l fd_w fm_l fm_w fm_nf cf_l cf_w cf_nf flt_l flt_nx
-               logic_l logic_wp logic_wn nand_wn} {
-        upvar #0 $v $v
+    foreach v [info vars ::ring_bias::*] {
+        upvar #0 $v [namespace tail $v]
     }
     set saved_units [lindex [units] 0]
     units microns
