@@ -11,7 +11,7 @@ RTL := $(sort $(wildcard rtl/*.sv) rtl/pump_scale_table.sv)
 
 .PHONY: all venv netlists layout rtl test signoff loop loop-whole vco noise crossings model ring-tables clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 

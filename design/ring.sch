@@ -31,12 +31,6 @@ C {lab_pin.sym} -80 -590 0 1 {name=l5 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -530 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 -560 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {three in parallel, so the vc share is three times what one gives at the same Vgs} 10 -570 0 0 0.2 0.2 {}
-C {capa.sym} 20 -560 0 0 {name=Cdeg m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 20 -590 0 1 {name=l8 sig_type=std_logic lab=sdeg}
-C {lab_pin.sym} 20 -530 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {capa.sym} 120 -560 0 0 {name=Cvc m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 120 -590 0 1 {name=l10 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 120 -530 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {FIXED PART FROM BIAS} 500 -900 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=Mfd L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -700 0 0 {name=l12 sig_type=std_logic lab=iring}
@@ -50,9 +44,6 @@ C {lab_pin.sym} 620 -590 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 620 -530 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -560 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {195 uA into sum, scaled by the band with the vc share; 65 times the diode, so the filtered bias sets a large share with little noise; L=4 for low flicker; five 26 um fingers keep the extracted device count low} 690 -570 0 0 0.2 0.2 {}
-C {capa.sym} 700 -420 0 0 {name=Cir m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 700 -450 0 1 {name=l20 sig_type=std_logic lab=iring}
-C {lab_pin.sym} 700 -390 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {SUMMING DIODE} 1200 -900 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=Mp0 L=1 W=380 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 -700 0 0 {name=l22 sig_type=std_logic lab=sum}
@@ -60,9 +51,6 @@ C {lab_pin.sym} 1320 -670 0 1 {name=l23 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1320 -730 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -700 0 1 {name=l25 sig_type=std_logic lab=vdd}
 T {190 units of 2/1: the bands copy 288, 360, 450 or 558 of them, so the summed current reaches the starvers at near unity gain; ten 38 um fingers keep the extracted device count low} 1390 -710 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -560 0 0 {name=Csum m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1400 -590 0 1 {name=l26 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1400 -530 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {BAND MIRROR (WEIGHTS 16, 20, 25, 31)} -200 -330 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 0 {name=Mba L=1 W=576 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 -220 0 0 {name=l28 sig_type=std_logic lab=sum}
@@ -162,21 +150,6 @@ C {lab_pin.sym} 2520 50 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 20 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {2x for the stack} 2590 10 0 0 0.2 0.2 {}
 T {band0 adds 72 units, band1 adds 162, both add 36 more} 1900 80 0 0 0.25 0.25 {}
-C {capa.sym} 1900 200 0 0 {name=Cbd0 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 1900 170 0 1 {name=l92 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 1900 230 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {capa.sym} 2050 200 0 0 {name=Cbd1 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2050 170 0 1 {name=l94 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 2050 230 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {capa.sym} 2200 200 0 0 {name=Cbd2 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2200 170 0 1 {name=l96 sig_type=std_logic lab=band0b}
-C {lab_pin.sym} 2200 230 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {capa.sym} 2350 200 0 0 {name=Cbd3 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2350 170 0 1 {name=l98 sig_type=std_logic lab=band1b}
-C {lab_pin.sym} 2350 230 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {capa.sym} 2500 200 0 0 {name=Cbd4 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2500 170 0 1 {name=l100 sig_type=std_logic lab=both_b}
-C {lab_pin.sym} 2500 230 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {STARVER BIAS} -200 330 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 450 0 0 {name=Mn1 L=0.3 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 450 0 0 {name=l102 sig_type=std_logic lab=nbias}
@@ -196,12 +169,6 @@ C {lab_pin.sym} 720 480 0 1 {name=l111 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 420 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 450 0 1 {name=l113 sig_type=std_logic lab=vdd}
 T {diode at 1.75 times a p starver, for the same reason as Mn1; three fingers as the p starvers} 790 440 0 0 0.2 0.2 {}
-C {capa.sym} 1100 450 0 0 {name=Cnb m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1100 420 0 1 {name=l114 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1100 480 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 450 0 0 {name=Cpb m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1200 420 0 1 {name=l116 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1200 480 0 1 {name=l117 sig_type=std_logic lab=vss}
 T {RING} -200 650 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 780 0 0 {name=Mps0 L=1 W=30.86 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 780 0 0 {name=l118 sig_type=std_logic lab=pbias}
@@ -227,9 +194,6 @@ C {lab_pin.sym} -80 1110 0 1 {name=l131 sig_type=std_logic lab=ns0}
 C {lab_pin.sym} -80 1170 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 1140 0 1 {name=l133 sig_type=std_logic lab=vss}
 T {0.58 times the nbias diode, wide to keep the n side out of triode at the top of band 3} -10 1130 0 0 0.2 0.2 {}
-C {capa.sym} 160 960 0 0 {name=Cn1 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 160 930 0 1 {name=l134 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 160 990 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 780 0 0 {name=Mps1 L=1 W=30.86 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 780 0 0 {name=l136 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 520 810 0 1 {name=l137 sig_type=std_logic lab=ps1}
@@ -254,9 +218,6 @@ C {lab_pin.sym} 520 1110 0 1 {name=l149 sig_type=std_logic lab=ns1}
 C {lab_pin.sym} 520 1170 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1140 0 1 {name=l151 sig_type=std_logic lab=vss}
 T {0.58 times the nbias diode, wide to keep the n side out of triode at the top of band 3} 590 1130 0 0 0.2 0.2 {}
-C {capa.sym} 760 960 0 0 {name=Cn2 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 760 930 0 1 {name=l152 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 760 990 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 780 0 0 {name=Mps2 L=1 W=30.86 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 780 0 0 {name=l154 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1120 810 0 1 {name=l155 sig_type=std_logic lab=ps2}
@@ -281,9 +242,6 @@ C {lab_pin.sym} 1120 1110 0 1 {name=l167 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 1120 1170 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 1140 0 1 {name=l169 sig_type=std_logic lab=vss}
 T {0.58 times the nbias diode, wide to keep the n side out of triode at the top of band 3} 1190 1130 0 0 0.2 0.2 {}
-C {capa.sym} 1360 960 0 0 {name=Cn0 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1360 930 0 1 {name=l170 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 1360 990 0 1 {name=l171 sig_type=std_logic lab=vss}
 T {LEVEL RESTORER} 1700 650 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=Mo1p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 780 0 0 {name=l172 sig_type=std_logic lab=n0}
@@ -309,12 +267,6 @@ C {lab_pin.sym} 2120 870 0 1 {name=l185 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 2120 930 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 900 0 1 {name=l187 sig_type=std_logic lab=vss}
 T {half the p width} 2190 890 0 0 0.2 0.2 {}
-C {capa.sym} 2400 780 0 0 {name=Cckb m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2400 750 0 1 {name=l188 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 2400 810 0 1 {name=l189 sig_type=std_logic lab=vss}
-C {capa.sym} 2500 780 0 0 {name=Cck m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2500 750 0 1 {name=l190 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 2500 810 0 1 {name=l191 sig_type=std_logic lab=vss}
 T {FIXED PART FILTER} 1700 -900 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -700 0 0 {name=Rflt L=90 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -730 0 1 {name=lx1 sig_type=std_logic lab=iring}
@@ -327,29 +279,6 @@ C {lab_pin.sym} 1820 -550 0 1 {name=lx5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -490 0 1 {name=lx6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -520 0 1 {name=lx7 sig_type=std_logic lab=vss}
 T {gate capacitor, about 1.7 pF} 1890 -530 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -420 0 0 {name=Cfg m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1000 -450 0 1 {name=lx22 sig_type=std_logic lab=fixg}
-C {lab_pin.sym} 1000 -390 0 1 {name=lx23 sig_type=std_logic lab=vss}
-T {STARVER DRAIN WIRE LOADS} -200 1250 0 0 0.5 0.5 {}
-T {4 fF a drain: contacted starver to switch joint with a short metal 1 strap} -200 1420 0 0 0.2 0.2 {}
-C {capa.sym} -100 1350 0 0 {name=Cps0 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} -100 1320 0 1 {name=lx24 sig_type=std_logic lab=ps0}
-C {lab_pin.sym} -100 1380 0 1 {name=lx25 sig_type=std_logic lab=vss}
-C {capa.sym} 50 1350 0 0 {name=Cps1 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 50 1320 0 1 {name=lx26 sig_type=std_logic lab=ps1}
-C {lab_pin.sym} 50 1380 0 1 {name=lx27 sig_type=std_logic lab=vss}
-C {capa.sym} 200 1350 0 0 {name=Cps2 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 200 1320 0 1 {name=lx28 sig_type=std_logic lab=ps2}
-C {lab_pin.sym} 200 1380 0 1 {name=lx29 sig_type=std_logic lab=vss}
-C {capa.sym} 350 1350 0 0 {name=Cns0 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 350 1320 0 1 {name=lx30 sig_type=std_logic lab=ns0}
-C {lab_pin.sym} 350 1380 0 1 {name=lx31 sig_type=std_logic lab=vss}
-C {capa.sym} 500 1350 0 0 {name=Cns1 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 500 1320 0 1 {name=lx32 sig_type=std_logic lab=ns1}
-C {lab_pin.sym} 500 1380 0 1 {name=lx33 sig_type=std_logic lab=vss}
-C {capa.sym} 650 1350 0 0 {name=Cns2 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 650 1320 0 1 {name=lx34 sig_type=std_logic lab=ns2}
-C {lab_pin.sym} 650 1380 0 1 {name=lx35 sig_type=std_logic lab=vss}
 T {STAGE LOAD CAPACITORS} 1700 1250 0 0 0.5 0.5 {}
 T {13 fF MIM on each stage output: without it the starver-drain loads stop the ring at code 0, ff_cold} 1700 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1350 0 0 {name=Cl0 model=cap_mim_m3_1 W=2.41 L=2.41 MF=1 spiceprefix=X}
