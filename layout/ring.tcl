@@ -94,7 +94,6 @@ proc device {kind name cx cy sizes} {
     return [dict create x $cx y $cy half_w $half_w half_h $half_h strips $strips gates $gates \
         top [expr {$cy + $strip_half}] bottom [expr {$cy - $strip_half}] \
         pad_top [expr {$cy + $strip_half + $pad_gap}] pad_bottom [expr {$cy - $strip_half - $pad_gap}] \
-        ring_top [expr {$cy + $half_h}] ring_bottom [expr {$cy - $half_h}] \
         pad_width [expr {max($l - 0.04, 0.29)}]]
 }
 
@@ -215,7 +214,6 @@ proc draw_ring_core {} {
         # for the metal 1 minimum area.
         pad_bar $pi top
         pad_bar $ns top
-        set g0 [lindex [dict get $ni gates] 0]
         hbar metal1 [dict get $ni pad_bottom] [expr {$g0 - 0.245}] [expr {$g0 + 0.245}] 0.23
 
         # ns: n inverter sources to the starver drain
@@ -355,7 +353,7 @@ proc draw_ring_core {} {
         hbar metal3 $y -0.4 [expr {$in_x + 0.25}] $track_width
     }
     # one n well over every p device
-    rect nwell [expr {$left + 0.0}] [expr {$p_bottom - 0.265}] [expr {$right}] [expr {$vdd_y + 0.265}]
+    rect nwell $left [expr {$p_bottom - 0.265}] $right [expr {$vdd_y + 0.265}]
 
     # LABELS
     port_label vdd metal1 $left [expr {$vdd_y - 0.2}] [expr {$left + 0.4}] [expr {$vdd_y + 0.2}]
