@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv) rtl/pump_scale_table.sv)
 
-.PHONY: all venv netlists layout rtl test signoff loop loop-whole vco noise crossings model ring-tables clean
+.PHONY: all venv netlists layout layout-png rtl test signoff loop loop-whole vco noise crossings model ring-tables clean
 
 all: netlists rtl layout
 
@@ -38,6 +38,10 @@ $(BUILD)/layout/ring.gds: $(LAYOUT_SCRIPTS)
 	  $(abspath layout/ring.tcl) < /dev/null > ring.log 2>&1
 	@test -s $(@D)/ring.part.gds || { tail -20 $(@D)/ring.log; echo "magic wrote no layout for ring"; exit 1; }
 	mv $(@D)/ring.part.gds $@
+
+# layout view for the docs, through the klayout module of the kit's Python
+layout-png: $(BUILD)/layout/ring.gds
+	$(PYTHON_EXE) bench/plot_layout.py $< ring doc/layout.png
 
 venv: $(VENV)/ready
 
@@ -122,7 +126,7 @@ model: venv all
 # The vco run exits non-zero while its own span rows are missed, so its verdict is not used here.
 RING_TABLE_RUNS := $(BUILD)/signoff/flashlock.sim.vco/spec/vco
 ring-tables: venv all
-	-signoff sim signoff/flashlock.toml vco --corner tt,ss_hot,ff_cold -j 1
+	-signoff sim signoff/flashlock.toml vco --corner tt,ss_hot,ff_cold -j 3
 	python3 -m flashlock.ring_tables tests/cases $(RING_TABLE_RUNS)/tt $(RING_TABLE_RUNS)/ss_hot $(RING_TABLE_RUNS)/ff_cold
 
 clean:

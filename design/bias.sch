@@ -226,12 +226,12 @@ C {lab_pin.sym} 1720 450 0 1 {name=l139 sig_type=std_logic lab=icp}
 C {lab_pin.sym} 1720 390 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 420 0 1 {name=l141 sig_type=std_logic lab=vdd}
 T {icp, 1:1} 1790 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 420 0 0 {name=Mo2 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 420 0 0 {name=Mo2 L=2 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 420 0 0 {name=l142 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 2120 450 0 1 {name=l143 sig_type=std_logic lab=iring}
 C {lab_pin.sym} 2120 390 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 420 0 1 {name=l145 sig_type=std_logic lab=vdd}
-T {iring, 1:1} 2190 410 0 0 0.2 0.2 {}
+T {iring, 0.85 of pref: a smaller fixed share widens the drawn ring's bands, which cover 500 MHz to 1 GHz at ss_hot only so} 2190 410 0 0 0.2 0.2 {}
 C {capa.sym} 2400 420 0 0 {name=Cpref m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 2400 390 0 1 {name=l146 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 2400 450 0 1 {name=l147 sig_type=std_logic lab=vss}

@@ -18,19 +18,19 @@ C {lab_pin.sym} -80 -730 0 1 {name=l2 sig_type=std_logic lab=sum}
 C {lab_pin.sym} -80 -670 0 1 {name=l3 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -700 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {low threshold: little of vc is lost to Vgs, so the vc share moves less with vdd and temperature than it did with a standard device; four 27 um fingers keep the extracted device count low} -10 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg0 L=3.55 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 250 -560 0 0 {name=Rdeg1 L=3.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -80 -560 0 0 {name=Rdeg0 L=3.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 250 -560 0 0 {name=Rdeg1 L=3.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 250 -590 0 1 {name=lr1a sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} 250 -530 0 1 {name=lr1b sig_type=std_logic lab=vss}
 C {lab_pin.sym} 230 -560 0 0 {name=lr1c sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 380 -560 0 0 {name=Rdeg2 L=3.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 380 -560 0 0 {name=Rdeg2 L=3.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 380 -590 0 1 {name=lr2a sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} 380 -530 0 1 {name=lr2b sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 -560 0 0 {name=lr2c sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -590 0 1 {name=l5 sig_type=std_logic lab=sdeg}
 C {lab_pin.sym} -80 -530 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 -560 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {three in parallel, so the vc share is three times what one gives at the same Vgs} 10 -570 0 0 0.2 0.2 {}
+T {three in parallel, so the vc share is three times what one gives at the same Vgs; L=3.0 with the 0.85 iring of bias widens the drawn ring's bands enough to cover the range at ss_hot, 1.71 V} 10 -570 0 0 0.2 0.2 {}
 T {FIXED PART FROM BIAS} 500 -900 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=Mfd L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -700 0 0 {name=l12 sig_type=std_logic lab=iring}

@@ -19,6 +19,8 @@ GENERATOR = "python3 -m flashlock.ring_tables"
 # every file that sets the vco bench's circuit, stimulus or tap voltages
 SOURCES = [
     "design/ring.sch",
+    "layout/ring.tcl",
+    "layout/ring_bias.tcl",
     "design/bias.sch",
     "design/div2.sch",
     "design/buf.sch",
@@ -55,11 +57,20 @@ def run_corner(folder):
 
 
 def netlist_kind(folder):
-    """schematic or extracted, from the ring netlist that the sign-off run names beside the run."""
-    names = sorted(Path(folder).resolve().parents[2].glob("netlists/ring.*.spice"))
+    """schematic or extracted, from the ring netlist that the sign-off run keeps beside the run.
+
+    A schematic is kept as ring.schematic.spice, a layout's extraction as ring.spice under a title
+    that names its extractor.
+    """
+    names = sorted(Path(folder).resolve().parents[2].glob("netlists/ring*.spice"))
     if len(names) != 1:
         raise TableError(f"expected one ring netlist beside {folder}, found {[name.name for name in names]}")
-    return names[0].name.split(".")[1]
+    if names[0].name == "ring.schematic.spice":
+        return "schematic"
+    title = names[0].read_text().partition("\n")[0]
+    if names[0].name == "ring.spice" and re.fullmatch(r"\* ring, extracted by \w+", title.strip()):
+        return "extracted"
+    raise TableError(f"{names[0]} is neither a schematic nor an extraction of the ring ({title!r})")
 
 
 def read_run(folder):

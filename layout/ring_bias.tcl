@@ -20,7 +20,7 @@ namespace eval ring_bias {
     variable vc_l 0.5         ;# low threshold: little of vc is lost to Vgs
     variable vc_w 27          ;# 108 um in four fingers, as tall as Mfm
     variable vc_nf 4
-    variable deg_l 3.55       ;# three in parallel, three times one's vc share
+    variable deg_l 3.0       ;# three in parallel; the length sets the vc share and so the band span
     variable fd_l 4           ;# diode for the 3 uA from bias, L=4 as its mirrors
     variable fd_w 2
     variable fm_l 4           ;# L=4 for low flicker

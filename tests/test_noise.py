@@ -526,12 +526,13 @@ def test_controller_with_a_loop_factor_scales_the_pump(tmp_path):
     from flashlock import encoder, scale
     table = [112, 129, 151, 175, 205, 238, 278, 326]
     source = encoder.SOURCE
+    # at M = 5, so that twice the scale stays inside cp_scale's six bits
     with bench.controller_with_factor(scale.LOOP_FACTOR, tmp_path / "same"):
-        same = encoder.preset_choice(table, 10)
+        same = encoder.preset_choice(table, 5)
     with bench.controller_with_factor(2 * scale.LOOP_FACTOR, tmp_path / "double"):
         assert encoder.SOURCE != source
-        double = encoder.preset_choice(table, 10)
+        double = encoder.preset_choice(table, 5)
     assert encoder.SOURCE == source
-    assert same == encoder.preset_choice(table, 10)
+    assert same == encoder.preset_choice(table, 5)
     assert double[0] == same[0]
     assert abs(double[1] - 2 * same[1]) <= 1

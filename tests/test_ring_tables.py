@@ -45,7 +45,10 @@ def run_folder(root, corner, table, kind="schematic"):
         writer.writerows(table)
     netlists = folder.parents[2] / "netlists"
     netlists.mkdir()
-    (netlists / f"ring.{kind}.spice").write_text(".subckt ring\n.ends\n")
+    if kind == "schematic":
+        (netlists / "ring.schematic.spice").write_text(".subckt ring\n.ends\n")
+    else:
+        (netlists / "ring.spice").write_text(f"* ring, {kind} by Magic\n.subckt ring\n.ends\n")
     return folder
 
 
@@ -91,6 +94,12 @@ def test_an_extracted_ring_is_named(project):
     runs = [run_folder(project, corner, rows(), kind="extracted") for corner in ring_tables.CORNERS]
     ring_tables.write(project / "cases", runs, root=project)
     assert "vco, extracted)" in (project / "cases" / "ring_tt.csv").read_text().splitlines()[0]
+
+
+def test_an_unnamed_ring_netlist_fails(project):
+    runs = [run_folder(project, corner, rows(), kind="guessed") for corner in ring_tables.CORNERS]
+    with pytest.raises(TableError):
+        ring_tables.write(project / "cases", runs, root=project)
 
 
 @pytest.mark.parametrize("corners", [("tt", "ss_hot"), ("tt", "ss_hot", "ff_cold", "ss_cold")])

@@ -567,10 +567,10 @@ module logic_tb;
     addr  = 2'd0;
     wdata = 8'h00;
 
-    corner_cold_start("tt", 5, 0, 0);
+    corner_cold_start("tt", 5, 1, 0);
     register_case();
     bad_m_case();
-    corner_cold_start("ss_hot", 10, 2, 300);
+    corner_cold_start("ss_hot", 10, 3, 300);
     hop_while_locked_case();
     corner_cold_start("ff_cold", 7, 0, 1200);
     toggle_case(7);
@@ -582,7 +582,7 @@ module logic_tb;
     saturation_case();
     fallback_case("cal_fail_code0_high", "code0_high", 0, 5, 16);
     fallback_case("cal_fail_no_band", "too_slow", 3, 8, 25);
-    fallback_case("cal_fail_not_rising", "not_rising", 0, 6, 19);
+    fallback_case("cal_fail_not_rising", "not_rising", 1, 6, 19);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
