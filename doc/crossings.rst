@@ -43,12 +43,13 @@ and the DAC bench. It lies outside ``signoff/`` so that the sign-off run does no
      - -40
      - high
 
-Every figure below is from the schematics with estimated wire loads, one ``signoff sim`` run a
-bench and crossing (``build/crossings/CROSSING/BENCH``). The buf, divider, pump and pump_step runs
+Every figure below but the oscillator's is from the schematics with estimated wire loads, one
+``signoff sim`` run a bench and crossing (``build/crossings/CROSSING/BENCH``). The oscillator's
+come from the ring extracted from its layout. The buf, divider, pump and pump_step runs
 used the schematics of commit 949b31b, which carries the replica amplifier of commit a506d75, so
-the pump and pump_step runs include the DAC string from before its re-cut. The vco, dac and model
+the pump and pump_step runs include the DAC string from before its re-cut. The dac and model
 runs used the schematics of commit babc5e8: the ring reworked in commit a1aca0d, with the DAC taps
-and string re-cut from it. The pump bench ran two mismatch samples, the least that ``signoff sim``
+and string re-cut from it. The vco runs used commit 706eec2, described under Oscillator. The pump bench ran two mismatch samples, the least that ``signoff sim``
 takes, and every other bench ran without mismatch. The CPU time of a run is the user time of its
 whole ``signoff sim`` command, ngspice included. A run exits 1 when a locked row or one of the
 project's own rows is missed, and the run is kept. A missed stretch row does not change the exit
@@ -339,14 +340,12 @@ The DAC bench has no rows, and every run exited 0. The output resistance at ss_c
 Oscillator
 ----------
 
-The ring was reworked because its earlier version failed at the crossings. On the ring of commit
-dcf4cb7 no band reached 1 GHz at ss_cold (866.6 MHz at code 7 of band 3), and at ff_hot_low band 0
-stopped at code 0, so the vco bench ended there. The reworked ring of commit a1aca0d has
-low-threshold stage devices, a fixed share of current scaled by the band together with the vc
-share, and a low-threshold vc device three times larger. The vco bench now also prints the worst
-frequency ratio of adjacent codes in the band that band search picks, held at 1.16 by the
-project's own row ``code_step_max``. The figures below are from the vco runs on the schematics of
-commit babc5e8.
+The vco runs below simulate the ring extracted from its drawn layout (capacitance only) with the
+schematics of the other blocks, at commit 706eec2: the ring with the bias of commit a1aca0d, a
+smaller fixed share (iring at 0.85 of the reference) and shorter degeneration resistors, which
+widen every band, and the DAC taps re-cut from the extracted ring's band 1 at tt. The vco bench
+prints the worst frequency ratio of adjacent codes in the band that band search picks, held at
+1.16 by the project's own row ``code_step_max``.
 
 .. list-table::
    :header-rows: 1
@@ -358,53 +357,53 @@ commit babc5e8.
      - ss_passive_low
      - ff_passive_high
    * - range_low, code 0 of the chosen band (at most 500 MHz)
-     - 462.2
-     - 438.0
-     - 354.7
-     - 503.1, missed
-     - 338.5
+     - 444.7
+     - 343.7
+     - 363.0
+     - 491.1
+     - 286.6
    * - range_high, code 7 of the chosen band (at least 1000 MHz)
-     - 1133.9
-     - 1185.4
-     - 1063.8
-     - 1140.4
-     - 1152.4
+     - 1101.0
+     - 1032.3
+     - 1137.1
+     - 1086.8
+     - 1011.9
    * - Band chosen by band search
+     - 2
      - 1
      - 1
-     - 0
-     - 1
+     - 2
      - 1
    * - band_overlap (at least 5%)
-     - 88.7
-     - 94.5
-     - 106.2
-     - 65.5
-     - 158.8
+     - 102.7
+     - 117.2
+     - 128.5
+     - 80.7
+     - 171.2
    * - band_span_min, band 3 (own row, at least 2.6)
-     - 2.15, missed
-     - 2.17, missed
      - 2.33, missed
-     - 1.78, missed
-     - 3.14
+     - 2.43, missed
+     - 2.60, missed (2.596)
+     - 1.95, missed
+     - 3.30
    * - band_span_max, band 0 (own row, at most 2.9)
-     - 2.61
-     - 2.89
-     - 3.00, missed
-     - 2.51
-     - 3.43, missed
+     - 2.75
+     - 3.18, missed
+     - 3.26, missed
+     - 2.76
+     - 3.55, missed
    * - code_step_max, worst code step of the chosen band (own row, at most 1.16)
-     - 1.158
-     - 1.180, missed
-     - 1.196, missed
-     - 1.138
-     - 1.199, missed
+     - 1.160 (1.1597)
+     - 1.194, missed
+     - 1.211, missed
+     - 1.140
+     - 1.219, missed
    * - Ring power at 1 GHz in the chosen band (mW)
-     - 4.19
-     - 5.88
-     - 7.49
-     - 5.32
-     - 6.22
+     - 5.59
+     - 7.12
+     - 8.59
+     - 6.74
+     - 7.56
    * - Exit status
      - 1
      - 1
@@ -412,27 +411,26 @@ commit babc5e8.
      - 1
      - 1
    * - CPU time (s)
-     - 189
-     - 181
-     - 176
-     - 195
-     - 229
+     - 240
+     - 231
+     - 230
+     - 223
+     - 281
 
-Every vco run exited 1. The ring now runs at every code of every band at all five crossings, and
-range_high and band_overlap are met everywhere. Three misses remain.
+Every vco run exited 1, on the project's own span and step rows. The locked rows range_low,
+range_high and band_overlap are met at all five crossings, so a band covers 500 MHz to 1.0 GHz at
+each of them. At ss_passive_low this is new: on the schematic ring of commit babc5e8 no band
+covered the range there. Two misses remain.
 
-- At ss_passive_low code 0 of the chosen band 1 runs at 503.1 MHz, over 500 MHz, so range_low is
-  missed and that band does not cover 500 MHz there. Band 0 reaches only 997.8 MHz at code 7, so
-  no band covers both ends of the range at this crossing. Band search works on calibration counts,
-  and the counter reads 160 at both 500 and 503.1 MHz (one count is 3.125 MHz at M = 5), so it
-  takes band 1 as covering the range.
-- The spans run from 1.78 (band 3, ss_passive_low) to 3.43 (band 0, ff_passive_high) against the
+- The spans run from 1.95 (band 3, ss_passive_low) to 3.55 (band 0, ff_passive_high) against the
   project's own rows of 2.6 to 2.9. Band 3 has the least span and band 0 the greatest at every
-  crossing, and band 0 spans 1.09 to 1.41 times as much as band 3.
-- The worst code step of the chosen band reaches 1.199 at ff_passive_high against 1.16, and the
-  row is also missed at ff_hot_low (1.180) and ff_hot_high (1.196).
+  crossing, because the ring's frequency rises more slowly than its current at high current.
+- The worst code step of the chosen band reaches 1.219 at ff_passive_high against 1.16, and the
+  row is also missed at ff_hot_low (1.194) and ff_hot_high (1.211). The wider bands that give
+  coverage at ss_hot and ss_passive_low give larger steps at the fast crossings.
 
-The ring's bias takes a further 0.04 to 0.08 mW.
+The ring's bias takes a further 0.04 to 0.08 mW. The other benches below were not rerun on the
+extracted ring.
 
 Model
 -----
