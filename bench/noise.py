@@ -304,17 +304,128 @@ def device_parts(vectors):
     return parts
 
 
+def holds(device, key):
+    """Whether the dotted instance path KEY (say xring.x1) names DEVICE or one of its parents, so
+    that xring.x1 does not take in xring.x10."""
+    parts, wanted = device.lower().split("."), [word for word in key.lower().split(".") if word]
+    return any(parts[start:start + len(wanted)] == wanted for start in range(len(parts) - len(wanted) + 1))
+
+
 def grouped(vectors, groups):
-    """Total and flicker PSD of each group, a group being the devices whose names hold one of its keys;
-    the rest fall in 'other'."""
+    """Total and flicker PSD of each group, a group being the devices that one of its keys (an
+    instance path) names; the rest fall in 'other'. A key that names no device fails."""
     parts = device_parts(vectors)
     size = next(iter(parts.values()))[0].size
     sums = {name: [np.zeros(size), np.zeros(size)] for name in [*groups, "other"]}
+    unmatched = {key for keys in groups.values() for key in keys}
     for device, (total, flicker) in parts.items():
-        group = next((name for name, keys in groups.items() if any(key in device for key in keys)), "other")
+        group = "other"
+        for name, keys in groups.items():
+            matched = [key for key in keys if holds(device, key)]
+            if matched:
+                group = name
+                unmatched -= set(matched)
+                break
         sums[group][0] = sums[group][0] + total
         sums[group][1] = sums[group][1] + flicker
+    if unmatched:
+        raise SimulationError(f"the noise plot has no device under {sorted(unmatched)}")
     return sums
+
+
+# STAGE DEVICES
+
+def subcircuit_lines(text, cell):
+    """Element lines of subcircuit CELL in netlist TEXT, continuations joined, comments dropped and
+    spaces around = taken out."""
+    lines, inside, found = [], False, 0
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise SimulationError(f"a subcircuit opens inside {cell}")
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found += inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if inside:
+            lines.append(re.sub(r"\s*=\s*", "=", line))
+    if found != 1:
+        raise SimulationError(f"the netlist defines subcircuit {cell} {found} times")
+    return lines
+
+
+def transistors(lines):
+    """Name, kind (p or n), gate and both channel ends of every kit MOSFET among the element LINES."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() not in "xm":
+            continue
+        positional = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            positional.append(word.lower())
+        if not positional:
+            continue
+        model = positional[-1].rsplit("__", 1)[-1]
+        kind = "p" if model.startswith("pfet") else "n" if model.startswith("nfet") else None
+        if kind is None:
+            continue
+        if len(positional) != 5:
+            raise SimulationError(f"{words[0]} ({positional[-1]}) has {len(positional) - 1} nodes, not drain, gate, source and body")
+        drain, gate, source, _ = positional[:4]
+        found.append({"name": words[0].lower(), "kind": kind, "gate": gate, "ends": (drain, source)})
+    return found
+
+
+def stage_devices(text, cell="ring", output="n0", gate="n2", biases=(("p", "pbias"), ("n", "nbias"))):
+    """Instance names, inside CELL, of the devices of the stage that drives OUTPUT: each kind's inverter (gate on GATE, a channel end on OUTPUT) and the starver
+    in series with it (gate on the kind's bias, a channel end on the node that joins it to the
+    inverter). Found by connectivity, so that a flat extracted netlist with its fingers split and
+    its devices renamed gives the same groups as the schematic. No device or an ambiguous one fails."""
+    devices = transistors(subcircuit_lines(text, cell))
+    groups = {}
+    for kind, bias in biases:
+        inverter = [device for device in devices
+                    if device["kind"] == kind and device["gate"] == gate and output in device["ends"]]
+        if not inverter:
+            raise SimulationError(f"no {kind}fet in {cell} has its gate on {gate} and its channel on {output}")
+        joins = set()
+        for device in inverter:
+            others = [end for end in device["ends"] if end != output]
+            if len(others) != 1:
+                raise SimulationError(f"{device['name']} in {cell} has both channel ends on {output}")
+            joins.add(others[0])
+        if len(joins) != 1:
+            raise SimulationError(f"the {kind}fets of {cell} with gate {gate} on {output} lead to {sorted(joins)}, not to one node")
+        join = joins.pop()
+        if join == gate:
+            raise SimulationError(f"the {kind}fets of {cell} with gate {gate} on {output} lead to their own gate")
+        names = {device["name"] for device in inverter}
+        starver = [device for device in devices if join in device["ends"] and device["name"] not in names]
+        if not starver:
+            raise SimulationError(f"no device of {cell} meets its {kind}-side inverter at {join}")
+        strays = [device["name"] for device in starver if device["kind"] != kind or device["gate"] != bias]
+        if strays:
+            raise SimulationError(f"{sorted(strays)} in {cell} meet the {kind}-side inverter at {join} "
+                                  f"but are not {kind}fets with the gate on {bias}")
+        groups[kind] = sorted(names | {device["name"] for device in starver})
+    shared = set(groups["p"]) & set(groups["n"]) if "p" in groups and "n" in groups else set()
+    if shared:
+        raise SimulationError(f"{sorted(shared)} fall in both stage groups")
+    return groups
 
 
 def node_capacitance(path):
@@ -510,7 +621,7 @@ def budget(header, netlist, folder, lock):
     # RING DEVICE NOISE
     frozen_phases, points, biases = frozen_points(waves["time"], waves, edges, period)
     run(frozen_deck(header, cells, lock, vdd, points, biases), ring_folder, "frozen", minutes=5)
-    groups = {"p": ["xring.xmpi2", "xring.xmps2"], "n": ["xring.xmni2", "xring.xmns2"]}
+    groups = {kind: [f"xring.{name}" for name in names] for kind, names in stage_devices(Path(netlist).read_text()).items()}
     stage = []
     for index in range(FROZEN):
         frozen_frequency, vectors = noise_plot(ring_folder / f"frozen_{index:02d}.raw")

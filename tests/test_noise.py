@@ -338,6 +338,60 @@ def test_device_parts_split_totals_and_flicker():
     assert groups["other"][0] == pytest.approx([9e-22] * 3, rel=1e-6, abs=0)
 
 
+def test_group_keys_are_whole_instance_paths():
+    assert bench.holds("m.xring.x1.msky130_fd_pr__pfet_01v8_lvt", "xring.x1")
+    assert not bench.holds("m.xring.x10.msky130_fd_pr__pfet_01v8_lvt", "xring.x1")
+    assert not bench.holds("m.xring.xmpi20.msky130_fd_pr__pfet_01v8_lvt", "xring.xmpi2")
+    assert bench.holds("r.xlpf.xr1.rbody", "xlpf.")
+
+
+def test_a_group_key_that_names_no_device_fails():
+    _, vectors = bench.noise_plot(CASES / "noise_two_devices_ascii.txt")
+    with pytest.raises(SimulationError):
+        bench.grouped(vectors, {"ring": ["x1."], "stage": ["x3"]})
+
+
+# STAGE DEVICES
+
+def test_stage_devices_of_the_schematic():
+    groups = bench.stage_devices((CASES / "stage_schematic.spice").read_text())
+    assert groups == {"p": ["xmpi2", "xmps2"], "n": ["xmni2", "xmns2"]}
+
+
+def test_stage_devices_of_split_fingers_with_any_names():
+    groups = bench.stage_devices((CASES / "stage_fingers.spice").read_text())
+    assert groups == {"p": ["x0", "x1", "x2", "x3", "x4", "x5"], "n": ["x10", "x6", "x7", "x8", "x9"]}
+
+
+def test_stage_devices_of_leads_to_two_nodes_fail():
+    with pytest.raises(SimulationError):
+        bench.stage_devices((CASES / "stage_garbled.spice").read_text())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X6 n0 n2 ns2 vss", "X6 n0 n1 ns2 vss"),                       # a stray gate on the join
+    ("X7 ns2 n2 n0 vss", "X7 vss n2 n0 vss"),                       # a finger with no starver
+    ("X9 vss nbias ns2 vss", "X9 vss vc ns2 vss"),                  # a starver finger off the bias
+    ("X1 vdd pbias a_1052_210# vdd sky130_fd_pr__pfet", "X1 vss pbias a_1052_210# vss sky130_fd_pr__nfet"),
+    ("X4 a_1052_210# n2 n0", "X4 n0 n2 n0"),                        # a finger shorted
+    (".subckt ring ", ".subckt ring_core "),
+    (".ends", ".ends\n.subckt ring vdd vss\n.ends"),
+    ("X5 n0 n2 a_1052_210# vdd", "X5 n0 n2 a_1052_210#"),          # no body
+])
+def test_garbled_stage_devices_fail(old, new):
+    text = (CASES / "stage_fingers.spice").read_text()
+    assert old in text
+    with pytest.raises(SimulationError):
+        bench.stage_devices(text.replace(old, new, 1))
+
+
+def test_stage_devices_without_n_inverter_fail():
+    text = (CASES / "stage_fingers.spice").read_text()
+    kept = [line for line in text.splitlines() if not line.startswith(("X6 ", "X7 "))]
+    with pytest.raises(SimulationError):
+        bench.stage_devices("\n".join(kept))
+
+
 def test_noise_plot_refuses_an_ac_plot():
     with pytest.raises(SimulationError):
         bench.noise_plot(CASES / "ac_probe_ascii.txt")
