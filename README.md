@@ -145,7 +145,10 @@ model's table, and includes the half-period sampling delay. Bandwidth is the uni
 and the closed-loop -3 dB bandwidth is printed for the datasheet. Finally the noise budget
 (`bench/noise.py`) runs at the fitted M = 10 lock point and gives `jitter_ps`. It is an estimate from
 simulated sensitivities and device noise, with the reference taken as clean. No noiseless transient
-is used for it.
+is used for it. The budget takes the devices of the stage that drives n0 from the ring's netlist by
+connectivity: each side's inverter (gate on n2, channel on n0) and the starver that joins it (gate
+on pbias or nbias). A flat extracted ring, with its fingers split and its devices numbered, thus
+groups as the schematic does, and a netlist where either group is missing or ambiguous fails.
 
 ## The loop bench
 
