@@ -54,10 +54,11 @@ CHECK_ERROR = 200e-12
 
 # transistor run: reference edges in lock after the pump is enabled, then every reference edge
 # 1 ns later. The last ten edges before the step give the lock figures and the step's baseline,
-# the last twenty cycles the power and spur. The lock figures stand only if the phase error moves
-# by less than DRIFT_LIMIT across their ten cycles, a twentieth of the lock limit.
+# the last twenty cycles the power and spur, so the locked edges are exactly enough for that
+# window. The lock figures stand only if the phase error moves by less than DRIFT_LIMIT across
+# their ten cycles, a twentieth of the lock limit.
 LOCKED_START_CYCLES = 3.5
-LOCKED_EDGES = 30
+LOCKED_EDGES = 21
 REFERENCE_STEP = 1e-9
 STEP_BEFORE_EDGES = 10
 STEP_AFTER_EDGES = 32

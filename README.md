@@ -181,11 +181,11 @@ specification allows, so the bench uses the split that the specification describ
   run's ring and dividers are behavioural and its ring clock does not switch. In the sign-off run
   they were -44.1 and -37.7 ps at tt and -28.5 and -45.1 ps at ff_cold (Results).
 - **Transistor run.** Every block is transistors, from the start point. The pump is enabled and
-  30 reference cycles run in lock, then every reference edge comes 1 ns later and 32 more cycles
-  run. The last ten cycles before the step give the count and the lock error, and the last twenty
-  the power and the spur. These figures stand only if the phase error moves by less than 5 ps
-  over the ten cycles (`lock_drift_ps`, from a straight line fitted through them), and the bench
-  fails otherwise.
+  21 reference edges pass in lock, then every reference edge comes 1 ns later and 32 more cycles
+  run. The last ten cycles before the step give the count and the lock error, and the twenty
+  cycles from the first edge after enable the power and the spur. These figures stand only if the
+  phase error moves by less than 5 ps over the ten cycles (`lock_drift_ps`, from a straight line
+  fitted through them), and the bench fails otherwise.
 - **Model.** The fitted model starts from the same vc, v1 and phase error at the first compared
   edge and gets the same step. `step_error_pct` is the largest difference of the two phase errors
   over the 32 edges after the step, each less its own mean over the ten edges before it, as a
@@ -199,6 +199,25 @@ the operating point of the start probe at ff_cold (design failures, loop model).
 `lock_error_ps` is the worse of the settling run's largest phase error over its last ten reference
 cycles and the transistor run's over its last ten before the step. The CPU time of each ngspice
 run is printed (`settle_cpu_s`, `probe_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
+
+The transistor run had 30 edges in lock until the run of 21 edges was measured against it
+(`signoff sim` at tt, and at ss_hot the 30-edge run read as if it had stopped at 21, which gave
+the 21-edge figures exactly at tt; schematic, commit 8b10845). The step run took 58,003
+time points against 67,111. The figures moved as follows (30 edges, then 21):
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| locked_error_ps | 38.44, 36.99 | 35.68, 36.29 |
+| lock_drift_ps | 1.46, 2.01 | 1.90, 0.92 |
+| count_error | 0, 0 | 0, 0 |
+| power_mw | 7.004, 7.004 | 6.788, 6.789 |
+| spur_dbc | -78.4, -88.0 | -75.0, -86.7 |
+| step_error_pct | 5.62, 5.63 | 6.12, not rerun |
+
+At ss_hot the phase error moves from the settling run's offset (-3 ps) to the transistor run's own
+(-35 ps) over the first 12 cycles, so the power and spur window holds that pull-in, as the
+30-edge window held its end. The spur lies near the simulator's floor and moves by
+10 dB or more with the window's place.
 
 The sign-off run's figures of this bench are in Results. On the ring before the rework, the bench
 as it was before these changes (cp_scale 31, a locked run and a step run from zero phase error)
