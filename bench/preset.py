@@ -40,6 +40,7 @@ RETRY_MARGIN = 2.0
 
 # Hops: the preset window, then the release run from the filter voltages that it reached
 HOP_START = 10e-9
+WINDOW_STEP = 1e-9        # largest step of the preset window, with the ring held
 HANDOFF = 25e-9           # release run, before release
 WINDOW = 40e-9            # frequency after release
 STEPS_PER_CYCLE = 50
@@ -77,10 +78,12 @@ def controls(static, changes, vdd):
     return lines
 
 
-def deck(title, header, cells, conditions, vdd, static, changes, initial, control, divider=True):
+def deck(title, header, cells, conditions, vdd, static, changes, initial, control, divider=True, held=False):
     """The preset path (bias, DAC, filter, ring, dividers) with the pump off, loaded as in the top.
-    Without DIVIDER, divm and the phase detector's flop that it drives are left out."""
+    Without DIVIDER, divm and the phase detector's flop that it drives are left out. HELD holds the
+    ring's n0 low, so that the ring stands still with its bias and its load on vc in place."""
     overrides = []
+    hold = ["vhold_n0 xring.n0 0 0"] if held else []
     feedback = ["xdivm vdd 0 ck2 m0 m1 m2 m3 div_rst fb divm", top.wire_loads(["fb"])]
     feedback_load = ["* clock input stage of the phase detector's feedback flop",
                      "xpfd_clock_n pfd_clock fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
@@ -116,6 +119,7 @@ def deck(title, header, cells, conditions, vdd, static, changes, initial, contro
         "* OSCILLATOR AND DIVIDERS",
         "xring vdd 0 vc band0 band1 iring ck ring",
         "xdiv2 vdd 0 ck ck2 div2",
+        *hold,
         *feedback,
         "",
         "* WIRE LOADS",
@@ -276,7 +280,8 @@ def hop(job):
 
     The preset window runs with the step that the simulator's error control picks, because only
     the filter's slow nodes carry over from it. divm is held in reset through the window and
-    nothing of it reaches vc, so the window leaves it out. The release run has every block,
+    nothing of it reaches vc, so the window leaves it out, and the ring is held still with n0 low,
+    since its 1 GHz edges would set the step through all 32 cycles. The release run has every block,
     starts from the vc and v1 that the window reached with the DAC still driving, and runs at
     50 steps a ring cycle. The ring's p-side bias takes tens of ns to reach its oscillating
     level from an operating point, so the release run starts 25 ns before release.
@@ -293,10 +298,10 @@ def hop(job):
               if control == "preset" or not control.startswith(("m", "div"))}
     changes = {"preset": [(HOP_START, 1)]}
     window_data = folder / f"{name}_window.txt"
-    control = [f"tran 100p {handoff:.6g} 0 100p", f"wrdata {window_data} " + " ".join(f"v({s})" for s in SIGNALS)]
-    initial = f".ic v(xring.n0)=0 v(vc)={start_v:.6f} v(v1)={start_v:.6f}"
-    run(deck(f"{name}, preset window", header, cells, None, vdd, static, changes, initial, control, divider=False),
-        folder, f"{name}_window")
+    control = [f"tran {WINDOW_STEP:.3g} {handoff:.6g} 0 {WINDOW_STEP:.3g}", f"wrdata {window_data} " + " ".join(f"v({s})" for s in SIGNALS)]
+    initial = f".ic v(vc)={start_v:.6f} v(v1)={start_v:.6f}"
+    run(deck(f"{name}, preset window", header, cells, None, vdd, static, changes, initial, control, divider=False,
+             held=True), folder, f"{name}_window")
     window = read_wrdata(window_data, SIGNALS)
     reached = (float(window["vc"][-1]), float(window["v1"][-1]))
 

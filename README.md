@@ -259,9 +259,10 @@ netlist and the `flashlock` package, so it follows any change of the ring or the
 - **Hops.** The hops 5 to 10 and 10 to 5 start at the old lock point (vc and v1 where the table
   reads the old frequency), preset the new code through the TGs for 32 reference cycles, release
   with the pump off and take the frequency over the next 40 ns. The preset window runs with the
-  simulator's own step control and without divm, which is held in reset through it and does not
-  reach vc. It hands vc and v1 to a release run of every block 25 ns before release, at 50 steps
-  a ring cycle.
+  simulator's own step control, up to 1 ns a step, without divm, which is held in reset through it
+  and does not reach vc, and with the ring held still by a source on n0, so that no 1 GHz edge
+  sets the step. It hands vc and v1 to a release run of every block 25 ns before release, at 50
+  steps a ring cycle.
 - **Drift.** The table is taken again at each far corner of the recalibration window that lies
   inside the specification's range, while the ring and the hops stay at the corner. Each code that
   the controller picks from such a table is judged by the corner's frequency for it, and a hop is
@@ -274,6 +275,13 @@ Each table's codes are dealt into as many simulator sessions as the bench has wo
 `signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
 tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off run above, with every
 core busy, it took 629, 353 and 396 s of CPU.
+
+The preset window ran at 100 ps a step with the ring running until the held ring was measured
+against it (`signoff sim` at tt and ss_hot, schematic, commit 8b10845). Every figure that the
+bench prints came out the same to its last digit but one (release_step_10_5_c3_mv, 0.07984 and
+0.07983 mV); the windows ended within 4 uV of the old vc and v1, and the hop frequencies within
+50 Hz. The hops took 51 s of CPU against 118 s at tt and 49 s against 110 s at ss_hot, and the
+bench 304 s against 366 s and 216 s against 283 s.
 
 ### Recalibration window
 
