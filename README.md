@@ -278,8 +278,8 @@ core busy, it took 629, 353 and 396 s of CPU.
 
 The preset window ran at 100 ps a step with the ring running until the held ring was measured
 against it (`signoff sim` at tt and ss_hot, schematic, commit 8b10845). Every figure that the
-bench prints came out the same to its last digit but one (release_step_10_5_c3_mv, 0.07984 and
-0.07983 mV); the windows ended within 4 uV of the old vc and v1, and the hop frequencies within
+bench prints came out the same, but for release_step_10_5_c3_mv at tt in its fourth digit (0.07984
+and 0.07983 mV); the windows ended within 4 uV of the old vc and v1, and the hop frequencies within
 50 Hz. The hops took 51 s of CPU against 118 s at tt and 49 s against 110 s at ss_hot, and the
 bench 304 s against 366 s and 216 s against 283 s.
 
