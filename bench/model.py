@@ -107,20 +107,42 @@ def ring_points(header, netlist, folder, band):
     return band, rows
 
 
-def fit_ring(header, netlist, folder, vdd, workers):
+def ring_cells(netlist, folder):
     # a folder of its own for the cells file, since the other block benches write theirs beside it
     (folder / "ring").mkdir(parents=True, exist_ok=True)
-    netlist = kit.with_bench_cells(netlist, folder / "ring", ["sky130_fd_sc_hd__inv_2"])
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        done = dict(pool.map(lambda band: ring_points(header, netlist, folder / f"ring{band}", band), range(4)))
+    return kit.with_bench_cells(netlist, folder / "ring", ["sky130_fd_sc_hd__inv_2"])
+
+
+def ring_curves(vdd, done):
+    """The fitted curve of each band in DONE (band: its ring points), the slowest first."""
     centre = vdd / 2
     curves, points = [], {}
-    for band in range(4):
+    for band in range(len(done)):
         volts = [row["vc"] for row in done[band]]
         hertz = [1e6 * row["f_mhz"] for row in done[band]]
         curves.append(fit.curve(volts, hertz, centre))
         points[band] = list(zip(volts, hertz))
     return {"centre": centre, "low": CURVE_LOW * vdd, "high": CURVE_HIGH * vdd, "curves": curves, "points": points}
+
+
+def fit_ring(header, netlist, folder, vdd, workers):
+    netlist = ring_cells(netlist, folder)
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        done = dict(pool.map(lambda band: ring_points(header, netlist, folder / f"ring{band}", band), range(4)))
+    return ring_curves(vdd, done)
+
+
+def search_ring(header, netlist, folder, vdd, taps):
+    """Curves from the slowest band up, one band at a time, until one reaches the M = 10 count at
+    its top tap, as band search goes. The bands above it are left unfitted."""
+    netlist = ring_cells(netlist, folder)
+    done = {}
+    for band in range(4):
+        done[band] = ring_points(header, netlist, folder / f"ring{band}", band)[1]
+        ring = ring_curves(vdd, done)
+        if reaches(band_table(ring, taps)[band]):
+            break
+    return ring
 
 
 # PUMP
@@ -337,9 +359,19 @@ def table_counts(ring, band, taps):
         [fit.evaluate(ring["curves"][band], tap, ring["centre"], ring["low"], ring["high"]) for tap in taps])
 
 
+def band_table(ring, taps):
+    """MHz at each of TAPS on the curve of each band fitted so far."""
+    return [[f / 1e6 for f in (fit.evaluate(ring["curves"][band], tap, ring["centre"], ring["low"], ring["high"])
+                               for tap in taps)] for band in range(len(ring["curves"]))]
+
+
+def reaches(row):
+    """Whether a band's row of MHz reaches the M = 10 count at its top code, band search's test."""
+    return encoder.counts_from_frequencies([1e6 * mhz for mhz in row])[-1] >= encoder.target_count(10)
+
+
 def chosen_band(ring, taps):
-    table = [[f / 1e6 for f in (fit.evaluate(ring["curves"][band], tap, ring["centre"], ring["low"], ring["high"])
-                                for tap in taps)] for band in range(4)]
+    table = band_table(ring, taps)
     band, found = vco.band_search(table)
     if not found:
         raise SimulationError(f"band search over the fitted curves finds no band: {table}")
@@ -519,11 +551,14 @@ def lock_point(header, netlist, folder, vdd, band, ring, tolerance=1e-3, tries=3
 
 # MAIN
 
-def fit_blocks(header, netlist, folder, vdd, workers):
+def fit_blocks(header, netlist, folder, vdd, workers, every_band=True):
+    """The model's blocks fitted at the corner. Without EVERY_BAND the ring's curves stop at the band
+    that band search picks, for a bench that runs at that band alone."""
     started = child_cpu()
     cells = kit.with_bench_cells(netlist, folder, DRIVERS)
-    ring = fit_ring(header, netlist, folder, vdd, workers)
-    band = chosen_band(ring, [fraction * vdd for fraction in TAP_FRACTIONS])
+    taps = [fraction * vdd for fraction in TAP_FRACTIONS]
+    ring = fit_ring(header, netlist, folder, vdd, workers) if every_band else search_ring(header, netlist, folder, vdd, taps)
+    band = chosen_band(ring, taps)
     lock_vc, lock_hz = lock_point(header, netlist, folder / "lock", vdd, band, ring)
     ring["curves"][band] = fit.anchored(ring["curves"][band], lock_vc, lock_hz, ring["centre"], ring["low"], ring["high"])
     lpf = fit_filter(header, cells, folder, vdd, lock_vc)
@@ -585,7 +620,7 @@ def main(argv=None):
 
     header, netlist, folder, _ = environment()
     vdd = supply(header)
-    blocks = fit_blocks(header, netlist, folder, vdd, args.workers)
+    blocks = fit_blocks(header, netlist, folder, vdd, args.workers, every_band=not args.loop)
     print(f"fit_cpu_s = {blocks['fit_cpu_s']:.1f}")
     print(f"chosen_band = {blocks['band']}")
     print(f"lock_ring_mhz = {blocks['lock_hz'] / 1e6:.3f}")

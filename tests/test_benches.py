@@ -14,7 +14,7 @@ VDD = 1.8
 NAN = float("nan")
 
 
-vco, buf_switch, divider, dac_tt, loop = (load(name) for name in ("vco", "buf_switch", "divider", "dac_tt", "loop"))
+vco, buf_switch, divider, dac_tt, loop, model = (load(name) for name in ("vco", "buf_switch", "divider", "dac_tt", "loop", "model"))
 
 
 def grid(stop, step):
@@ -1012,3 +1012,50 @@ def test_wire_loads_of_the_design_top():
     from flashlock import top
     lines = top.wire_loads(["vc", "icp", "ref"]).splitlines()
     assert lines == ["cw_vc vc 0 15f", "cw_icp icp 0 12f", "cw_ref ref 0 9f"]
+
+
+# RING FIT BY BAND SEARCH
+
+def straight_bands(monkeypatch, tops, vdd=1.8):
+    """Ring points that rise in a straight line from a third of TOPS[band] MHz at a quarter of vdd
+    to TOPS[band] at three quarters, and the bands that were asked for."""
+    asked = []
+
+    def points(header, netlist, folder, band):
+        asked.append(band)
+        return band, [{"vc": f * vdd, "f_mhz": tops[band] * (1 / 3 + (f - 0.25) * 4 / 3)} for f in model.CURVE_FRACTIONS]
+
+    monkeypatch.setattr(model, "ring_points", points)
+    monkeypatch.setattr(model, "ring_cells", lambda netlist, folder: netlist)
+    return asked
+
+
+def test_search_stops_at_the_band_that_band_search_picks(monkeypatch, tmp_path):
+    vdd = 1.8
+    volts = [fraction * vdd for fraction in taps.TAP_FRACTIONS]
+    asked = straight_bands(monkeypatch, [800, 1100, 1400, 1700])
+    searched = model.search_ring("header", "netlist", tmp_path, vdd, volts)
+    assert asked == [0, 1]
+    assert len(searched["curves"]) == 2
+    every = model.fit_ring("header", "netlist", tmp_path, vdd, 2)
+    assert model.chosen_band(searched, volts) == model.chosen_band(every, volts) == 1
+    assert searched["curves"][1] == pytest.approx(every["curves"][1], rel=1e-12)
+    assert model.fit.evaluate(searched["curves"][1], volts[-1], vdd / 2, 0.2 * vdd, 0.8 * vdd) == pytest.approx(1100e6, rel=1e-9)
+
+
+def test_search_takes_the_slowest_band_that_reaches(monkeypatch, tmp_path):
+    vdd = 1.8
+    volts = [fraction * vdd for fraction in taps.TAP_FRACTIONS]
+    asked = straight_bands(monkeypatch, [1050, 1300, 1600, 1900])
+    assert model.chosen_band(model.search_ring("header", "netlist", tmp_path, vdd, volts), volts) == 0
+    assert asked == [0]
+
+
+def test_search_without_a_band_at_1ghz_fits_every_band_and_fails(monkeypatch, tmp_path):
+    vdd = 1.8
+    volts = [fraction * vdd for fraction in taps.TAP_FRACTIONS]
+    asked = straight_bands(monkeypatch, [600, 700, 800, 900])
+    searched = model.search_ring("header", "netlist", tmp_path, vdd, volts)
+    assert asked == [0, 1, 2, 3]
+    with pytest.raises(SimulationError):
+        model.chosen_band(searched, volts)

@@ -152,8 +152,11 @@ groups as the schematic does, and a netlist where either group is missing or amb
 
 ## The loop bench
 
-The loop bench (bench `loop`) is the same script with `--loop`. It fits the blocks as above and
-takes the preset code and cp_scale for M = 10 from the RTL controller and the fitted table, so
+The loop bench (bench `loop`) is the same script with `--loop`. It fits the blocks as above, but
+fits the ring's bands one at a time from the slowest and stops at the one that band search picks,
+since every loop deck runs at that band (the model's bands above it take its curve). At tt that
+took the fit from 138 to 75 s of CPU with the same band, lock point and figures (`signoff sim`,
+schematic, commit 8b10845). It then takes the preset code and cp_scale for M = 10 from the RTL controller and the fitted table, so
 every transistor and model deck runs the pump at the gain whose margin the model bench reports
 (`cp_scale` is printed). The whole loop on transistors took 57 minutes of CPU at tt (the one
 `make loop-whole` run described below, schematic), which is over the 30 minutes a corner that the
@@ -201,22 +204,22 @@ cycles and the transistor run's over its last ten before the step. The CPU time 
 run is printed (`settle_cpu_s`, `probe_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
 
 The transistor run had 30 edges in lock until the run of 21 edges was measured against it
-(`signoff sim` at tt, and at ss_hot the 30-edge run read as if it had stopped at 21, which gave
-the 21-edge figures exactly at tt; schematic, commit 8b10845). The step run took 58,003
+(`signoff sim` at tt, and at ss_hot and ff_cold the 30-edge run read as if it had stopped at 21,
+which gave the 21-edge figures exactly at tt; schematic, commit 8b10845). The step run took 58,003
 time points against 67,111. The figures moved as follows (30 edges, then 21):
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| locked_error_ps | 38.44, 36.99 | 35.68, 36.29 |
-| lock_drift_ps | 1.46, 2.01 | 1.90, 0.92 |
-| count_error | 0, 0 | 0, 0 |
-| power_mw | 7.004, 7.004 | 6.788, 6.789 |
-| spur_dbc | -78.4, -88.0 | -75.0, -86.7 |
-| step_error_pct | 5.62, 5.63 | 6.12, not rerun |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked_error_ps | 38.44, 36.99 | 35.68, 36.29 | 45.27, 45.77 |
+| lock_drift_ps | 1.46, 2.01 | 1.90, 0.92 | 0.28, 1.27 |
+| count_error | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 7.004, 7.004 | 6.788, 6.789 | 7.717, 7.717 |
+| spur_dbc | -78.4, -88.0 | -75.0, -86.7 | -82.3, -73.7 |
+| step_error_pct | 5.62, 5.63 | 6.12, not rerun | 4.04, not rerun |
 
 At ss_hot the phase error moves from the settling run's offset (-3 ps) to the transistor run's own
-(-35 ps) over the first 12 cycles, so the power and spur window holds that pull-in, as the
-30-edge window held its end. The spur lies near the simulator's floor and moves by
+(-35 ps) over the first 12 cycles, and at ff_cold from -27 to -45 ps over 14, so the power and spur
+window holds that pull-in, as the 30-edge window held its end. The spur lies near the simulator's floor and moves by
 10 dB or more with the window's place.
 
 The sign-off run's figures of this bench are in Results. On the ring before the rework, the bench
