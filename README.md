@@ -280,11 +280,11 @@ tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off r
 core busy, it took 629, 353 and 396 s of CPU.
 
 The preset window ran at 100 ps a step with the ring running until the held ring was measured
-against it (`signoff sim` at tt and ss_hot, schematic, commit 8b10845). Every figure that the
+against it (`signoff sim` at every corner, schematic, commit 8b10845). Every figure that the
 bench prints came out the same, but for release_step_10_5_c3_mv at tt in its fourth digit (0.07984
 and 0.07983 mV); the windows ended within 4 uV of the old vc and v1, and the hop frequencies within
-50 Hz. The hops took 51 s of CPU against 118 s at tt and 49 s against 110 s at ss_hot, and the
-bench 304 s against 366 s and 216 s against 283 s.
+50 Hz. The hops took 51, 49 and 39 s of CPU at tt, ss_hot and ff_cold against 118, 110 and 171 s,
+and the bench 304, 216 and 148 s against 366, 283 and 282 s.
 
 ### Recalibration window
 
