@@ -145,12 +145,18 @@ model's table, and includes the half-period sampling delay. Bandwidth is the uni
 and the closed-loop -3 dB bandwidth is printed for the datasheet. Finally the noise budget
 (`bench/noise.py`) runs at the fitted M = 10 lock point and gives `jitter_ps`. It is an estimate from
 simulated sensitivities and device noise, with the reference taken as clean. No noiseless transient
-is used for it.
+is used for it. The budget takes the devices of the stage that drives n0 from the ring's netlist by
+connectivity: each side's inverter (gate on n2, channel on n0) and the starver that joins it (gate
+on pbias or nbias). A flat extracted ring, with its fingers split and its devices numbered, thus
+groups as the schematic does, and a netlist where either group is missing or ambiguous fails.
 
 ## The loop bench
 
-The loop bench (bench `loop`) is the same script with `--loop`. It fits the blocks as above and
-takes the preset code and cp_scale for M = 10 from the RTL controller and the fitted table, so
+The loop bench (bench `loop`) is the same script with `--loop`. It fits the blocks as above, but
+fits the ring's bands one at a time from the slowest and stops at the one that band search picks,
+since every loop deck runs at that band (the model's bands above it take its curve). At tt that
+took the fit from 138 to 75 s of CPU with the same band, lock point and figures (`signoff sim`,
+schematic, commit 8b10845). It then takes the preset code and cp_scale for M = 10 from the RTL controller and the fitted table, so
 every transistor and model deck runs the pump at the gain whose margin the model bench reports
 (`cp_scale` is printed). The whole loop on transistors took 57 minutes of CPU at tt (the one
 `make loop-whole` run described below, schematic), which is over the 30 minutes a corner that the
@@ -178,11 +184,11 @@ specification allows, so the bench uses the split that the specification describ
   run's ring and dividers are behavioural and its ring clock does not switch. In the sign-off run
   they were -44.1 and -37.7 ps at tt and -28.5 and -45.1 ps at ff_cold (Results).
 - **Transistor run.** Every block is transistors, from the start point. The pump is enabled and
-  30 reference cycles run in lock, then every reference edge comes 1 ns later and 32 more cycles
-  run. The last ten cycles before the step give the count and the lock error, and the last twenty
-  the power and the spur. These figures stand only if the phase error moves by less than 5 ps
-  over the ten cycles (`lock_drift_ps`, from a straight line fitted through them), and the bench
-  fails otherwise.
+  21 reference edges pass in lock, then every reference edge comes 1 ns later and 32 more cycles
+  run. The last ten cycles before the step give the count and the lock error, and the twenty
+  cycles from the first edge after enable the power and the spur. These figures stand only if the
+  phase error moves by less than 5 ps over the ten cycles (`lock_drift_ps`, from a straight line
+  fitted through them), and the bench fails otherwise.
 - **Model.** The fitted model starts from the same vc, v1 and phase error at the first compared
   edge and gets the same step. `step_error_pct` is the largest difference of the two phase errors
   over the 32 edges after the step, each less its own mean over the ten edges before it, as a
@@ -196,6 +202,25 @@ the operating point of the start probe at ff_cold (design failures, loop model).
 `lock_error_ps` is the worse of the settling run's largest phase error over its last ten reference
 cycles and the transistor run's over its last ten before the step. The CPU time of each ngspice
 run is printed (`settle_cpu_s`, `probe_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
+
+The transistor run had 30 edges in lock until the run of 21 edges was measured against it
+(`signoff sim` at tt, and at ss_hot and ff_cold the 30-edge run read as if it had stopped at 21,
+which gave the 21-edge figures exactly at tt; schematic, commit 8b10845). The step run took 58,003
+time points against 67,111. The figures moved as follows (30 edges, then 21):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked_error_ps | 38.44, 36.99 | 35.68, 36.29 | 45.27, 45.77 |
+| lock_drift_ps | 1.46, 2.01 | 1.90, 0.92 | 0.28, 1.27 |
+| count_error | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 7.004, 7.004 | 6.788, 6.789 | 7.717, 7.717 |
+| spur_dbc | -78.4, -88.0 | -75.0, -86.7 | -82.3, -73.7 |
+| step_error_pct | 5.62, 5.63 | 6.12, not rerun | 4.04, not rerun |
+
+At ss_hot the phase error moves from the settling run's offset (-3 ps) to the transistor run's own
+(-35 ps) over the first 12 cycles, and at ff_cold from -27 to -45 ps over 14, so the power and spur
+window holds that pull-in, as the 30-edge window held its end. The spur lies near the simulator's floor and moves by
+10 dB or more with the window's place.
 
 The sign-off run's figures of this bench are in Results. On the ring before the rework, the bench
 as it was before these changes (cp_scale 31, a locked run and a step run from zero phase error)
@@ -237,9 +262,10 @@ netlist and the `flashlock` package, so it follows any change of the ring or the
 - **Hops.** The hops 5 to 10 and 10 to 5 start at the old lock point (vc and v1 where the table
   reads the old frequency), preset the new code through the TGs for 32 reference cycles, release
   with the pump off and take the frequency over the next 40 ns. The preset window runs with the
-  simulator's own step control and without divm, which is held in reset through it and does not
-  reach vc. It hands vc and v1 to a release run of every block 25 ns before release, at 50 steps
-  a ring cycle.
+  simulator's own step control, up to 1 ns a step, without divm, which is held in reset through it
+  and does not reach vc, and with the ring held still by a source on n0, so that no 1 GHz edge
+  sets the step. It hands vc and v1 to a release run of every block 25 ns before release, at 50
+  steps a ring cycle.
 - **Drift.** The table is taken again at each far corner of the recalibration window that lies
   inside the specification's range, while the ring and the hops stay at the corner. Each code that
   the controller picks from such a table is judged by the corner's frequency for it, and a hop is
@@ -252,6 +278,13 @@ Each table's codes are dealt into as many simulator sessions as the bench has wo
 `signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
 tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off run above, with every
 core busy, it took 629, 353 and 396 s of CPU.
+
+The preset window ran at 100 ps a step with the ring running until the held ring was measured
+against it (`signoff sim` at every corner, schematic, commit 8b10845). Every figure that the
+bench prints came out the same, but for release_step_10_5_c3_mv at tt in its fourth digit (0.07984
+and 0.07983 mV); the windows ended within 4 uV of the old vc and v1, and the hop frequencies within
+50 Hz. The hops took 51, 49 and 39 s of CPU at tt, ss_hot and ff_cold against 118, 110 and 171 s,
+and the bench 304, 216 and 148 s against 366, 283 and 282 s.
 
 ### Recalibration window
 
