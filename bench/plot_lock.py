@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from flashlock.ngspice import read_wrdata  # noqa: E402
+from flashlock.ring_tables import netlist_kind  # noqa: E402
 
 
 def main():
@@ -23,6 +24,7 @@ def main():
     errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
     locked = np.loadtxt(folder / "step_error.txt", ndmin=2)
     model = np.loadtxt(folder / "model_step_error.txt", ndmin=2)
+    ring = "extracted ring" if netlist_kind(folder) == "extracted" else "schematic ring"
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.4), dpi=100,
                                                  gridspec_kw={"height_ratios": [2, 2, 1.4]})
@@ -41,7 +43,8 @@ def main():
     bottom.plot(1e9 * locked[:, 0], 1e12 * locked[:, 1], ".-", ms=3, lw=0.6, color="C3", label="transistors")
     bottom.plot(1e9 * model[:, 0], 1e12 * model[:, 1], ".-", ms=3, lw=0.6, color="C0", label="model")
     bottom.set_ylabel("error (ps)")
-    bottom.set_xlabel("step run, every block schematic, and the model: ns from the first edge")
+    bottom.set_xlabel(f"step run ({ring}, other blocks schematic) and the model: ns from the first edge",
+                      fontsize=8)
     bottom.legend(fontsize=7, loc="lower right")
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)

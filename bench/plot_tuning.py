@@ -5,6 +5,9 @@ from pathlib import Path
 
 import matplotlib
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flashlock.ring_tables import netlist_kind  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -25,6 +28,7 @@ def main():
         return 2
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
     bands = curves(folder / "vco_frequencies.csv")
+    ring = "extracted ring" if netlist_kind(folder) == "extracted" else "schematic ring"
 
     figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=120)
     for band, points in bands.items():
@@ -33,7 +37,7 @@ def main():
         axes.axhline(limit, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("vc (V)")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title(f"Ring tuning, vco bench, schematic, {folder.name}", fontsize=9)
+    axes.set_title(f"Ring tuning, vco bench, {ring}, {folder.name}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

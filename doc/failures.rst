@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing and integrating the blocks, with its cause and fix. Figures are
-from schematic runs at the corner named.
+from schematic runs at the corner named, except under Ring layout, whose figures come from the ring
+extracted from its layout.
 
 Preset DAC
 ----------
@@ -298,6 +299,42 @@ Ring and bias
   The spread within a band between ss_hot and ff_cold is 1.3 to 1.5, while the rows' window is
   1.115 wide, so the rows need a vc share whose weight follows temperature, which is not built.
   The span rows and the code-step row stay in the pending list.
+
+Ring layout
+-----------
+
+- **Drawn ring short of range at ss_hot, 1.71 V.** The first extracted ring (commit 3374ec3) ran
+  at 0.87 to 0.88 of its schematic at code 7 and hardly moved at code 0, so every band spanned
+  less: 2.26 for band 3 at tt against 2.53 on the schematic. ``ring_coverage`` read -3.30% at
+  ss_hot's process at 125 C and 1.71 V (band 3 from 516.5 MHz at code 0) and -2.27% at -40 C and
+  1.71 V (band 2 from 511.3 MHz). Cause: the drawn starver drains carry 11.5 fF (p) and 6.6 fF (n)
+  where the schematic assumed 4 fF, and the stage outputs 17.5 to 19.4 fF of wiring and finger
+  coupling, which cost most where the current is largest. Fix: a smaller fixed share (iring at
+  0.85 of the bias reference) and shorter degeneration resistors (3.0 um against 3.55 um), which
+  widen every band. The row then read 2.33% at the same point and held at all twelve (commit
+  706eec2). The wider bands raise the chosen band's code step at tt and ff_cold (the
+  ``code_step_max`` row stays open) and leave preset_error at ff_cold at 9.75%.
+- **Guard rings between subcells.** Magic refused the kit's guard rings where those of two
+  generated devices overlapped in different subcells, and the KLayout deck flagged licon.2 where
+  a diode's ring lay on a starver's with another contact row. Fix: rings in the bias cell are kept
+  0.1 um apart with n-well painted across each row; in the core, neighbouring rings share one side
+  with identical contacts, and Mp2's side on the first starver has its contacts turned off.
+- **Open filter resistor.** The snaked res_xhigh_po came from the generator with end contacts but
+  no metal, so Rflt was open in LVS. Fix: local-interconnect vias and metal 1 on both ends.
+  Its length also extracted at 90.66 um for 12.575 um segments, a grid effect; 12.57 um segments
+  give 89.97 um against 90 um.
+- **Shorts and small metal.** A band1b riser landed on the fixg riser (moved), via 1 on the 0.23 um
+  mirror gate bars broke metal 1 enclosure (bars 0.32 um), unwired gate pads broke metal 1
+  minimum area (a bar across each row) and via metal stood out of 0.32 um metal 2 bars (0.36 um).
+- **Ring tables could not name the extracted ring.** The table generator looked for the ring's
+  netlist as ``ring.KIND.spice`` beside the run, and the sign-off run keeps an extraction as
+  ``ring.spice``. Fix: the generator reads the netlist's title and refuses one that is neither.
+- **Noise budget named the ring's devices.** The budget grouped device noise by the schematic's
+  instance names, which a flat extraction with split fingers does not have. Fix: the devices are
+  found by connectivity.
+- **Logic cases tied to band 0 at tt.** With the wider bands, band search picks band 1 at tt and
+  band 3 at ss_hot, and the logic tests and the not-rising case assumed band 0 and band 2. Fix: the
+  case flattens codes 3 and 4 of band 1, and the expected bands follow the tables.
 
 Loop integration
 ----------------
