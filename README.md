@@ -337,15 +337,31 @@ share from the bias block (filtered ahead of its mirror), and the band mirror (w
 and 31) scales the whole sum into the starvers of both sides. A level restorer drives div2 and the
 buffer.
 
-The ring has a configuration of its own, `signoff/ring.toml` (kind analog), whose one row,
-`ring_coverage`, runs at every corner at -40 and 125 C and at 1.71 and 1.89 V, twelve runs in all.
-Its bench (`bench/ring.py`, bench `ring`) feeds the ring from the bias cell, with the DAC's tap
+The ring is drawn in Magic (`make layout` writes `build/layout/ring.gds`; the layout itself is not
+committed). `layout/ring_bias.tcl` draws the bias and band section as cell `ring_bias`: the band
+mirror and its switches in one row of 36 um fingers, and below it the fixed-share mirror, its
+filter, the vc device and its degeneration resistors, and the band decode. `layout/ring.tcl` draws
+the core beside it in the top cell: three identical stages side by side on a 5.01 um pitch (p
+starvers, p inverters, a wiring channel, n inverters, n starvers), the starved nodes as short
+metal 2 links across shared guard rings, the stage outputs on three metal 3 tracks of equal length,
+and each stage's 13 fF MIM capacitor under the channel in its own column. Every device comes from
+the kit's generators, and the fingers are wide so that the extraction holds 122 transistors. The
+schematic carries no wire loads of its own, since every bench of both configurations simulates the
+ring extracted from the layout (capacitance only).
+
+![Ring layout](doc/layout.png)
+
+The ring has a configuration of its own, `signoff/ring.toml` (kind analog), whose DRC (Magic's full
+rules and the kit's KLayout deck), LVS and extraction pass, and whose one row, `ring_coverage`,
+runs on the extracted ring at every corner at -40 and 125 C and at 1.71 and 1.89 V, twelve runs in
+all. Its bench (`bench/ring.py`, bench `ring`) feeds the ring from the bias cell, with the DAC's tap
 voltages through 1 kOhm into 2 pF, and loads it with div2 and the buffer. It runs band search as
 the controller does, then every code of the chosen band, and prints `coverage_pct`, the least
 margin by which codes 0 and 7 cover 500 MHz to 1.0 GHz. A code at which the ring stops (found by
-counting full-swing edges) makes the figure negative. The ring is not drawn yet, so the row is
-held on the schematic (item `ring_coverage/schematic`) and its layout item stays in the pending
-list.
+counting full-swing edges) makes the figure negative. The layout fault `ring_input_via_missing`
+(the middle stage's input via left out of the script) is caught by LVS.
+
+`make layout-png` draws `doc/layout.png` through the klayout module of the kit's Python.
 
 ## Control logic
 
@@ -404,6 +420,8 @@ Runs outside CI, whose results are recorded in `doc/`:
 | `make loop-whole` | the whole loop on transistors from the preset, about an hour of CPU |
 | `make crossings` | the shortest bench of each block and the model bench at the five crossings (`doc/crossings.rst`) |
 | `make ring-tables` | vco bench at tt, ss_hot and ff_cold, and the logic bench's ring tables from it |
+| `make layout` | the ring's layout from its Magic scripts, `build/layout/ring.gds` (also part of `make all`) |
+| `make layout-png` | `doc/layout.png` from that layout |
 
 ## Sign-off
 
@@ -412,7 +430,8 @@ benches against the specification's limits in `signoff/flashlock.limits.toml` an
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which also lists every part of the specification not built yet.
 
-The tools are those of the machine: ngspice 45, xschem 3.4, Icarus Verilog 13, OpenVAF and the sky130A kit
+The tools are those of the machine: ngspice 45, xschem 3.4, Magic 8.3, Icarus Verilog 13, OpenVAF, KLayout's
+Python module (`$PYTHON_EXE`, for the layout plot only) and the sky130A kit
 under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest) are installed into `build/venv` by
 `make`.
 
@@ -421,6 +440,7 @@ under `$PDK_ROOT`. Python packages (numpy, matplotlib, pytest) are installed int
 | Folder | Contents |
 |---|---|
 | `design/` | xschem leaf cells, one block a file, and `flashlock.spice`, the analog top above them |
+| `layout/` | Magic scripts that draw the ring |
 | `rtl/` | SystemVerilog: the controller, its calibration counter, flash encoder and pump scale table |
 | `model/` | the behavioural loop model: Verilog-A ring and edge modules, ngspice subcircuit, controller wrapper for d_cosim |
 | `bench/` | ngspice benches as Python scripts, behavioural stand-ins, plots |
