@@ -485,7 +485,8 @@ wrdata {data} v(ref) v(fb) v(locked) v(xmodel.vc) v(preset) v(cp_en)
 
 
 def hop_figures(wave, vdd, schedule, stop):
-    """Relock time after each write of SCHEDULE, read up to the next write."""
+    """Relock time after each write of SCHEDULE, read up to the next write, or None where the phase
+    error has not settled by then."""
     ref = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
     fb = measure.rising_edges(wave["time"], wave["fb"], vdd / 2)
     errors = measure.phase_errors(ref, fb)
@@ -493,12 +494,19 @@ def hop_figures(wave, vdd, schedule, stop):
     ends = [moment for moment, _ in schedule[1:]] + [stop]
     for (moment, _), end in zip(schedule, ends):
         inside = ref < end - T_REF
-        times.append(phase.settle_time(ref[inside], errors[inside], moment, RELOCK_LIMIT, RELOCK_HOLD))
+        try:
+            times.append(phase.settle_time(ref[inside], errors[inside], moment, RELOCK_LIMIT, RELOCK_HOLD))
+        except phase.NotSettled:
+            times.append(None)
     return times, ref, errors
 
 
 def run_model_hops(params, osdi, vvp, vdd, folder):
-    """Cold start at M = 5, the hop to 10 with the preset, back to 5, and to 10 again with the DAC cut."""
+    """Cold start at M = 5, the hop to 10 with the preset, back to 5, and to 10 again with the DAC cut.
+
+    A hop that does not relock before the next write gives no figure, so that its rows fail for
+    want of one while the loop gain and noise are still measured.
+    """
     first, back, slow = FIRST_HOP, FIRST_HOP + HOP_SPACING, FIRST_HOP + 2 * HOP_SPACING
     schedule = [(first, M_LOOP), (back, 5), (slow, M_LOOP)]
     stop = slow + SLOW_HOP_WINDOW
@@ -511,8 +519,19 @@ def run_model_hops(params, osdi, vvp, vdd, folder):
         raise SimulationError("the model did not report lock at M = 5 before the first hop")
     times, ref, errors = hop_figures(wave, vdd, schedule, stop)
     np.savetxt(folder / "hops_error.txt", np.column_stack([ref, errors]), header="model: ref_edge_s phase_error_s")
-    return {"relock_us": 1e6 * times[0], "relock_back_us": 1e6 * times[1], "relock_no_preset_us": 1e6 * times[2],
-            "speedup": times[2] / times[0]}
+    figures = {}
+    names = ["relock_us", "relock_back_us", "relock_no_preset_us"]
+    ends = [moment for moment, _ in schedule[1:]] + [stop]
+    for name, time, (moment, m), end in zip(names, times, schedule, ends):
+        if time is None:
+            print(f"{name} not measured: the model's phase error did not stay under "
+                  f"{1e12 * RELOCK_LIMIT:.0f} ps for {RELOCK_HOLD} edges in the {1e6 * (end - moment):.0f} us "
+                  f"after the write of M = {m}")
+        else:
+            figures[name] = 1e6 * time
+    if times[0] is not None and times[2] is not None:
+        figures["speedup"] = times[2] / times[0]
+    return figures
 
 
 # LOOP GAIN
@@ -616,11 +635,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
+    parser.add_argument("--every-band", action="store_true",
+                        help="fit all four bands, not only those up to the one that band search picks")
     args = parser.parse_args(argv)
 
     header, netlist, folder, _ = environment()
     vdd = supply(header)
-    blocks = fit_blocks(header, netlist, folder, vdd, args.workers, every_band=not args.loop)
+    blocks = fit_blocks(header, netlist, folder, vdd, args.workers, every_band=args.every_band and not args.loop)
     print(f"fit_cpu_s = {blocks['fit_cpu_s']:.1f}")
     print(f"chosen_band = {blocks['band']}")
     print(f"lock_ring_mhz = {blocks['lock_hz'] / 1e6:.3f}")

@@ -5,6 +5,10 @@ import numpy as np
 from flashlock.measure import MeasurementError, _count, _number, _samples, _times
 
 
+class NotSettled(MeasurementError):
+    """The phase error is still outside the limit within the last HOLD edges."""
+
+
 def _pairs(ref_edges, errors):
     ref = _times("reference edges", ref_edges, 1)
     error = _samples("phase errors", errors, 1)
@@ -27,7 +31,7 @@ def settle_time(ref_edges, errors, start, limit, hold):
     outside = np.nonzero(np.abs(error) >= limit)[0]
     first = 0 if outside.size == 0 else outside[-1] + 1
     if ref.size - first < hold:
-        raise MeasurementError(f"the phase error does not stay under {limit:.3g} s for {hold} edges")
+        raise NotSettled(f"the phase error does not stay under {limit:.3g} s for {hold} edges")
     return float(ref[first] - start)
 
 

@@ -8,6 +8,8 @@ from flashlock.fit import FitError
 from flashlock.measure import MeasurementError
 from flashlock.noise import Loop, NoiseError, closed_loop, unity_gain_hz
 
+from benches import load
+
 NAN = float("nan")
 
 
@@ -139,13 +141,18 @@ def test_settle_time_needs_the_hold_and_whole_input():
     ref = 1e-6 + 20e-9 * np.arange(50)
     errors = np.full(50, 10e-12)
     errors[40] = 200e-12
-    with pytest.raises(MeasurementError):
+    with pytest.raises(phase.NotSettled):
         phase.settle_time(ref, errors, 0.9e-6, 100e-12, 20)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as short:
         phase.settle_time(ref, errors[:-1], 0.9e-6, 100e-12, 5)
+    assert not isinstance(short.value, phase.NotSettled)
+    with pytest.raises(MeasurementError) as late:
+        phase.settle_time(ref, errors, 1.9e-6, 100e-12, 5)
+    assert not isinstance(late.value, phase.NotSettled)
     errors[3] = NAN
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as garbled:
         phase.settle_time(ref, errors, 0.9e-6, 100e-12, 5)
+    assert not isinstance(garbled.value, phase.NotSettled)
 
 
 # AGREEMENT
@@ -221,3 +228,31 @@ def test_control_voltage_inside_a_curve_that_bends_back_below_its_span():
     vc = fit.control_voltage(coefficients, 5e8, 0.9, 0.36, 1.44)
     assert 0.675 < vc < 0.9
     assert fit.evaluate(coefficients, vc, 0.9, 0.36, 1.44) == pytest.approx(5e8, rel=1e-6)
+
+
+# HOPS
+
+def hop_wave(delays, step=10e-12, stop=3.5e-6):
+    """ref at 50 MHz and fb behind it by DELAYS(time), sampled as ngspice writes them."""
+    time = np.arange(0.0, stop, step)
+    ref = np.where((time % 20e-9) < 10e-9, 1.8, 0.0)
+    late = time - delays(time)
+    fb = np.where((late % 20e-9) < 10e-9, 1.8, 0.0)
+    return {"time": time, "ref": ref, "fb": fb}
+
+
+def test_hop_figures_give_none_for_a_hop_that_never_settles():
+    model = load("model")
+    # the first write settles 0.5 us after it, the second never does
+    wave = hop_wave(lambda t: np.where((t > 0.5e-6) & (t < 2.0e-6), 10e-12, 2e-9))
+    times, ref, errors = model.hop_figures(wave, 1.8, [(1e-9, 10), (2.0e-6, 5)], 3.5e-6)
+    assert times[0] == pytest.approx(0.5e-6, abs=20e-9)
+    assert times[1] is None
+    assert errors[-1] == pytest.approx(2e-9, abs=20e-12)
+
+
+def test_hop_figures_refuse_a_window_too_short_to_judge():
+    model = load("model")
+    wave = hop_wave(lambda t: np.full(t.shape, 10e-12), stop=0.6e-6)
+    with pytest.raises(MeasurementError):
+        model.hop_figures(wave, 1.8, [(1e-9, 10), (0.5e-6, 5)], 0.6e-6)
