@@ -332,6 +332,14 @@ Ring layout
 - **Noise budget named the ring's devices.** The budget grouped device noise by the schematic's
   instance names, which a flat extraction with split fingers does not have. Fix: the devices are
   found by connectivity.
+- **Planted pump fault ended the model bench.** With the drawn ring, band search picks band 3 at
+  ss_hot, whose gain is low, so M = 10 runs at cp_scale 60. With the pump mirror doubled the model
+  no longer relocked after a later hop there, the bench stopped on that hop, and the phase margin
+  of ss_hot had no value, so the fault ``pump_mirror_doubled`` was not caught (sign-off run on
+  commit fa519d3). Cause: the bench treated a loop that does not relock as a failed measurement.
+  Fix: a hop that does not settle gives no relock figure, which fails its rows, while the loop gain
+  and noise are still measured. The faulted model then read 41.8 deg at ss_hot (``signoff sim``
+  on a patched copy).
 - **Logic cases tied to band 0 at tt.** With the wider bands, band search picks band 1 at tt and
   band 3 at ss_hot, and the logic tests and the not-rising case assumed band 0 and band 2. Fix: the
   case flattens codes 3 and 4 of band 1, and the expected bands follow the tables.

@@ -21,97 +21,86 @@ pump takes over.
 
 ## Results
 
-Figures from the last sign-off run: `.ci/run` on commit e9b1998 in a fresh clone with an empty
+Figures from the last sign-off run: `.ci/run` on commit @COMMIT@ in a fresh clone with an empty
 HOME, which ran `make test` and `signoff run` on `signoff/flashlock.toml` and `signoff/ring.toml`,
-and ended SIGNOFF OPEN on both. Every figure comes from schematics with estimated wire loads, since
-no block is drawn yet. The model figures come from the behavioural loop fitted to the schematic
-block benches at the same corner. Every binding row is met at every corner that it names. The rows
-that stay open (`signoff/pending`) are the flow's, whose script is not built yet, the ring's own
-span and code-step rows, which the reworked ring misses, and the ring's layout item.
+and ended @VERDICT@. The ring is simulated from its drawn layout (Magic's extraction, capacitance
+only) in every bench of both configurations; every other block is a schematic with estimated wire
+loads, since no other block is drawn. "Extracted" below marks a figure whose deck holds the
+extracted ring. The model figures come from the behavioural loop fitted to those block benches at
+the same corner. Every binding row is met at every corner that it names. The rows that stay open
+(`signoff/pending`) are the flow's, whose script is not built yet, and the ring's own span and
+code-step rows.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 500 | 332.0 | 461.5 | 372.5 | vco, schematic, band by band search |
-| range_high (MHz) | at least 1000 | 1030.6 | 1060.5 | 1276.2 | vco, schematic |
-| band_overlap (%) | at least 5 | 112.4 | 85.5 | 143.4 | vco, schematic |
-| band_span_min (own row) | at least 2.6 | 2.423, missed | 2.058, missed | 2.856 | vco, schematic |
-| band_span_max (own row) | at most 2.9 | 3.104, missed | 2.731 | 3.426, missed | vco, schematic |
-| code_step_max (own row) | at most 1.16 | 1.178, missed | 1.146 | 1.200, missed | vco, schematic |
-| preset_error (%) | at most 10 | 8.43 | 7.32 | 7.22 | preset, schematic |
-| static_phase (ps), 16 samples | at most 150 | 74.1 | 74.3 | 82.4 | pump, schematic with mismatch |
-| amp_overshoot (own row, %) | at most 10 | 0 | 0 | 0.24 | pump_step, schematic |
-| amp_offset (own row, mV) | at most 3 | 0.94 | 0.48 | 1.86 | pump_step, schematic |
-| relock (us) | at most 4 | 1.67 | 1.91 | 1.41 | model |
-| bandwidth_low (MHz) | at least 1.2 | 1.56 | 1.57 | 1.60 | model, unity gain, M = 5 to 10 |
-| bandwidth_high (MHz) | at most 3.0 | 1.74 | 1.66 | 1.77 | model |
-| phase_margin (deg) | at least 50 | 56.0 | 56.5 | 53.3 | model |
-| jitter (ps) | at most 15 | 8.15 | 6.78 | 8.57 | model bench, noise-budget estimate |
-| lock_typical, lock_corners (ps) | at most 100 | 50.2 | 35.7 | 45.3 | loop, schematic |
-| lock_count | 0 | 0 | 0 | 0 | loop, schematic |
-| spur (dBc) | at most -35 | -78.4 | -75.0 | -82.3 | loop, schematic |
-| power (mW) | at most 9, tt | 7.00 | | | loop, schematic |
-| model_agreement (%) | at most 20 | 5.6 | 6.1 | 4.0 | loop, schematic against the model |
-| switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.481 | buf, schematic |
-| switch_failures (own row) | 0 | 0 | 0 | 0 | buf, schematic |
-| duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, schematic |
-| divider (own row) | 0 | 0 | 0 | 0 | divider, schematic |
-| logic_bench, logic_cases | 0 failures, at least 8 cases | 0 of 19 | | | logic, RTL |
-| logic_reset | 0 | 0 | | | reset, RTL |
+| range_low (MHz) | at most 500 | @range_low@ | vco, extracted ring, band by band search |
+| range_high (MHz) | at least 1000 | @range_high@ | vco, extracted ring |
+| band_overlap (%) | at least 5 | @band_overlap@ | vco, extracted ring |
+| band_span_min (own row) | at least 2.6 | @band_span_min@ | vco, extracted ring |
+| band_span_max (own row) | at most 2.9 | @band_span_max@ | vco, extracted ring |
+| code_step_max (own row) | at most 1.16 | @code_step_max@ | vco, extracted ring |
+| preset_error (%) | at most 10 | @preset_error@ | preset, extracted ring |
+| static_phase (ps), 16 samples | at most 150 | @static_phase@ | pump, schematic with mismatch |
+| amp_overshoot (own row, %) | at most 10 | @amp_overshoot@ | pump_step, schematic |
+| amp_offset (own row, mV) | at most 3 | @amp_offset@ | pump_step, schematic |
+| relock (us) | at most 4 | @relock@ | model, fitted to extracted ring |
+| bandwidth_low (MHz) | at least 1.2 | @bandwidth_low@ | model, unity gain, M = 5 to 10 |
+| bandwidth_high (MHz) | at most 3.0 | @bandwidth_high@ | model |
+| phase_margin (deg) | at least 50 | @phase_margin@ | model |
+| jitter (ps) | at most 15 | @jitter@ | model bench, noise-budget estimate, extracted ring |
+| lock_typical, lock_corners (ps) | at most 100 | @lock@ | loop, extracted ring |
+| lock_count | 0 | @lock_count@ | loop, extracted ring |
+| spur (dBc) | at most -35 | @spur@ | loop, extracted ring |
+| power (mW) | at most 9, tt | @power@ | | | loop, extracted ring |
+| model_agreement (%) | at most 20 | @model_agreement@ | loop, extracted ring against the model |
+| switch_pulse (own row, ring periods) | at least 0.45 | @switch_pulse@ | buf, schematic |
+| switch_failures (own row) | 0 | @switch_failures@ | buf, schematic |
+| duty_low, duty_high (own rows, %) | 45 to 55 | @duty@ | buf, schematic |
+| divider (own row) | 0 | @divider@ | divider, schematic |
+| logic_bench, logic_cases | 0 failures, at least 8 cases | @logic@ | | | logic, RTL |
+| logic_reset | 0 | @reset@ | | | reset, RTL |
 
-The ring's own row, `ring_coverage` (`signoff/ring.toml`), is met on the schematic at all twelve
-points (every corner at -40 and 125 C and at 1.71 and 1.89 V). Its least margin is 2.20%, at
-ss_hot's process and passives at 125 C and 1.89 V, where code 7 of band 1 runs at 1022 MHz, and the
-ring runs at every code of the chosen band at every point. Its layout item stays open until the
-ring is drawn.
+The ring's own configuration, `signoff/ring.toml`, ended @RINGVERDICT@: DRC (Magic's full rules and
+the kit's KLayout deck) and LVS pass, the layout fault is caught, and `ring_coverage` is met on the
+extracted ring at all twelve points (every corner at -40 and 125 C and at 1.71 and 1.89 V). Its
+least margin is @COVERAGE@%, at ss_hot's process and passives at 125 C and 1.71 V, where band 3
+runs from 456.7 MHz at code 0 to 1023.3 MHz at code 7. The drawn ring covers @AREA@ um2
+(107.7 by 74.75 um), and its extraction holds @WIRING@ fF of wiring capacitance (`ring.area_um2`
+and `ring.wiring_fF`).
 
 | Point | Band | Code 0 (MHz) | Code 7 (MHz) | coverage_pct |
 |---|---|---|---|---|
-| tt, -40 C, 1.71 V | 0 | 372.1 | 1092.2 | 9.22 |
-| tt, -40 C, 1.89 V | 0 | 360.7 | 1174.5 | 17.45 |
-| tt, 125 C, 1.71 V | 1 | 388.1 | 1025.6 | 2.56 |
-| tt, 125 C, 1.89 V | 1 | 401.9 | 1131.1 | 13.11 |
-| ss_hot, -40 C, 1.71 V | 1 | 462.2 | 1133.9 | 7.55 |
-| ss_hot, -40 C, 1.89 V | 0 | 361.6 | 1077.6 | 7.76 |
-| ss_hot, 125 C, 1.71 V | 2 | 461.5 | 1060.5 | 6.05 |
-| ss_hot, 125 C, 1.89 V | 1 | 375.1 | 1022.0 | 2.20 |
-| ff_cold, -40 C, 1.71 V | 0 | 378.2 | 1215.1 | 21.51 |
-| ff_cold, -40 C, 1.89 V | 0 | 372.5 | 1276.2 | 25.50 |
-| ff_cold, 125 C, 1.71 V | 1 | 438.0 | 1185.4 | 12.40 |
-| ff_cold, 125 C, 1.89 V | 0 | 354.7 | 1063.8 | 6.38 |
+@RINGTABLE@
 
-The stretch rows are printed and gate nothing. jitter_stretch (12 ps) and relock_fast (2 us) are
-met at every corner, and relock_speedup (at least 3) reads 1.41, 1.68 and 1.68.
+The stretch rows are printed and gate nothing. jitter_stretch (12 ps) is met at every corner,
+relock_fast (2 us) reads @relock_fast@, and relock_speedup (at least 3) reads @speedup@.
 
 Further figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band chosen by band search | 0 | 2 | 0 |
-| Closed-loop -3 dB bandwidth, least and greatest over M (MHz), model | 2.61, 2.98 | 2.71, 2.88 | 2.64, 2.97 |
-| Ring power at 1 GHz (mW), vco bench | 5.60 | 5.53 | 6.15 |
-| Preset code and cp_scale for M = 10 in the loop bench | 7, 30 | 6, 42 | 6, 22 |
-| Mean phase error, settling run, transistor run and model (ps) | -44.1, -37.7, -13.6 | -10.0, -34.7, 3.7 | -28.5, -45.1, -33.7 |
-| Drift of the locked error over its last ten cycles (ps), loop bench | 1.46 | 1.90 | 0.28 |
-| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 171, 170, 192, 925 | 176, 172, 163, 832 | 187, 216, 208, 1010 |
-| CPU time of the model bench (s) | 305 | 304 | 323 |
-| CPU time of the preset bench (s) | 452 | 321 | 359 |
+| Band chosen by band search | @chosen_band@ |
+| Ring power at 1 GHz (mW), vco bench, extracted ring | @ring_power@ |
+| cp_scale for M = 10 in the loop bench | @cp_scale@ |
+| Mean phase error, settling run and transistor run (ps) | @means@ |
+| Drift of the locked error over its last ten cycles (ps), loop bench | @drift@ |
+| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | @loopcpu@ |
+| CPU time of the model bench (s) | @modelcpu@ |
 
 The faults that the run planted, each a patch applied to a copy, were all caught:
 
-| Fault | Slip | Row that catches it |
+| Fault | Slip | Check that catches it |
 |---|---|---|
-| hop_keeps_locked | the controller leaves locked set when a hop starts | logic_bench (6 failures) |
-| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error (36.5 to 46.1% over the corners) |
-| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin (49.8 deg at tt and 47.4 at ss_hot; 51.4 at ff_cold) |
+| hop_keeps_locked | the controller leaves locked set when a hop starts | logic_bench |
+| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error |
+| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin (48.6 deg at tt and 41.8 at ss_hot in the runs made while fixing the model bench) |
+| ring_input_via_missing | the middle stage's input via left out of the ring's layout script | LVS of `signoff/ring.toml` |
 
-The whole `.ci/run` took 40.1 minutes of wall time and 11,600 s of CPU on 8 cores, within the 60
-minutes that it must stay within but over the 30 that it aims at. The spec benches of
-`flashlock.toml` took 1770 s of wall time, led by the loop bench, the three faults 534 s after them,
-and the ring's configuration 72 s.
+@CPU@
 
 The jitter estimate takes the reference as clean. No noiseless transient is used for it. The plot
-below is the estimate by source at ff_cold, the worst corner, from a `signoff sim` run of the model
-bench on commit babc5e8 (schematic), whose figures the sign-off run repeated.
+below is the estimate by source at ff_cold, the worst corner, from the model bench of the sign-off
+run above (extracted ring).
 
 ![Phase noise by source at ff_cold](doc/phase_noise.png)
 
@@ -181,8 +170,8 @@ specification allows, so the bench uses the split that the specification describ
   phase. The reference is placed at the phase error that the settling run settled to
   (`settle_mean_error_ps`, the mean over its last ten cycles) rather than at zero, so that the
   transistor run starts near its own offset. The two offsets need not agree, since the settling
-  run's ring and dividers are behavioural and its ring clock does not switch. In the sign-off run
-  they were -44.1 and -37.7 ps at tt and -28.5 and -45.1 ps at ff_cold (Results).
+  run's ring and dividers are behavioural and its ring clock does not switch. The sign-off run's
+  pairs are in Results.
 - **Transistor run.** Every block is transistors, from the start point. The pump is enabled and
   21 reference edges pass in lock, then every reference edge comes 1 ns later and 32 more cycles
   run. The last ten cycles before the step give the count and the lock error, and the twenty
@@ -226,14 +215,14 @@ The sign-off run's figures of this bench are in Results. On the ring before the 
 as it was before these changes (cp_scale 31, a locked run and a step run from zero phase error)
 took 1588 s of CPU and 946 s of wall time at tt (commit 54280ae, `signoff sim`, schematic). Its
 settling run started 20.5 ns off, and its spur read -61.0 dBc over a window that still held the
-settling from zero phase error. In the sign-off run the bench took 1343 to 1621 s
-of CPU a corner.
+settling from zero phase error. In the sign-off run above the bench took @loopbench@ s of CPU at
+tt, ss_hot and ff_cold (extracted ring).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is from a `signoff sim` run of the loop bench at tt on commit f4f0308 (`make loop` makes
-it anew, schematic), whose figures the sign-off run repeated. `doc/tuning.png` shows the ring's
-tuning curves from the vco bench at tt on the same schematics (schematic).
+The plot is from the loop bench at tt in the sign-off run above (extracted ring; `make loop` makes
+it anew). `doc/tuning.png` shows the ring's tuning curves from the vco bench at tt (`make
+ring-tables` on commit 706eec2, extracted ring), whose figures the sign-off run repeated.
 
 `make loop-whole` runs the whole loop on transistors from the preset instead (`bench/loop.py
 --whole`, which takes its table on transistors). It is not part of CI. Its one run at tt, on a
@@ -277,7 +266,7 @@ Each table's codes are dealt into as many simulator sessions as the bench has wo
 (`--workers`, three by default), and the tables at the window's corners run side by side. In
 `signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
 tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off run above, with every
-core busy, it took 629, 353 and 396 s of CPU.
+core busy and the extracted ring, it took @presetcpu@ s of CPU.
 
 The preset window ran at 100 ps a step with the ring running until the held ring was measured
 against it (`signoff sim` at every corner, schematic, commit 8b10845). Every figure that the
@@ -293,23 +282,14 @@ calibration. With tables taken at the far corners of that window (four at tt, 12
 at ss_hot, -35 C and 1.885 V at ff_cold) the preset stays within the specification's 10% at
 every corner, in the runs below.
 
-The figures come from the preset bench in the sign-off run above (schematic). Errors are
+The figures come from the preset bench in the sign-off run above (extracted ring). Errors are
 magnitudes against M x 100 MHz.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| error_pct, worst of all (%) | 8.43 | 7.32 | 7.22 |
-| Worst case | hop 10 to 5, code 2 from the tables at 22 C | hop 10 to 5, code 0 from the table at 120 C | table, M = 8 |
-| Band from band search | 0 | 2 | 0 |
-| Code for M = 5 to 10, RTL controller | 3 4 5 5 6 7 | 1 2 3 4 5 6 | 2 3 4 4 5 6 |
-| Table error, worst M (%) | 7.83 | 6.32 | 7.22 |
-| Hop 5 to 10 (%) | code 7: 2.92 | code 6: 4.15 | code 6: 5.98 |
-| Hop 10 to 5 (%) | code 3: 7.77, code 2: 8.43 | code 1: 6.30, code 0: 7.32 | code 2: 4.33 |
-| vc step at release, largest (mV) | 1.19 | 0.85 | 1.08 |
+@PRESETTABLE@
 
-At tt the tables taken at 22 C move the choice for M = 5 from code 3 to code 2 and land 8.4% off,
-against 7.8% with the corner's own table. The hop 10 to 5 is run for every code that a table of
-the window picks.
+The hop 10 to 5 is run for every code that a table of the window picks.
 
 ## Pump bench
 
