@@ -635,13 +635,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
-    parser.add_argument("--every-band", action="store_true",
-                        help="fit all four bands, not only those up to the one that band search picks")
     args = parser.parse_args(argv)
 
     header, netlist, folder, _ = environment()
     vdd = supply(header)
-    blocks = fit_blocks(header, netlist, folder, vdd, args.workers, every_band=args.every_band and not args.loop)
+    blocks = fit_blocks(header, netlist, folder, vdd, args.workers, every_band=not args.loop)
     print(f"fit_cpu_s = {blocks['fit_cpu_s']:.1f}")
     print(f"chosen_band = {blocks['band']}")
     print(f"lock_ring_mhz = {blocks['lock_hz'] / 1e6:.3f}")

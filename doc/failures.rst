@@ -340,6 +340,11 @@ Ring layout
   Fix: a hop that does not settle gives no relock figure, which fails its rows, while the loop gain
   and noise are still measured. The faulted model then read 41.8 deg at ss_hot (``signoff sim``
   on a patched copy).
+- **Model bench fitted short of four bands.** To save CPU the model bench was made to fit the
+  ring's bands only up to the one that band search picks, as the loop bench does. Its hop deck then
+  failed in ngspice at tt and ff_cold (``.ci/run`` on commit 4cd8889), because the model takes four
+  band curves and the loop bench's padding with the chosen band's curve was not carried over.
+  Fix: the model bench fits every band again, as in the sign-off run on commit fa519d3.
 - **Logic cases tied to band 0 at tt.** With the wider bands, band search picks band 1 at tt and
   band 3 at ss_hot, and the logic tests and the not-rising case assumed band 0 and band 2. Fix: the
   case flattens codes 3 and 4 of band 1, and the expected bands follow the tables.

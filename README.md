@@ -118,14 +118,14 @@ benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 
 | Block bench | Run | Model parameters |
 |---|---|---|
-| ring (vco bench deck) | five vc points of each band from the slowest up to the one that band search picks, then ring points at the lock until it runs within 0.1% of 1 GHz | cubic curve for each band fitted, anchored at the lock point; the bands above take the chosen band's curve |
+| ring (vco bench deck) | four bands at five vc points, then ring points at the lock until it runs within 0.1% of 1 GHz | cubic curve for each band, anchored at the lock point |
 | pump | operating points of each leg up and down, vc held at the lock | leg currents, up to down ratio, idle current |
 | PFD and pump | four reference cycles at zero phase | net charge a cycle, reset pulse width |
 | DAC | operating points at each code, 0.1 V either side of the tap, and with the DAC off | tap voltages, output resistance, off leakage |
 | filter | admittance at 10 Hz and 200 MHz | R, C1, C2 with wire loads |
 | dividers | restart at 1 GHz, M = 10 | ring cycles to the first feedback edge, clock-to-output delay |
 
-The bands above the chosen one are never reached by band search, so the bench leaves them unfitted to save CPU; `python3 bench/model.py --every-band`, run with a sign-off run folder's environment, fits all four for a parameter set to ship. It then runs the model from reset through the controller's bias wait, band search and calibration
+It then runs the model from reset through the controller's bias wait, band search and calibration
 to lock at M = 5, writes M = 10 (`relock_us`), writes M = 5, and writes M = 10 again with the DAC
 cut off (`speedup` is the relock time without the preset over the time with it). A hop's relock
 time runs from the register write to the reference edge after which the phase error stays under
