@@ -95,7 +95,7 @@ noise: venv all
 	cat $(NOISE_RUN).txt
 	python3 bench/plot_noise.py $(NOISE_RUN) doc/phase_noise.png --corner $(NOISE_CORNER) \
 	  --jitter $$(sed -n 's/^jitter_ps = //p' $(NOISE_RUN).txt) \
-	  --run "make noise: vco bench, then bench/noise.py at R = 12 kOhm, Icp = 23.25 uA (schematic)"
+	  --run "make noise: vco bench, then bench/noise.py at R = 12 kOhm, Icp = 23.25 uA (extracted ring)"
 
 # shortest bench of each block at the crossings, one run folder each, not run in CI
 # A missed row makes signoff sim exit non-zero; the run is kept and its exit status recorded.
@@ -120,7 +120,7 @@ model: venv all
 	-signoff sim signoff/flashlock.toml model --corner $(MODEL_CORNER)
 	python3 bench/plot_noise.py $(MODEL_RUN)/noise doc/phase_noise.png --corner $(MODEL_CORNER) \
 	  --jitter $$(sed -n 's/^jitter_ps = //p' $(MODEL_RUN)/command.log) \
-	  --run "make model: model bench, noise budget at the fitted M = 10 lock point (schematic)"
+	  --run "make model: model bench, noise budget at the fitted M = 10 lock point (extracted ring)"
 
 # ring tables of the logic bench from vco runs at its three corners, with the sources they depend on
 # The vco run exits non-zero while its own span rows are missed, so its verdict is not used here.

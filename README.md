@@ -21,9 +21,12 @@ pump takes over.
 
 ## Results
 
-Figures from the last sign-off run: `.ci/run` on commit @COMMIT@ in a fresh clone with an empty
-HOME, which ran `make test` and `signoff run` on `signoff/flashlock.toml` and `signoff/ring.toml`,
-and ended @VERDICT@. The ring is simulated from its drawn layout (Magic's extraction, capacitance
+Figures from the last complete sign-off runs: `signoff run signoff/flashlock.toml` on commit
+fa519d3, which ended SIGNOFF FAIL on one fault (below), and `signoff run signoff/ring.toml` on
+commit 706eec2, which ended SIGNOFF PASS. A fresh-clone `.ci/run` on commit 4cd8889 ended SIGNOFF FAIL,
+because its model bench, then fitting the ring only up to the chosen band, failed at tt and ff_cold
+(failures record, ring layout); the bench fits every band again since. A fresh-clone `.ci/run` on
+the commit that put it back was started last, and its result is not recorded here. The ring is simulated from its drawn layout (Magic's extraction, capacitance
 only) in every bench of both configurations; every other block is a schematic with estimated wire
 loads, since no other block is drawn. "Extracted" below marks a figure whose deck holds the
 extracted ring. The model figures come from the behavioural loop fitted to those block benches at
@@ -33,70 +36,92 @@ code-step rows.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 500 | @range_low@ | vco, extracted ring, band by band search |
-| range_high (MHz) | at least 1000 | @range_high@ | vco, extracted ring |
-| band_overlap (%) | at least 5 | @band_overlap@ | vco, extracted ring |
-| band_span_min (own row) | at least 2.6 | @band_span_min@ | vco, extracted ring |
-| band_span_max (own row) | at most 2.9 | @band_span_max@ | vco, extracted ring |
-| code_step_max (own row) | at most 1.16 | @code_step_max@ | vco, extracted ring |
-| preset_error (%) | at most 10 | @preset_error@ | preset, extracted ring |
-| static_phase (ps), 16 samples | at most 150 | @static_phase@ | pump, schematic with mismatch |
-| amp_overshoot (own row, %) | at most 10 | @amp_overshoot@ | pump_step, schematic |
-| amp_offset (own row, mV) | at most 3 | @amp_offset@ | pump_step, schematic |
-| relock (us) | at most 4 | @relock@ | model, fitted to extracted ring |
-| bandwidth_low (MHz) | at least 1.2 | @bandwidth_low@ | model, unity gain, M = 5 to 10 |
-| bandwidth_high (MHz) | at most 3.0 | @bandwidth_high@ | model |
-| phase_margin (deg) | at least 50 | @phase_margin@ | model |
-| jitter (ps) | at most 15 | @jitter@ | model bench, noise-budget estimate, extracted ring |
-| lock_typical, lock_corners (ps) | at most 100 | @lock@ | loop, extracted ring |
-| lock_count | 0 | @lock_count@ | loop, extracted ring |
-| spur (dBc) | at most -35 | @spur@ | loop, extracted ring |
-| power (mW) | at most 9, tt | @power@ | | | loop, extracted ring |
-| model_agreement (%) | at most 20 | @model_agreement@ | loop, extracted ring against the model |
-| switch_pulse (own row, ring periods) | at least 0.45 | @switch_pulse@ | buf, schematic |
-| switch_failures (own row) | 0 | @switch_failures@ | buf, schematic |
-| duty_low, duty_high (own rows, %) | 45 to 55 | @duty@ | buf, schematic |
-| divider (own row) | 0 | @divider@ | divider, schematic |
-| logic_bench, logic_cases | 0 failures, at least 8 cases | @logic@ | | | logic, RTL |
-| logic_reset | 0 | @reset@ | | | reset, RTL |
+| range_low (MHz) | at most 500 | 341.3 | 456.7 | 308.1 | vco, extracted ring, band by band search |
+| range_high (MHz) | at least 1000 | 1072.1 | 1023.3 | 1101.3 | vco, extracted ring |
+| band_overlap (%) | at least 5 | 130.6 | 101.4 | 159.4 | vco, extracted ring |
+| band_span_min (own row) | at least 2.6 | 2.646 | 2.240, missed | 3.068 | vco, extracted ring |
+| band_span_max (own row) | at most 2.9 | 3.313, missed | 2.975, missed | 3.574, missed | vco, extracted ring |
+| code_step_max (own row) | at most 1.16 | 1.180, missed | 1.147 | 1.222, missed | vco, extracted ring |
+| preset_error (%) | at most 10 | 7.11 | 5.44 | 9.75 | preset, extracted ring |
+| static_phase (ps), 16 samples | at most 150 | 74.1 | 74.3 | 82.4 | pump, schematic with mismatch |
+| amp_overshoot (own row, %) | at most 10 | 0.00 | 0.00 | 0.24 | pump_step, schematic |
+| amp_offset (own row, mV) | at most 3 | 0.94 | 0.48 | 1.86 | pump_step, schematic |
+| relock (us) | at most 4 | 1.79 | 2.03 | 1.43 | model, fitted to extracted ring |
+| bandwidth_low (MHz) | at least 1.2 | 1.70 | 1.54 | 1.66 | model, unity gain, M = 5 to 10 |
+| bandwidth_high (MHz) | at most 3.0 | 1.84 | 2.06 | 1.79 | model |
+| phase_margin (deg) | at least 50 | 55.8 | 54.1 | 53.5 | model |
+| jitter (ps) | at most 15 | 6.83 | 4.80 | 7.17 | model bench, noise-budget estimate, extracted ring |
+| lock_typical, lock_corners (ps) | at most 100 | 49.7 | 36.7 | 47.1 | loop, extracted ring |
+| lock_count | 0 | 0 | 0 | 0 | loop, extracted ring |
+| spur (dBc) | at most -35 | -80.4 | -72.0 | -73.5 | loop, extracted ring |
+| power (mW) | at most 9, tt | 8.16 | | | loop, extracted ring |
+| model_agreement (%) | at most 20 | 5.2 | 8.6 | 4.5 | loop, extracted ring against the model |
+| switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.481 | buf, schematic |
+| switch_failures (own row) | 0 | 0 | 0 | 0 | buf, schematic |
+| duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, schematic |
+| divider (own row) | 0 | 0 | 0 | 0 | divider, schematic |
+| logic_bench, logic_cases | 0 failures, at least 8 cases | 0 of 19 | | | logic, RTL |
+| logic_reset | 0 | 0 | | | reset, RTL |
 
-The ring's own configuration, `signoff/ring.toml`, ended @RINGVERDICT@: DRC (Magic's full rules and
+The ring's own configuration, `signoff/ring.toml`, ended SIGNOFF PASS: DRC (Magic's full rules and
 the kit's KLayout deck) and LVS pass, the layout fault is caught, and `ring_coverage` is met on the
 extracted ring at all twelve points (every corner at -40 and 125 C and at 1.71 and 1.89 V). Its
-least margin is @COVERAGE@%, at ss_hot's process and passives at 125 C and 1.71 V, where band 3
-runs from 456.7 MHz at code 0 to 1023.3 MHz at code 7. The drawn ring covers @AREA@ um2
-(107.7 by 74.75 um), and its extraction holds @WIRING@ fF of wiring capacitance (`ring.area_um2`
+least margin is 2.33%, at ss_hot's process and passives at 125 C and 1.71 V, where band 3
+runs from 456.7 MHz at code 0 to 1023.3 MHz at code 7. The drawn ring covers 8048 um2
+(107.7 by 74.75 um), and its extraction holds 1151 fF of wiring capacitance (`ring.area_um2`
 and `ring.wiring_fF`).
 
 | Point | Band | Code 0 (MHz) | Code 7 (MHz) | coverage_pct |
 |---|---|---|---|---|
-@RINGTABLE@
+| tt, -40 C, 1.71 V | 1 | 377.8 | 1097.3 | 9.73 |
+| tt, -40 C, 1.89 V | 1 | 375.7 | 1215.2 | 21.52 |
+| tt, 125 C, 1.71 V | 2 | 393.2 | 1036.9 | 3.69 |
+| tt, 125 C, 1.89 V | 2 | 414.8 | 1166.3 | 16.63 |
+| ss_hot, -40 C, 1.71 V | 2 | 444.7 | 1101.0 | 10.10 |
+| ss_hot, -40 C, 1.89 V | 1 | 365.2 | 1071.6 | 7.16 |
+| ss_hot, 125 C, 1.71 V | 3 | 456.7 | 1023.3 | 2.33 |
+| ss_hot, 125 C, 1.89 V | 2 | 385.7 | 1040.0 | 4.00 |
+| ff_cold, -40 C, 1.71 V | 0 | 307.3 | 1037.0 | 3.70 |
+| ff_cold, -40 C, 1.89 V | 0 | 308.1 | 1101.3 | 10.13 |
+| ff_cold, 125 C, 1.71 V | 1 | 343.7 | 1032.3 | 3.23 |
+| ff_cold, 125 C, 1.89 V | 1 | 363.0 | 1137.1 | 13.71 |
 
 The stretch rows are printed and gate nothing. jitter_stretch (12 ps) is met at every corner,
-relock_fast (2 us) reads @relock_fast@, and relock_speedup (at least 3) reads @speedup@.
+relock_fast (2 us) reads 1.79, 2.03, 1.43 us, and relock_speedup (at least 3) reads 1.34, 1.31, 1.66.
 
 Further figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band chosen by band search | @chosen_band@ |
-| Ring power at 1 GHz (mW), vco bench, extracted ring | @ring_power@ |
-| cp_scale for M = 10 in the loop bench | @cp_scale@ |
-| Mean phase error, settling run and transistor run (ps) | @means@ |
-| Drift of the locked error over its last ten cycles (ps), loop bench | @drift@ |
-| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | @loopcpu@ |
-| CPU time of the model bench (s) | @modelcpu@ |
+| Band chosen by band search | 1 | 3 | 0 |
+| Ring power at 1 GHz (mW), vco bench, extracted ring | 6.76 | 7.02 | 7.54 |
+| cp_scale for M = 10 in the loop bench | 32 | 60 | 26 |
+| Mean phase error, settling run and transistor run (ps) | -40.5, -34.0 | -2.6, -36.3 | -29.5, -46.1 |
+| Drift of the locked error over its last ten cycles (ps), loop bench | 0.37 | 0.68 | 1.30 |
+| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 129, 152, 168, 822 | 207, 141, 168, 763 | 92, 195, 189, 933 |
+| CPU time of the model bench (s) | 362 | 368 | 380 |
 
-The faults that the run planted, each a patch applied to a copy, were all caught:
+The faults, each a patch applied to a copy, were caught but for one:
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
 | hop_keeps_locked | the controller leaves locked set when a hop starts | logic_bench |
 | dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error |
-| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin (48.6 deg at tt and 41.8 at ss_hot in the runs made while fixing the model bench) |
-| ring_input_via_missing | the middle stage's input via left out of the ring's layout script | LVS of `signoff/ring.toml` |
+| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | not caught in the run on fa519d3: phase_margin read 48.6 deg at tt, but the model bench stopped at ss_hot when the faulted loop did not relock after the hop back to M = 5, so the row had no value there. The bench now reports such a hop as unmeasured and goes on; a `signoff sim` of the faulted model bench at ss_hot then read 41.8 deg. No whole sign-off run has judged it since. |
+| ring_input_via_missing | the middle stage's input via left out of the ring's layout script | LVS of `signoff/ring.toml` (run on 706eec2) |
 
-@CPU@
+The run of `signoff/flashlock.toml` on fa519d3 took 38.1 minutes of wall time and 10,845 s of CPU
+(user and system) on 8 cores, while other benches ran beside it; the ring's configuration takes
+about 750 s more (twelve ring runs of 54 to 70 s). That puts the whole `.ci/run` near 11,700 s,
+about 195 CPU-minutes, over the 180 that it must stay within on a 2-core machine. The cuts made to
+the loop and preset benches took out about 1,300 s on the schematic ring, and the extracted ring
+added more than that back (the vco bench went from 159 to 249 s at tt).
+
+The fresh-clone `.ci/run` on 4cd8889 took 39.3 minutes of wall time and 11,440 s of CPU up to the
+end of `signoff/flashlock.toml`, where it stopped, with the model bench cut short at two corners;
+with those benches whole and the ring's configuration it comes to about 12,500 s, about 208
+CPU-minutes. The CI stays within its 60 minutes of wall time on 8 cores, but not within 180
+CPU-minutes.
 
 The jitter estimate takes the reference as clean. No noiseless transient is used for it. The plot
 below is the estimate by source at ff_cold, the worst corner, from the model bench of the sign-off
@@ -215,7 +240,7 @@ The sign-off run's figures of this bench are in Results. On the ring before the 
 as it was before these changes (cp_scale 31, a locked run and a step run from zero phase error)
 took 1588 s of CPU and 946 s of wall time at tt (commit 54280ae, `signoff sim`, schematic). Its
 settling run started 20.5 ns off, and its spur read -61.0 dBc over a window that still held the
-settling from zero phase error. In the sign-off run above the bench took @loopbench@ s of CPU at
+settling from zero phase error. In the sign-off run above the bench took 1272, 1280, 1411 s of CPU at
 tt, ss_hot and ff_cold (extracted ring).
 
 ![Lock transient at tt](doc/lock_transient.png)
@@ -266,7 +291,7 @@ Each table's codes are dealt into as many simulator sessions as the bench has wo
 (`--workers`, three by default), and the tables at the window's corners run side by side. In
 `signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
 tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off run above, with every
-core busy and the extracted ring, it took @presetcpu@ s of CPU.
+core busy and the extracted ring, it took 425, 279, 217 s of CPU.
 
 The preset window ran at 100 ps a step with the ring running until the held ring was measured
 against it (`signoff sim` at every corner, schematic, commit 8b10845). Every figure that the
@@ -287,7 +312,13 @@ magnitudes against M x 100 MHz.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-@PRESETTABLE@
+| error_pct, worst of all (%) | 7.11 | 5.44 | 9.75 |
+| Band from band search | 1 | 3 | 0 |
+| Code for M = 5 to 10, RTL controller | 2 3 4 5 6 7 | 1 2 3 4 6 7 | 3 4 5 5 6 7 |
+| Table error, worst M (%) | 7.11 | 5.44 | 9.67 |
+| Hop 5 to 10 (%) | code 7: 7.09 | code 7: 2.22 | code 7: 9.75 |
+| Hop 10 to 5 (%) | code 2: 5.48 | code 1: 5.30 | code 3: 3.09 |
+| vc step at release, largest (mV) | 1.19 | 1.09 | 1.24 |
 
 The hop 10 to 5 is run for every code that a table of the window picks.
 
