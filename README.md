@@ -31,8 +31,8 @@ only) in every bench of both configurations; every other block is a schematic wi
 loads, since no other block is drawn. "Extracted" below marks a figure whose deck holds the
 extracted ring. The model figures come from the behavioural loop fitted to those block benches at
 the same corner. Every binding row is met at every corner that it names. The rows that stay open
-(`signoff/pending`) are the flow's, whose script is not built yet, and the ring's own span and
-code-step rows.
+(`signoff/pending`) are the flow's, whose script is not built yet, the ring's own span and
+code-step rows, and the CI's CPU time (below).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
