@@ -26,7 +26,9 @@ fa519d3, which ended SIGNOFF FAIL on one fault (below), and `signoff run signoff
 commit 706eec2, which ended SIGNOFF PASS. A fresh-clone `.ci/run` on commit 4cd8889 ended SIGNOFF FAIL,
 because its model bench, then fitting the ring only up to the chosen band, failed at tt and ff_cold
 (failures record, ring layout); the bench fits every band again since. A fresh-clone `.ci/run` on
-the commit that put it back was started last, and its result is not recorded here. The ring is simulated from its drawn layout (Magic's extraction, capacitance
+de488ef, with an empty HOME, ended SIGNOFF OPEN on `signoff/flashlock.toml` (26 of 34 items, every
+miss listed, all three faults caught, pump_mirror_doubled included) and SIGNOFF PASS on
+`signoff/ring.toml`. It took 46.8 minutes of wall time and 13,536 s of CPU (225 CPU-minutes). The ring is simulated from its drawn layout (Magic's extraction, capacitance
 only) in every bench of both configurations; every other block is a schematic with estimated wire
 loads, since no other block is drawn. "Extracted" below marks a figure whose deck holds the
 extracted ring. The model figures come from the behavioural loop fitted to those block benches at
