@@ -125,16 +125,10 @@ def ring_curves(vdd, done):
     return {"centre": centre, "low": CURVE_LOW * vdd, "high": CURVE_HIGH * vdd, "curves": curves, "points": points}
 
 
-def fit_ring(header, netlist, folder, vdd, workers):
-    netlist = ring_cells(netlist, folder)
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        done = dict(pool.map(lambda band: ring_points(header, netlist, folder / f"ring{band}", band), range(4)))
-    return ring_curves(vdd, done)
-
-
 def search_ring(header, netlist, folder, vdd, taps):
     """Curves from the slowest band up, one band at a time, until one reaches the M = 10 count at
-    its top tap, as band search goes. The bands above it are left unfitted."""
+    its top tap, as band search goes. The bands above it are left unfitted, since neither band
+    search nor a hop ever reaches them."""
     netlist = ring_cells(netlist, folder)
     done = {}
     for band in range(4):
@@ -570,13 +564,13 @@ def lock_point(header, netlist, folder, vdd, band, ring, tolerance=1e-3, tries=3
 
 # MAIN
 
-def fit_blocks(header, netlist, folder, vdd, workers, every_band=True):
-    """The model's blocks fitted at the corner. Without EVERY_BAND the ring's curves stop at the band
-    that band search picks, for a bench that runs at that band alone."""
+def fit_blocks(header, netlist, folder, vdd, workers):
+    """The model's blocks fitted at the corner. The ring's curves stop at the band that band search
+    picks."""
     started = child_cpu()
     cells = kit.with_bench_cells(netlist, folder, DRIVERS)
     taps = [fraction * vdd for fraction in TAP_FRACTIONS]
-    ring = fit_ring(header, netlist, folder, vdd, workers) if every_band else search_ring(header, netlist, folder, vdd, taps)
+    ring = search_ring(header, netlist, folder, vdd, taps)
     band = chosen_band(ring, taps)
     lock_vc, lock_hz = lock_point(header, netlist, folder / "lock", vdd, band, ring)
     ring["curves"][band] = fit.anchored(ring["curves"][band], lock_vc, lock_hz, ring["centre"], ring["low"], ring["high"])
@@ -595,9 +589,17 @@ def fit_blocks(header, netlist, folder, vdd, workers, every_band=True):
     return blocks
 
 
+def padded(ring, band):
+    """RING with the bands above BAND, which the fit left out, given BAND's curve, since the model
+    takes a curve for each of the four band inputs."""
+    ring = dict(ring)
+    ring["curves"] = list(ring["curves"]) + [ring["curves"][band]] * (4 - len(ring["curves"]))
+    return ring
+
+
 def model_figures(header, netlist, folder, vdd, blocks, noise_budget=True):
     figures = {}
-    params = parameters(vdd, blocks["ring"], blocks["pump"], blocks["charge"], blocks["dac"], blocks["lpf"],
+    params = parameters(vdd, padded(blocks["ring"], blocks["band"]), blocks["pump"], blocks["charge"], blocks["dac"], blocks["lpf"],
                         blocks["divider"])
     (folder / "model_params.spice").write_text(parameter_lines(params) + "\n")
     osdi, vvp = compile_models(folder / "model")
@@ -639,7 +641,7 @@ def main(argv=None):
 
     header, netlist, folder, _ = environment()
     vdd = supply(header)
-    blocks = fit_blocks(header, netlist, folder, vdd, args.workers, every_band=not args.loop)
+    blocks = fit_blocks(header, netlist, folder, vdd, args.workers)
     print(f"fit_cpu_s = {blocks['fit_cpu_s']:.1f}")
     print(f"chosen_band = {blocks['band']}")
     print(f"lock_ring_mhz = {blocks['lock_hz'] / 1e6:.3f}")

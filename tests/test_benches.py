@@ -1037,10 +1037,27 @@ def test_search_stops_at_the_band_that_band_search_picks(monkeypatch, tmp_path):
     searched = model.search_ring("header", "netlist", tmp_path, vdd, volts)
     assert asked == [0, 1]
     assert len(searched["curves"]) == 2
-    every = model.fit_ring("header", "netlist", tmp_path, vdd, 2)
+    every = model.ring_curves(vdd, {band: model.ring_points("header", "netlist", tmp_path, band)[1] for band in range(4)})
     assert model.chosen_band(searched, volts) == model.chosen_band(every, volts) == 1
     assert searched["curves"][1] == pytest.approx(every["curves"][1], rel=1e-12)
     assert model.fit.evaluate(searched["curves"][1], volts[-1], vdd / 2, 0.2 * vdd, 0.8 * vdd) == pytest.approx(1100e6, rel=1e-9)
+
+
+def test_bands_above_the_chosen_one_take_its_curve(monkeypatch, tmp_path):
+    vdd = 1.8
+    volts = [fraction * vdd for fraction in taps.TAP_FRACTIONS]
+    straight_bands(monkeypatch, [800, 1100, 1400, 1700])
+    searched = model.search_ring("header", "netlist", tmp_path, vdd, volts)
+    ring = model.padded(searched, 1)
+    assert len(ring["curves"]) == 4 and len(searched["curves"]) == 2
+    assert ring["curves"][0] == searched["curves"][0]
+    assert ring["curves"][2] == ring["curves"][3] == searched["curves"][1]
+    assert ring["curves"][0] != ring["curves"][1]
+    values = model.parameters(vdd, ring, {"up": [1e-6] * 6, "down": [1e-6] * 6, "idle": 0.0},
+                              {"zero_charge": 0.0, "reset_width": 1e-10}, {"taps": volts, "leak_vc": 0.0, "leak_v1": 0.0,
+                                                                         "rout_vc": 1e3, "rout_v1": 1e3},
+                              {"r": 1e4, "c1": 1e-10, "c2": 6e-12}, {"restart_cycles": 1, "fb_delay": 1e-9})
+    assert values["fl_a30"] == values["fl_a10"] != values["fl_a00"]
 
 
 def test_search_takes_the_slowest_band_that_reaches(monkeypatch, tmp_path):
@@ -1059,3 +1076,32 @@ def test_search_without_a_band_at_1ghz_fits_every_band_and_fails(monkeypatch, tm
     assert asked == [0, 1, 2, 3]
     with pytest.raises(SimulationError):
         model.chosen_band(searched, volts)
+
+
+# DAC PRESET LEVELS
+
+def test_rising_levels_have_no_order_error():
+    dac_levels = load("dac_levels")
+    assert dac_levels.order_errors([0.45, 0.56, 0.65, 0.75, 0.86, 1.0, 1.15, 1.35]) == 0
+
+
+def test_crossed_code_bits_give_two_order_errors():
+    dac_levels = load("dac_levels")
+    levels = [0.45, 0.56, 0.65, 0.75, 0.86, 1.0, 1.15, 1.35]
+    crossed = [levels[(code & 4) | ((code & 1) << 1) | ((code >> 1) & 1)] for code in range(8)]
+    assert crossed == [0.45, 0.65, 0.56, 0.75, 0.86, 1.15, 1.0, 1.35]
+    assert dac_levels.order_errors(crossed) == 2
+    assert dac_levels.order_errors(levels[::-1]) == 7
+
+
+def test_equal_levels_count_as_an_order_error():
+    dac_levels = load("dac_levels")
+    assert dac_levels.order_errors([0.45, 0.56, 0.56, 0.75, 0.86, 1.0, 1.15, 1.35]) == 1
+
+
+@pytest.mark.parametrize("levels", [[0.45] * 7, [0.45, 0.56, float("nan"), 0.75, 0.86, 1.0, 1.15, 1.35],
+                                    ["a"] * 8, None])
+def test_garbled_levels_fail(levels):
+    dac_levels = load("dac_levels")
+    with pytest.raises(ValueError):
+        dac_levels.order_errors(levels)
