@@ -80,8 +80,9 @@ def controls(static, changes, vdd):
 
 def deck(title, header, cells, conditions, vdd, static, changes, initial, control, divider=True, held=False):
     """The preset path (bias, DAC, filter, ring, dividers) with the pump off, loaded as in the top.
-    Without DIVIDER, divm and the phase detector's flop that it drives are left out. HELD holds the
-    ring's n0 low, so that the ring stands still with its bias and its load on vc in place."""
+    Without DIVIDER, divm gives way to the clock gates that it hangs on ck2, and the phase detector's
+    flop that fb drives is left out. HELD holds the ring's n0 low, so that the ring stands still with
+    its bias and its load on vc in place."""
     overrides = []
     hold = ["vhold_n0 xring.n0 0 0"] if held else []
     feedback = ["xdivm vdd 0 ck2 m0 m1 m2 m3 div_rst fb divm", top.wire_loads(["fb"])]
@@ -89,7 +90,11 @@ def deck(title, header, cells, conditions, vdd, static, changes, initial, contro
                      "xpfd_clock_n pfd_clock fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
                      "xpfd_clock_p pfd_clock fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15"]
     if not divider:
-        feedback, feedback_load = [], []
+        feedback = ["* clock gates of divm's four TSPC stages, lumped, and its own clk wire",
+                    "xdivm_clock_n divm_clock ck2 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15",
+                    "xdivm_clock_p divm_clock ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15",
+                    "cdivm_clk ck2 0 6f"]
+        feedback_load = []
     if conditions is not None:
         overrides = [f".temp {conditions[0]:.6g}", f".param vdd={conditions[1]:.6g}"]
     return "\n".join([
@@ -187,7 +192,10 @@ def static_run(job):
         control += [f"alter v_code{bit} dc = {level * vdd:.6g}" for bit, level in enumerate(bits(code, 3))]
         control += [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {data} " + " ".join(f"v({s})" for s in SIGNALS)]
         plans.append((band, code, guess, data))
-    run(deck(name, header, cells, conditions, vdd, static, {}, ".ic v(xring.n0)=0", control), folder, name)
+    # divm takes two thirds of the CPU here and only loads ck2. Its clock gates stand in for it and
+    # move the ring frequency by under 0.002%.
+    run(deck(name, header, cells, conditions, vdd, static, {}, ".ic v(xring.n0)=0", control, divider=False),
+        folder, name)
 
     found, slow = [], []
     for band, code, guess, data in plans:
@@ -280,11 +288,11 @@ def hop(job):
 
     The preset window runs with the step that the simulator's error control picks, because only
     the filter's slow nodes carry over from it. divm is held in reset through the window and
-    nothing of it reaches vc, so the window leaves it out, and the ring is held still with n0 low,
-    since its 1 GHz edges would set the step through all 32 cycles. The release run has every block,
-    starts from the vc and v1 that the window reached with the DAC still driving, and runs at
-    50 steps a ring cycle. The ring's p-side bias takes tens of ns to reach its oscillating
-    level from an operating point, so the release run starts 25 ns before release.
+    nothing of it reaches vc, so the window has only its clock gates, and the ring is held still
+    with n0 low, since its 1 GHz edges would set the step through all 32 cycles. The release run
+    has every block, starts from the vc and v1 that the window reached with the DAC still driving,
+    and runs at 50 steps a ring cycle. The ring's p-side bias takes tens of ns to reach its
+    oscillating level from an operating point, so the release run starts 25 ns before release.
     """
     setting, band, start_m, m, code, start_v, guess = job
     header, cells, folder, _ = setting

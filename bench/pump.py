@@ -32,7 +32,10 @@ UP_REF, UP_FB = 75e-9, 85e-9
 DOWN_FB, DOWN_REF = 95e-9, 105e-9
 CURRENT_SKIP = 4e-9
 CURRENT_SPAN = 5e-9
-STOP = 110e-9
+# The run stops at the reference edge that would end the down pulse, since nothing after the down
+# window is measured. The gaps before UP_REF and DOWN_FB stay, because the currents still settle
+# there and cutting either moved down_ua or mismatch_pct in their printed digits.
+STOP = DOWN_REF
 MAX_STEP = 200e-12
 
 # ngspice places a time point at every corner of a PWL source, so an unconnected sawtooth holds the

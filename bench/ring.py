@@ -20,6 +20,10 @@ BAND_STEP = 1.25
 SPAN_GUESS = 2.75         # code 7 over code 0, for the guesses of the other codes
 SLOW_RETRY = 2.5
 MINIMUM_EDGES = 11
+# A code needs only MINIMUM_EDGES, so the window stops after 17 guessed periods, not the vco bench's
+# 23. Any ring down to 11/17 of its guess still gives those edges, which covers band 0's guess of
+# 1 GHz at the slowest of the twelve sign-off points (674 MHz at ss_hot, 125 C, 1.71 V, extracted ring).
+WINDOW_CYCLES = 17
 
 
 # FIGURES
@@ -111,13 +115,21 @@ def band_figures(codes):
 
 # SIMULATION
 
+def timing(guess_mhz):
+    """Settling and step of oscillator.timing, with a stop time WINDOW_CYCLES guessed periods after
+    settling, rounded up to a whole ns as there."""
+    settle, _, step = oscillator.timing(guess_mhz)
+    stop = math.ceil((settle + WINDOW_CYCLES * 1e-6 / guess_mhz) / 1e-9) * 1e-9
+    return settle, stop, step
+
+
 def session(setting, band, plans, name):
     """Codes of one band in one simulator session, each at its own guess (MHz). Returns for each
     code its edges, window and step, and the session's CPU seconds."""
     header, cells, folder, vdd = setting
     control, windows = [], {}
     for code, guess in plans:
-        settle, stop, step = oscillator.timing(guess)
+        settle, stop, step = timing(guess)
         data = folder / f"{name}_c{code}.txt"
         control += [f"alter vtap dc = {TAP_FRACTIONS[code] * vdd:.9g}",
                     f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",

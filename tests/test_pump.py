@@ -190,8 +190,7 @@ def test_bench_measures_whole_zero_phase_cycles():
                  if start <= edge < stop]
         assert edges == [bench.ZERO_EDGES[index]]
     assert bench.UP_REF + bench.CURRENT_SKIP + bench.CURRENT_SPAN < bench.UP_FB
-    assert bench.DOWN_FB + bench.CURRENT_SKIP + bench.CURRENT_SPAN < bench.DOWN_REF
-    assert bench.DOWN_REF < bench.STOP
+    assert bench.DOWN_FB + bench.CURRENT_SKIP + bench.CURRENT_SPAN < bench.DOWN_REF <= bench.STOP
 
 
 # STATIC OFFSET

@@ -200,6 +200,26 @@ def test_frequency_refuses_an_empty_window():
         oscillator.running_frequency([1e-9, 2e-9, 3e-9], 5e-9, 5e-9)
 
 
+# WINDOW
+
+@pytest.mark.parametrize("guess", [300.0, 372.1, 673.7, 1000.0, 1150.0, 1500.0])
+def test_window_keeps_the_settling_and_step_and_stops_sooner(guess):
+    settle, stop, step = ring.timing(guess)
+    assert (settle, step) == (oscillator.timing(guess)[0], oscillator.timing(guess)[2])
+    assert stop < oscillator.timing(guess)[1]
+    assert stop >= settle + ring.WINDOW_CYCLES * 1e-6 / guess
+    assert round(stop / 1e-9) * 1e-9 == pytest.approx(stop, abs=1e-18)
+
+
+@pytest.mark.parametrize("guess, mhz", [(1000.0, 673.7), (1000.0, 660.0), (372.1, 0.66 * 372.1), (1150.0, 1023.3)])
+@pytest.mark.parametrize("phase", [0.0, 0.3, 0.7, 0.99])
+def test_window_holds_enough_edges_for_a_ring_slower_than_its_guess(guess, mhz, phase):
+    settle, stop, _ = ring.timing(guess)
+    period = 1e-6 / mhz
+    edges = np.arange(phase * period, stop, period)
+    assert oscillator.running_frequency(edges, settle, stop, ring.MINIMUM_EDGES) == pytest.approx(1e6 * mhz)
+
+
 # RETRIES
 
 def fake_session(responses, calls):
@@ -209,7 +229,7 @@ def fake_session(responses, calls):
         periods = responses[len(calls) - 1]
         found = {}
         for code, guess in plans:
-            settle, stop, step = oscillator.timing(guess)
+            settle, stop, step = ring.timing(guess)
             period = periods[code]
             if period is None:
                 edges = np.array([settle + 1e-9])
