@@ -18,7 +18,6 @@ from flashlock.ngspice import SimulationError, environment, read_wrdata, run  # 
 
 BANDS = 4
 CODES = encoder.CODES
-M_CAL = 5
 T_REF = 1 / preset.REFERENCE_HZ
 PRESET_CYCLES = 32
 EDGE = 100e-12
@@ -55,11 +54,10 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def levels(band, code, m, preset_on, div_rst):
-    values = {"bias_en": 1, "preset": preset_on, "div_rst": div_rst}
+def levels(band, code, preset_on):
+    values = {"bias_en": 1, "preset": preset_on}
     values |= {f"code{i}": b for i, b in enumerate(bits(code, 3))}
     values |= {f"band{i}": b for i, b in enumerate(bits(band, 2))}
-    values |= {f"m{i}": b for i, b in enumerate(bits(m, 4))}
     return values
 
 
@@ -78,23 +76,19 @@ def controls(static, changes, vdd):
     return lines
 
 
-def deck(title, header, cells, conditions, vdd, static, changes, initial, control, divider=True, held=False):
-    """The preset path (bias, DAC, filter, ring, dividers) with the pump off, loaded as in the top.
-    Without DIVIDER, divm gives way to the clock gates that it hangs on ck2, and the phase detector's
-    flop that fb drives is left out. HELD holds the ring's n0 low, so that the ring stands still with
-    its bias and its load on vc in place."""
+def deck(title, header, cells, conditions, vdd, static, changes, initial, control, held=False):
+    """The preset path (bias, DAC, filter, ring, div2) with the pump off, loaded as in the top. divm
+    only loads ck2 here, since fb reaches nothing with the pump off, so its clock gates stand in for
+    it. HELD holds the ring's n0 low, so that the ring stands still with its bias and its load on vc
+    in place."""
     overrides = []
     hold = ["vhold_n0 xring.n0 0 0"] if held else []
-    feedback = ["xdivm vdd 0 ck2 m0 m1 m2 m3 div_rst fb divm", top.wire_loads(["fb"])]
-    feedback_load = ["* clock input stage of the phase detector's feedback flop",
-                     "xpfd_clock_n pfd_clock fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
-                     "xpfd_clock_p pfd_clock fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15"]
-    if not divider:
-        feedback = ["* clock gates of divm's four TSPC stages, lumped, and its own clk wire",
-                    "xdivm_clock_n divm_clock ck2 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15",
-                    "xdivm_clock_p divm_clock ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15",
-                    "cdivm_clk ck2 0 6f"]
-        feedback_load = []
+    # divm took two thirds of the CPU of a static run. Its clock gates move the ring frequency by
+    # under 0.002%.
+    feedback = ["* clock gates of divm's four TSPC stages, lumped, and its own clk wire",
+                "xdivm_clock_n divm_clock ck2 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15",
+                "xdivm_clock_p divm_clock ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15",
+                "cdivm_clk ck2 0 6f"]
     if conditions is not None:
         overrides = [f".temp {conditions[0]:.6g}", f".param vdd={conditions[1]:.6g}"]
     return "\n".join([
@@ -139,7 +133,6 @@ def deck(title, header, cells, conditions, vdd, static, changes, initial, contro
         "xbuf_clock_p buf_clock ck vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15",
         "xbuf_inv ck 0 0 vdd vdd buf_ck_b sky130_fd_sc_hd__inv_1",
         "xbuf_nand ck vdd 0 0 vdd vdd buf_gated sky130_fd_sc_hd__nand2_1",
-        *feedback_load,
         "",
         initial,
         ".control",
@@ -179,7 +172,7 @@ def static_run(job):
     vdd = supply(header, conditions)
     name = f"static_{tag(conditions)}_" + "_".join(f"b{band}c{code}" for band, code in points)
     first_band, first_code = points[0]
-    static = levels(first_band, first_code, M_CAL, preset_on=1, div_rst=0)
+    static = levels(first_band, first_code, preset_on=1)
     control, plans = [], []
     for (band, code), guess in zip(points, guesses):
         if guess is None:
@@ -192,10 +185,7 @@ def static_run(job):
         control += [f"alter v_code{bit} dc = {level * vdd:.6g}" for bit, level in enumerate(bits(code, 3))]
         control += [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {data} " + " ".join(f"v({s})" for s in SIGNALS)]
         plans.append((band, code, guess, data))
-    # divm takes two thirds of the CPU here and only loads ck2. Its clock gates stand in for it and
-    # move the ring frequency by under 0.002%.
-    run(deck(name, header, cells, conditions, vdd, static, {}, ".ic v(xring.n0)=0", control, divider=False),
-        folder, name)
+    run(deck(name, header, cells, conditions, vdd, static, {}, ".ic v(xring.n0)=0", control), folder, name)
 
     found, slow = [], []
     for band, code, guess, data in plans:
@@ -287,11 +277,9 @@ def hop(job):
     """Frequency over 40 ns after a hop to CODE from the lock point START_V at the old M.
 
     The preset window runs with the step that the simulator's error control picks, because only
-    the filter's slow nodes carry over from it. divm is held in reset through the window and
-    nothing of it reaches vc, so the window has only its clock gates, and the ring is held still
-    with n0 low, since its 1 GHz edges would set the step through all 32 cycles. The release run
-    has every block, starts from the vc and v1 that the window reached with the DAC still driving,
-    and runs at 50 steps a ring cycle. The ring's p-side bias takes tens of ns to reach its
+    the filter's slow nodes carry over from it. The ring is held still with n0 low there, since
+    its 1 GHz edges would set the step through all 32 cycles. The release run starts from the vc
+    and v1 that the window reached with the DAC still driving, and runs at 50 steps a ring cycle. The ring's p-side bias takes tens of ns to reach its
     oscillating level from an operating point, so the release run starts 25 ns before release.
     """
     setting, band, start_m, m, code, start_v, guess = job
@@ -302,20 +290,18 @@ def hop(job):
     handoff = release - HANDOFF
 
     # PRESET WINDOW
-    static = {control: level for control, level in levels(band, code, start_m, preset_on=0, div_rst=0).items()
-              if control == "preset" or not control.startswith(("m", "div"))}
+    static = levels(band, code, preset_on=0)
     changes = {"preset": [(HOP_START, 1)]}
     window_data = folder / f"{name}_window.txt"
     control = [f"tran {WINDOW_STEP:.3g} {handoff:.6g} 0 {WINDOW_STEP:.3g}", f"wrdata {window_data} " + " ".join(f"v({s})" for s in SIGNALS)]
     initial = f".ic v(vc)={start_v:.6f} v(v1)={start_v:.6f}"
-    run(deck(f"{name}, preset window", header, cells, None, vdd, static, changes, initial, control, divider=False,
-             held=True), folder, f"{name}_window")
+    run(deck(f"{name}, preset window", header, cells, None, vdd, static, changes, initial, control, held=True), folder, f"{name}_window")
     window = read_wrdata(window_data, SIGNALS)
     reached = (float(window["vc"][-1]), float(window["v1"][-1]))
 
     # RELEASE
-    static = levels(band, code, m, preset_on=1, div_rst=1)
-    changes = {"preset": [(HANDOFF, 0)], "div_rst": [(HANDOFF, 0)]}
+    static = levels(band, code, preset_on=1)
+    changes = {"preset": [(HANDOFF, 0)]}
     stop = HANDOFF + EDGE + WINDOW
     step = fine_step(KNOWN_MARGIN * guess)
     release_data = folder / f"{name}_release.txt"
