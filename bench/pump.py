@@ -84,13 +84,13 @@ def clock_source(name, rises):
     return f"v_{name} {name}_src 0 pwl({pwl})\nr_{name} {name}_src {name} {SOURCE_OHMS}"
 
 
-def blocks():
+def blocks(dac=True):
     # the pump's part of flashlock_analog, with its wire loads; the ring's input diode loads iring
-    return """xbias vdd 0 bias_en icp iring iamp bias
+    return f"""xbias vdd 0 bias_en icp iring iamp bias
 xpfd vdd 0 ref fb cp_en up upb dn dnb inwin pfd
 xcp vdd 0 up upb dn dnb cp_en scale0 scale1 scale2 scale3 scale4 scale5 icp iamp vc cp
 xlpf vc v1 0 lpf
-xdac vdd 0 preset code0 code1 code2 preset vc v1 dac
+{"xdac vdd 0 preset code0 code1 code2 preset vc v1 dac" if dac else ""}
 xiring iring iring 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 x_inwin inwin 0 0 vdd vdd inwin_load sky130_fd_sc_hd__buf_2
 """ + top.wire_loads(["vc", "v1", "up", "upb", "dn", "dnb", "icp", "iring", "iamp", "ref", "fb"])
@@ -115,7 +115,8 @@ def data_name(fraction):
 
 def zero_phase_deck(header, netlist, vdd):
     """One ngspice session for the three vc points, so that every point sees the same mismatch draw.
-    A second filter instance with 0.1 V across it gives R."""
+    A second filter instance with 0.1 V across it gives R. The DAC is left out, because with vc held
+    by a source its off leakage of a few pA is all that it adds, under 1e-4 of the measured charge."""
     ref = list(ZERO_EDGES) + [UP_REF, DOWN_REF]
     fb = list(ZERO_EDGES) + [UP_FB, DOWN_FB]
     probes = "i(vvc) v(xcp.dummy) i(vv1_r)"
@@ -133,7 +134,7 @@ vsupply vdd 0 {{vdd}}
 {levels_text(controls(), ENABLE)}
 {clock_source("ref", ref)}
 {clock_source("fb", fb)}
-{blocks()}
+{blocks(dac=False)}
 vvc vc 0 {VC_FRACTIONS[0] * vdd:.6f}
 {fine_steps([ZERO_EDGES[k] for k in MEASURED])}
 xlpf_r vc_r v1_r 0 lpf
