@@ -344,7 +344,11 @@ Ring layout
   ring's bands only up to the one that band search picks, as the loop bench does. Its hop deck then
   failed in ngspice at tt and ff_cold (``.ci/run`` on commit 4cd8889), because the model takes four
   band curves and the loop bench's padding with the chosen band's curve was not carried over.
-  Fix: the model bench fits every band again, as in the sign-off run on commit fa519d3.
+  Fix: the model bench fitted every band again, as in the sign-off run on commit fa519d3. Since
+  commit 9fe516b it fits up to the chosen band once more and gives the bands above that band's
+  curve before the hop deck is written, with a test that the deck's parameters carry four curves.
+  Its figures at tt and ff_cold came out the same as with every band fitted (``signoff sim``,
+  extracted ring).
 - **Logic cases tied to band 0 at tt.** With the wider bands, band search picks band 1 at tt and
   band 3 at ss_hot, and the logic tests and the not-rising case assumed band 0 and band 2. Fix: the
   case flattens codes 3 and 4 of band 1, and the expected bands follow the tables.

@@ -145,7 +145,7 @@ benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 
 | Block bench | Run | Model parameters |
 |---|---|---|
-| ring (vco bench deck) | four bands at five vc points, then ring points at the lock until it runs within 0.1% of 1 GHz | cubic curve for each band, anchored at the lock point |
+| ring (vco bench deck) | bands from the slowest up to the one that band search picks, at five vc points each, then ring points at the lock until it runs within 0.1% of 1 GHz | cubic curve for each band fitted, anchored at the lock point; the bands above take the chosen band's curve, since neither band search nor a hop reaches them |
 | pump | operating points of each leg up and down, vc held at the lock | leg currents, up to down ratio, idle current |
 | PFD and pump | four reference cycles at zero phase | net charge a cycle, reset pulse width |
 | DAC | operating points at each code, 0.1 V either side of the tap, and with the DAC off | tap voltages, output resistance, off leakage |
@@ -168,11 +168,11 @@ groups as the schematic does, and a netlist where either group is missing or amb
 
 ## The loop bench
 
-The loop bench (bench `loop`) is the same script with `--loop`. It fits the blocks as above, but
-fits the ring's bands one at a time from the slowest and stops at the one that band search picks,
-since every loop deck runs at that band (the model's bands above it take its curve). At tt that
-took the fit from 138 to 75 s of CPU with the same band, lock point and figures (`signoff sim`,
-schematic, commit 8b10845). It then takes the preset code and cp_scale for M = 10 from the RTL controller and the fitted table, so
+The loop bench (bench `loop`) is the same script with `--loop`. It fits the blocks as above. Fitting
+the ring's bands only up to the one that band search picks took the loop bench's fit from 138 to
+75 s of CPU at tt with the same band, lock point and figures (`signoff sim`, schematic, commit
+8b10845), and the model bench's from 220 to 156 s at tt with every figure the same (`signoff sim`,
+commit 9fe516b, extracted ring). It then takes the preset code and cp_scale for M = 10 from the RTL controller and the fitted table, so
 every transistor and model deck runs the pump at the gain whose margin the model bench reports
 (`cp_scale` is printed). The whole loop on transistors took 57 minutes of CPU at tt (the one
 `make loop-whole` run described below, schematic), which is over the 30 minutes a corner that the
@@ -259,10 +259,12 @@ netlist whose pump had every leg unit as a separate device, took 3439 s of CPU a
 ## The preset bench
 
 The preset bench (`bench/preset.py`, bench `preset`) checks the flash preset on transistors with the
-pump off. Its circuit is the preset path of the top (bias, DAC, filter, ring, div2 and divm) with the
+pump off. Its circuit is the preset path of the top (bias, DAC, filter, ring and div2) with the
 wire loads of `flashlock.spice`. The blocks left out are replaced by their inputs: the output
-buffer's gates and the clock stage of its retiming flop on ck, the clock stage of the phase
-detector's flop on fb, and an estimated 150 fF for the pump on vc. Every control comes from a
+buffer's gates and the clock stage of its retiming flop on ck, divm's clock gates on ck2 (one
+nfet and one pfet of 5.04 um, the sum of its four TSPC stages, with its 6 fF clock wire), and an
+estimated 150 fF for the pump on vc. With the pump off, fb reaches nothing, and divm took two
+thirds of the CPU of a table run. Its clock gates move the ring frequency by under 0.002%. Every control comes from a
 source through 100 Ohm with 100 ps edges. The bench reads the taps, codes and band from the
 netlist and the `flashlock` package, so it follows any change of the ring or the string.
 
@@ -278,10 +280,9 @@ netlist and the `flashlock` package, so it follows any change of the ring or the
 - **Hops.** The hops 5 to 10 and 10 to 5 start at the old lock point (vc and v1 where the table
   reads the old frequency), preset the new code through the TGs for 32 reference cycles, release
   with the pump off and take the frequency over the next 40 ns. The preset window runs with the
-  simulator's own step control, up to 1 ns a step, without divm, which is held in reset through it
-  and does not reach vc, and with the ring held still by a source on n0, so that no 1 GHz edge
-  sets the step. It hands vc and v1 to a release run of every block 25 ns before release, at 50
-  steps a ring cycle.
+  simulator's own step control, up to 1 ns a step, with the ring held still by a source on n0,
+  so that no 1 GHz edge sets the step. It hands vc and v1 to a release run 25 ns before release,
+  at 50 steps a ring cycle.
 - **Drift.** The table is taken again at each far corner of the recalibration window that lies
   inside the specification's range, while the ring and the hops stay at the corner. Each code that
   the controller picks from such a table is judged by the corner's frequency for it, and a hop is
@@ -326,9 +327,10 @@ The hop 10 to 5 is run for every code that a table of the window picks.
 
 ## Pump bench
 
-The pump bench (`bench/pump.py`, bench `pump`) runs the PFD, pump, filter, DAC and bias with the
-PFD held in reset through the operating point, the DAC off and leaking, and the pump at the scale
-that M = 10 uses. At vc of 0.25, 0.5 and 0.75 vdd it takes the net charge a reference cycle at zero
+The pump bench (`bench/pump.py`, bench `pump`) runs the PFD, pump, filter and bias with the
+PFD held in reset through the operating point and the pump at the scale that M = 10 uses. vc is
+held by a source, so the DAC, whose off leakage of a few pA is all that it could add, is left
+out of the zero-phase deck. The amplifier's step and offset decks keep it, switched off. At vc of 0.25, 0.5 and 0.75 vdd it takes the net charge a reference cycle at zero
 phase and turns it into time by the measured pump current. `static_phase_ps` is the worst
 magnitude, over 16 fixed-seed mismatch samples at each corner. It also prints Icp R, which stayed
 between 0.133 and 0.163 of vdd over the 16 samples at each corner in the `signoff sim` runs of the
@@ -371,7 +373,11 @@ all. Its bench (`bench/ring.py`, bench `ring`) feeds the ring from the bias cell
 voltages through 1 kOhm into 2 pF, and loads it with div2 and the buffer. It runs band search as
 the controller does, then every code of the chosen band, and prints `coverage_pct`, the least
 margin by which codes 0 and 7 cover 500 MHz to 1.0 GHz. A code at which the ring stops (found by
-counting full-swing edges) makes the figure negative. The layout fault `ring_input_via_missing`
+counting full-swing edges) makes the figure negative. Each code runs for 17 periods of its guessed
+frequency after settling, at 50 steps a cycle, which leaves the 11 full-swing edges that a
+frequency needs down to 11/17 of the guess. Against the 23 periods of the vco bench, every code of
+the twelve points moved by at most 0.002% and the twelve runs took 730 s of CPU against 858 s
+(`signoff sim`, commit 1db00ce's bench, extracted ring). The layout fault `ring_input_via_missing`
 (the middle stage's input via left out of the script) is caught by LVS.
 
 `make layout-png` draws `doc/layout.png` through the klayout module of the kit's Python.
