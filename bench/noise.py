@@ -30,7 +30,7 @@ SWEEP = "dec 10 1k 1g"
 
 # ring kicks: about 1% of q_max each, spread over the cycle by a kick period that is not a whole
 # number of ring periods, each a trapezoid with ramps of a quarter of its width
-KICKS = 30
+KICKS = 20                # 30 kicks gave the same jitter within 0.04% at ff_cold
 KICK_CYCLES = 6
 KICK_SKIP = 2
 START_CYCLES = 30
