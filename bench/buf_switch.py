@@ -14,10 +14,11 @@ RING_PERIOD = 1e-9
 REF_PERIOD = 20e-9
 EDGE = 50e-12
 PHASES = 20
-HOLD_CYCLES = 3           # reference cycles on each side of a toggle
-SETTLE = 100e-9
+HOLD_CYCLES = 2           # reference cycles on each side of a toggle
+SWITCH_TIME = REF_PERIOD  # left to the synchroniser after a toggle
+SETTLE = 60e-9
 STEADY = 100e-9           # final window for duty cycle and power, whole ring cycles
-LOGIC_DELAY = 1e-9        # bypass follows a reference rising edge by this much
+LOGIC_DELAY = 1e-9        # bypass changes this long ahead of the next reference rising edge
 SPINE = 200e-15
 
 # Each pair of toggles spans 2 x HOLD_CYCLES reference cycles. Stretching the reference period by
@@ -35,7 +36,7 @@ def schedule():
         toggles.append((first + HOLD_CYCLES * period + LOGIC_DELAY, 1))
     last = SETTLE + 2 * HOLD_CYCLES * PHASES * period
     toggles.append((last + LOGIC_DELAY, 0))
-    stop = last + 3 * REF_PERIOD + STEADY
+    stop = last + HOLD_CYCLES * REF_PERIOD + STEADY
     return toggles, period, stop
 
 
@@ -146,7 +147,7 @@ def switch_failures(time, wave, level, toggles, stop):
     failures = 0
     for (start, bypass), end in zip(toggles, ends):
         source = ref if bypass else ck
-        begin = start + 2 * REF_PERIOD
+        begin = start + SWITCH_TIME
         edges = out[(out >= begin) & (out < end)]
         causes = source[(source >= begin) & (source < end - RING_PERIOD)]
         caused = all(np.any(np.abs(source + delay - edge) < tolerance) for edge in edges)

@@ -340,8 +340,8 @@ def test_switch_without_failures(schedule):
     assert judge(schedule, schedule[3]) == 0
 
 
-# the first two reference cycles after a toggle are left to settle
-@pytest.mark.parametrize("after, failures", [(30e-9, 0), (45e-9, 1)])
+# the first reference cycle after a toggle is left to the synchroniser
+@pytest.mark.parametrize("after, failures", [(10e-9, 0), (25e-9, 1)])
 def test_switch_counts_a_glitch(schedule, after, failures):
     toggles, _, _, clean = schedule
     wave = {name: values.copy() for name, values in clean.items()}
@@ -353,7 +353,7 @@ def test_switch_counts_a_glitch(schedule, after, failures):
 def test_switch_counts_a_missing_edge(schedule):
     toggles, _, _, clean = schedule
     wave = {name: values.copy() for name, values in clean.items()}
-    rise = next_ck_rise(toggles[4][0] + 45e-9) + 150e-12
+    rise = next_ck_rise(toggles[4][0] + 25e-9) + 150e-12
     force(wave, rise - 0.1e-9, rise + 0.6e-9, 0.0)
     assert judge(schedule, wave) == 1
 
@@ -361,7 +361,7 @@ def test_switch_counts_a_missing_edge(schedule):
 def test_switch_counts_an_ignored_toggle_and_a_glitch(schedule):
     toggles, ref_period, stop, _ = schedule
     wave = switch_wave(toggles[:1] + toggles[2:], stop, ref_period)
-    rise = next_ck_rise(toggles[6][0] + 45e-9) + 150e-12
+    rise = next_ck_rise(toggles[6][0] + 25e-9) + 150e-12
     force(wave, rise + 0.65e-9, rise + 0.75e-9, VDD)
     assert judge(schedule, wave) == 2
 
