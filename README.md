@@ -165,6 +165,10 @@ is used for it. The budget takes the devices of the stage that drives n0 from th
 connectivity: each side's inverter (gate on n2, channel on n0) and the starver that joins it (gate
 on pbias or nbias). A flat extracted ring, with its fingers split and its devices numbered, thus
 groups as the schematic does, and a netlist where either group is missing or ambiguous fails.
+The ring's impulse sensitivity comes from 20 charge kicks of 1.4 fC in one transient at 200 steps
+a ring cycle. With 30 kicks the jitter at ff_cold read 7.1713 ps, and with 20 it read 7.1687 ps
+for 90 s of CPU against 110 s in the noise budget (`signoff sim` of the model bench, commit
+4db6acb's bench, extracted ring).
 
 ## The loop bench
 
@@ -302,6 +306,18 @@ bench prints came out the same, but for release_step_10_5_c3_mv at tt in its fou
 and 0.07983 mV); the windows ended within 4 uV of the old vc and v1, and the hop frequencies within
 50 Hz. The hops took 51, 49 and 39 s of CPU at tt, ss_hot and ff_cold against 118, 110 and 171 s,
 and the bench 304, 216 and 148 s against 366, 283 and 282 s.
+
+### DAC levels
+
+The DAC levels bench (`bench/dac_levels.py`, bench `dac_levels`) takes the DAC's output at every
+code from operating points 0.1 V either side of its tap, as the model bench fits it, and counts the
+codes whose level is not above the level of the code below (`order_errors`, held at 0 by the
+project's own row `dac_order`). The priority encoder takes the calibrated counts as rising with
+the code, so a decoder that crosses two code bits breaks the preset while every tap is still in
+the string. The bench runs in a few seconds, so the fault dac_code_bits_crossed is aimed at it
+rather than at the preset bench, whose three corners took about 720 s of CPU in each faulted run.
+It also prints each tap's offset from its design fraction, which was at most 0.42%, 0.47% and 0.36%
+of vdd at tt, ss_hot and ff_cold (`signoff sim`, commit 9fe516b, schematic), with no row on it.
 
 ### Recalibration window
 
