@@ -47,17 +47,25 @@ SETTLE_STEP = 200e-12
 TABLE_STOP = 160e-9
 TABLE_SKIP = 50e-9
 
-# transistor run: probe the divider's phase with the pump off, then close the loop
-PROBE_STOP = 100e-9
-PROBE_SKIP = 40e-9
+# transistor run: probe the divider's phase with the pump off, then close the loop. The start vc
+# follows from the guess probe's feedback frequency, and the lock drift from where vc lands, so that
+# probe keeps two feedback periods after 40 ns. The start probe needs one feedback edge and the
+# ring's frequency, which the ring's own edges give over PROBE_CYCLES cycles once its bias has
+# settled, about 30 ns after the operating point.
+GUESS_STOP = 100e-9
+GUESS_SKIP = 40e-9
+PROBE_SKIP = 30e-9
+PROBE_CYCLES = 20
+PROBE_STOP = PROBE_SKIP + T_REF + 2e-9
 CHECK_ERROR = 200e-12
 
 # transistor run: reference edges in lock after the pump is enabled, then every reference edge
 # 1 ns later. The last ten edges before the step give the lock figures and the step's baseline,
 # the last twenty cycles the power and spur, so the locked edges are exactly enough for that
 # window. The lock figures stand only if the phase error moves by less than DRIFT_LIMIT across
-# their ten cycles, a twentieth of the lock limit.
-LOCKED_START_CYCLES = 3.5
+# their ten cycles, a twentieth of the lock limit. The pump is enabled 30 to 50 ns into the run,
+# once the ring's bias has settled.
+LOCKED_START_CYCLES = 1.5
 LOCKED_EDGES = 21
 REFERENCE_STEP = 1e-9
 STEP_BEFORE_EDGES = 10
@@ -68,6 +76,16 @@ DRIFT_LIMIT = 5e-12
 FIRST_EDGE = 10e-9
 EDGE = 100e-12
 SPINE_LOAD = "200f"
+
+# KLU runs the transistor decks in about a quarter less CPU, and from the same operating point it
+# gives the default solver's edges to 0.1 ps. Its operating point is weaker (at ff_cold near the
+# lock vc it needs source stepping), so with KLU a failed operating point ends the run at once,
+# not in ngspice's transient operating point, and the deck runs again on the default solver. The
+# settling run stays on the default solver, because at its 200 ps step KLU's round-off moves the
+# feedback edges by up to 10 ps.
+KLU = ".option klu"
+KLU_CONTROL = "optran 1 1 1 0 0 0"
+NO_OPERATING_POINT = "operating point could not be simulated"
 
 
 def bits(value, width):
@@ -120,7 +138,7 @@ def reference_edges(delay, step_time, stop):
 
 
 def deck(title, cells_file, header, levels, changes, stop, probes, data_file, initial="",
-         ref_delay=FIRST_EDGE, step=STEP, params="", step_time=None):
+         ref_delay=FIRST_EDGE, step=STEP, params="", step_time=None, solver=""):
     top = Path(__file__).resolve().parent.parent / "design" / "flashlock.spice"
     ports = ("ref bias_en cp_en scale0 scale1 scale2 scale3 scale4 scale5 preset code0 code1 code2 "
              "band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin")
@@ -140,9 +158,11 @@ x_inwin inwin 0 0 vbench vbench inwin_load sky130_fd_sc_hd__buf_2
 {params}
 {initial}
 .option method=trap
+{solver}
 .save {saves}
 .tran {min(step, STEP)} {stop} 0 {step}
 .control
+{KLU_CONTROL if solver == KLU else ""}
 run
 wrdata {data_file} {saves}
 .endc
@@ -168,6 +188,21 @@ def static_levels(band, code, m, scale, preset, cp_en, div_rst):
     levels |= {f"band{i}": b for i, b in enumerate(bits(band, 2))}
     levels |= {f"m{i}": b for i, b in enumerate(bits(m, 4))}
     return levels
+
+
+def run_solved(write, folder, name, solvers=(KLU, ""), minutes=30):
+    """Run the deck that WRITE gives for a solver, on each of SOLVERS in turn until one finds the
+    operating point. Returns that solver and the run's CPU seconds."""
+    for solver in solvers:
+        try:
+            _, cpu = run_counted(write(solver), folder, name, minutes)
+            return solver, cpu
+        except SimulationError:
+            log = folder / f"{name}.log"
+            if solver == solvers[-1] or NO_OPERATING_POINT not in log.read_text():
+                raise
+            log.replace(folder / f"{name}_klu.log")
+    raise ValueError("no solver given")
 
 
 # TABLE
@@ -296,27 +331,43 @@ def settle_figures(wave, vdd, release):
 
 # TRANSISTOR RUN
 
-def locked_deck(name, folder, header, cells_file, kick, band, scale, start, ref_delay, enable, stop, probes):
+def locked_deck(name, folder, header, cells_file, kick, band, scale, start, ref_delay, enable, stop, probes,
+                solver=""):
     levels = static_levels(band, 0, M_LOOP, scale, preset=0, cp_en=0, div_rst=0)
     changes = {"cp_en": [(enable, 1)]} if enable else {}
     initial = f"{kick}\n.ic v(xip.vc)={start[0]:.6f} v(xip.v1)={start[1]:.6f}"
     data = folder / f"{name}.dat"
-    return deck(name, cells_file, header, levels, changes, stop, probes, data, initial, ref_delay=ref_delay), data
+    return deck(name, cells_file, header, levels, changes, stop, probes, data, initial, ref_delay=ref_delay,
+                solver=solver), data
 
 
-def probe(folder, header, cells_file, kick, band, scale, start, name):
-    """Feedback edges with the pump off and the filter held at START (vc, v1), their frequency, the
-    reference driver's delay from its source to the PFD input, and the run's CPU seconds."""
-    text, data = locked_deck(name, folder, header, cells_file, kick, band, scale, start, FIRST_EDGE, None,
-                             PROBE_STOP, ["v(fb)", "v(ref)"])
-    _, cpu = run_counted(text, folder, name)
-    wave = read_wrdata(data, ["fb", "ref"])
-    edges = measure.rising_edges(wave["time"], wave["fb"], supply() / 2)
-    edges = edges[edges > PROBE_SKIP]
-    if len(edges) < 2:
-        raise SimulationError(f"{name}: {len(edges)} feedback edges with the pump off")
-    driver = measure.rising_edges(wave["time"], wave["ref"], supply() / 2)[0] - (FIRST_EDGE + EDGE / 2)
-    return edges, 2 * M_LOOP * (len(edges) - 1) / (edges[-1] - edges[0]), driver, cpu
+def probe(folder, header, cells_file, kick, band, scale, start, name, stop):
+    """Feedback, reference and ring edges with the pump off and the filter held at START (vc, v1)
+    until STOP, the solver and the run's CPU seconds."""
+    probes = ["v(fb)", "v(ref)", "v(xip.ck)"]
+    data = folder / f"{name}.dat"
+    solver, cpu = run_solved(lambda solver: locked_deck(name, folder, header, cells_file, kick, band, scale, start,
+                                                        FIRST_EDGE, None, stop, probes, solver)[0],
+                             folder, name)
+    wave = read_wrdata(data, ["fb", "ref", "ck"])
+    edges = {signal: measure.rising_edges(wave["time"], wave[signal], supply() / 2) for signal in ("fb", "ref", "ck")}
+    return edges, solver, cpu
+
+
+def feedback_frequency(fb, name):
+    """Ring frequency from the feedback edges after GUESS_SKIP."""
+    fb = fb[fb > GUESS_SKIP]
+    if len(fb) < 2:
+        raise SimulationError(f"{name}: {len(fb)} feedback edges with the pump off")
+    return 2 * M_LOOP * (len(fb) - 1) / (fb[-1] - fb[0])
+
+
+def ring_frequency(ck, name):
+    """Ring frequency over PROBE_CYCLES cycles from PROBE_SKIP."""
+    ck = ck[ck > PROBE_SKIP][:PROBE_CYCLES + 1]
+    if len(ck) < PROBE_CYCLES + 1:
+        raise SimulationError(f"{name}: {len(ck)} ring edges with the pump off")
+    return PROBE_CYCLES / (ck[-1] - ck[0])
 
 
 def reference_delay(fb_edges, driver, error=CHECK_ERROR):
@@ -364,13 +415,19 @@ def start_point(folder, header, cells_file, kick, band, scale, guess, frequencie
     """The vc and v1 at which the ring in the whole top runs at the target, from GUESS corrected by
     a probe with the pump off, and the feedback edges and reference driver delay found there."""
     target = 2 * M_LOOP * F_REF
-    _, f_probe, _, first_cpu = probe(folder, header, cells_file, kick, band, scale, guess, "probe_guess")
+    edges, _, first_cpu = probe(folder, header, cells_file, kick, band, scale, guess, "probe_guess", GUESS_STOP)
+    f_probe = feedback_frequency(edges["fb"], "probe_guess")
     # the table's straight lines between taps miss the curve a little, so vc is moved by the
     # local slope before the phase is taken
     slope = np.interp(guess[0], volts[1:], np.diff(frequencies) / np.diff(volts))
     start = (guess[0] + (target - f_probe) / slope, guess[1] + (target - f_probe) / slope)
-    edges, f_start, driver, second_cpu = probe(folder, header, cells_file, kick, band, scale, start, "probe_start")
-    return {"start": start, "f_start": f_start, "edges": edges, "driver": driver, "cpu": first_cpu + second_cpu}
+    edges, solver, second_cpu = probe(folder, header, cells_file, kick, band, scale, start, "probe_start", PROBE_STOP)
+    fb = edges["fb"][edges["fb"] > PROBE_SKIP]
+    if len(fb) < 1:
+        raise SimulationError("probe_start: no feedback edge with the pump off")
+    driver = edges["ref"][0] - (FIRST_EDGE + EDGE / 2)
+    return {"start": start, "f_start": ring_frequency(edges["ck"], "probe_start"), "edges": fb, "driver": driver,
+            "solver": solver, "cpu": first_cpu + second_cpu}
 
 
 def run_times(delay, locked_edges, after_edges):
@@ -393,8 +450,10 @@ def transistor_run(name, folder, header, cells_file, kick, band, scale, point, l
     levels = static_levels(band, 0, M_LOOP, scale, preset=0, cp_en=0, div_rst=0)
     initial = f"{kick}\n.ic v(xip.vc)={start[0]:.6f} v(xip.v1)={start[1]:.6f}"
     data = folder / f"{name}.dat"
+    # The operating point is the start probe's, with the divider's state found there, so it stays on
+    # the start probe's solver.
     text = deck(name, cells_file, header, levels, {"cp_en": [(enable, 1)]}, stop, probes, data, initial,
-                ref_delay=delay, step_time=step_time if after_edges else None)
+                ref_delay=delay, step_time=step_time if after_edges else None, solver=point["solver"])
     _, cpu = run_counted(text, folder, name, minutes=40)
     wave = read_wrdata(data, ["ref", "fb", "clk_out", "vc", "v1", "ivdd"])
     return point | {"wave": wave, "enable": enable, "step_time": step_time, "stop": stop, "cpu": cpu}
@@ -595,7 +654,8 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
         "model_step_cpu_s": model_cpu,
     }
     record = values | {"band": band, "code": code, "release_s": release, "start_v": stepped["start"],
-                       "start_hz": stepped["f_start"], "guess_v": guess}
+                       "start_hz": stepped["f_start"], "guess_v": guess,
+                       "solver": "klu" if stepped["solver"] == KLU else "default"}
     (folder / "loop.json").write_text(json.dumps(record, indent=1))
     return values
 

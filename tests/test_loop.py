@@ -156,3 +156,99 @@ def test_check_needs_both_figures():
         loop.check(start | {"lock_drift_ps": 6.0})
     with pytest.raises(KeyError):
         loop.check(start)
+
+
+# PROBES
+
+def test_ring_frequency_skips_the_bias_settling():
+    # 2% slow until 25 ns, then exactly 1 GHz
+    slow = np.arange(0.4e-9, 25e-9, 1.02e-9)
+    edges = np.concatenate([slow, slow[-1] + 1e-9 * np.arange(1, 60)])
+    assert loop.ring_frequency(edges, "probe") == pytest.approx(1e9, rel=1e-12)
+
+
+def test_ring_frequency_needs_its_cycles_after_the_skip():
+    with pytest.raises(loop.SimulationError):
+        loop.ring_frequency(0.4e-9 + 1e-9 * np.arange(50), "probe")
+
+
+def test_feedback_frequency_by_hand():
+    # feedback edges 20.02 ns apart are a ring at 20 / 20.02 GHz
+    edges = 18.3e-9 + 20.02e-9 * np.arange(5)
+    assert loop.feedback_frequency(edges, "probe") == pytest.approx(1e9 / 1.001, rel=1e-12)
+    with pytest.raises(loop.SimulationError):
+        loop.feedback_frequency(edges[:3], "probe")
+
+
+@pytest.mark.parametrize("first", [0.0, 0.5e-9, 9.9e-9, 19.9e-9])
+def test_start_probe_holds_a_feedback_edge_and_the_ring_window(first):
+    # feedback edges anywhere in the cycle, the ring 0.5% slow
+    period = 1.005e-9
+    fb = first + 2 * loop.M_LOOP * period * np.arange(10)
+    fb = fb[fb < loop.PROBE_STOP]
+    assert len(fb[fb > loop.PROBE_SKIP]) >= 1
+    assert loop.PROBE_SKIP + (loop.PROBE_CYCLES + 1) * period < loop.PROBE_STOP
+
+
+def test_pump_is_enabled_between_reference_edges_after_the_probe_skip():
+    for delay in (0.0, 6.18e-9, 19.9e-9):
+        enable, _, _ = loop.run_times(delay, loop.LOCKED_EDGES, 0)
+        assert enable >= loop.PROBE_SKIP
+        assert (enable - delay) / loop.T_REF % 1 == pytest.approx(0.5)
+
+
+# SOLVER
+
+def test_klu_decks_end_a_failed_operating_point_and_default_decks_are_untouched():
+    levels = loop.static_levels(1, 0, loop.M_LOOP, 32, preset=0, cp_en=0, div_rst=0)
+    plain = loop.deck("probe", "cells.spice", "header.spice", levels, {}, 52e-9, ["v(fb)"], "probe.dat")
+    klu = loop.deck("probe", "cells.spice", "header.spice", levels, {}, 52e-9, ["v(fb)"], "probe.dat",
+                    solver=loop.KLU)
+    assert "klu" not in plain and "optran" not in plain
+    lines = klu.splitlines()
+    assert loop.KLU in lines
+    # optran with a zero step leaves iteration, gmin and source stepping on and drops the transient op
+    assert lines.index(loop.KLU_CONTROL) == lines.index("run") - 1 > lines.index(".control")
+
+
+def fake_runs(tmp_path, monkeypatch, logs):
+    """run_counted that writes each of LOGS in turn as the run's log, failing where a log says so."""
+    tried = []
+
+    def run_counted(text, folder, name, minutes=30):
+        log = logs[len(tried)]
+        tried.append(text)
+        (folder / f"{name}.log").write_text(log)
+        if "Error" in log:
+            raise loop.SimulationError(f"{name}: ngspice exit 1: {log}")
+        return log, 10.0 * len(tried)
+
+    monkeypatch.setattr(loop, "run_counted", run_counted)
+    return tried
+
+
+def test_a_failed_klu_operating_point_runs_again_on_the_default_solver(tmp_path, monkeypatch):
+    failed = "Error: The operating point could not be simulated successfully."
+    tried = fake_runs(tmp_path, monkeypatch, [failed, "done"])
+    solver, cpu = loop.run_solved(lambda solver: f"deck {solver}", tmp_path, "probe_start")
+    assert (solver, cpu) == ("", 20.0)
+    assert tried == [f"deck {loop.KLU}", "deck "]
+    assert (tmp_path / "probe_start_klu.log").read_text() == failed
+    assert (tmp_path / "probe_start.log").read_text() == "done"
+
+
+def test_klu_stays_when_it_finds_the_operating_point(tmp_path, monkeypatch):
+    tried = fake_runs(tmp_path, monkeypatch, ["done"])
+    assert loop.run_solved(lambda solver: f"deck {solver}", tmp_path, "probe_guess") == (loop.KLU, 10.0)
+    assert len(tried) == 1
+
+
+@pytest.mark.parametrize("logs, solvers", [
+    (["Error: timestep too small"], (loop.KLU, "")),
+    (["Error: The operating point could not be simulated successfully."], (loop.KLU,)),
+    (["Error: The operating point could not be simulated successfully."] * 2, (loop.KLU, "")),
+])
+def test_other_failures_and_the_last_solver_raise(tmp_path, monkeypatch, logs, solvers):
+    fake_runs(tmp_path, monkeypatch, logs)
+    with pytest.raises(loop.SimulationError):
+        loop.run_solved(lambda solver: f"deck {solver}", tmp_path, "step", solvers=solvers)
