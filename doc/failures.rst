@@ -349,6 +349,18 @@ Ring layout
   curve before the hop deck is written, with a test that the deck's parameters carry four curves.
   Its figures at tt and ff_cold came out the same as with every band fitted (``signoff sim``,
   extracted ring).
+- **CI over its CPU budget with the extracted ring.** The fresh-clone ``.ci/run`` on de488ef took
+  13,536 s of CPU against the 180 CPU-minutes (10,800 s) that a 2-core machine allows. Cause: the
+  extracted ring has 122 transistors where the schematic had 40 device instances, which slows
+  every bench that runs it, and with every core busy in CI a run can take much more CPU than the
+  same run alone (the loop bench's settling run at tt took 181 s alone and 265 and 350 s in two
+  fresh-clone runs). Fix, attempt 3: the preset bench loads ck2 with divm's clock gates, the DAC
+  fault is caught by a DAC levels bench of a few seconds, the model bench fits the ring's bands up
+  to the chosen one, the noise budget takes 20 kicks, the ring, buf and pump benches run shorter,
+  and the loop decks use KLU (README, CI time). The fresh-clone run on 03a842f still took 11,874 s,
+  so the row stays open. The cuts left to try are fewer extracted devices (wider fingers in the
+  ring's bias section) and a vco bench with fewer cycles a point, both of which move the ring
+  tables and what is derived from them.
 - **Logic cases tied to band 0 at tt.** With the wider bands, band search picks band 1 at tt and
   band 3 at ss_hot, and the logic tests and the not-rising case assumed band 0 and band 2. Fix: the
   case flattens codes 3 and 4 of band 1, and the expected bands follow the tables.
@@ -677,7 +689,11 @@ Loop model
   its bias chain was doubled, and the probe of the guessed start point, at another vc, converged.
   Cause: KLU's operating point on the new ring at ff_cold, not traced further. Fix: the loop decks
   use the default solver again, for about a quarter more CPU in the locked and step runs. That CI
-  run was stopped.
+  run was stopped. Since commit 03a842f the probes and the transistor run use KLU again, with
+  ngspice's transient operating point dropped, so that a failed operating point ends the run at
+  once and the probe runs again on the default solver. On the drawn ring KLU found the start
+  probe's operating point at every corner, by source stepping at ss_hot and near vc = 1.32 V at
+  ff_cold.
 
 Control logic
 -------------

@@ -21,20 +21,17 @@ pump takes over.
 
 ## Results
 
-Figures from the last complete sign-off runs: `signoff run signoff/flashlock.toml` on commit
-fa519d3, which ended SIGNOFF FAIL on one fault (below), and `signoff run signoff/ring.toml` on
-commit 706eec2, which ended SIGNOFF PASS. A fresh-clone `.ci/run` on commit 4cd8889 ended SIGNOFF FAIL,
-because its model bench, then fitting the ring only up to the chosen band, failed at tt and ff_cold
-(failures record, ring layout); the bench fits every band again since. A fresh-clone `.ci/run` on
-de488ef, with an empty HOME, ended SIGNOFF OPEN on `signoff/flashlock.toml` (26 of 34 items, every
-miss listed, all three faults caught, pump_mirror_doubled included) and SIGNOFF PASS on
-`signoff/ring.toml`. It took 46.8 minutes of wall time and 13,536 s of CPU (225 CPU-minutes). The ring is simulated from its drawn layout (Magic's extraction, capacitance
-only) in every bench of both configurations; every other block is a schematic with estimated wire
-loads, since no other block is drawn. "Extracted" below marks a figure whose deck holds the
-extracted ring. The model figures come from the behavioural loop fitted to those block benches at
-the same corner. Every binding row is met at every corner that it names. The rows that stay open
-(`signoff/pending`) are the flow's, whose script is not built yet, the ring's own span and
-code-step rows, and the CI's CPU time (below).
+Figures from the fresh-clone `.ci/run` on commit 03a842f, with an empty HOME, which ended SIGNOFF
+OPEN on `signoff/flashlock.toml` (27 of 35 items, every miss listed, all three faults caught) and
+SIGNOFF PASS on `signoff/ring.toml`. It took 43.0 minutes of wall time and 11,874 s of CPU
+(198 CPU-minutes), which is over the 180 CPU-minutes that the CI must stay within (below). The
+ring is simulated from its drawn layout (Magic's extraction, capacitance only) in every bench of
+both configurations; every other block is a schematic with estimated wire loads, since no other
+block is drawn. "Extracted" below marks a figure whose deck holds the extracted ring. The model
+figures come from the behavioural loop fitted to those block benches at the same corner. Every
+binding row is met at every corner that it names. The rows that stay open (`signoff/pending`) are
+the flow's, whose script is not built yet, the ring's own span and code-step rows, and the CI's CPU
+time.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
@@ -44,21 +41,22 @@ code-step rows, and the CI's CPU time (below).
 | band_span_min (own row) | at least 2.6 | 2.646 | 2.240, missed | 3.068 | vco, extracted ring |
 | band_span_max (own row) | at most 2.9 | 3.313, missed | 2.975, missed | 3.574, missed | vco, extracted ring |
 | code_step_max (own row) | at most 1.16 | 1.180, missed | 1.147 | 1.222, missed | vco, extracted ring |
-| preset_error (%) | at most 10 | 7.11 | 5.44 | 9.75 | preset, extracted ring |
-| static_phase (ps), 16 samples | at most 150 | 74.1 | 74.3 | 82.4 | pump, schematic with mismatch |
+| preset_error (%) | at most 10 | 7.109 | 5.435 | 9.755 | preset, extracted ring |
+| dac_order (own row) | 0 | 0 | 0 | 0 | dac_levels, schematic |
+| static_phase (ps), 16 samples | at most 150 | 74.1 | 76.4 | 82.4 | pump, schematic with mismatch |
 | amp_overshoot (own row, %) | at most 10 | 0.00 | 0.00 | 0.24 | pump_step, schematic |
 | amp_offset (own row, mV) | at most 3 | 0.94 | 0.48 | 1.86 | pump_step, schematic |
 | relock (us) | at most 4 | 1.79 | 2.03 | 1.43 | model, fitted to extracted ring |
 | bandwidth_low (MHz) | at least 1.2 | 1.70 | 1.54 | 1.66 | model, unity gain, M = 5 to 10 |
 | bandwidth_high (MHz) | at most 3.0 | 1.84 | 2.06 | 1.79 | model |
 | phase_margin (deg) | at least 50 | 55.8 | 54.1 | 53.5 | model |
-| jitter (ps) | at most 15 | 6.83 | 4.80 | 7.17 | model bench, noise-budget estimate, extracted ring |
-| lock_typical, lock_corners (ps) | at most 100 | 49.7 | 36.7 | 47.1 | loop, extracted ring |
+| jitter (ps) | at most 15 | 6.84 | 4.76 | 7.17 | model bench, noise-budget estimate, extracted ring |
+| lock_typical, lock_corners (ps) | at most 100 | 49.7 | 36.4 | 47.1 | loop, extracted ring |
 | lock_count | 0 | 0 | 0 | 0 | loop, extracted ring |
-| spur (dBc) | at most -35 | -80.4 | -72.0 | -73.5 | loop, extracted ring |
+| spur (dBc) | at most -35 | -80.2 | -72.6 | -73.8 | loop, extracted ring |
 | power (mW) | at most 9, tt | 8.16 | | | loop, extracted ring |
 | model_agreement (%) | at most 20 | 5.2 | 8.6 | 4.5 | loop, extracted ring against the model |
-| switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.481 | buf, schematic |
+| switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.478 | buf, schematic |
 | switch_failures (own row) | 0 | 0 | 0 | 0 | buf, schematic |
 | duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, schematic |
 | divider (own row) | 0 | 0 | 0 | 0 | divider, schematic |
@@ -76,7 +74,7 @@ and `ring.wiring_fF`).
 | Point | Band | Code 0 (MHz) | Code 7 (MHz) | coverage_pct |
 |---|---|---|---|---|
 | tt, -40 C, 1.71 V | 1 | 377.8 | 1097.3 | 9.73 |
-| tt, -40 C, 1.89 V | 1 | 375.7 | 1215.2 | 21.52 |
+| tt, -40 C, 1.89 V | 1 | 375.7 | 1215.2 | 21.51 |
 | tt, 125 C, 1.71 V | 2 | 393.2 | 1036.9 | 3.69 |
 | tt, 125 C, 1.89 V | 2 | 414.8 | 1166.3 | 16.63 |
 | ss_hot, -40 C, 1.71 V | 2 | 444.7 | 1101.0 | 10.10 |
@@ -98,36 +96,50 @@ Further figures of the same run:
 | Band chosen by band search | 1 | 3 | 0 |
 | Ring power at 1 GHz (mW), vco bench, extracted ring | 6.76 | 7.02 | 7.54 |
 | cp_scale for M = 10 in the loop bench | 32 | 60 | 26 |
-| Mean phase error, settling run and transistor run (ps) | -40.5, -34.0 | -2.6, -36.3 | -29.5, -46.1 |
-| Drift of the locked error over its last ten cycles (ps), loop bench | 0.37 | 0.68 | 1.30 |
-| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 129, 152, 168, 822 | 207, 141, 168, 763 | 92, 195, 189, 933 |
-| CPU time of the model bench (s) | 362 | 368 | 380 |
+| Mean phase error, settling run and transistor run (ps) | -40.5, -34.0 | -2.6, -36.0 | -29.5, -46.2 |
+| Drift of the locked error over its last ten cycles (ps), loop bench | 0.42 | 0.51 | 1.15 |
+| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 174, 265, 167, 847 | 269, 243, 186, 799 | 116, 350, 223, 890 |
+| CPU time of the model bench (s) | 320 | 464 | 293 |
 
-The faults, each a patch applied to a copy, were caught but for one:
+The faults, each a patch applied to a copy, were all caught:
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
 | hop_keeps_locked | the controller leaves locked set when a hop starts | logic_bench |
-| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | preset_error |
-| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | not caught in the run on fa519d3: phase_margin read 48.6 deg at tt, but the model bench stopped at ss_hot when the faulted loop did not relock after the hop back to M = 5, so the row had no value there. The bench now reports such a hop as unmeasured and goes on; a `signoff sim` of the faulted model bench at ss_hot then read 41.8 deg. No whole sign-off run has judged it since. |
-| ring_input_via_missing | the middle stage's input via left out of the ring's layout script | LVS of `signoff/ring.toml` (run on 706eec2) |
+| dac_code_bits_crossed | DAC code bits 0 and 1 crossed in the decoder | dac_order, 2 at every corner |
+| pump_mirror_doubled | the pump reference mirror in the bias block drawn twice as wide | phase_margin, 41.8 deg at ss_hot and under 50 at two corners |
+| ring_input_via_missing | the middle stage's input via left out of the ring's layout script | LVS of `signoff/ring.toml` |
 
-The run of `signoff/flashlock.toml` on fa519d3 took 38.1 minutes of wall time and 10,845 s of CPU
-(user and system) on 8 cores, while other benches ran beside it; the ring's configuration takes
-about 750 s more (twelve ring runs of 54 to 70 s). That puts the whole `.ci/run` near 11,700 s,
-about 195 CPU-minutes, over the 180 that it must stay within on a 2-core machine. The cuts made to
-the loop and preset benches took out about 1,300 s on the schematic ring, and the extracted ring
-added more than that back (the vco bench went from 159 to 249 s at tt).
+### CI time
 
-The fresh-clone `.ci/run` on 4cd8889 took 39.3 minutes of wall time and 11,440 s of CPU up to the
-end of `signoff/flashlock.toml`, where it stopped, with the model bench cut short at two corners;
-with those benches whole and the ring's configuration it comes to about 12,500 s, about 208
-CPU-minutes. The CI stays within its 60 minutes of wall time on 8 cores, but not within 180
-CPU-minutes.
+The whole `.ci/run` must stay within 180 CPU-minutes, because a later machine may have only two
+cores and CI is cut at 120 minutes. It does not yet. The fresh-clone `.ci/run` on de488ef took 46.8
+minutes of wall time and 13,536 s of CPU with the ring extracted from its layout. The benches were
+then cut without changing what they measure, each checked against the bench before it at one or
+more corners with `signoff sim`:
+
+| Cut | CPU before, after (s) | Figures |
+|---|---|---|
+| preset bench: divm's clock gates on ck2 in place of divm, which only loads ck2 with the pump off | 435, 206 at tt | the same codes and errors, frequencies within 0.002% |
+| dac_code_bits_crossed aimed at the DAC levels bench, not the preset bench | about 720, 8 over the faulted run | caught at every corner |
+| model bench: the ring's bands fitted up to the one that band search picks | 394, 337 at tt and 380, 298 at ff_cold | the same to every printed digit |
+| noise budget: 20 kicks in place of 30 | 110, 90 at ff_cold | jitter 7.1713 and 7.1687 ps |
+| ring bench: 17 guessed periods after settling in place of 23 | 858, 730 over the twelve points | frequencies within 0.002% |
+| buf bench: two reference cycles on each side of a toggle in place of three | 164, 121 at tt | failures 0, narrowest pulse 0.4805 and 0.4782 at ff_cold |
+| pump bench: no DAC in the zero-phase deck, and a stop at the end of the down pulse | 17 to 20, 16 a sample at tt | the same |
+| loop bench: KLU with the default solver as a fallback, a start probe that takes the ring's own edges, the pump enabled 1.5 reference cycles into the run | step run 1344, 1004 at tt | lock error the same, model agreement 5.18 and 5.15% at tt |
+
+Those are runs of one bench at a time. In the whole CI the same runs can take much more CPU,
+because every core is busy: the loop bench's settling run at tt, which took 181 s alone, took
+265 s in the run on 03a842f and 350 s in the run below. The fresh-clone run on a temporary
+commit with the same benches as 03a842f took 60.8 minutes and 14,156 s of CPU while a three-thread
+loop bench ran beside it, and the run on 03a842f above, with nothing beside it, took 43.0 minutes
+and 11,874 s. The CPU time stays listed in `signoff/pending` with its attempts. The wall time stays
+within the 60 minutes on 8 cores, but not within the 30 that CI aims at.
 
 The jitter estimate takes the reference as clean. No noiseless transient is used for it. The plot
 below is the estimate by source at ff_cold, the worst corner, from the model bench of the sign-off
-run above (extracted ring).
+run above (extracted ring, 20 kicks).
 
 ![Phase noise by source at ff_cold](doc/phase_noise.png)
 
@@ -198,13 +210,16 @@ specification allows, so the bench uses the split that the specification describ
 - **Start point.** The fit's lock point (vc where the ring bench runs within 0.1% of 1 GHz, with
   v1 at the same voltage) is probed on the whole top with the pump off, vc and v1 are moved by the
   table's slope to the target, and a second probe there gives the frequency and the divider's
-  phase. The reference is placed at the phase error that the settling run settled to
+  phase. The first probe runs 100 ns and takes the frequency from two feedback periods after
+  40 ns. The second stops at 52 ns and takes the frequency from 20 of the ring's own cycles after
+  30 ns, by which time the ring's bias has settled, and one feedback edge after that. The reference is placed at the phase error that the settling run settled to
   (`settle_mean_error_ps`, the mean over its last ten cycles) rather than at zero, so that the
   transistor run starts near its own offset. The two offsets need not agree, since the settling
   run's ring and dividers are behavioural and its ring clock does not switch. The sign-off run's
   pairs are in Results.
-- **Transistor run.** Every block is transistors, from the start point. The pump is enabled and
-  21 reference edges pass in lock, then every reference edge comes 1 ns later and 32 more cycles
+- **Transistor run.** Every block is transistors, from the start point. The pump is enabled 1.5
+  reference cycles into the run, once the ring's bias has settled, and 21 reference edges pass in
+  lock, then every reference edge comes 1 ns later and 32 more cycles
   run. The last ten cycles before the step give the count and the lock error, and the twenty
   cycles from the first edge after enable the power and the spur. These figures stand only if the
   phase error moves by less than 5 ps over the ten cycles (`lock_drift_ps`, from a straight line
@@ -215,10 +230,16 @@ specification allows, so the bench uses the split that the specification describ
   percentage of the step.
 
 The settling run and the start probes run side by side (`--workers 3` in the sign-off
-configuration), and the transistor run and the model follow them. The loop decks use ngspice's
-default solver. KLU gave the same waveforms for 22 to 30% less CPU at tt (start probe and locked
-run with both solvers side by side, loop bench of commit c98fe82, schematic), but it could not find
-the operating point of the start probe at ff_cold (design failures, loop model).
+configuration), and the transistor run and the model follow them. The probes and the transistor
+run use KLU, which took 27 to 28% off the step run against the default solver with the feedback
+edges within about 0.1 ps (side-by-side runs at tt and ff_cold, commit 03a842f's bench, extracted
+ring). With KLU the deck drops ngspice's transient operating point, so a failed operating point
+ends the run at once, and the probe runs again on the default solver. The transistor run then
+takes the start probe's solver, because the two solvers can leave the divider in different start
+states. An earlier KLU run hung in the start probe's operating point at ff_cold on the ring before
+its layout (design failures, loop model), and on the drawn ring KLU found every start probe's
+operating point from 1.20 to 1.45 V at ff_cold. The settling run stays on the default solver,
+because with KLU its feedback edges moved by up to 9.6 ps at its 200 ps step.
 `lock_error_ps` is the worse of the settling run's largest phase error over its last ten reference
 cycles and the transistor run's over its last ten before the step. The CPU time of each ngspice
 run is printed (`settle_cpu_s`, `probe_cpu_s`, `step_cpu_s`, `model_step_cpu_s`).
@@ -246,7 +267,7 @@ The sign-off run's figures of this bench are in Results. On the ring before the 
 as it was before these changes (cp_scale 31, a locked run and a step run from zero phase error)
 took 1588 s of CPU and 946 s of wall time at tt (commit 54280ae, `signoff sim`, schematic). Its
 settling run started 20.5 ns off, and its spur read -61.0 dBc over a window that still held the
-settling from zero phase error. In the sign-off run above the bench took 1272, 1280, 1411 s of CPU at
+settling from zero phase error. In the sign-off run above the bench took 1454, 1499, 1581 s of CPU at
 tt, ss_hot and ff_cold (extracted ring).
 
 ![Lock transient at tt](doc/lock_transient.png)
