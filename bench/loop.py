@@ -612,11 +612,8 @@ def compare(header, netlist, folder, vdd, blocks, model, workers=3):
         ring["curves"] = list(ring["curves"])
         ring["curves"][band] = fit.anchored(ring["curves"][band], stepped["start"][0], stepped["f_start"],
                                             ring["centre"], ring["low"], ring["high"])
-        # the model's band inputs stay at the chosen band, so the bands above it, which the fit
-        # left out, take its curve
-        ring["curves"] += [ring["curves"][band]] * (4 - len(ring["curves"]))
-        params = model.parameters(vdd, ring, blocks["pump"], blocks["charge"], blocks["dac"], blocks["lpf"],
-                                  blocks["divider"])
+        params = model.parameters(vdd, model.padded(ring, band), blocks["pump"], blocks["charge"], blocks["dac"],
+                                  blocks["lpf"], blocks["divider"])
         osdi, _ = model.compile_models(folder / "model")
         ref_model, errors_model, step_model, model_cpu = pool.submit(
             model_step, model, params, osdi, folder, vdd, band, scale, stepped, errors_tr[0]).result()
