@@ -21,6 +21,14 @@ STEADY = 100e-9           # final window for duty cycle and power, whole ring cy
 LOGIC_DELAY = 1e-9        # bypass changes this long ahead of the next reference rising edge
 SPINE = 200e-15
 
+# POWER-UP CASE
+RAMP = 50e-9                          # supply from 0 V, rst_n low throughout
+RELEASE = 100e-9                      # rst_n rises
+RING_START = RELEASE + 2 * REF_PERIOD  # ck idles high until then, as the ring waits for bias_en
+RING_REQUEST = RING_START + 3 * REF_PERIOD + LOGIC_DELAY
+POWERUP_STOP = RING_REQUEST + HOLD_CYCLES * REF_PERIOD + SWITCH_TIME
+REF_DELAY_MAX = 0.5e-9                # a clk_out edge later than this after a ref edge is not ref's
+
 # Each pair of toggles spans 2 x HOLD_CYCLES reference cycles. Stretching the reference period by
 # this much walks the reference, and so every toggle, across one ring period in PHASES pairs.
 REF_STRETCH = RING_PERIOD / PHASES / (2 * HOLD_CYCLES)
@@ -51,38 +59,70 @@ def deck(header, netlist, folder):
         "ck": f"pulse(0 {{vdd}} 0.3n {EDGE} {EDGE} {RING_PERIOD / 2 - EDGE:.6e} {RING_PERIOD:.6e})",
         "ref": f"pulse({{vdd}} 0 2n {EDGE} {EDGE} {ref_period / 2 - EDGE:.6e} {ref_period:.6e})",
         "bypass": f"pwl({' '.join(points)})",
+        "rst_n": "0",
     }
-    lines = [
-        "* buf clock switch",
-        f".include {header}",
-        f".include {netlist}",
-        ".option method=trap",
-        ".option klu",
-        "vsupply vdd 0 {vdd}",
-        "vlogic logic 0 {vdd}",
-    ]
-
-    # A series resistor on every ideal source keeps trap from ringing on the source current,
-    # which stopped the run with a time step too small at a ring edge.
-    for net, source in sources.items():
-        lines += [f"vsource_{net} source_{net} 0 {source}", f"rsource_{net} source_{net} drive_{net} 100"]
-    lines += ["xdriver_ref drive_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2",
-              "xdriver_bypass drive_bypass 0 0 logic logic bypass sky130_fd_sc_hd__inv_2"]
-
-    # ck gets two inverters because one kit inverter alone shortens the high time by about
-    # 2.5% of the period, and the two skews cancel.
-    lines += ["xdriver_ck drive_ck 0 0 logic logic ck_b sky130_fd_sc_hd__inv_2",
-              "xdriver_ck_b ck_b 0 0 logic logic ck sky130_fd_sc_hd__inv_2"]
-
+    lines = ["* buf clock switch", *circuit(header, netlist, "{vdd}", sources)]
     lines += [
-        "xbuf vdd 0 ck ref bypass clk_out buf",
-        f"cspine clk_out 0 {SPINE}",
         f".tran 5p {stop:.5e} 0 {RING_PERIOD / 50:.5e}",
         ".control",
         "run",
         "let supply = @vsupply[dc]",
         "echo supply = $&supply",
         f"wrdata {folder}/buf_switch.txt v(clk_out) v(ck) v(ref) v(bypass) i(vsupply)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def circuit(header, netlist, supply, sources):
+    """The buffer and its drivers, every control through 100 Ohm and a kit inverter, so each
+    source in SOURCES carries the complement of its net."""
+    lines = [
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        ".option klu",
+        f"vsupply vdd 0 {supply}",
+        f"vlogic logic 0 {supply}",
+    ]
+
+    # A series resistor on every ideal source keeps trap from ringing on the source current,
+    # which stopped the run with a time step too small at a ring edge.
+    for net, source in sources.items():
+        lines += [f"vsource_{net} source_{net} 0 {source}", f"rsource_{net} source_{net} drive_{net} 100"]
+    lines += [f"xdriver_{net} drive_{net} 0 0 logic logic {net} sky130_fd_sc_hd__inv_2"
+              for net in ("ref", "bypass", "rst_n")]
+
+    # ck gets two inverters because one kit inverter alone shortens the high time by about
+    # 2.5% of the period, and the two skews cancel.
+    lines += ["xdriver_ck drive_ck 0 0 logic logic ck_b sky130_fd_sc_hd__inv_2",
+              "xdriver_ck_b ck_b 0 0 logic logic ck sky130_fd_sc_hd__inv_2"]
+
+    lines += ["xbuf vdd 0 ck ref bypass rst_n clk_out buf", f"cspine clk_out 0 {SPINE}"]
+    return lines
+
+
+def powerup_deck(header, netlist, folder):
+    """Supply ramp from 0 V with rst_n low and bypass high, rst_n released, the ring started
+    later from ck held high, then bypass dropped to ask for the ring."""
+    def step(time, before, after):
+        return f"pwl(0 {{vdd*{before}}} {time:.6e} {{vdd*{before}}} {time + EDGE:.6e} {{vdd*{after}}})"
+
+    sources = {
+        "ck": f"pulse({{vdd}} 0 {RING_START:.6e} {EDGE} {EDGE} {RING_PERIOD / 2 - EDGE:.6e} {RING_PERIOD:.6e})",
+        "ref": f"pulse({{vdd}} 0 2n {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})",
+        "bypass": step(RING_REQUEST, 0, 1),
+        "rst_n": step(RELEASE, 1, 0),
+    }
+    lines = ["* buf power-up", *circuit(header, netlist, f"pwl(0 0 {RAMP:.6e} {{vdd}})", sources)]
+    # At 50 steps a ring period the run stopped with a time step too small some nanoseconds after
+    # the ring started, at every start time tried. 100 steps a period runs through.
+    lines += [
+        f".tran 5p {POWERUP_STOP:.5e} 0 {RING_PERIOD / 100:.5e}",
+        ".control",
+        "run",
+        f"wrdata {folder}/buf_powerup.txt v(clk_out) v(ck) v(ref) v(bypass) v(rst_n)",
         ".endc",
         ".end",
     ]
@@ -178,6 +218,32 @@ def figures(wave, supply, toggles, ref_period, stop):
     }
 
 
+def powerup_figures(wave, supply):
+    """From the end of the supply ramp until the ring is asked for, every ref edge must reach
+    clk_out within REF_DELAY_MAX and clk_out must make no other edge."""
+    time, level = wave["time"], supply / 2
+    out, out_direction = crossings(time, wave["clk_out"], level)
+    ref, ref_direction = crossings(time, wave["ref"], level)
+    window = (RAMP, RING_REQUEST)
+    inside = (out >= window[0]) & (out < window[1])
+    causes = (ref >= window[0]) & (ref < window[1] - REF_DELAY_MAX)
+    if not np.any(causes):
+        raise SimulationError("ref makes no edge in the power-up window")
+
+    def follows(edge, direction, sources, source_direction):
+        lead = edge - sources[source_direction == direction]
+        return np.any((lead >= 0) & (lead <= REF_DELAY_MAX))
+
+    carried = sum(follows(edge, d, ref, ref_direction) for edge, d in zip(out[inside], out_direction[inside]))
+    missed = sum(not np.any((out - edge >= 0) & (out - edge <= REF_DELAY_MAX) & (out_direction == d))
+                 for edge, d in zip(ref[causes], ref_direction[causes]))
+    return {
+        "powerup_ref_edges": int(carried),
+        "powerup_missed_ref_edges": int(missed),
+        "powerup_ring_edges": int(np.count_nonzero(inside)) - int(carried),
+    }
+
+
 def main():
     header, netlist, folder, _ = environment()
     netlist = with_bench_cells(netlist, folder, ["sky130_fd_sc_hd__inv_2"])
@@ -185,6 +251,11 @@ def main():
     supply = measures(run(deck(header, netlist, folder), folder, "buf_switch"))["supply"]
     wave = read_wrdata(folder / "buf_switch.txt", ["clk_out", "ck", "ref", "bypass", "supply"])
     for name, value in figures(wave, supply, toggles, ref_period, stop).items():
+        print(f"{name} = {value:.6g}")
+
+    run(powerup_deck(header, netlist, folder), folder, "buf_powerup")
+    wave = read_wrdata(folder / "buf_powerup.txt", ["clk_out", "ck", "ref", "bypass", "rst_n"])
+    for name, value in powerup_figures(wave, supply).items():
         print(f"{name} = {value:.6g}")
 
 

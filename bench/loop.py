@@ -142,7 +142,7 @@ def deck(title, cells_file, header, levels, changes, stop, probes, data_file, in
          ref_delay=FIRST_EDGE, step=STEP, params="", step_time=None, solver=""):
     top = Path(__file__).resolve().parent.parent / "design" / "flashlock.spice"
     ports = ("ref bias_en cp_en scale0 scale1 scale2 scale3 scale4 scale5 preset code0 code1 code2 "
-             "band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin")
+             "band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin rst_n")
     saves = " ".join(probes)
     return f"""* {title}
 .include {header}
@@ -152,7 +152,7 @@ def deck(title, cells_file, header, levels, changes, stop, probes, data_file, in
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 {reference_source(ref_delay, step_time, stop)}
-{control_sources(levels, changes)}
+{control_sources(levels | {'rst_n': 1}, changes)}
 xip vdd 0 {ports} flashlock_analog
 c_spine clk_out 0 {SPINE_LOAD}
 x_inwin inwin 0 0 vbench vbench inwin_load sky130_fd_sc_hd__buf_2

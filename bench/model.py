@@ -320,7 +320,7 @@ def vc_load_deck(header, netlist, vdd, vc, band, scale):
     point by a source with ac 1: the pump enabled at SCALE and idle, the DAC off, the ring in BAND
     with its bias and its loads."""
     levels = {"bias_en": 1, "en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": 0,
-              "code0": 0, "code1": 0, "code2": 0, "div_rst": 0, "bypass": 0, "ref": 0}
+              "code0": 0, "code1": 0, "code2": 0, "div_rst": 0, "bypass": 0, "ref": 0, "rst_n": 1}
     levels |= {f"scale{i}": b for i, b in enumerate(bits(scale, LEGS))}
     levels |= {f"band{i}": b for i, b in enumerate(bits(band, 2))}
     levels |= {f"m{i}": b for i, b in enumerate(bits(M_LOOP, 4))}
@@ -335,7 +335,7 @@ xdac vdd 0 preset code0 code1 code2 preset vc v1 dac
 xring vdd 0 vc band0 band1 iring ck ring
 xdiv2 vdd 0 ck ck2 div2
 xdivm vdd 0 ck2 m0 m1 m2 m3 div_rst fb divm
-xbuf vdd 0 ck ref bypass clk_out buf
+xbuf vdd 0 ck ref bypass rst_n clk_out buf
 x_fb fb 0 0 vbench vbench fb_load sky130_fd_sc_hd__buf_2
 cspine clk_out 0 200f
 {top.wire_loads(["vc", "v1", "ck", "ck2", "fb", "up", "upb", "dn", "dnb", "icp", "iring", "iamp", "ref"])}

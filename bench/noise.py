@@ -151,8 +151,9 @@ cw_ck ck 0 6f
 xdiv vdd 0 ck q div2
 cw_q q 0 3f
 xdiv_load q 0 0 vbench vbench q_load sky130_fd_sc_hd__inv_2
-xbuf vdd 0 ck 0 bypass clk_out buf
+xbuf vdd 0 ck 0 bypass rst_n clk_out buf
 xbypass 0 0 0 vbench vbench bypass sky130_fd_sc_hd__inv_2
+xrst_n 0 0 0 vbench vbench rst_n sky130_fd_sc_hd__inv_2
 cspine clk_out 0 200f
 """
 

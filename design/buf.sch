@@ -9,6 +9,7 @@ C {iopin.sym} -700 -660 0 0 {name=p1 lab=vss}
 C {ipin.sym} -700 -620 0 0 {name=p2 lab=ck}
 C {ipin.sym} -700 -580 0 0 {name=p3 lab=ref}
 C {ipin.sym} -700 -540 0 0 {name=p4 lab=bypass}
+C {ipin.sym} -700 -460 0 0 {name=p6 lab=rst_n}
 C {opin.sym} -700 -500 0 0 {name=p5 lab=clk_out}
 T {REFERENCE SIDE} -400 -700 0 0 0.4 0.4 {}
 C {sky130_stdcells/inv_1.sym} -300 -600 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -18,11 +19,14 @@ C {sky130_stdcells/nor2_1.sym} -100 -600 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} -160 -620 0 0 {name=l3 lab=bypass_b}
 C {lab_pin.sym} -160 -580 0 0 {name=l4 lab=ring_enable}
 C {lab_pin.sym} -40 -600 0 1 {name=l5 lab=ref_request}
-C {sky130_stdcells/dfrtn_1.sym} 150 -600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 60 -620 0 0 {name=l6 lab=ref}
-C {lab_pin.sym} 60 -600 0 0 {name=l7 lab=ref_request}
-C {lab_pin.sym} 60 -580 0 0 {name=l8 lab=vdd}
-C {lab_pin.sym} 240 -620 0 1 {name=l9 lab=ref_enable}
+C {sky130_stdcells/dfbbn_1.sym} 150 -600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 60 -630 0 0 {name=l6 lab=ref}
+C {lab_pin.sym} 60 -610 0 0 {name=l7 lab=ref_request}
+C {lab_pin.sym} 60 -590 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 60 -570 0 0 {name=l128 lab=rst_n}
+C {lab_pin.sym} 240 -630 0 1 {name=l9 lab=ref_enable}
+C {lab_pin.sym} 240 -610 0 1 {name=l129 lab=ref_enable_b}
+T {dfbbn: set by rst_n, since ref_enable = 1 selects ref. Q_N unused} 60 -540 0 0 0.15 0.15 {}
 T {RING SIDE} -400 -400 0 0 0.4 0.4 {}
 T {The enable that gates ck comes from a falling-edge TSPC flop (sampling on the rise of ck_b), because it must settle
 within half a ck period and a kit flop takes about half a 1 GHz period at ss, 1.71 V, 125 C. Its output is the complement
@@ -33,14 +37,20 @@ C {sky130_stdcells/or2_1.sym} -300 -250 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} -360 -270 0 0 {name=l10 lab=bypass}
 C {lab_pin.sym} -360 -230 0 0 {name=l11 lab=ref_enable}
 C {lab_pin.sym} -240 -250 0 1 {name=l12 lab=ring_hold}
-C {sky130_stdcells/dfrtn_1.sym} -300 -120 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -390 -140 0 0 {name=l13 lab=ck}
-C {lab_pin.sym} -390 -120 0 0 {name=l14 lab=ring_hold}
-C {lab_pin.sym} -390 -100 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} -210 -140 0 1 {name=l16 lab=ring_hold_sync}
+C {sky130_stdcells/dfbbn_1.sym} -300 -120 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -390 -150 0 0 {name=l13 lab=ck}
+C {lab_pin.sym} -390 -130 0 0 {name=l14 lab=ring_hold}
+C {lab_pin.sym} -390 -110 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} -390 -90 0 0 {name=l130 lab=rst_n}
+C {lab_pin.sym} -210 -150 0 1 {name=l16 lab=ring_hold_sync}
+C {lab_pin.sym} -210 -130 0 1 {name=l131 lab=ring_hold_sync_b}
+T {dfbbn: set by rst_n, since ring_hold_sync = 1 holds the ring off. Q_N unused} -390 -60 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} -300 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -340 0 0 0 {name=l17 lab=ck}
 C {lab_pin.sym} -260 0 0 1 {name=l18 lab=ck_b}
+C {sky130_stdcells/inv_1.sym} -300 100 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -340 100 0 0 {name=l132 lab=rst_n}
+C {lab_pin.sym} -260 100 0 1 {name=l133 lab=reset}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l19 lab=ring_hold_sync}
 C {lab_pin.sym} 20 -230 0 1 {name=l20 lab=vdd}
@@ -125,6 +135,12 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l72 lab=ring_enable}
 C {lab_pin.sym} 1020 -70 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1020 -100 0 1 {name=l74 lab=vss}
 T {L=1: weak, loses to stage 3} 1045 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 0 0 0 {name=l134 lab=reset}
+C {lab_pin.sym} 1020 -30 0 1 {name=l135 lab=ring_enable}
+C {lab_pin.sym} 1020 30 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=l137 lab=vss}
+T {W=1: clears ring_enable in reset, beats M8 until M7 lifts stage2} 1045 20 0 0 0.15 0.15 {}
 T {MUX AND TAPER} -400 200 0 0 0.4 0.4 {}
 T {Gating nand gates hold the idle clock off the output nand, so ref edges cannot move ck edges.
 The last stage uses standard-threshold devices because the kit cells' high-threshold p side
@@ -209,3 +225,6 @@ C {lab_pin.sym} 500 650 0 0 {name=l125 lab=vss}
 C {capa.sym} 560 620 0 0 {name=C17 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 560 590 0 0 {name=l126 lab=clk_out}
 C {lab_pin.sym} 560 650 0 0 {name=l127 lab=vss}
+C {capa.sym} 620 620 0 0 {name=C18 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 620 590 0 0 {name=l138 lab=reset}
+C {lab_pin.sym} 620 650 0 0 {name=l139 lab=vss}

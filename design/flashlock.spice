@@ -4,7 +4,7 @@
 * Routes: vc 100 um, v1 60 um, ck 40 um, ck2 20 um, fb 60 um, pump controls 20 um, bias lines 80 um.
 
 .subckt flashlock_analog vdd vss ref bias_en cp_en scale0 scale1 scale2 scale3 scale4 scale5
-+ preset code0 code1 code2 band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin
++ preset code0 code1 code2 band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin rst_n
 
 * BIAS
 xbias vdd vss bias_en icp iring iamp bias
@@ -23,7 +23,7 @@ xdiv2 vdd vss ck ck2 div2
 xdivm vdd vss ck2 m0 m1 m2 m3 div_rst fb divm
 
 * OUTPUT
-xbuf vdd vss ck ref bypass clk_out buf
+xbuf vdd vss ck ref bypass rst_n clk_out buf
 
 * WIRE LOADS
 cw_vc vc vss 15f

@@ -1010,3 +1010,19 @@ Control logic
 - **1 GHz test ring counted 319.** The table for the band-search limits put code 7 at 500 MHz
   times the seventh power of the code ratio, which rounds just under 1 GHz, and the floor gave 319
   where 320 was meant. Fix: the end codes of such tables are set to their exact frequencies.
+
+Buffer
+------
+
+- **Select flops with no reset.** Both retiming flops were kit dfrtn with RESET_B tied high, so the
+  select at power-up was whatever the flops and the TSPC flop came up in. The reset pin of dfrtn
+  would not have helped, because it clears Q, and Q = 0 on the ref side drops ref while on the
+  ring side it lets the ring through. With the buffer's rst_n held high, the power-up case let
+  two ring edges reach clk_out as the ring started (tt, by hand on the bench's power-up deck,
+  schematic). Fix:
+  both flops are dfbbn with SET_B on rst_n, and an n device clears ring_enable during reset, since
+  the TSPC flop only moves on ck edges and the ring idles while the controller holds bias_en low.
+- **Time step too small in the power-up run.** The power-up deck at 50 steps a ring period stopped
+  with a time step too small 9 ns after ck started (at 149 and at 168.8 ns with the start moved by
+  0.3 ns), with KLU and without it. Fix: the power-up run takes 100 steps a ring period, and runs
+  through.

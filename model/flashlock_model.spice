@@ -1,9 +1,10 @@
 * flashlock behavioural loop model
 
-* Same ports as flashlock_analog. Every parameter (fl_*) is fitted from block benches at one
-* corner and comes in by .param (see README.rst). The ring and edge models need ring.osdi and
-* edge.osdi, compiled from ring.va and edge.va by OpenVAF and loaded with pre_osdi. clk_out
-* carries no clock, because the feedback divider is folded into the ring model.
+* Same ports as flashlock_analog but rst_n, which only the output buffer takes. Every parameter
+* (fl_*) is fitted from block benches at one corner and comes in by .param (see README.rst). The
+* ring and edge models need ring.osdi and edge.osdi, compiled from ring.va and edge.va by OpenVAF
+* and loaded with pre_osdi. clk_out carries no clock, because the feedback divider is folded into
+* the ring model.
 
 .subckt flashlock_model vdd vss ref bias_en cp_en scale0 scale1 scale2 scale3 scale4 scale5
 + preset code0 code1 code2 band0 band1 m0 m1 m2 m3 div_rst bypass clk_out fb inwin

@@ -511,6 +511,22 @@ bias cell's vdd column at ff_cold), and the tests keep that table as a case that
 
 `make layout-png` draws `doc/layout.png` through the klayout module of the kit's Python.
 
+## Output buffer
+
+The buffer (`design/buf.sch`) puts ref or the ring's ck on clk_out, as the controller's sel_ref
+asks through the bypass pin. The ref side retimes its enable on the falling edge of ref, and the
+ring side on the falling edge of ck, first through a kit flop and then through a TSPC flop that
+settles within half a ck period. Both retiming flops (kit dfbbn) are set while rst_n, the IP's own
+reset, is low, and a pull-down clears the TSPC flop's ring_enable, so ref is selected from
+power-up even while the ring is still idle. Its bench (`bench/buf_switch.py`, bench `buf`) walks
+the toggles of bypass across a ring period and then runs a power-up case: the supply ramps from
+0 V in 50 ns with rst_n low, rst_n rises at 100 ns, ck starts from high two reference cycles
+later, and bypass falls three cycles after that. From the end of the ramp until bypass falls,
+`powerup_ref_edges` counts the clk_out edges that follow a ref edge within 0.5 ns,
+`powerup_missed_ref_edges` the ref edges that clk_out does not follow, and `powerup_ring_edges`
+every other clk_out edge. At tt they read 15, 0 and 0 (`signoff sim`, schematic). With rst_n tied
+high the same case let two ring edges through as the ring started (the tt deck by hand, schematic).
+
 ## Control logic
 
 The controller (`rtl/flashlock_ctrl.sv`) runs on the reference clock. After reset it waits 256
