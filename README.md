@@ -11,7 +11,7 @@ pump takes over.
              +-----+ up/dn +----+  vc   +------------------+  ck  +-----+
  ref 50 MHz->| PFD |------>| CP |--+--->| ring, 3 stages,  |--+-->| buf |--> clk_out (200 fF)
              +-----+       +----+  |    | 2-bit band       |  |   +-----+
-                ^ fb               |    +------------------+  |     ^ bypass, ref
+                ^ fb               |    +------------------+  |     ^ bypass, ref, rst_n
                 |               +-----+                       v
                 |               | LPF |<-- dac (3-bit string, +-----+   +-----------+
                 |               +-----+    TG to vc and v1)   | /2  |-->| /M (5-10) |--+--> fb
@@ -524,7 +524,8 @@ the toggles of bypass across a ring period and then runs a power-up case: the su
 later, and bypass falls three cycles after that. From the end of the ramp until bypass falls,
 `powerup_ref_edges` counts the clk_out edges that follow a ref edge within 0.5 ns,
 `powerup_missed_ref_edges` the ref edges that clk_out does not follow, and `powerup_ring_edges`
-every other clk_out edge. At tt they read 15, 0 and 0 (`signoff sim`, schematic). With rst_n tied
+every other clk_out edge. They read 15, 0 and 0 at tt, ss_hot and ff_cold (`signoff sim`, commit
+d06e1c6, schematic), and the power-up run adds about 22 s of CPU a corner. With rst_n tied
 high the same case let two ring edges through as the ring started (the tt deck by hand, schematic).
 
 ## Control logic
