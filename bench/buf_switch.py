@@ -116,8 +116,8 @@ def powerup_deck(header, netlist, folder):
         "rst_n": step(RELEASE, 1, 0),
     }
     lines = ["* buf power-up", *circuit(header, netlist, f"pwl(0 0 {RAMP:.6e} {{vdd}})", sources)]
-    # At 50 steps a ring period the run stopped with a time step too small some nanoseconds after
-    # the ring started, at every start time tried. 100 steps a period runs through.
+    # At 50 steps a ring period the run stopped with a time step too small 9 to 29 ns after the
+    # ring started, with KLU or without. 100 steps a period runs through.
     lines += [
         f".tran 5p {POWERUP_STOP:.5e} 0 {RING_PERIOD / 100:.5e}",
         ".control",
