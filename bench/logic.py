@@ -9,6 +9,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from flashlock import scale  # noqa: E402
+from flashlock.taps import TAP_FRACTIONS  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tests" / "rtl" / "pll_model.sv",
                                                   ROOT / "tests" / "rtl" / "logic_tb.sv"]
@@ -68,6 +73,15 @@ def case_tables(nominal):
         # codes 3 and 4 of band 0, the band that band search picks at tt, run at one frequency
         "not_rising": flat,
     }
+
+
+def scale_arguments():
+    """Plusargs that give the testbench the pump scale's loop factor, nominal gain and tap fractions."""
+    if len(TAP_FRACTIONS) != CODES:
+        raise LogicBenchError(f"{len(TAP_FRACTIONS)} tap fractions, expected {CODES}")
+    arguments = [f"+loop_factor={scale.LOOP_FACTOR!r}", f"+nominal_gain={scale.nominal_gain()!r}"]
+    arguments += [f"+tap{code}={fraction!r}" for code, fraction in enumerate(TAP_FRACTIONS)]
+    return arguments
 
 
 def write_table(path, table):
@@ -138,7 +152,7 @@ def main():
         write_table(tables / f"{name}.table", table)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = simulate(folder, SOURCES, [f"+tables={tables}"])
+    output = simulate(folder, SOURCES, [f"+tables={tables}", *scale_arguments()])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "logic_tb.log").write_text(output)
 

@@ -33,8 +33,8 @@ module flashlock_ctrl (
   localparam logic [8:0] ENCODE_CYCLES      = 9'd2;
   localparam logic [8:0] PRESET_CYCLES      = 9'd32;
   localparam logic [4:0] LOCK_CYCLES        = 5'd16;
-  localparam logic [2:0] UNLOCK_CYCLES      = 3'd4;
-  localparam logic [4:0] DIVIDE_STEPS       = 5'd18;
+  localparam logic [1:0] UNLOCK_CYCLES      = 2'd3;    // four, counted from zero
+  localparam logic [8:0] DIVIDE_STEPS       = 9'd12;   // one a cycle from the start of PRESET
 
   // CALIBRATION CONSTANTS
 
@@ -48,7 +48,7 @@ module flashlock_ctrl (
   localparam logic [2:0] FALLBACK_CODE = 3'd3;
 
   typedef enum logic [2:0] {
-    BIAS_SETTLE, BAND_SEARCH, CALIBRATE, SCALE, ENCODE, PRESET, TRACK
+    BIAS_SETTLE, BAND_SEARCH, CALIBRATE, ENCODE, PRESET, TRACK
   } state_t;
 
   typedef enum logic [1:0] {SETTLE, COUNT, CLOSE} phase_t;
@@ -61,10 +61,10 @@ module flashlock_ctrl (
   logic [8:0]      timer;
   logic            settle_long;
   logic [7:0][9:0] cal_table;
-  logic [7:0][10:0] ratio;       // 3.5 G_nom / G for each code, 8 fraction bits
   logic [4:0]      inwin_count;
-  logic [2:0]      outwin_count;
+  logic [1:0]      outwin_count;
   logic            sel_ref_hold;
+  logic            recalibrate_pending;
   logic            count_clear_n;
   logic            count_enable;
 
@@ -79,14 +79,15 @@ module flashlock_ctrl (
   logic       cal_fail;
   logic       bad_m;
   logic [2:0] last_code;
+  logic       ready;
+  logic       write_dropped;
 
   // PUMP SCALE DIVIDER
 
-  logic [2:0]  scale_code;
-  logic [4:0]  divide_step;
-  logic [17:0] dividend;
+  logic [11:0] dividend;
   logic [9:0]  remainder;
-  logic [17:0] quotient;
+  logic [5:0]  quotient;
+  logic        overflow;
   logic [17:0] numerator;
   logic [9:0]  delta;
   logic [10:0] shifted;
@@ -99,11 +100,14 @@ module flashlock_ctrl (
 
   logic [9:0] cal_count;
   logic       inwin_sync;
+  logic       feedback_seen;
   logic [2:0] flash_code;
 
   reset_sync reset_sync (.clk, .rst_n, .rst_sync_n);
 
   sync_bit inwin_synchroniser (.clk, .rst_n(rst_sync_n), .level(inwin), .level_sync(inwin_sync));
+
+  feedback_monitor feedback_monitor (.clk, .rst_n(rst_sync_n), .fb, .edge_seen(feedback_seen));
 
   cal_counter cal_counter (.fb, .clear_n(count_clear_n), .enable(count_enable), .count(cal_count));
 
@@ -111,13 +115,14 @@ module flashlock_ctrl (
       .clk, .rst_n(rst_sync_n), .counts(cal_table), .target({1'b0, m, 5'd0}), .code(flash_code)
   );
 
-  pump_scale_table pump_scale_table (.code(scale_code), .numerator);
+  pump_scale_table pump_scale_table (.code, .numerator);
 
   // WRITE DECODE
 
   logic ctrl_write;
   logic m_ok;
   logic hop_request;
+  logic recalibrate_write;
   logic calibration_start;
   logic override_next;
 
@@ -127,37 +132,28 @@ module flashlock_ctrl (
                          && (state == ENCODE || state == PRESET || state == TRACK);
   assign override_next = ctrl_write ? wdata[5] : band_override;
 
-  // recalibrate during the bias settle is dropped: calibration follows anyway
-  assign calibration_start = (state == BIAS_SETTLE && timer == BIAS_CYCLES - 9'd1)
-                             || (ctrl_write && wdata[6] && state != BIAS_SETTLE);
+  // Recalibrate during the bias settle is dropped, since calibration follows anyway. Otherwise
+  // the write edge selects ref and clears locked, and the sweep starts one cycle later.
+  assign recalibrate_write = ctrl_write && wdata[6] && state != BIAS_SETTLE;
+  assign calibration_start = (state == BIAS_SETTLE && timer == BIAS_CYCLES - 9'd1) || recalibrate_pending;
 
   // TABLE CHECKS
 
   logic measure_done;
-  logic rising;
+  logic in_window;
 
   assign measure_done = phase == CLOSE && timer == CLOSE_CYCLES - 9'd1;
 
-  // c7 is checked as it arrives, before it is stored
-  logic [6:0] step_up;
-
-  for (genvar i = 0; i < 6; i++) begin : steps
-    assign step_up[i] = cal_table[i + 1] > cal_table[i];
-  end
-  assign step_up[6] = cal_count > cal_table[6];
-  assign rising = &step_up;
+  // while locked, a reference cycle without a feedback edge is out of window, so a stopped ring drops lock
+  assign in_window = inwin_sync && feedback_seen;
 
   // PUMP SCALE
 
-  logic [14:0] product;
-  logic [7:0]  rounded;
-  logic [5:0]  trimmed_scale;
+  logic [19:0] product;
   logic [5:0]  fallback_scale;
 
-  // round(M x ratio / 256), kept inside the six legs
-  assign product = 15'(m) * 15'(ratio[flash_code]);
-  assign rounded = 8'((product + 15'd128) >> 8);
-  assign trimmed_scale = rounded > 8'd63 ? 6'd63 : rounded == 8'd0 ? 6'd1 : rounded[5:0];
+  // round(M numerator / 256 delta) is floor(((M numerator + 128 delta) / 256) / delta)
+  assign product = 20'(div_m) * 20'(numerator) + {3'd0, delta, 7'd0};
 
   // round(3.5 M), the loop factor at nominal gain
   always_comb begin
@@ -171,15 +167,16 @@ module flashlock_ctrl (
     endcase
   end
 
-  // divisor: count step around the code, one code each side or the one inside at an end
+  // Divisor: count step around the code, one code each side or the one inside at an end.
+  // During calibration low_code is the code below, the count the new one must exceed.
   logic [2:0] low_code;
   logic [2:0] high_code;
 
-  assign low_code  = scale_code == 3'd0 ? 3'd0 : scale_code - 3'd1;
-  assign high_code = scale_code == 3'd7 ? 3'd7 : scale_code + 3'd1;
+  assign low_code  = code == 3'd0 ? 3'd0 : code - 3'd1;
+  assign high_code = code == 3'd7 ? 3'd7 : code + 3'd1;
   assign delta     = cal_table[high_code] - cal_table[low_code];
 
-  assign shifted = {remainder, dividend[17]};
+  assign shifted = {remainder, dividend[11]};
 
   // SEQUENCER
 
@@ -190,10 +187,10 @@ module flashlock_ctrl (
       timer         <= 9'd0;
       settle_long   <= 1'b1;
       cal_table     <= '0;
-      ratio         <= '0;
       inwin_count   <= 5'd0;
-      outwin_count  <= 3'd0;
+      outwin_count  <= 2'd0;
       sel_ref_hold  <= 1'b1;
+      recalibrate_pending <= 1'b0;
       count_clear_n <= 1'b0;
       count_enable  <= 1'b0;
       m             <= 4'd5;  // lowest frequency until software writes M
@@ -205,11 +202,10 @@ module flashlock_ctrl (
       cal_fail      <= 1'b0;
       bad_m         <= 1'b0;
       last_code     <= 3'd0;
-      scale_code    <= 3'd0;
-      divide_step   <= 5'd0;
-      dividend      <= 18'd0;
+      dividend      <= 12'd0;
       remainder     <= 10'd0;
-      quotient      <= 18'd0;
+      quotient      <= 6'd0;
+      overflow      <= 1'b0;
       locked        <= 1'b0;
       bias_en       <= 1'b0;
       cp_en         <= 1'b0;
@@ -220,7 +216,8 @@ module flashlock_ctrl (
       div_m         <= CAL_M;
       div_rst       <= 1'b1;
     end else begin
-      bias_en <= 1'b1;
+      bias_en             <= 1'b1;
+      recalibrate_pending <= recalibrate_write;
 
       // Register writes
       if (ctrl_write) begin
@@ -267,7 +264,8 @@ module flashlock_ctrl (
         end
       end
 
-      case (state)
+      // A recalibrate write edge only hands the output to ref, so the sequence holds for a cycle.
+      if (!recalibrate_write) case (state)
         BIAS_SETTLE: timer <= timer + 9'd1;
 
         // Band search: code 7 of each band from the slowest, then code 0 of the first that reaches 320
@@ -297,47 +295,18 @@ module flashlock_ctrl (
           end
         end
 
-        // Calibration: c0 to c7 in the chosen band
+        // Calibration: c0 to c7 in the chosen band, each count above the one before
         CALIBRATE: begin
           if (measure_done) begin
             cal_table[code] <= cal_count;
-            if (code != 3'd7) begin
-              code <= code + 3'd1;
-            end else if (rising) begin
-              state       <= SCALE;
-              scale_code  <= 3'd0;
-              divide_step <= 5'd0;
-            end else begin
+            if (code != 3'd0 && cal_count <= cal_table[low_code]) begin
               cal_fail <= 1'b1;
               cal_done <= 1'b1;
               state    <= ENCODE;
               timer    <= 9'd0;
-            end
-          end
-        end
-
-        // Ratio for each code, one restoring division after another
-        SCALE: begin
-          if (divide_step == 5'd0) begin
-            dividend    <= numerator + 18'(delta >> 1);
-            remainder   <= 10'd0;
-            quotient    <= 18'd0;
-            divide_step <= 5'd1;
-          end else if (divide_step <= DIVIDE_STEPS) begin
-            if (shifted >= {1'b0, delta}) begin
-              remainder <= 10'(shifted - {1'b0, delta});
-              quotient  <= {quotient[16:0], 1'b1};
+            end else if (code != 3'd7) begin
+              code <= code + 3'd1;
             end else begin
-              remainder <= shifted[9:0];
-              quotient  <= {quotient[16:0], 1'b0};
-            end
-            dividend    <= {dividend[16:0], 1'b0};
-            divide_step <= divide_step + 5'd1;
-          end else begin
-            ratio[scale_code] <= |quotient[17:11] ? 11'h7ff : quotient[10:0];
-            divide_step       <= 5'd0;
-            scale_code        <= scale_code + 3'd1;
-            if (scale_code == 3'd7) begin
               cal_done <= 1'b1;
               state    <= ENCODE;
               timer    <= 9'd0;
@@ -351,7 +320,7 @@ module flashlock_ctrl (
           if (timer == ENCODE_CYCLES - 9'd1) begin
             code      <= cal_fail ? FALLBACK_CODE : flash_code;
             last_code <= cal_fail ? FALLBACK_CODE : flash_code;
-            cp_scale  <= cal_fail ? fallback_scale : trimmed_scale;
+            if (cal_fail) cp_scale <= fallback_scale;
             div_m     <= m;
             preset    <= 1'b1;
             state     <= PRESET;
@@ -359,23 +328,42 @@ module flashlock_ctrl (
           end
         end
 
-        // Release on a reference edge: preset, cp_en and div_rst change together
+        // Pump scale by restoring division while the DAC presets, kept inside the six legs.
+        // Release on a reference edge: preset, cp_en and div_rst change together.
         PRESET: begin
           timer <= timer + 9'd1;
+          if (timer == 9'd0) begin
+            dividend  <= product[19:8];
+            remainder <= 10'd0;
+            quotient  <= 6'd0;
+            overflow  <= 1'b0;
+          end else if (timer <= DIVIDE_STEPS) begin
+            if (shifted >= {1'b0, delta}) begin
+              remainder <= 10'(shifted - {1'b0, delta});
+              quotient  <= {quotient[4:0], 1'b1};
+            end else begin
+              remainder <= shifted[9:0];
+              quotient  <= {quotient[4:0], 1'b0};
+            end
+            overflow <= overflow | quotient[5];
+            dividend <= {dividend[10:0], 1'b0};
+          end else if (timer == DIVIDE_STEPS + 9'd1 && !cal_fail) begin
+            cp_scale <= overflow ? 6'd63 : quotient == 6'd0 ? 6'd1 : quotient;
+          end
           if (timer == PRESET_CYCLES - 9'd1) begin
             preset       <= 1'b0;
             cp_en        <= 1'b1;
             div_rst      <= 1'b0;
             state        <= TRACK;
             inwin_count  <= 5'd0;
-            outwin_count <= 3'd0;
+            outwin_count <= 2'd0;
           end
         end
 
         // Lock counts from release; out-of-window cycles count only while locked
         TRACK: begin
-          if (inwin_sync) begin
-            outwin_count <= 3'd0;
+          if (in_window) begin
+            outwin_count <= 2'd0;
             if (!locked) begin
               if (inwin_count == LOCK_CYCLES - 5'd1) begin
                 locked       <= 1'b1;
@@ -388,12 +376,12 @@ module flashlock_ctrl (
           end else begin
             inwin_count <= 5'd0;
             if (locked) begin
-              if (outwin_count == UNLOCK_CYCLES - 3'd1) begin
+              if (outwin_count == UNLOCK_CYCLES) begin
                 locked       <= 1'b0;
                 lost_lock    <= 1'b1;
-                outwin_count <= 3'd0;
+                outwin_count <= 2'd0;
               end else begin
-                outwin_count <= outwin_count + 3'd1;
+                outwin_count <= outwin_count + 2'd1;
               end
             end
           end
@@ -421,6 +409,9 @@ module flashlock_ctrl (
         count_enable  <= 1'b0;
         if (override_next) state <= CALIBRATE;
         else               state <= BAND_SEARCH;
+      end else if (recalibrate_write) begin
+        locked       <= 1'b0;
+        sel_ref_hold <= 1'b1;
       end else if (hop_request) begin
         state   <= ENCODE;
         timer   <= 9'd0;
@@ -435,7 +426,19 @@ module flashlock_ctrl (
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) sel_ref <= 1'b1;
-    else             sel_ref <= sel_ref_hold || bypass;
+    else             sel_ref <= sel_ref_hold || bypass || recalibrate_write;
+  end
+
+  // WRITE READINESS
+
+  // Writes are taken once the reset synchroniser releases the logic. This flop alone is reset
+  // by rst_n itself, so it can record writes made before then.
+  assign ready = rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                  write_dropped <= 1'b0;
+    else if (we && !ready)                       write_dropped <= 1'b1;
+    else if (we && addr == 2'd2 && wdata[6])     write_dropped <= 1'b0;
   end
 
   // READ BACK
@@ -444,7 +447,7 @@ module flashlock_ctrl (
     case (addr)
       2'd0:    rdata = {2'b00, band_override, bypass, m};
       2'd1:    rdata = {6'd0, band_register};
-      2'd2:    rdata = {3'd0, bad_m, cal_fail, cal_done, lost_lock, locked};
+      2'd2:    rdata = {1'b0, write_dropped, ready, bad_m, cal_fail, cal_done, lost_lock, locked};
       default: rdata = {3'd0, last_code, band};
     endcase
   end

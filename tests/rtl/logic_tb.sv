@@ -242,6 +242,42 @@ module logic_tb;
     if (cycles > 0) check_frequency(m);
   endtask
 
+  // PUMP SCALE AT EVERY RELEASE
+
+  // round(k M G_nom / G) from the controller's own table, with k, G_nom and the tap fractions
+  // handed over from the generator of the scale table; round(k M) after a failed calibration
+  real loop_factor;
+  real nominal_gain;
+  real taps [8];
+  int  releases = 0;
+
+  function automatic int expected_scale(input int m, input int chosen);
+    int  low;
+    int  high;
+    real gain;
+    real ideal;
+    if (dut.cal_fail) begin
+      ideal = loop_factor * m;
+    end else begin
+      low   = chosen == 0 ? 0 : chosen - 1;
+      high  = chosen == 7 ? 7 : chosen + 1;
+      gain  = (real'(dut.cal_table[high]) - real'(dut.cal_table[low])) / (taps[high] - taps[low]);
+      ideal = gain > 0.0 ? loop_factor * m * nominal_gain / gain : 63.0;
+    end
+    expected_scale = $rtoi(ideal + 0.5);
+    if (expected_scale > 63) expected_scale = 63;
+    if (expected_scale < 1) expected_scale = 1;
+  endfunction
+
+  always @(posedge cp_en) begin
+    int expected;
+    #0.1;
+    releases++;
+    expected = expected_scale(div_m, code);
+    check(cp_scale == 6'(expected), $sformatf("cp_scale %0d at release, expected %0d at M = %0d, code %0d",
+                                              cp_scale, expected, div_m, code));
+  end
+
   // CASES
 
   logic [7:0] value;
@@ -268,7 +304,7 @@ module logic_tb;
     read_register(2'd3, value);
     check(value[1:0] == 2'(chosen_band), $sformatf("band %0d, expected %0d", value[1:0], chosen_band));
     read_register(2'd2, value);
-    check(value == 8'b0000_0101, $sformatf("STATUS %b after cold start", value));
+    check(value == 8'b0010_0101, $sformatf("STATUS %b after cold start", value));
     repeat (2) @(posedge ref_clk);
     check(sel_ref == 1'b0, "sel_ref still high after the first lock");
     end_case();
@@ -370,7 +406,7 @@ module logic_tb;
     check(band == 2'(kept_band), $sformatf("band %0d, expected %0d", band, kept_band));
     cold_start_to_lock(m, cycles);
     read_register(2'd2, value);
-    check(value == 8'b0000_1101, $sformatf("STATUS %b, expected locked, cal_done and cal_fail", value));
+    check(value == 8'b0010_1101, $sformatf("STATUS %b, expected ready, locked, cal_done and cal_fail", value));
     end_case();
   endtask
 
@@ -485,12 +521,47 @@ module logic_tb;
     end_case();
   endtask
 
-  // DR6: recalibrate keeps ref on the output until lock
+  // DR6, DR15 and DR22: recalibrate hands the output to ref before anything else moves
   task automatic recalibrate_case(input int m);
-    bit leaked;
+    bit         leaked;
+    int         selected_at;
+    int         changed_at;
+    logic [1:0] band_before;
+    logic [2:0] code_before;
     begin_case("recalibrate_on_ref");
     check(locked == 1'b1 && sel_ref == 1'b0, "not locked on the ring before recalibrate");
-    write_now(2'd0, {2'b01, 2'b00, 4'(m)});
+    write_register(2'd2, 8'b0000_0010);
+    read_register(2'd2, value);
+    check(value[1] == 1'b0, "lost_lock set before recalibrate");
+    band_before = band;
+    code_before = code;
+    check(preset == 1'b0 && cp_en == 1'b1, "preset on or pump off before recalibrate");
+
+    // from the write edge on
+    @(negedge ref_clk);
+    we    = 1'b1;
+    addr  = 2'd0;
+    wdata = {2'b01, 2'b00, 4'(m)};
+    @(posedge ref_clk);
+    #0.1;
+    we    = 1'b0;
+    wdata = 8'h00;
+    check(locked == 1'b0, "locked still set after the recalibrate write edge");
+    selected_at = -1;
+    changed_at  = -1;
+    for (int n = 0; n < 8; n++) begin
+      if (n > 0) begin
+        @(posedge ref_clk);
+        #0.1;
+      end
+      if (sel_ref && selected_at < 0) selected_at = n;
+      if ((band != band_before || code != code_before || preset || !cp_en) && changed_at < 0) changed_at = n;
+    end
+    $display("  %s: sel_ref at edge %0d, band, code, preset or cp_en at edge %0d of the write", case_name,
+             selected_at, changed_at);
+    check(selected_at >= 0 && changed_at >= 0 && selected_at < changed_at,
+          "band, code, preset or cp_en moved before sel_ref");
+
     leaked = 1'b0;
     for (int n = 0; n < COLD_START_CYCLES && !locked; n++) begin
       @(posedge ref_clk);
@@ -505,6 +576,109 @@ module logic_tb;
     repeat (3) @(posedge ref_clk);
     check(sel_ref == 1'b0, "ref still selected after lock");
     check_frequency(m);
+    read_register(2'd2, value);
+    check(value[1] == 1'b0, "lost_lock set by recalibrate");
+    end_case();
+  endtask
+
+  // DR17 and DR20: a 1 ns reference step inside the lock window keeps lock
+  task automatic reference_step_case();
+    bit dropped;
+    begin_case("reference_step_1ns");
+    check(locked == 1'b1, "not locked before the step");
+    @(negedge ref_clk);
+    model.shift_reference(1.0);
+    dropped = 1'b0;
+    for (int n = 0; n < 200; n++) begin
+      @(posedge ref_clk);
+      #1;
+      if (!locked) dropped = 1'b1;
+    end
+    check(!dropped, "locked fell after a 1 ns reference step");
+    read_register(2'd2, value);
+    check(value[1:0] == 2'b01, $sformatf("STATUS %b after a 1 ns reference step", value));
+    end_case();
+  endtask
+
+  // DR16 and DR20: a stopped ring drops lock after the synchroniser and four cycles
+  localparam int STOPPED_RING_EDGES = 6;  // two falling-edge stages to the edge flag, then four cycles
+
+  task automatic ring_stopped_case();
+    real last_ns;
+    int  edges;
+    bit  lost_at_fall;
+    begin_case("ring_stopped_while_locked");
+    check(locked == 1'b1, "not locked before the ring stops");
+    write_register(2'd2, 8'b0000_0010);
+    @(negedge ref_clk);
+    model.ring_stopped = 1'b1;
+    last_ns = feedback_edge_ns;
+    check($realtime - last_ns < model.ref_period_ns, "no feedback edge in the cycle before the stop");
+
+    // reference rising edges after the last feedback edge, up to the one that drops locked
+    edges = 0;
+    for (int n = 0; n < 40 && locked; n++) begin
+      @(posedge ref_clk);
+      #0.1;
+      if ($realtime > last_ns + model.ref_period_ns / 2.0) edges++;
+    end
+    lost_at_fall = dut.lost_lock;
+    $display("  %s: locked fell at reference edge %0d after the last feedback edge", case_name, edges);
+    check(locked == 1'b0, "locked held with the ring stopped");
+    check(edges == STOPPED_RING_EDGES, $sformatf("locked fell at edge %0d, expected %0d", edges, STOPPED_RING_EDGES));
+    check(lost_at_fall, "lost_lock not set on the edge that cleared locked");
+    read_register(2'd2, value);
+    check(value[1:0] == 2'b10, $sformatf("STATUS %b with the ring stopped", value));
+
+    model.ring_stopped = 1'b0;
+    wait_lock(COLD_START_CYCLES, cycles);
+    check(cycles > 0, "no relock after the ring restarted");
+    write_register(2'd2, 8'b0000_0010);
+    end_case();
+  endtask
+
+  // DR17 and DR23: writes before ready are dropped and flagged
+  task automatic early_write_case();
+    begin_case("early_write");
+    cold_reset("ring_tt");
+    we    = 1'b1;
+    addr  = 2'd0;
+    wdata = 8'd10;
+    @(posedge ref_clk);
+    #1;
+    we    = 1'b0;
+    wdata = 8'h00;
+    read_register(2'd2, value);
+    check(value[5] == 1'b0, $sformatf("ready set one edge after rst_n rose, STATUS %b", value));
+    check(value[6] == 1'b1, $sformatf("write_dropped clear after a write on the first edge, STATUS %b", value));
+    repeat (3) @(posedge ref_clk);
+    read_register(2'd2, value);
+    check(value[6:5] == 2'b11, $sformatf("STATUS %b, expected ready and write_dropped", value));
+    read_register(2'd0, value);
+    check(value[3:0] == 4'd5, $sformatf("the early write reached CTRL, which reads %h", value));
+    write_register(2'd2, 8'b0100_0000);
+    read_register(2'd2, value);
+    check(value[6:5] == 2'b01, $sformatf("STATUS %b after clearing write_dropped", value));
+    write_m(10);
+    read_register(2'd0, value);
+    check(value[3:0] == 4'd10, $sformatf("a write after ready not taken, CTRL %h", value));
+
+    // the third edge after rst_n rises is the first that takes a write
+    cold_reset("ring_tt");
+    repeat (2) @(posedge ref_clk);
+    @(negedge ref_clk);
+    addr = 2'd2;
+    #0.1;
+    check(rdata[6:5] == 2'b01, $sformatf("STATUS %b before the third edge, expected ready alone", rdata));
+    we    = 1'b1;
+    addr  = 2'd0;
+    wdata = 8'd9;
+    @(posedge ref_clk);
+    #1;
+    we    = 1'b0;
+    wdata = 8'h00;
+    read_register(2'd0, value);
+    check(value[3:0] == 4'd9, $sformatf("a write on the third edge not taken, CTRL %h", value));
     end_case();
   endtask
 
@@ -525,7 +699,7 @@ module logic_tb;
     read_register(2'd0, value);
     check(value == 8'h06, $sformatf("CTRL reads %h, expected 06", value));
     read_register(2'd2, value);
-    check(value == 8'h05, $sformatf("STATUS reads %h, expected 05", value));
+    check(value == 8'h25, $sformatf("STATUS reads %h, expected 25", value));
     read_register(2'd3, value);
     check(value == {3'd0, dut.last_code, band}, $sformatf("SETTING reads %h", value));
     check(value[4:2] == code, $sformatf("SETTING code %0d, DAC code %0d", value[4:2], code));
@@ -534,7 +708,7 @@ module logic_tb;
     check(value == {3'd0, dut.last_code, band}, "SETTING changed by a write");
     write_register(2'd2, 8'hfd);
     read_register(2'd2, value);
-    check(value == 8'h05, $sformatf("STATUS reads %h after writing fd", value));
+    check(value == 8'h25, $sformatf("STATUS reads %h after writing fd", value));
     end_case();
   endtask
 
@@ -562,11 +736,19 @@ module logic_tb;
 
   initial begin
     if (!$value$plusargs("tables=%s", table_folder)) $fatal(1, "no +tables=FOLDER");
+    if (!$value$plusargs("loop_factor=%f", loop_factor)) $fatal(1, "no +loop_factor=K");
+    if (!$value$plusargs("nominal_gain=%f", nominal_gain)) $fatal(1, "no +nominal_gain=G");
+    foreach (taps[i]) begin
+      real fraction;
+      if (!$value$plusargs($sformatf("tap%0d=%%f", i), fraction)) $fatal(1, "no +tap%0d=FRACTION", i);
+      taps[i] = fraction;
+    end
     rst_n = 1'b0;
     we    = 1'b0;
     addr  = 2'd0;
     wdata = 8'h00;
 
+    early_write_case();
     corner_cold_start("tt", 5, 0, 0);
     register_case();
     bad_m_case();
@@ -575,15 +757,19 @@ module logic_tb;
     corner_cold_start("ff_cold", 7, 0, 1200);
     toggle_case(7);
     recalibrate_case(7);
+    reference_step_case();
     loss_of_lock_case();
     hop_cases();
     rewrite_case();
+    ring_stopped_case();
     limit_cases();
     saturation_case();
     fallback_case("cal_fail_code0_high", "code0_high", 0, 5, 18);
     fallback_case("cal_fail_no_band", "too_slow", 3, 8, 28);
     fallback_case("cal_fail_not_rising", "not_rising", 0, 6, 21);
 
+    if (releases == 0) $fatal(1, "the pump scale check saw no release");
+    $display("  pump scale checked at %0d releases", releases);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish(0);

@@ -38,6 +38,7 @@ module pll_model (
   real ref_period_ns = 20.0;
   real ref_offset_ns = 0.25;  // keeps reference edges off the model's step boundaries
   bit  ref_stopped   = 1'b0;
+  bit  ring_stopped  = 1'b0;  // oscillation lost, as at a stalled code
 
   // STATE
 
@@ -64,6 +65,7 @@ module pll_model (
   endfunction
 
   function automatic real frequency_mhz();
+    if (ring_stopped) return 0.0;
     return ring_mhz(vc, band);
   endfunction
 
@@ -71,6 +73,7 @@ module pll_model (
     vc          = volts;
     v1          = volts;
     ring_cycles = 0.0;
+    ring_stopped = 1'b0;
     pump        = 0;
     fb_high     = 1'b0;
     fb          = 1'b0;

@@ -35,7 +35,7 @@ module reset_tb;
 
   // SAMPLING
 
-  localparam int BITS = 22 + 4 * 8;
+  localparam int BITS = 22 + 4 * 8 + 2;
 
   bit  armed = 1'b0;
   bit  seen [BITS];
@@ -53,6 +53,8 @@ module reset_tb;
     logic [1:0]  kept;
     outputs = {locked, bias_en, cp_en, cp_scale, preset, code, band, div_m, div_rst, sel_ref};
     for (int i = 0; i < 22; i++) note(i, outputs[i], $sformatf("output bit %0d", i));
+    note(BITS - 2, dut.feedback_seen, "feedback edge flag");
+    note(BITS - 1, dut.recalibrate_pending, "recalibrate pending");
     kept = addr;
     for (int a = 0; a < 4; a++) begin
       addr = 2'(a);
@@ -85,6 +87,15 @@ module reset_tb;
     rst_n = 1'b1;
   endtask
 
+  // a write on the first edge after rst_n rises, which sets write_dropped
+  task automatic early_write(input int m);
+    we    = 1'b1;
+    wdata = 8'(m);
+    @(negedge clk);
+    we    = 1'b0;
+    wdata = 8'h00;
+  endtask
+
   task automatic write_m(input int m);
     repeat (4) @(negedge clk);
     we    = 1'b1;
@@ -97,6 +108,7 @@ module reset_tb;
   initial begin
     addr = 2'd0;
     assert_reset(5);
+    early_write(9);
     write_m(7);
 
     // middle of calibration
