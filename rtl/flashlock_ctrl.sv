@@ -84,7 +84,6 @@ module flashlock_ctrl (
 
   // PUMP SCALE DIVIDER
 
-  logic [11:0] dividend;
   logic [9:0]  remainder;
   logic [5:0]  quotient;
   logic        overflow;
@@ -150,10 +149,16 @@ module flashlock_ctrl (
   // PUMP SCALE
 
   logic [19:0] product;
+  logic [11:0] dividend;
+  logic        dividend_bit;
   logic [5:0]  fallback_scale;
 
   // round(M numerator / 256 delta) is floor(((M numerator + 128 delta) / 256) / delta)
   assign product = 20'(div_m) * 20'(numerator) + {3'd0, delta, 7'd0};
+  assign dividend = product[19:8];
+
+  // div_m, code and the table hold still through PRESET, so the dividend is read a bit a step, MSB first
+  assign dividend_bit = dividend[4'(DIVIDE_STEPS[3:0] - timer[3:0])];
 
   // round(3.5 M), the loop factor at nominal gain
   always_comb begin
@@ -176,7 +181,7 @@ module flashlock_ctrl (
   assign high_code = code == 3'd7 ? 3'd7 : code + 3'd1;
   assign delta     = cal_table[high_code] - cal_table[low_code];
 
-  assign shifted = {remainder, dividend[11]};
+  assign shifted = {remainder, dividend_bit};
 
   // SEQUENCER
 
@@ -202,7 +207,6 @@ module flashlock_ctrl (
       cal_fail      <= 1'b0;
       bad_m         <= 1'b0;
       last_code     <= 3'd0;
-      dividend      <= 12'd0;
       remainder     <= 10'd0;
       quotient      <= 6'd0;
       overflow      <= 1'b0;
@@ -333,7 +337,6 @@ module flashlock_ctrl (
         PRESET: begin
           timer <= timer + 9'd1;
           if (timer == 9'd0) begin
-            dividend  <= product[19:8];
             remainder <= 10'd0;
             quotient  <= 6'd0;
             overflow  <= 1'b0;
@@ -346,7 +349,6 @@ module flashlock_ctrl (
               quotient  <= {quotient[4:0], 1'b0};
             end
             overflow <= overflow | quotient[5];
-            dividend <= {dividend[10:0], 1'b0};
           end else if (timer == DIVIDE_STEPS + 9'd1 && !cal_fail) begin
             cp_scale <= overflow ? 6'd63 : quotient == 6'd0 ? 6'd1 : quotient;
           end

@@ -754,9 +754,9 @@ module logic_tb;
     bad_m_case();
     corner_cold_start("ss_hot", 10, 3, 300);
     hop_while_locked_case();
+    recalibrate_case(9);  // from band 3, so that a band moved on the write edge shows
     corner_cold_start("ff_cold", 7, 0, 1200);
     toggle_case(7);
-    recalibrate_case(7);
     reference_step_case();
     loss_of_lock_case();
     hop_cases();
