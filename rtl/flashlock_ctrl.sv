@@ -34,7 +34,7 @@ module flashlock_ctrl (
   localparam logic [8:0] PRESET_CYCLES      = 9'd32;
   localparam logic [4:0] LOCK_CYCLES        = 5'd16;
   localparam logic [1:0] UNLOCK_CYCLES      = 2'd3;    // four, counted from zero
-  localparam logic [8:0] DIVIDE_STEPS       = 9'd12;   // one a cycle from the start of PRESET
+  localparam logic [8:0] DIVIDE_STEPS       = 9'd14;   // one a cycle from the start of PRESET
 
   // CALIBRATION CONSTANTS
 
@@ -148,14 +148,14 @@ module flashlock_ctrl (
 
   // PUMP SCALE
 
-  logic [19:0] product;
-  logic [11:0] dividend;
+  logic [21:0] product;
+  logic [13:0] dividend;
   logic        dividend_bit;
   logic [5:0]  fallback_scale;
 
   // round(M numerator / 256 delta) is floor(((M numerator + 128 delta) / 256) / delta)
-  assign product = 20'(div_m) * 20'(numerator) + {3'd0, delta, 7'd0};
-  assign dividend = product[19:8];
+  assign product  = 22'(div_m) * 22'(numerator) + 22'({delta, 7'd0});
+  assign dividend = product[21:8];
 
   // div_m, code and the table hold still through PRESET, so the dividend is read a bit a step, MSB first
   assign dividend_bit = dividend[4'(DIVIDE_STEPS[3:0] - timer[3:0])];
