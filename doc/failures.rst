@@ -1010,3 +1010,19 @@ Control logic
 - **1 GHz test ring counted 319.** The table for the band-search limits put code 7 at 500 MHz
   times the seventh power of the code ratio, which rounds just under 1 GHz, and the floor gave 319
   where 320 was meant. Fix: the end codes of such tables are set to their exact frequencies.
+
+Controller
+----------
+
+- **Recalibrate case blind to a band moved on the write edge.** A copy whose recalibrate write
+  set band on its own edge passed ``recalibrate_on_ref``, because the case ran at ff_cold in band
+  0, which is also the band that band search starts from. Fix: the case runs after the ss_hot cold
+  start, from band 3, where the copy fails.
+- **Pump scale product one bit short for larger loop factors.** The first per-hop division held
+  M times the numerator plus the rounding term in 20 bits, which is enough at a loop factor of 3.5
+  (930224 at most) but overflows from about 4, and the noise bench renders the table at twice that.
+  Fix: the product is 22 bits wide, any 18-bit numerator fits, and the division takes 14 steps
+  inside the preset.
+- **Plusarg into an array element.** Icarus refuses ``$value$plusargs`` with an array element as
+  its target, so the testbench stopped before the first case. Fix: each tap fraction is read into
+  a plain real first.
