@@ -195,6 +195,13 @@ failures = 1
 """
 
 
+def test_scale_arguments_carry_the_generator_constants():
+    arguments = dict(argument[1:].split("=") for argument in logic.scale_arguments())
+    assert float(arguments["loop_factor"]) == scale.LOOP_FACTOR
+    assert float(arguments["nominal_gain"]) == scale.nominal_gain()
+    assert [float(arguments[f"tap{code}"]) for code in range(8)] == list(TAP_FRACTIONS)
+
+
 def test_parse_output_known_answer():
     cases, failures, results = logic.parse_output(GOOD)
     assert (cases, failures) == (3, 1)
