@@ -1026,3 +1026,19 @@ Buffer
   with a time step too small 9 ns after ck started (at 149 and at 168.8 ns with the start moved by
   0.3 ns), with KLU and without it. Fix: the power-up run takes 100 steps a ring period, and runs
   through.
+
+Controller
+----------
+
+- **Recalibrate case blind to a band moved on the write edge.** A copy whose recalibrate write
+  set band on its own edge passed ``recalibrate_on_ref``, because the case ran at ff_cold in band
+  0, which is also the band that band search starts from. Fix: the case runs after the ss_hot cold
+  start, from band 3, where the copy fails.
+- **Pump scale product one bit short for larger loop factors.** The first per-hop division held
+  M times the numerator plus the rounding term in 20 bits, which is enough at a loop factor of 3.5
+  (930224 at most) but overflows from about 4, and the noise bench renders the table at twice that.
+  Fix: the product is 22 bits wide, any 18-bit numerator fits, and the division takes 14 steps
+  inside the preset.
+- **Plusarg into an array element.** Icarus refuses ``$value$plusargs`` with an array element as
+  its target, so the testbench stopped before the first case. Fix: each tap fraction is read into
+  a plain real first.
