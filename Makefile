@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv) rtl/pump_scale_table.sv)
 
-.PHONY: all venv netlists layout layout-png rtl test signoff loop loop-whole vco noise crossings crossings-doc model ring-tables clean
+.PHONY: all venv netlists layout layout-png rtl flow test signoff loop loop-whole vco noise crossings crossings-doc model ring-tables clean
 
 all: netlists rtl layout
 
@@ -62,6 +62,10 @@ $(BUILD)/rtl/compiled: $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $(BUILD)/rtl/rtl.vvp $(RTL)
 	touch $@
+
+# controller through the stock OpenROAD flow, with the flow bench's figures
+flow: $(RTL)
+	SIGNOFF_DIR=$(abspath $(BUILD))/flow python3 bench/flow.py
 
 test: venv all
 	python3 -m pytest -q tests
