@@ -1010,3 +1010,10 @@ Control logic
 - **1 GHz test ring counted 319.** The table for the band-search limits put code 7 at 500 MHz
   times the seventh power of the code ratio, which rounds just under 1 GHz, and the floor gave 319
   where 320 was meant. Fix: the end codes of such tables are set to their exact frequencies.
+
+Flow
+----
+
+- **No failure met yet.** The first run of the stock flow on the controller routed with no
+  violation and met setup and hold at both corners, with the conb_1 padding and the hold margin
+  set from the start (flow bench, commit d91659f).

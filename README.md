@@ -544,6 +544,56 @@ table whose sources have changed since. The reset test (`bench/reset.py`,
 bench `reset`) asserts reset at time zero, during calibration and during a preset, and counts every
 output bit and register that is unknown after a reset edge.
 
+## Flow
+
+The controller is placed and routed by the kit's stock OpenROAD flow on sky130hd. `flow/run.sh`
+runs it from `flow/config.mk` and `flow/flashlock_ctrl.sdc` in a work folder outside the sources
+(`build/flow/work` for `make flow`, the run folder under `signoff`), starting from synthesis every
+time. Yosys reads every file in `rtl/` through its slang frontend, the core is filled to 30%, and
+routing takes seed 1 on one thread. KLayout then checks the GDS against the kit's DRC deck. Timing
+repair and the final timing use two Liberty corners:
+
+| Corner | Library | Why |
+|---|---|---|
+| slow | ss, 1.60 V, 100 C | the slowest library the kit has near the supply floor (it has none at 125 C) |
+| fast | ff, 1.95 V, -40 C | the fastest, which binds hold |
+
+The kit also has ss at 1.28 to 1.76 V and ff at 1.56 to 1.95 V, at -40 or 100 C, and tt at 25 and
+100 C. Hold is repaired to a margin of 0.1 ns.
+
+The SDC times clk (the reference) at 20 ns and fb at 6.25 ns. During calibration the divider runs at
+M = 5, so fb is the ring over 10 (about 145 MHz at the ring's 1.45 GHz), and the dividers' 1.6 GHz
+ceiling over 10 bounds it. Every cell and net is derated by 5%, early and late. The two clocks are
+asynchronous, and every path between them is bounded by one fb period (`set_max_delay
+-ignore_clock_latency`) with no hold check:
+
+- the count enable enters the fb domain through two flops, and the count clear is released only
+  while the enable is low
+- the count bus is read in the reference domain eight cycles after the window closed
+- a feedback toggle sampled on the falling reference edge through two flops falls under the same bound
+
+rst_n and inwin are asynchronous too. Each is bounded at 2 ns to its first synchroniser stage and
+has no hold check. The register ports and the outputs carry 4 ns of external delay against clk
+(0.5 ns for hold), inputs are driven by a buf_2 (clocks by a buf_4), and outputs drive 10 fF.
+
+The flow bench (`bench/flow.py`, bench `flow`) runs the script, times the routed design with OpenSTA
+on the flow's own extraction, one corner loaded at a time, and prints the figures below. A step that
+fails or a report that is missing or cannot be read stops the bench. These figures come from
+`signoff sim signoff/flashlock.toml flow --corner tt` on commit d91659f (extracted layout of the
+routed controller):
+
+| Figure | Value |
+|---|---|
+| violations (routing, DRC, antenna) | 0, 0, 0 |
+| slow setup, hold slack | 0.292, 0.253 ns |
+| fast setup, hold slack | 1.809, 0.112 ns |
+| logic cells, area | 2267, 22,345 um2 |
+| CPU, wall time | 531 s, 8.7 minutes |
+
+The worst setup path is the counter's own carry in the fb domain at the slow corner. Most of the
+CPU goes to pin access, once before global routing and once before detailed routing (about 100 s
+each), and to four detailed-routing passes.
+
 ## Commands
 
 The main job sets up the Python environment, netlists the leaf cells and runs the transistor loop
@@ -571,6 +621,7 @@ Runs outside CI, whose results are recorded in `doc/`:
 | `make ring-tables` | vco bench at tt, ss_hot and ff_cold, and the logic bench's ring tables from it |
 | `make layout` | the ring's layout from its Magic scripts, `build/layout/ring.gds` (also part of `make all`) |
 | `make layout-png` | `doc/layout.png` from that layout |
+| `make flow` | the controller through the stock OpenROAD flow and its figures, in `build/flow/` |
 
 ## Sign-off
 
