@@ -10,8 +10,8 @@ export SDC_FILE           = $(FLASHLOCK_FLOW)/flashlock_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# The kit has no 125 C library. ss at 1.60 V and 100 C is its slowest near the supply floor
-# and ff at 1.95 V and -40 C its fastest, which binds hold.
+# The kit has no 125 C library, so slow is ss at 1.60 V and 100 C, below the 1.71 V supply floor.
+# Fast is ff at 1.95 V and -40 C, the kit's fastest, which binds hold.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(FLASHLOCK_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(FLASHLOCK_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -555,8 +555,8 @@ repair and the final timing use two Liberty corners:
 
 | Corner | Library | Why |
 |---|---|---|
-| slow | ss, 1.60 V, 100 C | the slowest library the kit has near the supply floor (it has none at 125 C) |
-| fast | ff, 1.95 V, -40 C | the fastest, which binds hold |
+| slow | ss, 1.60 V, 100 C | the hottest ss library, below the 1.71 V supply floor (the kit has none at 125 C) |
+| fast | ff, 1.95 V, -40 C | the kit's fastest library, which binds hold |
 
 The kit also has ss at 1.28 to 1.76 V and ff at 1.56 to 1.95 V, at -40 or 100 C, and tt at 25 and
 100 C. Hold is repaired to a margin of 0.1 ns.
@@ -593,6 +593,11 @@ routed controller):
 The worst setup path is the counter's own carry in the fb domain at the slow corner. Most of the
 CPU goes to pin access, once before global routing and once before detailed routing (about 100 s
 each), and to four detailed-routing passes.
+
+Note that at 1.60 V the kit's ss library is slower at -40 C than at 100 C. The same routed design,
+timed by hand with ss at 1.60 V and -40 C alone, misses setup by 0.34 ns, on the count bus into
+cal_fail (the 6.25 ns crossing bound) and by 0.33 ns on the counter's own carry. With ss at 1.76 V
+and -40 C it has 1.49 ns of setup slack. The flow does not time that corner.
 
 ## Commands
 
