@@ -1014,6 +1014,9 @@ Control logic
 Flow
 ----
 
-- **No failure met yet.** The first run of the stock flow on the controller routed with no
-  violation and met setup and hold at both corners, with the conb_1 padding and the hold margin
-  set from the start (flow bench, commit d91659f).
+- **Setup missed with the cold ss library.** The first routed controller met both flow corners
+  (flow bench, commit d91659f), but timed by hand with ss at 1.60 V and -40 C it misses setup by
+  0.34 ns on the count bus into cal_fail and by 0.33 ns on the counter's carry in the fb domain.
+  Cause: at 1.60 V the kit's ss cells are slower cold than hot, and the flow repairs only the
+  100 C library. No fix is in the flow yet. A trial with the cold library as the slow corner
+  closed at 0.183 ns there and 0.822 ns at 100 C (same script, SLOW_LIB_FILES on the command line).

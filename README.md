@@ -597,7 +597,11 @@ each), and to four detailed-routing passes.
 Note that at 1.60 V the kit's ss library is slower at -40 C than at 100 C. The same routed design,
 timed by hand with ss at 1.60 V and -40 C alone, misses setup by 0.34 ns, on the count bus into
 cal_fail (the 6.25 ns crossing bound) and by 0.33 ns on the counter's own carry. With ss at 1.76 V
-and -40 C it has 1.49 ns of setup slack. The flow does not time that corner.
+and -40 C it has 1.49 ns of setup slack. The flow does not time that corner. A trial run of the same
+script with the cold library as the slow corner (SLOW_LIB_FILES given on the make command line,
+sources of commit 2794477) routed with no violation and left 0.183 ns of setup slack at ss 1.60 V
+-40 C, 0.822 ns at ss 1.60 V 100 C and 0.102 ns of hold slack at the fast corner, with 2320 cells
+and 23,071 um2. Its KLayout DRC was not run.
 
 ## Commands
 
