@@ -1,4 +1,3 @@
-# Worst slack of the routed controller at one corner, one Liberty loaded.
 read_liberty $::env(FLOW_STA_LIBERTY)
 read_db $::env(FLOW_STA_RESULTS)/6_final.odb
 read_spef $::env(FLOW_STA_RESULTS)/6_final.spef

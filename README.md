@@ -579,8 +579,8 @@ has no hold check. The register ports and the outputs carry 4 ns of external del
 The flow bench (`bench/flow.py`, bench `flow`) runs the script, times the routed design with OpenSTA
 on the flow's own extraction, one corner loaded at a time, and prints the figures below. A step that
 fails or a report that is missing or cannot be read stops the bench. These figures come from
-`signoff sim signoff/flashlock.toml flow --corner tt` on commit d91659f (extracted layout of the
-routed controller):
+`signoff sim signoff/flashlock.toml flow --corner tt` on commits d91659f and edd9c70, which gave the
+same figures (extracted layout of the routed controller):
 
 | Figure | Value |
 |---|---|
@@ -588,7 +588,7 @@ routed controller):
 | slow setup, hold slack | 0.292, 0.253 ns |
 | fast setup, hold slack | 1.809, 0.112 ns |
 | logic cells, area | 2267, 22,345 um2 |
-| CPU, wall time | 531 s, 8.7 minutes |
+| CPU, wall time | 531 s and 8.7 minutes, 691 s and 11.3 minutes |
 
 The worst setup path is the counter's own carry in the fb domain at the slow corner. Most of the
 CPU goes to pin access, once before global routing and once before detailed routing (about 100 s
