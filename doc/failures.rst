@@ -1042,3 +1042,13 @@ Controller
 - **Plusarg into an array element.** Icarus refuses ``$value$plusargs`` with an array element as
   its target, so the testbench stopped before the first case. Fix: each tap fraction is read into
   a plain real first.
+
+Flow
+----
+
+- **Setup missed with the cold ss library.** The first routed controller met both flow corners
+  (flow bench, commit d91659f), but timed by hand with ss at 1.60 V and -40 C it misses setup by
+  0.34 ns on the count bus into cal_fail and by 0.33 ns on the counter's carry in the fb domain.
+  Cause: at 1.60 V the kit's ss cells are slower cold than hot, and the flow repairs only the
+  100 C library. No fix is in the flow yet. A trial with the cold library as the slow corner
+  closed at 0.183 ns there and 0.822 ns at 100 C (same script, SLOW_LIB_FILES on the command line).
