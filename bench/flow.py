@@ -10,9 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "flashlock_ctrl"
 LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib")
+# Each flow corner is timed at every library listed for it, and its slack is the worst of them.
 CORNERS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "slow": {"cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "hot": "sky130_fd_sc_hd__ss_100C_1v60.lib"},
+    "fast": {"cold": "sky130_fd_sc_hd__ff_n40C_1v95.lib"},
 }
 
 
@@ -140,23 +141,26 @@ def main():
     }
 
     figures = {}
-    for corner, liberty in CORNERS.items():
-        environment = dict(os.environ,
-                           FLOW_STA_LIBERTY=str(Path(os.environ["PDK_ROOT"]) / LIBRARY / liberty),
-                           FLOW_STA_RESULTS=str(results))
-        log = folder / f"sta_{corner}.log"
-        run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "bench" / "flow_sta.tcl")], log, environment)
-        figures[corner] = sta_figures(read(log))
+    for corner, libraries in CORNERS.items():
+        for temperature, liberty in libraries.items():
+            environment = dict(os.environ,
+                               FLOW_STA_LIBERTY=str(Path(os.environ["PDK_ROOT"]) / LIBRARY / liberty),
+                               FLOW_STA_RESULTS=str(results))
+            log = folder / f"sta_{corner}_{temperature}.log"
+            run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "bench" / "flow_sta.tcl")], log, environment)
+            figures[corner, temperature] = sta_figures(read(log))
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     for kind, count in violations.items():
         print(f"{kind}_violations = {count}")
     print(f"violations = {sum(violations.values())}")
-    for corner in CORNERS:
-        print(f"{corner}_setup_ns = {figures[corner]['setup_ns']:.4f}")
-        print(f"{corner}_hold_ns = {figures[corner]['hold_ns']:.4f}")
-    print(f"area_um2 = {figures['slow']['area_um2']:.1f}")
-    print(f"cells = {figures['slow']['cells']}")
+    for corner, libraries in CORNERS.items():
+        for check in ("setup_ns", "hold_ns"):
+            for temperature in libraries:
+                print(f"{corner}_{temperature}_{check} = {figures[corner, temperature][check]:.4f}")
+            print(f"{corner}_{check} = {min(figures[corner, temperature][check] for temperature in libraries):.4f}")
+    print(f"area_um2 = {figures['slow', 'cold']['area_um2']:.1f}")
+    print(f"cells = {figures['slow', 'cold']['cells']}")
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     return 0
 

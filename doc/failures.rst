@@ -1052,3 +1052,9 @@ Flow
   Cause: at 1.60 V the kit's ss cells are slower cold than hot, and the flow repairs only the
   100 C library. No fix is in the flow yet. A trial with the cold library as the slow corner
   closed at 0.183 ns there and 0.822 ns at 100 C (same script, SLOW_LIB_FILES on the command line).
+- **Pump scale operands over a reference cycle at the slow corner.** On the repaired controller the
+  flow bench gave -3.45 ns of setup slack with ss at 1.60 V and -40 C (-0.25 ns at 100 C): the
+  count step around the code, the product with M and the numerator and a division step made one
+  combinational path from code to the remainder, 22.9 ns long (flow bench, `signoff sim` at tt on
+  the merge of the controller repairs, routed controller). Fix: the divisor and then the dividend
+  are registered in the first two preset cycles, and the dividend shifts out MSB first.

@@ -10,10 +10,11 @@ export SDC_FILE           = $(FLASHLOCK_FLOW)/flashlock_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# The kit has no 125 C library, so slow is ss at 1.60 V and 100 C, below the 1.71 V supply floor.
-# Fast is ff at 1.95 V and -40 C, the kit's fastest, which binds hold.
+# At 1.60 V the kit's ss cells are slower cold than hot, so slow repair uses the -40 C library.
+# The bench also times the routed design with ss at 100 C. Fast is ff at 1.95 V and -40 C, the
+# kit's fastest, which binds hold.
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(FLASHLOCK_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(FLASHLOCK_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(FLASHLOCK_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT

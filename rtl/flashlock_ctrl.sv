@@ -34,7 +34,7 @@ module flashlock_ctrl (
   localparam logic [8:0] PRESET_CYCLES      = 9'd32;
   localparam logic [4:0] LOCK_CYCLES        = 5'd16;
   localparam logic [1:0] UNLOCK_CYCLES      = 2'd3;    // four, counted from zero
-  localparam logic [8:0] DIVIDE_STEPS       = 9'd14;   // one a cycle from the start of PRESET
+  localparam logic [8:0] DIVIDE_STEPS       = 9'd14;   // one a cycle, after two cycles of operands
 
   // CALIBRATION CONSTANTS
 
@@ -89,6 +89,8 @@ module flashlock_ctrl (
   logic        overflow;
   logic [17:0] numerator;
   logic [9:0]  delta;
+  logic [9:0]  divisor;
+  logic [13:0] dividend;
   logic [10:0] shifted;
 
   // SUBMODULES
@@ -149,16 +151,12 @@ module flashlock_ctrl (
   // PUMP SCALE
 
   logic [21:0] product;
-  logic [13:0] dividend;
-  logic        dividend_bit;
   logic [5:0]  fallback_scale;
 
-  // round(M numerator / 256 delta) is floor(((M numerator + 128 delta) / 256) / delta)
-  assign product  = 22'(div_m) * 22'(numerator) + 22'({delta, 7'd0});
-  assign dividend = product[21:8];
-
-  // div_m, code and the table hold still through PRESET, so the dividend is read a bit a step, MSB first
-  assign dividend_bit = dividend[4'(DIVIDE_STEPS[3:0] - timer[3:0])];
+  // round(M numerator / 256 delta) is floor(((M numerator + 128 delta) / 256) / delta).
+  // The table lookup, the count step and the product would not fit one reference cycle at the
+  // slow corner together, so the divisor and the dividend are registered in turn at the start of PRESET.
+  assign product = 22'(div_m) * 22'(numerator) + 22'({divisor, 7'd0});
 
   // round(3.5 M), the loop factor at nominal gain
   always_comb begin
@@ -181,7 +179,7 @@ module flashlock_ctrl (
   assign high_code = code == 3'd7 ? 3'd7 : code + 3'd1;
   assign delta     = cal_table[high_code] - cal_table[low_code];
 
-  assign shifted = {remainder, dividend_bit};
+  assign shifted = {remainder, dividend[13]};
 
   // SEQUENCER
 
@@ -210,6 +208,8 @@ module flashlock_ctrl (
       remainder     <= 10'd0;
       quotient      <= 6'd0;
       overflow      <= 1'b0;
+      divisor       <= 10'd0;
+      dividend      <= 14'd0;
       locked        <= 1'b0;
       bias_en       <= 1'b0;
       cp_en         <= 1'b0;
@@ -340,16 +340,20 @@ module flashlock_ctrl (
             remainder <= 10'd0;
             quotient  <= 6'd0;
             overflow  <= 1'b0;
-          end else if (timer <= DIVIDE_STEPS) begin
-            if (shifted >= {1'b0, delta}) begin
-              remainder <= 10'(shifted - {1'b0, delta});
+            divisor   <= delta;
+          end else if (timer == 9'd1) begin
+            dividend  <= product[21:8];
+          end else if (timer <= DIVIDE_STEPS + 9'd1) begin
+            if (shifted >= {1'b0, divisor}) begin
+              remainder <= 10'(shifted - {1'b0, divisor});
               quotient  <= {quotient[4:0], 1'b1};
             end else begin
               remainder <= shifted[9:0];
               quotient  <= {quotient[4:0], 1'b0};
             end
+            dividend <= {dividend[12:0], 1'b0};
             overflow <= overflow | quotient[5];
-          end else if (timer == DIVIDE_STEPS + 9'd1 && !cal_fail) begin
+          end else if (timer == DIVIDE_STEPS + 9'd2 && !cal_fail) begin
             cp_scale <= overflow ? 6'd63 : quotient == 6'd0 ? 6'd1 : quotient;
           end
           if (timer == PRESET_CYCLES - 9'd1) begin

@@ -1130,3 +1130,50 @@ def test_garbled_levels_fail(levels):
     dac_levels = load("dac_levels")
     with pytest.raises(ValueError):
         dac_levels.order_errors(levels)
+
+
+# BUFFER POWER-UP
+
+POWERUP_STEP = 5e-12
+
+
+def powerup_waves(out_shift=150e-12, inverted=False, glitch=None, ref_level=True):
+    """ref at 50 MHz from 13 ns, and clk_out as ref OUT_SHIFT late, optionally inverted or with a
+    ring pulse GLITCH = (rise, fall) added while ref is low."""
+    time = grid(buf_switch.POWERUP_STOP, POWERUP_STEP)
+    stop = buf_switch.POWERUP_STOP - 2e-9
+    rises = [13e-9 + 20e-9 * k for k in range(14) if 13e-9 + 20e-9 * k + 10e-9 < stop]
+    falls = [moment + 10e-9 for moment in rises]
+    ref = clock(time, rises, falls) if ref_level else np.zeros_like(time)
+    out_rises = [moment + out_shift for moment in (falls if inverted else rises)]
+    out_falls = [moment + out_shift for moment in (rises if inverted else falls)]
+    if glitch:
+        out_rises.append(glitch[0])
+        out_falls.append(glitch[1])
+    return {"time": time, "ref": ref, "clk_out": clock(time, out_rises, out_falls)}
+
+
+def test_powerup_ref_carried():
+    # ref edges from 53 to 193 ns lie between the ramp's end and the ring request
+    assert buf_switch.powerup_figures(powerup_waves(), VDD) == {
+        "powerup_ref_edges": 15, "powerup_missed_ref_edges": 0, "powerup_ring_edges": 0}
+
+
+def test_powerup_ring_pulse_counted():
+    figures = buf_switch.powerup_figures(powerup_waves(glitch=(66e-9, 66.5e-9)), VDD)
+    assert figures == {"powerup_ref_edges": 15, "powerup_missed_ref_edges": 0, "powerup_ring_edges": 2}
+
+
+def test_powerup_inverted_output_carries_nothing():
+    figures = buf_switch.powerup_figures(powerup_waves(inverted=True), VDD)
+    assert figures == {"powerup_ref_edges": 0, "powerup_missed_ref_edges": 15, "powerup_ring_edges": 15}
+
+
+def test_powerup_late_output_is_not_ref():
+    figures = buf_switch.powerup_figures(powerup_waves(out_shift=1e-9), VDD)
+    assert figures["powerup_ref_edges"] == 0 and figures["powerup_missed_ref_edges"] == 15
+
+
+def test_powerup_needs_ref_edges():
+    with pytest.raises(SimulationError):
+        buf_switch.powerup_figures(powerup_waves(ref_level=False), VDD)
