@@ -1050,8 +1050,8 @@ Flow
   (flow bench, commit d91659f), but timed by hand with ss at 1.60 V and -40 C it misses setup by
   0.34 ns on the count bus into cal_fail and by 0.33 ns on the counter's carry in the fb domain.
   Cause: at 1.60 V the kit's ss cells are slower cold than hot, and the flow repairs only the
-  100 C library. No fix is in the flow yet. A trial with the cold library as the slow corner
-  closed at 0.183 ns there and 0.822 ns at 100 C (same script, SLOW_LIB_FILES on the command line).
+  100 C library. Fix: the flow repairs at the -40 C library, and the bench times both ss libraries
+  and reports the worse.
 - **Pump scale operands over a reference cycle at the slow corner.** On the repaired controller the
   flow bench gave -3.45 ns of setup slack with ss at 1.60 V and -40 C (-0.25 ns at 100 C): the
   count step around the code, the product with M and the numerator and a division step made one
