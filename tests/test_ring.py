@@ -274,7 +274,7 @@ def test_cells_add_each_load_block_once(tmp_path):
     included = "".join(Path(line.split()[1]).read_text() for line in text.splitlines() if line.startswith(".include"))
     names = [name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", included + text)]
     assert len(names) == len(set(names))
-    assert {"ring", "bias", "div2", "buf", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfrtn_1"} <= set(names)
+    assert {"ring", "bias", "div2", "buf", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfbbn_1"} <= set(names)
 
 
 def test_cells_refuse_a_netlist_without_the_ring(tmp_path):
