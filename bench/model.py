@@ -319,8 +319,10 @@ def vc_load_deck(header, netlist, vdd, vc, band, scale):
     """Every block that hangs on vc but the filter, as in the analog top, with vc held at the lock
     point by a source with ac 1: the pump enabled at SCALE and idle, the DAC off, the ring in BAND
     with its bias and its loads."""
+    # The buffer is held in reset. With its ring side enabled the operating point at ss_hot does not
+    # converge, and the buffer hangs on ck, not on vc.
     levels = {"bias_en": 1, "en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": 0,
-              "code0": 0, "code1": 0, "code2": 0, "div_rst": 0, "bypass": 0, "ref": 0, "rst_n": 1}
+              "code0": 0, "code1": 0, "code2": 0, "div_rst": 0, "bypass": 0, "ref": 0, "rst_n": 0}
     levels |= {f"scale{i}": b for i, b in enumerate(bits(scale, LEGS))}
     levels |= {f"band{i}": b for i, b in enumerate(bits(band, 2))}
     levels |= {f"m{i}": b for i, b in enumerate(bits(M_LOOP, 4))}

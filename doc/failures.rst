@@ -1022,6 +1022,14 @@ Buffer
   schematic). Fix:
   both flops are dfbbn with SET_B on rst_n, and an n device clears ring_enable during reset, since
   the TSPC flop only moves on ck edges and the ring idles while the controller holds bias_en low.
+- **Load deck's operating point lost at ss_hot.** After the reset went in, the model bench's AC
+  deck of every block on vc (pump, DAC, ring with its bias, dividers and buffer, filter left out)
+  found no operating point at ss_hot: gmin and source stepping failed and the transient operating
+  point ran past the bench's 3 minutes, so the model and loop benches gave no value there (fresh-clone
+  CI on commit 724a2a4). The buffer was held with rst_n high, its ring side enabled. Fix: the deck
+  holds the buffer in reset, since the buffer hangs on ck and not on vc. The load then read 366.6 fF
+  and 48.3 MHz at ss_hot, as before the reset (model bench, `signoff sim` at ss_hot), and with
+  rst_n high at tt it had read 331.9 fF, also as before.
 - **Time step too small in the power-up run.** The power-up deck at 50 steps a ring period stopped
   with a time step too small 9 ns after ck started (at 149 and at 168.8 ns with the start moved by
   0.3 ns), with KLU and without it. Fix: the power-up run takes 100 steps a ring period, and runs
