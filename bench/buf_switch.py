@@ -59,7 +59,6 @@ def deck(header, netlist, folder):
         "ck": f"pulse(0 {{vdd}} 0.3n {EDGE} {EDGE} {RING_PERIOD / 2 - EDGE:.6e} {RING_PERIOD:.6e})",
         "ref": f"pulse({{vdd}} 0 2n {EDGE} {EDGE} {ref_period / 2 - EDGE:.6e} {ref_period:.6e})",
         "bypass": f"pwl({' '.join(points)})",
-        "rst_n": "0",
     }
     lines = ["* buf clock switch", *circuit(header, netlist, "{vdd}", sources)]
     lines += [
@@ -92,7 +91,12 @@ def circuit(header, netlist, supply, sources):
     for net, source in sources.items():
         lines += [f"vsource_{net} source_{net} 0 {source}", f"rsource_{net} source_{net} drive_{net} 100"]
     lines += [f"xdriver_{net} drive_{net} 0 0 logic logic {net} sky130_fd_sc_hd__inv_2"
-              for net in ("ref", "bypass", "rst_n")]
+              for net in ("ref", "bypass", "rst_n") if net in sources]
+
+    # Where rst_n only stays high, its driver's input is tied low. A constant source there stopped
+    # the switch run at ss_hot with a time step too small on its own branch.
+    if "rst_n" not in sources:
+        lines += ["xdriver_rst_n 0 0 0 logic logic rst_n sky130_fd_sc_hd__inv_2"]
 
     # ck gets two inverters because one kit inverter alone shortens the high time by about
     # 2.5% of the period, and the two skews cancel.

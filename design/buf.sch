@@ -37,14 +37,19 @@ C {sky130_stdcells/or2_1.sym} -300 -250 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} -360 -270 0 0 {name=l10 lab=bypass}
 C {lab_pin.sym} -360 -230 0 0 {name=l11 lab=ref_enable}
 C {lab_pin.sym} -240 -250 0 1 {name=l12 lab=ring_hold}
-C {sky130_stdcells/dfbbn_1.sym} -300 -120 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -390 -150 0 0 {name=l13 lab=ck}
-C {lab_pin.sym} -390 -130 0 0 {name=l14 lab=ring_hold}
-C {lab_pin.sym} -390 -110 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} -390 -90 0 0 {name=l130 lab=rst_n}
-C {lab_pin.sym} -210 -150 0 1 {name=l16 lab=ring_hold_sync}
-C {lab_pin.sym} -210 -130 0 1 {name=l131 lab=ring_hold_sync_b}
-T {dfbbn: set by rst_n, since ring_hold_sync = 1 holds the ring off. Q_N unused} -390 -60 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrtn_1.sym} -300 -120 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -390 -140 0 0 {name=l13 lab=ck}
+C {lab_pin.sym} -390 -120 0 0 {name=l14 lab=ring_hold_b}
+C {lab_pin.sym} -390 -100 0 0 {name=l15 lab=rst_n}
+C {lab_pin.sym} -210 -140 0 1 {name=l16 lab=ring_hold_sync_b}
+T {dfrtn between two inverters, cleared by rst_n, so ring_hold_sync = 1 holds the ring off from reset.
+It is clocked by ck at 1 GHz, where a set flop (dfbbn) switches 12 more devices in every ring deck.} -390 -60 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} -550 -120 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -590 -120 0 0 {name=l140 lab=ring_hold}
+C {lab_pin.sym} -510 -120 0 1 {name=l141 lab=ring_hold_b}
+C {sky130_stdcells/inv_1.sym} -550 -40 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -590 -40 0 0 {name=l142 lab=ring_hold_sync_b}
+C {lab_pin.sym} -510 -40 0 1 {name=l143 lab=ring_hold_sync}
 C {sky130_stdcells/inv_1.sym} -300 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -340 0 0 0 {name=l17 lab=ck}
 C {lab_pin.sym} -260 0 0 1 {name=l18 lab=ck_b}
@@ -228,3 +233,9 @@ C {lab_pin.sym} 560 650 0 0 {name=l127 lab=vss}
 C {capa.sym} 620 620 0 0 {name=C18 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 620 590 0 0 {name=l138 lab=reset}
 C {lab_pin.sym} 620 650 0 0 {name=l139 lab=vss}
+C {capa.sym} 680 620 0 0 {name=C19 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 680 590 0 0 {name=l144 lab=ring_hold_b}
+C {lab_pin.sym} 680 650 0 0 {name=l145 lab=vss}
+C {capa.sym} 740 620 0 0 {name=C20 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 740 590 0 0 {name=l146 lab=ring_hold_sync_b}
+C {lab_pin.sym} 740 650 0 0 {name=l147 lab=vss}

@@ -1022,6 +1022,13 @@ Buffer
   schematic). Fix:
   both flops are dfbbn with SET_B on rst_n, and an n device clears ring_enable during reset, since
   the TSPC flop only moves on ck edges and the ring idles while the controller holds bias_en low.
+- **Set flop on ck slowed every ring deck.** With a dfbbn as the ring side's retiming flop, clocked
+  by ck at 1 GHz, the model bench at tt took 251 s of CPU against 233 s before the reset (its ring
+  fit 112 s against 100 s, both `signoff sim` runs side by side). Scaled up from the fresh-clone CI
+  on commit 724a2a4, whose model and loop benches stopped early at ss_hot, the whole run came to
+  about 178 CPU-minutes, against the 180 that it must stay within. Fix: that flop is a
+  dfrtn between two inverters, cleared by rst_n, which holds the ring off as the set dfbbn did. The
+  ref side's flop, clocked at 50 MHz, stays a dfbbn.
 - **Load deck's operating point lost at ss_hot.** After the reset went in, the model bench's AC
   deck of every block on vc (pump, DAC, ring with its bias, dividers and buffer, filter left out)
   found no operating point at ss_hot: gmin and source stepping failed and the transient operating

@@ -516,9 +516,11 @@ bias cell's vdd column at ff_cold), and the tests keep that table as a case that
 The buffer (`design/buf.sch`) puts ref or the ring's ck on clk_out, as the controller's sel_ref
 asks through the bypass pin. The ref side retimes its enable on the falling edge of ref, and the
 ring side on the falling edge of ck, first through a kit flop and then through a TSPC flop that
-settles within half a ck period. Both retiming flops (kit dfbbn) are set while rst_n, the IP's own
-reset, is low, and a pull-down clears the TSPC flop's ring_enable, so ref is selected from
-power-up even while the ring is still idle. Its bench (`bench/buf_switch.py`, bench `buf`) walks
+settles within half a ck period. While rst_n, the IP's own reset, is low, the ref side's flop (kit
+dfbbn) is set, the ring side's flop (kit dfrtn between two inverters) is cleared, which holds the
+ring off, and a pull-down clears the TSPC flop's ring_enable, so ref is selected from power-up even
+while the ring is still idle. The ring side's flop runs on ck at 1 GHz, where a dfbbn made every deck
+that runs the ring slower. Its bench (`bench/buf_switch.py`, bench `buf`) walks
 the toggles of bypass across a ring period and then runs a power-up case: the supply ramps from
 0 V in 50 ns with rst_n low, rst_n rises at 100 ns, ck starts from high two reference cycles
 later, and bypass falls three cycles after that. From the end of the ramp until bypass falls,
