@@ -1029,6 +1029,11 @@ Buffer
   about 178 CPU-minutes, against the 180 that it must stay within. Fix: that flop is a
   dfrtn between two inverters, cleared by rst_n, which holds the ring off as the set dfbbn did. The
   ref side's flop, clocked at 50 MHz, stays a dfbbn.
+- **Time step too small on the held reset's source.** With the ring side's flop changed to a dfrtn,
+  the buf bench's switch run at ss_hot stopped at 1.27 us with a time step too small on the branch
+  of the constant source that held rst_n high through its inverter (`signoff sim`, schematic). Fix:
+  where rst_n only stays high, its driver's input is tied low with no source. The run then gave the
+  figures of before at tt, ss_hot and ff_cold.
 - **Load deck's operating point lost at ss_hot.** After the reset went in, the model bench's AC
   deck of every block on vc (pump, DAC, ring with its bias, dividers and buffer, filter left out)
   found no operating point at ss_hot: gmin and source stepping failed and the transient operating
