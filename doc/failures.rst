@@ -1078,3 +1078,8 @@ Flow
   combinational path from code to the remainder, 22.9 ns long (flow bench, `signoff sim` at tt on
   the merge of the controller repairs, routed controller). Fix: the divisor and then the dividend
   are registered in the first two preset cycles, and the dividend shifts out MSB first.
+- **CI over its CPU budget.** The fresh-clone CI on commit c3b7cd3 took 11,320 s of CPU (189
+  CPU-minutes) against the 180 that it must stay within, and 35.3 minutes of wall time. Cause: the
+  flow bench (688 s), the buffer's power-up case (about 70 s), and model and loop benches 80 to
+  230 s a corner slower than on 6ba881a. No fix yet: it stays open, with the flow's three
+  pin-access passes and the loop bench's transistor step run as the next cuts.

@@ -21,17 +21,17 @@ pump takes over.
 
 ## Results
 
-Figures from the fresh-clone `.ci/run` on commit 6ba881a, with an empty HOME, which ended SIGNOFF
-OPEN on `signoff/flashlock.toml` (29 of 37 items, every miss listed, all three faults caught) and
+Figures from the fresh-clone `.ci/run` on commit c3b7cd3, with an empty HOME, which ended SIGNOFF
+OPEN on `signoff/flashlock.toml` (36 of 39 items, every miss listed, all three faults caught) and
 SIGNOFF OPEN on `signoff/ring.toml` (DRC, LVS, extraction and the layout fault pass; 3 of 4 row
-items met, the miss listed). It took 31.0 minutes of wall time and 9,221 s of CPU (154
-CPU-minutes), within the 180 CPU-minutes that the CI must stay within. The ring is simulated from
-its drawn layout (Magic's extraction, capacitance only) in every bench of both configurations;
-every other block is a schematic with estimated wire loads, since no other block is drawn.
-"Extracted" below marks a figure whose deck holds the extracted ring. The model figures come from
-the behavioural loop fitted to those block benches at the same corner. Every binding row is met at
-every corner that it names. The rows that stay open (`signoff/pending`) are the flow's, whose
-script is not built yet, and the ring's span and code-step rows.
+items met, the miss listed). It took 35.3 minutes of wall time and 11,320 s of CPU (189
+CPU-minutes), over the 180 CPU-minutes that the CI must stay within (see CI time below). The ring
+is simulated from its drawn layout (Magic's extraction, capacitance only) in every bench of both
+configurations; every other block is a schematic with estimated wire loads, since no other block
+is drawn. "Extracted" below marks a figure whose deck holds the extracted ring. The model figures
+come from the behavioural loop fitted to those block benches at the same corner, and the flow's
+from the controller as the stock flow routed it. Every binding row is met at every corner that it
+names. The rows that stay open (`signoff/pending`) are the ring's span and code-step rows.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
@@ -54,17 +54,21 @@ script is not built yet, and the ring's span and code-step rows.
 | bandwidth_high (MHz) | at most 3.0 | 2.20 | 2.10 | 2.09 | model |
 | phase_margin (deg) | at least 50 | 58.9 | 58.9 | 57.1 | model, with the load on vc and the lag to the starver gates |
 | jitter (ps) | at most 15 | 9.24 | 5.86 | 11.45 | model bench, noise-budget estimate, extracted ring |
-| lock_typical, lock_corners (ps) | at most 100 | 50.5 | 27.3 | 44.9 | loop, extracted ring |
+| lock_typical, lock_corners (ps) | at most 100 | 54.1 | 27.7 | 48.8 | loop, extracted ring |
 | lock_count | 0 | 0 | 0 | 0 | loop, extracted ring |
-| spur (dBc) | at most -35 | -76.9 | -70.2 | -90.8 | loop, extracted ring |
+| spur (dBc) | at most -35 | -76.8 | -70.6 | -88.3 | loop, extracted ring |
 | power (mW) | at most 9, tt | 4.05 | 4.03 | 4.40 | loop, extracted ring (printed at every corner) |
-| model_agreement (%) | at most 20 | 4.1 | 3.2 | 3.9 | loop, extracted ring against the model |
+| model_agreement (%) | at most 20 | 4.1 | 3.2 | 4.0 | loop, extracted ring against the model |
 | switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.478 | buf, schematic |
 | switch_failures (own row) | 0 | 0 | 0 | 0 | buf, schematic |
 | duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, schematic |
+| powerup_ring_edges, powerup_missed_ref_edges (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | buf, schematic, 15 ref edges carried |
 | divider (own row) | 0 | 0 | 0 | 0 | divider, schematic |
-| logic_bench, logic_cases | 0 failures, at least 8 cases | 0 of 19 | | | logic, RTL |
+| logic_bench, logic_cases | 0 failures, at least 8 cases | 0 of 22 | | | logic, RTL |
 | logic_reset | 0 | 0 | | | reset, RTL |
+| flow_violations | 0 | 0 | | | flow, routed controller |
+| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.062, 0.328 | | | flow, routed controller, worst of ss 1.60 V at -40 and 100 C |
+| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 1.789, 0.123 | | | flow, routed controller, ff 1.95 V -40 C |
 
 The ring's own configuration, `signoff/ring.toml`, ended SIGNOFF OPEN: DRC (Magic's full rules and
 the kit's KLayout deck) and LVS pass, the layout fault is caught, `ring_coverage` is met on the
@@ -111,10 +115,10 @@ Further figures of the same run:
 | Pole from vc to the starver gates (MHz), model bench | 61.7 | 48.3 | 65.9 |
 | cp_scale for M = 5 to 10, model bench | 18 20 22 26 32 37 | 15 18 21 26 36 58 | 16 16 17 18 20 23 |
 | Jitter by source: pump, filter, ring white, ring flicker (ps) | 0.84, 1.66, 7.54, 5.01 | 0.89, 1.30, 4.73, 3.09 | 0.79, 2.10, 9.31, 6.26 |
-| Mean phase error, settling run and transistor run (ps) | -43.4, -34.6 | -4.1, -26.5 | -29.2, -44.7 |
-| Drift of the locked error over its last ten cycles (ps), loop bench | 0.64 | 1.80 | 0.44 |
-| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 96, 197, 130, 994 | 256, 207, 136, 924 | 113, 238, 155, 1082 |
-| CPU time of the loop bench and the model bench (s) | 1417, 249 | 1525, 424 | 1590, 266 |
+| Mean phase error, settling run and transistor run (ps) | -44.3, -34.6 | 4.3, -26.9 | -25.2, -44.9 |
+| Drift of the locked error over its last ten cycles (ps), loop bench | 0.64 | 1.60 | 0.31 |
+| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 134, 254, 160, 1001 | 344, 214, 163, 1034 | 142, 261, 190, 1168 |
+| CPU time of the loop bench and the model bench (s) | 1550, 328 | 1756, 518 | 1763, 343 |
 
 The faults, each a patch applied to a copy, were all caught:
 
@@ -128,8 +132,12 @@ The faults, each a patch applied to a copy, were all caught:
 ### CI time
 
 The whole `.ci/run` must stay within 180 CPU-minutes, because a later machine may have only two
-cores and CI is cut at 120 minutes. It now does: 9,221 s (154 CPU-minutes) and 31.0 minutes of wall
-time on 6ba881a, against 12,039 s and 44.7 minutes on 24cbe91. The transistor step run of the loop
+cores and CI is cut at 120 minutes. It does not now: 11,320 s (189 CPU-minutes) and 35.3 minutes of
+wall time on c3b7cd3, against 9,221 s and 31.0 minutes on 6ba881a. The flow bench added 688 s, the
+buffer's power-up case about 70 s, and the model and loop benches took 80 to 230 s more a corner
+than on 6ba881a. This is unmet and open: the next cuts are the flow's three pin-access passes (about
+120 s each) and the loop bench's transistor step run. Before it, on 6ba881a, the run took 9,221 s
+against 12,039 s and 44.7 minutes on 24cbe91. The transistor step run of the loop
 bench stays the longest run (924 to 1082 s a corner, with 31 locked edges). The benches were cut
 earlier without changing what they measure, each checked against the bench before it at one or
 more corners with `signoff sim`:
@@ -623,7 +631,7 @@ The flow bench (`bench/flow.py`, bench `flow`) runs the script, times the routed
 on the flow's own extraction, one library loaded at a time, and prints the figures below. A step
 that fails or a report that is missing or cannot be read stops the bench. These figures come from
 `signoff sim signoff/flashlock.toml flow --corner tt` on the repaired controller (the sources of
-the commit that brought the cold slow corner, routed controller):
+commit 872404c, routed controller), and the fresh-clone CI on c3b7cd3 gave the same figures:
 
 | Figure | Value |
 |---|---|
@@ -632,7 +640,7 @@ the commit that brought the cold slow corner, routed controller):
 | slow hold slack, ss -40 C and 100 C | 0.328, 0.465 ns |
 | fast setup, hold slack | 1.789, 0.123 ns |
 | logic cells, area | 1835, 17,737 um2 (2267 and 22,345 um2 before the repairs) |
-| CPU, wall time | 827 s, 13.7 minutes |
+| CPU, wall time | 827 s, 13.7 minutes alone; 688 s of CPU in the CI run |
 
 The worst setup path is the calibration counter's own carry in the fb domain at ss, -40 C, timed at
 the 160 MHz bound where the ring's calibration sweep reaches about 145 MHz. Most of the CPU goes to
