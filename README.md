@@ -536,7 +536,8 @@ later, and bypass falls three cycles after that. From the end of the ramp until 
 `powerup_missed_ref_edges` the ref edges that clk_out does not follow, and `powerup_ring_edges`
 every other clk_out edge. The project's own rows `powerup_ring_edges` and `powerup_missed_ref_edges`
 hold the last two at 0. They read 15, 0 and 0 at tt, ss_hot and ff_cold (`signoff sim`, commit
-d06e1c6, schematic), and the power-up run adds about 22 s of CPU a corner. Asserting rst_n while
+d06e1c6, schematic), and 0 and 0 again in the fresh-clone CI on c3b7cd3 with the dfrtn on the ring
+side, and the power-up run adds about 22 s of CPU a corner. Asserting rst_n while
 the ring is selected forces the select to ref at once, so clk_out can carry a runt pulse then. With rst_n tied
 high the same case let two ring edges through as the ring started (the tt deck by hand, schematic).
 
