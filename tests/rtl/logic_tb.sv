@@ -106,6 +106,11 @@ module logic_tb;
   // write on the coming edge and return just after it
   task automatic write_now(input logic [1:0] address, input logic [7:0] data);
     @(negedge ref_clk);
+    write_at_edge(address, data);
+  endtask
+
+  // as write_now, from wherever the clock is, so the edge can be the first after rst_n rises
+  task automatic write_at_edge(input logic [1:0] address, input logic [7:0] data);
     we    = 1'b1;
     addr  = address;
     wdata = data;
@@ -641,13 +646,7 @@ module logic_tb;
   task automatic early_write_case();
     begin_case("early_write");
     cold_reset("ring_tt");
-    we    = 1'b1;
-    addr  = 2'd0;
-    wdata = 8'd10;
-    @(posedge ref_clk);
-    #1;
-    we    = 1'b0;
-    wdata = 8'h00;
+    write_at_edge(2'd0, 8'd10);
     read_register(2'd2, value);
     check(value[5] == 1'b0, $sformatf("ready set one edge after rst_n rose, STATUS %b", value));
     check(value[6] == 1'b1, $sformatf("write_dropped clear after a write on the first edge, STATUS %b", value));
@@ -670,13 +669,7 @@ module logic_tb;
     addr = 2'd2;
     #0.1;
     check(rdata[6:5] == 2'b01, $sformatf("STATUS %b before the third edge, expected ready alone", rdata));
-    we    = 1'b1;
-    addr  = 2'd0;
-    wdata = 8'd9;
-    @(posedge ref_clk);
-    #1;
-    we    = 1'b0;
-    wdata = 8'h00;
+    write_at_edge(2'd0, 8'd9);
     read_register(2'd0, value);
     check(value[3:0] == 4'd9, $sformatf("a write on the third edge not taken, CTRL %h", value));
     end_case();

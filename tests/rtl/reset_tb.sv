@@ -87,7 +87,7 @@ module reset_tb;
     rst_n = 1'b1;
   endtask
 
-  // a write on the first edge after rst_n rises, which sets write_dropped
+  // a write on the coming edge: right after rst_n rises it is dropped and sets write_dropped
   task automatic early_write(input int m);
     we    = 1'b1;
     wdata = 8'(m);
@@ -98,11 +98,7 @@ module reset_tb;
 
   task automatic write_m(input int m);
     repeat (4) @(negedge clk);
-    we    = 1'b1;
-    wdata = 8'(m);
-    @(negedge clk);
-    we    = 1'b0;
-    wdata = 8'h00;
+    early_write(m);
   endtask
 
   initial begin

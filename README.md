@@ -66,9 +66,9 @@ names. The rows that stay open (`signoff/pending`) are the ring's span and code-
 | divider (own row) | 0 | 0 | 0 | 0 | divider, schematic |
 | logic_bench, logic_cases | 0 failures, at least 8 cases | 0 of 22 | | | logic, RTL |
 | logic_reset | 0 | 0 | | | reset, RTL |
-| flow_violations | 0 | 0 | | | flow, routed controller |
-| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.062, 0.328 | | | flow, routed controller, worst of ss 1.60 V at -40 and 100 C |
-| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 1.789, 0.123 | | | flow, routed controller, ff 1.95 V -40 C |
+| flow_violations | 0 | 0 | | | flow, extracted layout of the routed controller (the flow's own extraction) |
+| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.062, 0.328 | | | flow, extracted layout of the routed controller, worst of ss 1.60 V at -40 and 100 C |
+| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 1.789, 0.123 | | | flow, extracted layout of the routed controller, ff 1.95 V -40 C |
 
 The ring's own configuration, `signoff/ring.toml`, ended SIGNOFF OPEN: DRC (Magic's full rules and
 the kit's KLayout deck) and LVS pass, the layout fault is caught, `ring_coverage` is met on the
