@@ -390,6 +390,14 @@ def loop_filter(blocks):
     return {"r": lpf["r"], "c1": lpf["c1"], "c2": lpf["c2"] + blocks["vc_load"]["c"]}
 
 
+def filter_ratio(blocks):
+    """C1 over everything on vc: the C2 plate and the load of the other blocks."""
+    lpf = loop_filter(blocks)
+    if not (lpf["c1"] > 0 and lpf["c2"] > 0):
+        raise ValueError(f"filter capacitances {lpf['c1']:.4g} and {lpf['c2']:.4g} F are not positive")
+    return lpf["c1"] / lpf["c2"]
+
+
 # DIVIDER
 
 def fit_divider(header, netlist, folder, vdd):
@@ -738,6 +746,7 @@ def main(argv=None):
     load = blocks["vc_load"]
     print(f"filter_c2_ff = {1e15 * blocks['lpf']['c2']:.1f}")
     print(f"vc_load_ff = {1e15 * load['c']:.1f}")
+    print(f"c1_over_vc_total = {filter_ratio(blocks):.3f}")
     print(f"vc_pole_mhz = {load['pole_hz'] / 1e6:.2f}")
     print(f"vc_pole_n_corner_mhz = {load['n_corner_hz'] / 1e6:.2f}")
     print(f"vc_pole_n_lag_mhz = {load['n_lag_pole_hz'] / 1e6:.2f}")

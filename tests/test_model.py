@@ -183,6 +183,18 @@ def test_loop_filter_adds_the_load_to_c2():
         model.loop_filter({"lpf": blocks["lpf"]})
 
 
+def test_filter_ratio_counts_the_load_on_vc():
+    model = load("model")
+    blocks = {"lpf": {"r": 12e3, "c1": 26.5e-12, "c2": 1.05e-12}, "vc_load": {"c": 0.6e-12, "pole_hz": 1e8}}
+    assert model.filter_ratio(blocks) == pytest.approx(26.5 / 1.65, rel=1e-9)
+    blocks["vc_load"]["c"] = 0.0
+    assert model.filter_ratio(blocks) == pytest.approx(26.5 / 1.05, rel=1e-9)
+    with pytest.raises(KeyError):
+        model.filter_ratio({"lpf": blocks["lpf"]})
+    with pytest.raises(ValueError):
+        model.filter_ratio({"lpf": {"r": 12e3, "c1": 26.5e-12, "c2": -1.05e-12}, "vc_load": {"c": 0.6e-12}})
+
+
 @pytest.mark.parametrize("corner, lag, expected", [(105e6, 88e6, 88e6), (88e6, 105e6, 88e6)])
 def test_vc_pole_takes_the_greater_lag_in_either_order(corner, lag, expected):
     model = load("model")
