@@ -18,10 +18,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -80 0 0 {name=C1[15:0] W=28.63 L=28.63 MF=
 C {lab_pin.sym} 150 -110 0 0 {name=l4 lab=v1}
 C {lab_pin.sym} 150 -50 0 0 {name=l5 lab=vss}
 T {16 plates of 1.657p: 26.5p} 170 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -80 0 0 {name=C2 W=17.17 L=17.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -80 0 0 {name=C2 W=24.0 L=24.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -110 0 0 {name=l6 lab=vc}
 C {lab_pin.sym} 400 -50 0 0 {name=l7 lab=vss}
-T {0.600p: the pump, DAC and ring add 0.41 to 0.45p on vc (model bench, extracted ring), so C1 is about 25 times the total, which keeps the margin at ss_hot with the ring's lag} 420 -120 0 0 0.2 0.2 {}
+T {1.17p: with the 0.33 to 0.37p that the pump, DAC and ring put on vc, C1 is about 17.5 times the total. Nearer 16 costs ss_hot its margin, since its high R and C bring the pole down to the crossover} 420 -120 0 0 0.2 0.2 {}
 T {WIRE LOADS} -100 60 0 0 0.5 0.5 {}
 C {capa.sym} -50 150 0 0 {name=Cw1 m=1 value=22f lvs_ignore=open}
 C {lab_pin.sym} -50 120 0 0 {name=l8 lab=v1}
