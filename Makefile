@@ -101,7 +101,7 @@ noise: venv all
 	cat $(NOISE_RUN).txt
 	python3 bench/plot_noise.py $(NOISE_RUN) doc/phase_noise.png --corner $(NOISE_CORNER) \
 	  --jitter $$(sed -n 's/^jitter_ps = //p' $(NOISE_RUN).txt) \
-	  --run "make noise: vco bench, then bench/noise.py at R = 12.96 kOhm, C2 = 0.94 pF, Icp = 26.25 uA (extracted ring)"
+	  --run "make noise: vco bench, then bench/noise.py at R = 12.96 kOhm, C2 = 1.51 pF, Icp = 26.25 uA (extracted ring)"
 
 # shortest bench of each block at the crossings, one run folder each, not run in CI
 # A missed row makes signoff sim exit non-zero; the run is kept and its exit status recorded.

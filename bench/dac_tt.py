@@ -117,10 +117,10 @@ def transient_deck(header, netlist, folder):
     lines = head("* dac preset transient", header, netlist)
     lines += drivers({net: pwl(timing[net], start[net]) for net in INPUTS})
     lines += [
-        "* loop filter and ring input, R 12 kOhm",
-        "xfilter v1 vc 0 sky130_fd_pr__res_high_po_1p41 L=50.81 mult=1",
+        "* loop filter and ring input, R 12.96 kOhm",
+        "xfilter v1 vc 0 sky130_fd_pr__res_high_po_1p41 L=55.07 mult=1",
         "cfilter1 v1 0 26.5p",
-        "cfilter2 vc 0 1.66p",
+        "cfilter2 vc 0 1.17p",
         "cring vc 0 50f",
         f".tran 0.1n {stop:.4e} 0 0.4n",
         ".control", "run",

@@ -948,10 +948,10 @@ def main():
     m = 10
     nominal_scale = round(scale.LOOP_FACTOR * m)
     # design filter, the C2 plate with the load on vc and the starver lag that the model bench
-    # measured at tt (fresh-clone CI on 24cbe91)
+    # measured at tt (signoff sim on 56fe1b8, extracted ring)
     lock = {"band": band, "vc": vc, "v1": vc, "kvco_hz_per_v": kvco, "icp_a": nominal_scale * 0.75e-6,
             "cp_scale": nominal_scale,
-            "r_ohm": 12.96e3, "c1_f": 26.5e-12, "c2_f": 0.94e-12, "vc_pole_hz": 61e6, "n": 2 * m, "f_ref_hz": 50e6}
+            "r_ohm": 12.96e3, "c1_f": 26.5e-12, "c2_f": 1.51e-12, "vc_pole_hz": 62e6, "n": 2 * m, "f_ref_hz": 50e6}
     result = budget(header, design_netlist(netlist, folder), folder, lock)
     print(f"band = {band}")
     print(f"vc = {vc:.4f}")

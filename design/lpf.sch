@@ -21,7 +21,7 @@ T {16 plates of 1.657p: 26.5p} 170 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -80 0 0 {name=C2 W=24.0 L=24.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -110 0 0 {name=l6 lab=vc}
 C {lab_pin.sym} 400 -50 0 0 {name=l7 lab=vss}
-T {1.17p: with the 0.33 to 0.37p that the pump, DAC and ring put on vc, C1 is about 17.5 times the total. Nearer 16 costs ss_hot its margin, since its high R and C bring the pole down to the crossover} 420 -120 0 0 0.2 0.2 {}
+T {1.17p: with the 0.33 to 0.37p that the pump, DAC and ring put on vc, C1 is about 17.5 times the total. Nearer 16 thins the margin at ss_hot, whose high R and C bring the pole down towards the crossover} 420 -120 0 0 0.2 0.2 {}
 T {WIRE LOADS} -100 60 0 0 0.5 0.5 {}
 C {capa.sym} -50 150 0 0 {name=Cw1 m=1 value=22f lvs_ignore=open}
 C {lab_pin.sym} -50 120 0 0 {name=l8 lab=v1}
