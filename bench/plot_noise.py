@@ -60,7 +60,7 @@ def main():
     axes.set_ylim(-150, -40)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
-    jitter = f", {args.jitter:.1f} ps rms" if args.jitter is not None else ""
+    jitter = f", {args.jitter:.2f} ps rms" if args.jitter is not None else ""
     axes.set_title(f"Noise-budget estimate at {args.corner}{jitter}\n{args.run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.output)
