@@ -994,6 +994,53 @@ Loop model
 - **Pole fit read off the sweep grid.** The first sweep put no point at 2 MHz, because ngspice
   stretches a decade sweep's step to land on its stop frequency. Fix: the sweep spans whole decades
   from 2 MHz / 10^2.3.
+- **C2 a twenty-eighth of C1.** The specification asks for C2 about a sixteenth of C1, and the
+  loop sees C2 as the plate together with the load of the pump, DAC and ring on vc. With the
+  0.600 pF plate, C1 was 28.17, 28.26 and 27.15 times that total at tt, ss_hot and ff_cold (model
+  bench, ``signoff sim`` on d74fb90, extracted ring), and no row held the ratio. Cause: when the
+  model came to carry the load on vc, the plate was cut to regain phase margin and C1 was left as
+  it was. Fix: the model bench prints ``c1_over_vc_total``, held at 12 to 20 by the project's row
+  ``filter_ratio``, and the C2 plate is 24 um square (1.17 pF at tt).
+
+  We chose the plate with the loop-gain algebra on the blocks fitted in those three runs. With R
+  and C1 as drawn the least margin over the corners is 53.5 deg at a ratio of 18 and 51.9 deg at
+  16, set by ss_hot, whose high R and C bring the filter's pole down towards the crossover. Moving
+  R by 10% or C1 by 20% gained at most 1.1 deg at a ratio of 18 (R 10% lower with C1 20% larger),
+  for a fifth more C1 area and a unity gain down to 1.64 MHz, so only the plate changed. The first
+  plate tried, at about 17.5, gave the figures below (model bench, ``signoff sim`` on 56fe1b8,
+  extracted ring, the 0.600 pF plate on d74fb90 for comparison). Relock did not move. The jitter
+  estimate rose by 0.3 to 0.5 ps, most of it ring noise that the loop suppresses less with the
+  lower margin, and at ff_cold it stays under the 12 ps stretch row by 0.02 ps.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - C1 over the total on vc
+       - Least margin (deg)
+       - Unity gain (MHz)
+       - Jitter (ps)
+     * - tt
+       - 28.17, 17.59
+       - 58.9, 54.2
+       - 2.04 to 2.20, 1.97 to 2.13
+       - 9.24, 9.73
+     * - ss_hot
+       - 28.26, 17.64
+       - 58.9, 53.3
+       - 1.88 to 2.10, 1.81 to 2.01
+       - 5.85, 6.20
+     * - ff_cold
+       - 27.15, 17.18
+       - 57.1, 53.7
+       - 1.93 to 2.09, 1.88 to 2.04
+       - 11.45, 11.98
+
+  The loop bench at ss_hot on 56fe1b8 gave a lock error of 27.5 ps, a spur of -74.0 dBc and a
+  model agreement of 3.6%, and the preset bench 7.54% at tt and 6.31% at ff_cold. The model bench
+  at the five crossings (``signoff sim`` of the crossings configuration on 56fe1b8) meets every
+  gating row there and the ratio reads 16.5 to 18.0. The least margin is 52.9 deg (ff_hot_low
+  and ff_hot_high) and the greatest jitter estimate 11.34 ps (ff_hot_high).
 
 Control logic
 -------------

@@ -186,8 +186,8 @@ and the loop bench back at 31 locked edges, took 9,221 s. The wall time, 31.0 mi
 is within the 60 minutes and just over the 30 that CI aims at.
 
 The jitter estimate takes the reference as clean. No noiseless transient is used for it. The plot
-below is the estimate by source at ff_cold, the worst corner, from the model bench of the sign-off
-run on 24cbe91 (extracted ring, 20 kicks, loop factor 3.1); it was not redrawn from the run above.
+below is the estimate by source at ff_cold, the worst corner, from `signoff sim` of the model
+bench on 56fe1b8, whose sources the run above repeats (extracted ring, 20 kicks, loop factor 3.5).
 
 ![Phase noise by source at ff_cold](doc/phase_noise.png)
 
@@ -212,6 +212,10 @@ benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 | filter | admittance at 10 Hz and 200 MHz | R, C1 and the C2 plate |
 | vc load | AC run of every block on vc but the filter (pump enabled at the lock scale, DAC off, ring in the chosen band with its bias, dividers and buffer, wire load), vc held at the lock point, 10 kHz to 10 GHz | load on vc at 2 MHz, C = -imag(i) / (2 pi f), added to C2; pole from vc to the ring's starver gate nbias, from its lag at 2 MHz |
 | dividers | restart at 1 GHz, M = 10 | ring cycles to the first feedback edge, clock-to-output delay |
+
+The filter is drawn with C2 about a sixteenth of C1 counting everything on vc, as the loop sees
+it. The bench prints C1 over the C2 plate and the load on vc together (`c1_over_vc_total`), and the
+project's own row `filter_ratio` holds it at 12 to 20.
 
 It then runs the model from reset through the controller's bias wait, band search and calibration
 to lock at M = 5, writes M = 10 (`relock_us`), writes M = 5, and writes M = 10 again with the DAC
