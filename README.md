@@ -21,11 +21,11 @@ pump takes over.
 
 ## Results
 
-Figures from the fresh-clone `.ci/run` on commit c3b7cd3, with an empty HOME, which ended SIGNOFF
-OPEN on `signoff/flashlock.toml` (36 of 39 items, every miss listed, all three faults caught) and
+Figures from the fresh-clone `.ci/run` on commit 2937c6e, with an empty HOME, which ended SIGNOFF
+OPEN on `signoff/flashlock.toml` (37 of 40 items, every miss listed, all three faults caught) and
 SIGNOFF OPEN on `signoff/ring.toml` (DRC, LVS, extraction and the layout fault pass; 3 of 4 row
-items met, the miss listed). It took 35.3 minutes of wall time and 11,320 s of CPU (189
-CPU-minutes), over the 180 CPU-minutes that the CI must stay within (see CI time below). The ring
+items met, the miss listed). It took 30.3 minutes of wall time and 10,206 s of CPU (170
+CPU-minutes), within the 180 CPU-minutes allowed (see CI time below). The ring
 is simulated from its drawn layout (Magic's extraction, capacitance only) in every bench of both
 configurations; every other block is a schematic with estimated wire loads, since no other block
 is drawn. "Extracted" below marks a figure whose deck holds the extracted ring. The model figures
@@ -42,23 +42,24 @@ names. The rows that stay open (`signoff/pending`) are the ring's span and code-
 | band_span_max (own row) | at most 2.9 | 3.223, missed | 2.674 | 3.870, missed | vco, extracted ring |
 | code_step_max (own row) | at most 1.16 | 1.164, missed | 1.225, missed | 1.186, missed | vco, extracted ring |
 | ring_power (own row, mW) | at most 2.7, tt | 2.648 | 2.771 | 2.842 | vco, extracted ring, at 1 GHz |
-| preset_error (%) | at most 10 | 7.545 | 3.490 | 6.313 | preset, extracted ring |
-| preset error margin, midpoint error (%) | | 2.455, 7.558 | 6.510, 8.501 | 3.687, 8.402 | preset, extracted ring |
+| preset_error (%) | at most 10 | 7.537 | 3.490 | 6.313 | preset, extracted ring |
+| preset error margin, midpoint error (%) | | 2.463, 7.558 | 6.510, 8.501 | 3.687, 8.402 | preset, extracted ring |
 | dac_order (own row) | 0 | 0 | 0 | 0 | dac_levels, schematic |
-| static_phase (ps), 16 samples | at most 150 | 108.9 | 133.6 | 104.5 | pump at cp_scale 17, 15, 16, schematic with mismatch |
+| static_phase (ps), 16 samples | at most 150 | 108.9 | 133.6 | 104.5 | pump at cp_scale 17, 15, 16, schematic with mismatch, both PFD inputs from 100 Ohm sources with 100 ps edges (see Pump bench) |
 | pump_gain (own row, Icp R over plan) | 0.8 to 1.25 | 1.019 | 1.029 | 0.995 | pump, nominal, schematic |
 | amp_overshoot (own row, %) | at most 10 | 0.00 | 0.00 | 0.25 | pump_step, schematic |
 | amp_offset (own row, mV) | at most 3 | 0.94 | 0.48 | 1.86 | pump_step, schematic |
 | relock (us) | at most 4 | 1.97 | 1.93 | 1.43 | model, fitted to extracted ring |
-| bandwidth_low (MHz) | at least 1.2 | 2.04 | 1.88 | 1.93 | model, unity gain, M = 5 to 10 |
-| bandwidth_high (MHz) | at most 3.0 | 2.20 | 2.10 | 2.09 | model |
-| phase_margin (deg) | at least 50 | 58.9 | 58.9 | 57.1 | model, with the load on vc and the lag to the starver gates |
-| jitter (ps) | at most 15 | 9.24 | 5.86 | 11.45 | model bench, noise-budget estimate, extracted ring |
-| lock_typical, lock_corners (ps) | at most 100 | 54.1 | 27.7 | 48.8 | loop, extracted ring |
+| bandwidth_low (MHz) | at least 1.2 | 1.97 | 1.81 | 1.88 | model, unity gain, M = 5 to 10 |
+| bandwidth_high (MHz) | at most 3.0 | 2.13 | 2.01 | 2.04 | model |
+| phase_margin (deg) | at least 50 | 54.2 | 53.3 | 53.7 | model, with the load on vc and the lag to the starver gates |
+| filter_ratio (own row) | 12 to 20 | 17.59 | 17.64 | 17.18 | model bench, C1 over the C2 plate and the load on vc, extracted ring in the load |
+| jitter (ps) | at most 15 | 9.73 | 6.20 | 11.98 | model bench, noise-budget estimate, extracted ring |
+| lock_typical, lock_corners (ps) | at most 100 | 50.8 | 27.5 | 44.7 | loop, extracted ring |
 | lock_count | 0 | 0 | 0 | 0 | loop, extracted ring |
-| spur (dBc) | at most -35 | -76.8 | -70.6 | -88.3 | loop, extracted ring |
+| spur (dBc) | at most -35 | -80.7 | -74.0 | -83.5 | loop, extracted ring |
 | power (mW) | at most 9, tt | 4.05 | 4.03 | 4.40 | loop, extracted ring (printed at every corner) |
-| model_agreement (%) | at most 20 | 4.1 | 3.2 | 4.0 | loop, extracted ring against the model |
+| model_agreement (%) | at most 20 | 4.4 | 3.6 | 3.8 | loop, extracted ring against the model |
 | switch_pulse (own row, ring periods) | at least 0.45 | 0.492 | 0.480 | 0.478 | buf, schematic |
 | switch_failures (own row) | 0 | 0 | 0 | 0 | buf, schematic |
 | duty_low, duty_high (own rows, %) | 45 to 55 | 49.4 | 51.9 | 48.4 | buf, schematic |
@@ -101,9 +102,9 @@ mcon contacts at ff_cold) in bands 2 and 3 at code 7, and the summing diode's vi
 |---|---|---|---|
 | current_ratio, bands 0, 1, 2, 3 | 0.55, 0.55, 0.57, 0.71 | 0.44, 0.44, 0.46, 0.58 | 0.68, 0.68, 0.71, 0.89 |
 
-The stretch rows are printed and gate nothing. jitter_stretch (12 ps) is met at every corner (11.45
-ps at ff_cold), relock_fast (2 us) reads 1.97, 1.93 and 1.43 us, and relock_speedup (at least 3)
-reads 1.27, 1.49 and 1.46, missed.
+The stretch rows are printed and gate nothing. jitter_stretch (12 ps) is met at every corner, by
+0.02 ps at ff_cold (11.98 ps), relock_fast (2 us) reads 1.97, 1.93 and 1.43 us, and relock_speedup
+(at least 3) reads 1.27, 1.53 and 1.45, missed.
 
 Further figures of the same run:
 
@@ -111,14 +112,14 @@ Further figures of the same run:
 |---|---|---|---|
 | Band chosen by band search | 0 | 3 | 0 |
 | Load on vc beside the filter (fF), model bench | 331.9 | 366.6 | 327.0 |
-| C2 plate with its wire load as fitted (fF), model bench | 610.2 | 687.4 | 537.6 |
+| C2 plate with its wire load as fitted (fF), model bench | 1176.7 | 1322.0 | 1039.4 |
 | Pole from vc to the starver gates (MHz), model bench | 61.7 | 48.3 | 65.9 |
 | cp_scale for M = 5 to 10, model bench | 18 20 22 26 32 37 | 15 18 21 26 36 58 | 16 16 17 18 20 23 |
-| Jitter by source: pump, filter, ring white, ring flicker (ps) | 0.84, 1.66, 7.54, 5.01 | 0.89, 1.30, 4.73, 3.09 | 0.79, 2.10, 9.31, 6.26 |
-| Mean phase error, settling run and transistor run (ps) | -44.3, -34.6 | 4.3, -26.9 | -25.2, -44.9 |
-| Drift of the locked error over its last ten cycles (ps), loop bench | 0.64 | 1.60 | 0.31 |
-| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 134, 254, 160, 1001 | 344, 214, 163, 1034 | 142, 261, 190, 1168 |
-| CPU time of the loop bench and the model bench (s) | 1550, 328 | 1756, 518 | 1763, 343 |
+| Jitter by source: pump, filter, ring white, ring flicker (ps) | 0.84, 1.66, 7.97, 5.28 | 0.89, 1.31, 5.03, 3.26 | 0.79, 2.10, 9.77, 6.56 |
+| Mean phase error, settling run and transistor run (ps) | -44.4, -34.5 | 4.3, -26.8 | -35.1, -44.6 |
+| Drift of the locked error over its last ten cycles (ps), loop bench | 0.64 | 1.54 | 0.03 |
+| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 125, 199, 124, 847 | 296, 183, 124, 834 | 122, 209, 142, 961 |
+| CPU time of the loop bench and the model bench (s) | 1296, 277 | 1438, 471 | 1436, 300 |
 
 The faults, each a patch applied to a copy, were all caught:
 
@@ -132,15 +133,15 @@ The faults, each a patch applied to a copy, were all caught:
 ### CI time
 
 The whole `.ci/run` must stay within 180 CPU-minutes, because a later machine may have only two
-cores and CI is cut at 120 minutes. It does not now: 11,320 s (189 CPU-minutes) and 35.3 minutes of
-wall time on c3b7cd3, against 9,221 s and 31.0 minutes on 6ba881a. The flow bench added 688 s, the
-buffer's power-up case about 70 s, and the model and loop benches took 80 to 230 s more a corner
-than on 6ba881a. This is unmet and open: the next cuts are the flow's three pin-access passes (about
-120 s each) and the loop bench's transistor step run. Before it, on 6ba881a, the run took 9,221 s
-against 12,039 s and 44.7 minutes on 24cbe91. The transistor step run of the loop
-bench stays the longest run (924 to 1082 s a corner, with 31 locked edges). The benches were cut
-earlier without changing what they measure, each checked against the bench before it at one or
-more corners with `signoff sim`:
+cores and CI is cut at 120 minutes. On 2937c6e it took 10,206 s (170 CPU-minutes) and 30.3 minutes
+of wall time, against 11,320 s (189 CPU-minutes) and 35.3 minutes on c3b7cd3. No bench was cut in
+between. The loop bench took 1296, 1438 and 1436 s at tt, ss_hot and ff_cold against 1550, 1756 and
+1763 s, with its transistor step run at 847, 834 and 961 s against 1001, 1034 and 1168 s, and the
+flow bench 696 s against 688 s. The loop bench's fall is not traced, so the margin of 10 CPU-minutes
+may not hold from run to run. The next cuts are the flow's three pin-access passes (about 120 s
+each) and the loop bench's transistor step run, which stays the longest run. The benches were cut
+earlier without changing what they measure, each checked against the bench before it at one or more
+corners with `signoff sim`:
 
 | Cut | CPU before, after (s) | Figures |
 |---|---|---|
@@ -322,7 +323,7 @@ The sign-off run's figures of this bench are in Results. On the ring before the 
 as it was before these changes (cp_scale 31, a locked run and a step run from zero phase error)
 took 1588 s of CPU and 946 s of wall time at tt (commit 54280ae, `signoff sim`, schematic). Its
 settling run started 20.5 ns off, and its spur read -61.0 dBc over a window that still held the
-settling from zero phase error. In the sign-off run above the bench took 1561, 1656, 1718 s of CPU at
+settling from zero phase error. In the sign-off run above the bench took 1296, 1438, 1436 s of CPU at
 tt, ss_hot and ff_cold (extracted ring).
 
 ![Lock transient at tt](doc/lock_transient.png)
@@ -374,7 +375,7 @@ Each table's codes are dealt into as many simulator sessions as the bench has wo
 (`--workers`, three by default), and the tables at the window's corners run side by side. In
 `signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
 tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off run above, with every
-core busy and the extracted ring, it took 189, 123, 132 s of CPU in its simulations (`cpu_s`).
+core busy and the extracted ring, it took 174, 108, 109 s of CPU in its simulations (`cpu_s`).
 
 The preset window ran at 100 ps a step with the ring running until the held ring was measured
 against it (`signoff sim` at every corner, schematic, commit 8b10845). Every figure that the
@@ -407,20 +408,20 @@ magnitudes against M x 100 MHz.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| error_pct, worst of all (%) | 6.51 | 2.51 | 6.41 |
-| Margin to the 10% limit (%) | 3.49 | 7.49 | 3.59 |
-| Worst midpoint error of the steps that hold a target (%) | 7.57 | 8.52 | 8.33 |
+| error_pct, worst of all (%) | 7.54 | 3.49 | 6.31 |
+| Margin to the 10% limit (%) | 2.46 | 6.51 | 3.69 |
+| Worst midpoint error of the steps that hold a target (%) | 7.56 | 8.50 | 8.40 |
 | Band from band search | 0 | 3 | 0 |
-| Code for M = 5 to 10, RTL controller | 2 3 4 5 6 6 | 1 2 3 4 5 6 | 1 2 3 4 4 5 |
-| Table error, worst M (%) | 6.51 | 2.51 | 6.41 |
-| Hop 5 to 10 (%) | code 6: 6.47 | code 6: 2.48 | code 5: 0.63 |
-| Hop 10 to 5 (%) | code 2: 2.39 | code 1: 0.76 | code 1: 3.40 |
-| vc step at release, largest (mV) | 1.06 | 1.07 | 0.96 |
-| Tie case: M, counts, code kept, errors of the two codes (%) | 5, 148 and 172, 1, 7.30 and 7.89 | 5, 146 and 174, 1, 8.22 and 8.86 | 9, 264 and 312, 4, 8.18 and 8.51 |
+| Code for M = 5 to 10, RTL controller | 2 3 4 5 6 7 | 1 2 3 4 5 6 | 1 2 3 4 4 5 |
+| Table error, worst M (%) | 7.48 | 3.49 | 6.31 |
+| Hop 5 to 10 (%) | code 7: 7.54 | code 6: 3.46 | code 5: 0.35 |
+| Hop 10 to 5 (%) | code 2: 1.48 | code 1: 1.62 | code 1: 2.51 |
+| vc step at release, largest (mV) | 1.36 | 0.97 | 0.84 |
+| Tie case: M, counts, code kept, errors of the two codes (%) | 5, 148 and 172, 1, 7.29 and 7.88 | 5, 146 and 174, 1, 8.21 and 8.85 | 10, 293 and 347, 5, 8.25 and 8.58 |
 
 The tie case scales the bench's own table by the factor nearest 1 at which the two counts around
-the widest step that holds a target sum to exactly twice the target count (1.052, 0.924 and
-0.971), and takes it through the RTL controller, which keeps the lower code on a tie. On the first
+the widest step that holds a target sum to exactly twice the target count (1.062, 0.932 and
+0.921), and takes it through the RTL controller, which keeps the lower code on a tie. On the first
 drawn ring the tie at ff_cold (M = 10, counts 288 and 352) kept code 6 at 9.76%, where code 7
 would have read 10.09%.
 
@@ -433,16 +434,22 @@ PFD held in reset through the operating point and the pump at the scale that M =
 held by a source, so the DAC, whose off leakage of a few pA is all that it could add, is left
 out of the zero-phase deck. The amplifier's step and offset decks keep it, switched off. At vc of 0.25, 0.5 and 0.75 vdd it takes the net charge a reference cycle at zero
 phase and turns it into time by the measured pump current. `static_phase_ps` is the worst
-magnitude, over 16 fixed-seed mismatch samples at each corner. It also prints Icp R, which stayed
-between 0.065 and 0.156 of vdd over the 16 samples at the three corners in the sign-off run above
-(schematic, at the least scale). With `--step` (bench `pump_step`) it steps vc by
-20 mV at the same points and prints the replica amplifier's overshoot, and it takes the amplifier's
-static offset (dummy node less vc, with the PFD held in reset) at 0.20, 0.25, 0.50, 0.75 and 0.80
-vdd. `offset_mv` is the worst magnitude, held at 3 mV by the project's own row `amp_offset`.
-`icp_r_ratio` is Icp R at the zero-phase deck's scale over its planned value (cp_scale times
-0.75 uA into 12 kOhm at 1.8 V, scaled with vdd), held within 0.8 to 1.25 by the project's own row
-`pump_gain`. The cp_scale trim corrects the ring's gain but not the pump's, so that row holds the
-part of the loop gain that the trim leaves.
+magnitude, over 16 fixed-seed mismatch samples at each corner. The figures are for both PFD inputs
+driven from 100 Ohm sources with 100 ps edges. In the top level fb comes from divm's output flop,
+and the lock point moves with the edges at the two PFD pins. The loop bench drives ref from a kit
+clkbuf_4 through 50 Ohm and locks at -34.5, -26.8 and -44.6 ps at tt, ss_hot and ff_cold
+(nominal, extracted ring, the sign-off run above). Drive ref that way, because with a sharper
+reference edge at the pin some mismatch samples fail the specification's 150 ps at ss_hot.
+
+The bench also prints Icp R, which stayed between 0.072 and 0.098 of vdd over the 16 samples at the
+three corners in the sign-off run above (schematic, at the least scale). With `--step` (bench
+`pump_step`) it steps vc by 20 mV at the same points and prints the replica amplifier's overshoot,
+and it takes the amplifier's static offset (dummy node less vc, with the PFD held in reset) at 0.20,
+0.25, 0.50, 0.75 and 0.80 vdd. `offset_mv` is the worst magnitude, held at 3 mV by the project's own
+row `amp_offset`. `icp_r_ratio` is Icp R at the zero-phase deck's scale over its planned value
+(cp_scale times 0.75 uA into 12 kOhm at 1.8 V, scaled with vdd), held within 0.8 to 1.25 by the
+project's own row `pump_gain`. The cp_scale trim corrects the ring's gain but not the pump's, so
+that row holds the part of the loop gain that the trim leaves.
 
 The zero-phase deck runs at the least cp_scale that the controller sets at the corner over M = 5
 to 10. The bench reads the corner's ring table (`tests/cases/ring_<corner>.csv`) as the logic
@@ -561,10 +568,12 @@ calibrated counts on each side of the chosen code and the numerators 3.5 G_nom t
 `flashlock/scale.py`). Lock is 16 consecutive in-window cycles counted from release, and loss of
 lock is 4 out-of-window cycles while locked.
 
-Until the first lock, and from a recalibrate write until the next lock, sel_ref puts the reference on
-clk_out. The recalibrate write edge selects ref and clears locked, and band, code, preset, pump
-enable and the divider change one cycle later, after the output has handed over. A recalibrate write
-therefore never sets lost_lock.
+Until the first lock, and from a recalibrate write until the next lock, sel_ref puts the reference
+on clk_out. During a hop clk_out carries the ring, so the core clock runs at the preset frequency
+(within the specification's 10%, 7.5% at worst in the sign-off run) and through the loop's
+acquisition until relock. The recalibrate write edge selects ref and clears locked, and band, code,
+preset, pump enable and the divider change one cycle later, after the output has handed over. A
+recalibrate write therefore never sets lost_lock.
 
 A stopped ring must drop lock even though the PFD's window sampler then holds its last result. A
 toggle flop in the feedback domain is synchronised into the reference domain, and while locked a
@@ -636,7 +645,8 @@ The flow bench (`bench/flow.py`, bench `flow`) runs the script, times the routed
 on the flow's own extraction, one library loaded at a time, and prints the figures below. A step
 that fails or a report that is missing or cannot be read stops the bench. These figures come from
 `signoff sim signoff/flashlock.toml flow --corner tt` on the repaired controller (the sources of
-commit 872404c, routed controller), and the fresh-clone CI on c3b7cd3 gave the same figures:
+commit 872404c, routed controller), and the fresh-clone CI on c3b7cd3 and on 2937c6e gave the same
+figures:
 
 | Figure | Value |
 |---|---|
@@ -645,7 +655,7 @@ commit 872404c, routed controller), and the fresh-clone CI on c3b7cd3 gave the s
 | slow hold slack, ss -40 C and 100 C | 0.328, 0.465 ns |
 | fast setup, hold slack | 1.789, 0.123 ns |
 | logic cells, area | 1835, 17,737 um2 (2267 and 22,345 um2 before the repairs) |
-| CPU, wall time | 827 s, 13.7 minutes alone; 688 s of CPU in the CI run |
+| CPU, wall time | 827 s, 13.7 minutes alone; 696 s of CPU in the CI run on 2937c6e |
 
 The worst setup path is the calibration counter's own carry in the fb domain at ss, -40 C, timed at
 the 160 MHz bound where the ring's calibration sweep reaches about 145 MHz. Most of the CPU goes to
