@@ -1128,8 +1128,8 @@ Flow
 - **CI over its CPU budget.** The fresh-clone CI on commit c3b7cd3 took 11,320 s of CPU (189
   CPU-minutes) against the 180 that it must stay within, and 35.3 minutes of wall time. Cause: the
   flow bench (688 s), the buffer's power-up case (about 70 s), and model and loop benches 80 to
-  230 s a corner slower than on 6ba881a. No fix was made. The fresh-clone CI on 2937c6e took
-  10,206 s (170 CPU-minutes) and 30.3 minutes with no bench cut, because the loop bench took 250
-  to 330 s less a corner. That fall is not traced, so the 10 CPU-minutes of margin may not hold,
-  and the flow's three pin-access passes and the loop bench's transistor step run stay the next
-  cuts.
+  230 s a corner slower than on 6ba881a. No fix yet. Two fresh-clone runs of the same sources
+  took 10,206 and 11,517 s (2937c6e and 551f6e2) with the same figures, the loop bench's step run
+  847 to 961 s a corner in the first and 1117 to 1337 s in the second, so the CPU time of an
+  unchanged deck moves by up to a third with the machine's load. The flow's three pin-access
+  passes and the loop bench's transistor step run stay the next cuts.

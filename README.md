@@ -21,11 +21,12 @@ pump takes over.
 
 ## Results
 
-Figures from the fresh-clone `.ci/run` on commit 2937c6e, with an empty HOME, which ended SIGNOFF
+Figures from the fresh-clone `.ci/run` on commit 551f6e2, with an empty HOME, which ended SIGNOFF
 OPEN on `signoff/flashlock.toml` (37 of 40 items, every miss listed, all three faults caught) and
 SIGNOFF OPEN on `signoff/ring.toml` (DRC, LVS, extraction and the layout fault pass; 3 of 4 row
-items met, the miss listed). It took 30.3 minutes of wall time and 10,206 s of CPU (170
-CPU-minutes), within the 180 CPU-minutes allowed (see CI time below). The ring
+items met, the miss listed). The run on 2937c6e, whose files differ only in documents and the wording
+of pending rows, gave every figure. The run on 551f6e2 took 37.1 minutes of wall time and 11,517 s of CPU (192
+CPU-minutes), over the 180 CPU-minutes that the CI must stay within (see CI time below). The ring
 is simulated from its drawn layout (Magic's extraction, capacitance only) in every bench of both
 configurations; every other block is a schematic with estimated wire loads, since no other block
 is drawn. "Extracted" below marks a figure whose deck holds the extracted ring. The model figures
@@ -118,8 +119,8 @@ Further figures of the same run:
 | Jitter by source: pump, filter, ring white, ring flicker (ps) | 0.84, 1.66, 7.97, 5.28 | 0.89, 1.31, 5.03, 3.26 | 0.79, 2.10, 9.77, 6.56 |
 | Mean phase error, settling run and transistor run (ps) | -44.4, -34.5 | 4.3, -26.8 | -35.1, -44.6 |
 | Drift of the locked error over its last ten cycles (ps), loop bench | 0.64 | 1.54 | 0.03 |
-| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 125, 199, 124, 847 | 296, 183, 124, 834 | 122, 209, 142, 961 |
-| CPU time of the loop bench and the model bench (s) | 1296, 277 | 1438, 471 | 1436, 300 |
+| CPU time of the loop bench's fit, settling run, probes and transistor run (s) | 115, 252, 152, 1147 | 314, 228, 162, 1117 | 135, 254, 188, 1337 |
+| CPU time of the loop bench and the model bench (s) | 1667, 301 | 1823, 508 | 1915, 309 |
 
 The faults, each a patch applied to a copy, were all caught:
 
@@ -133,15 +134,15 @@ The faults, each a patch applied to a copy, were all caught:
 ### CI time
 
 The whole `.ci/run` must stay within 180 CPU-minutes, because a later machine may have only two
-cores and CI is cut at 120 minutes. On 2937c6e it took 10,206 s (170 CPU-minutes) and 30.3 minutes
-of wall time, against 11,320 s (189 CPU-minutes) and 35.3 minutes on c3b7cd3. No bench was cut in
-between. The loop bench took 1296, 1438 and 1436 s at tt, ss_hot and ff_cold against 1550, 1756 and
-1763 s, with its transistor step run at 847, 834 and 961 s against 1001, 1034 and 1168 s, and the
-flow bench 696 s against 688 s. The loop bench's fall is not traced, so the margin of 10 CPU-minutes
-may not hold from run to run. The next cuts are the flow's three pin-access passes (about 120 s
-each) and the loop bench's transistor step run, which stays the longest run. The benches were cut
-earlier without changing what they measure, each checked against the bench before it at one or more
-corners with `signoff sim`:
+cores and CI is cut at 120 minutes. It does not now. Two fresh-clone runs of the same sources gave
+the same figures and took 10,206 s (170 CPU-minutes, 30.3 minutes of wall time, on 2937c6e) and
+11,517 s (192 CPU-minutes, 37.1 minutes, on 551f6e2), against 11,320 s on c3b7cd3. The loop bench's
+transistor step run, the longest run, took 847, 834 and 961 s at tt, ss_hot and ff_cold in the first
+and 1147, 1117 and 1337 s in the second, and the flow bench 696 and 772 s, so the CPU time of an
+unchanged deck moves by up to a third with the machine's load, and the budget is missed in a busy
+run. This is unmet and open. The next cuts are the flow's three pin-access passes (about 120 s each)
+and the transistor step run. The benches were cut earlier without changing what they measure, each
+checked against the bench before it at one or more corners with `signoff sim`:
 
 | Cut | CPU before, after (s) | Figures |
 |---|---|---|
@@ -323,7 +324,7 @@ The sign-off run's figures of this bench are in Results. On the ring before the 
 as it was before these changes (cp_scale 31, a locked run and a step run from zero phase error)
 took 1588 s of CPU and 946 s of wall time at tt (commit 54280ae, `signoff sim`, schematic). Its
 settling run started 20.5 ns off, and its spur read -61.0 dBc over a window that still held the
-settling from zero phase error. In the sign-off run above the bench took 1296, 1438, 1436 s of CPU at
+settling from zero phase error. In the sign-off run above the bench took 1667, 1823, 1915 s of CPU at
 tt, ss_hot and ff_cold (extracted ring).
 
 ![Lock transient at tt](doc/lock_transient.png)
@@ -375,7 +376,7 @@ Each table's codes are dealt into as many simulator sessions as the bench has wo
 (`--workers`, three by default), and the tables at the window's corners run side by side. In
 `signoff sim` runs of c794d9c (schematic) the bench took 397 s of CPU and 161 s of wall time at
 tt, 243 s and 113 s at ss_hot, and 274 s and 146 s at ff_cold. In the sign-off run above, with every
-core busy and the extracted ring, it took 174, 108, 109 s of CPU in its simulations (`cpu_s`).
+core busy and the extracted ring, it took 172, 98, 103 s of CPU in its simulations (`cpu_s`).
 
 The preset window ran at 100 ps a step with the ring running until the held ring was measured
 against it (`signoff sim` at every corner, schematic, commit 8b10845). Every figure that the
@@ -645,8 +646,8 @@ The flow bench (`bench/flow.py`, bench `flow`) runs the script, times the routed
 on the flow's own extraction, one library loaded at a time, and prints the figures below. A step
 that fails or a report that is missing or cannot be read stops the bench. These figures come from
 `signoff sim signoff/flashlock.toml flow --corner tt` on the repaired controller (the sources of
-commit 872404c, routed controller), and the fresh-clone CI on c3b7cd3 and on 2937c6e gave the same
-figures:
+commit 872404c, routed controller), and the fresh-clone CI on c3b7cd3, 2937c6e and 551f6e2 gave the
+same figures:
 
 | Figure | Value |
 |---|---|
@@ -655,7 +656,7 @@ figures:
 | slow hold slack, ss -40 C and 100 C | 0.328, 0.465 ns |
 | fast setup, hold slack | 1.789, 0.123 ns |
 | logic cells, area | 1835, 17,737 um2 (2267 and 22,345 um2 before the repairs) |
-| CPU, wall time | 827 s, 13.7 minutes alone; 696 s of CPU in the CI run on 2937c6e |
+| CPU, wall time | 827 s, 13.7 minutes alone; 696 and 772 s of CPU in the CI runs on 2937c6e and 551f6e2 |
 
 The worst setup path is the calibration counter's own carry in the fb domain at ss, -40 C, timed at
 the 160 MHz bound where the ring's calibration sweep reaches about 145 MHz. Most of the CPU goes to
