@@ -24,15 +24,16 @@ pump takes over.
 Figures from the fresh-clone `.ci/run` on commit 551f6e2, with an empty HOME, which ended SIGNOFF
 OPEN on `signoff/flashlock.toml` (37 of 40 items, every miss listed, all three faults caught) and
 SIGNOFF OPEN on `signoff/ring.toml` (DRC, LVS, extraction and the layout fault pass; 3 of 4 row
-items met, the miss listed). The run on 2937c6e, whose files differ only in documents and the wording
-of pending rows, gave every figure. The run on 551f6e2 took 37.1 minutes of wall time and 11,517 s of CPU (192
-CPU-minutes), over the 180 CPU-minutes that the CI must stay within (see CI time below). The ring
-is simulated from its drawn layout (Magic's extraction, capacitance only) in every bench of both
-configurations; every other block is a schematic with estimated wire loads, since no other block
-is drawn. "Extracted" below marks a figure whose deck holds the extracted ring. The model figures
-come from the behavioural loop fitted to those block benches at the same corner, and the flow's
-from the controller as the stock flow routed it. Every binding row is met at every corner that it
-names. The rows that stay open (`signoff/pending`) are the ring's span and code-step rows.
+items met, the miss listed). The run on 2937c6e, whose files differ only in documents and the
+wording of pending rows, gave every figure. The run on 551f6e2 took 37.1 minutes of wall time and
+11,517 s of CPU (192 CPU-minutes), over the 180 CPU-minutes that the CI must stay within (see CI
+time below). The ring is simulated from its drawn layout (Magic's extraction, capacitance only) in
+every bench of both configurations; every other block is a schematic with estimated wire loads,
+since no other block is drawn. "Extracted" below marks a figure whose deck holds the extracted ring.
+The model figures come from the behavioural loop fitted to those block benches at the same corner,
+and the flow's from the controller as the stock flow routed it. Every binding row is met at every
+corner that it names. The rows that stay open (`signoff/pending`) are the ring's span and code-step
+rows.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
