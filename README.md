@@ -431,17 +431,18 @@ The hop 10 to 5 is run for every code that a table of the window picks.
 
 ## Pump bench
 
-The pump bench (`bench/pump.py`, bench `pump`) runs the PFD, pump, filter and bias with the
-PFD held in reset through the operating point and the pump at the scale that M = 10 uses. vc is
-held by a source, so the DAC, whose off leakage of a few pA is all that it could add, is left
-out of the zero-phase deck. The amplifier's step and offset decks keep it, switched off. At vc of 0.25, 0.5 and 0.75 vdd it takes the net charge a reference cycle at zero
-phase and turns it into time by the measured pump current. `static_phase_ps` is the worst
-magnitude, over 16 fixed-seed mismatch samples at each corner. The figures are for both PFD inputs
-driven from 100 Ohm sources with 100 ps edges. In the top level fb comes from divm's output flop,
-and the lock point moves with the edges at the two PFD pins. The loop bench drives ref from a kit
-clkbuf_4 through 50 Ohm and locks at -34.5, -26.8 and -44.6 ps at tt, ss_hot and ff_cold
-(nominal, extracted ring, the sign-off run above). Drive ref that way, because with a sharper
-reference edge at the pin some mismatch samples fail the specification's 150 ps at ss_hot.
+The pump bench (`bench/pump.py`, bench `pump`) runs the PFD, pump, filter and bias with the PFD held
+in reset through the operating point and the pump at the scale that M = 10 uses. vc is held by a
+source, so the DAC, whose off leakage of a few pA is all that it could add, is left out of the zero-
+phase deck. The amplifier's step and offset decks keep it, switched off. At vc of 0.25, 0.5 and 0.75
+vdd it takes the net charge a reference cycle at zero phase and turns it into time by the measured
+pump current. `static_phase_ps` is the worst magnitude, over 16 fixed-seed mismatch samples at each
+corner. The figures are for both PFD inputs driven from 100 Ohm sources with 100 ps edges. In the
+top level fb comes from divm's output flop, and the lock point moves with the edges at the two PFD
+pins. The loop bench drives ref from a kit clkbuf_4 through 50 Ohm and locks at -34.5, -26.8 and
+-44.6 ps at tt, ss_hot and ff_cold (nominal, extracted ring, the sign-off run above). Drive ref that
+way, because with a sharper reference edge at the pin some mismatch samples fail the specification's
+150 ps at ss_hot (decks of the schematic PFD, pump and bias at M = 5, run by hand outside CI).
 
 The bench also prints Icp R, which stayed between 0.072 and 0.098 of vdd over the 16 samples at the
 three corners in the sign-off run above (schematic, at the least scale). With `--step` (bench
@@ -572,10 +573,10 @@ lock is 4 out-of-window cycles while locked.
 
 Until the first lock, and from a recalibrate write until the next lock, sel_ref puts the reference
 on clk_out. During a hop clk_out carries the ring, so the core clock runs at the preset frequency
-(within the specification's 10%, 7.5% at worst in the sign-off run) and through the loop's
-acquisition until relock. The recalibrate write edge selects ref and clears locked, and band, code,
-preset, pump enable and the divider change one cycle later, after the output has handed over. A
-recalibrate write therefore never sets lost_lock.
+(within the specification's 10%, 7.5% at worst in the sign-off run's preset bench, extracted ring)
+and through the loop's acquisition until relock. The recalibrate write edge selects ref and clears
+locked, and band, code, preset, pump enable and the divider change one cycle later, after the output
+has handed over. A recalibrate write therefore never sets lost_lock.
 
 A stopped ring must drop lock even though the PFD's window sampler then holds its last result. A
 toggle flop in the feedback domain is synchronised into the reference domain, and while locked a
