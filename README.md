@@ -433,16 +433,17 @@ The hop 10 to 5 is run for every code that a table of the window picks.
 
 The pump bench (`bench/pump.py`, bench `pump`) runs the PFD, pump, filter and bias with the PFD held
 in reset through the operating point and the pump at the scale that M = 10 uses. vc is held by a
-source, so the DAC, whose off leakage of a few pA is all that it could add, is left out of the zero-
-phase deck. The amplifier's step and offset decks keep it, switched off. At vc of 0.25, 0.5 and 0.75
-vdd it takes the net charge a reference cycle at zero phase and turns it into time by the measured
-pump current. `static_phase_ps` is the worst magnitude, over 16 fixed-seed mismatch samples at each
-corner. The figures are for both PFD inputs driven from 100 Ohm sources with 100 ps edges. In the
-top level fb comes from divm's output flop, and the lock point moves with the edges at the two PFD
-pins. The loop bench drives ref from a kit clkbuf_4 through 50 Ohm and locks at -34.5, -26.8 and
--44.6 ps at tt, ss_hot and ff_cold (nominal, extracted ring, the sign-off run above). Drive ref that
-way, because with a sharper reference edge at the pin some mismatch samples fail the specification's
-150 ps at ss_hot (decks of the schematic PFD, pump and bias at M = 5, run by hand outside CI).
+source, so the DAC, whose off leakage of a few pA is all that it could add, is left out of the
+zero-phase deck. The amplifier's step and offset decks keep it, switched off. At vc of 0.25, 0.5 and
+0.75 vdd it takes the net charge a reference cycle at zero phase and turns it into time by the
+measured pump current. `static_phase_ps` is the worst magnitude, over 16 fixed-seed mismatch samples
+at each corner. The figures are for both PFD inputs driven from 100 Ohm sources with 100 ps edges.
+In the top level fb comes from divm's output flop, and the lock point moves with the edges at the
+two PFD pins. The loop bench drives ref from a kit clkbuf_4 through 50 Ohm and locks at -34.5, -26.8
+and -44.6 ps at tt, ss_hot and ff_cold (nominal, extracted ring, the sign-off run above). Drive ref
+that way, because with a sharper reference edge at the pin some mismatch samples fail the
+specification's 150 ps at ss_hot (decks of the schematic PFD, pump and bias at M = 5, run by hand
+outside CI).
 
 The bench also prints Icp R, which stayed between 0.072 and 0.098 of vdd over the 16 samples at the
 three corners in the sign-off run above (schematic, at the least scale). With `--step` (bench
